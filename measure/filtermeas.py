@@ -1,0 +1,154 @@
+"""Measurements of colter-ladder, by the architecture's definitions ("Measurement definitions").
+
+Gain is (OUTP-OUTN)/(INP-INN) in dB; the reference is the gain at 10 kHz.
+- edge: the last falling -0.5 dB crossing (relative to the reference) before the gain first drops below
+  -20 dB (design review R5). A response with no such crossing has no edge: None, never a number.
+- ripple: max - min of the gain from 10 kHz to the edge.
+- attenuation: the least of (reference - gain) from 1.4 to 10 MHz.
+- noise: the square root of the integral of the density squared from 10 kHz to 1 MHz.
+- hd3: the third harmonic against the fundamental, from a coherent FFT of whole periods.
+"""
+import math
+
+import numpy as np
+
+F_REF = 10e3
+EDGE_DB = -0.5
+STOP_DB = -20.0
+ATT_BAND = (1.4e6, 10e6)
+NOISE_BAND = (10e3, 1e6)
+
+
+def _interp_log(f, y, x0):
+    """Value of y at frequency x0, linear in log f."""
+    return float(np.interp(math.log10(x0), np.log10(f), y))
+
+
+def reference_db(f, gain_db):
+    f = np.asarray(f, float)
+    if f[0] > F_REF * 1.0001 or f[-1] < F_REF:
+        raise ValueError("sweep does not cover the 10 kHz reference")
+    return _interp_log(f, gain_db, F_REF)
+
+
+def edge_hz(f, gain_db):
+    """The last falling -0.5 dB crossing before the gain first drops below -20 dB; None if there is none."""
+    f = np.asarray(f, float)
+    g = np.asarray(gain_db, float) - reference_db(f, gain_db)
+    below = np.nonzero(g < STOP_DB)[0]
+    if len(below) == 0:
+        return None  # never reaches the stop band within the sweep: undefined
+    stop = below[0]
+    crossings = [i for i in range(stop) if g[i] >= EDGE_DB > g[i + 1]]
+    if not crossings:
+        return None
+    i = crossings[-1]
+    # interpolate in log f between the two points that bracket the crossing
+    x0, x1 = math.log10(f[i]), math.log10(f[i + 1])
+    t = (g[i] - EDGE_DB) / (g[i] - g[i + 1])
+    return 10 ** (x0 + t * (x1 - x0))
+
+
+def ripple_db(f, gain_db, edge):
+    """max - min of the gain from 10 kHz to the edge (endpoints interpolated)."""
+    if edge is None:
+        return None
+    f = np.asarray(f, float)
+    g = np.asarray(gain_db, float)
+    inside = (f > F_REF) & (f < edge)
+    vals = np.concatenate(([_interp_log(f, g, F_REF), _interp_log(f, g, edge)], g[inside]))
+    return float(vals.max() - vals.min())
+
+
+def attenuation_db(f, gain_db):
+    f = np.asarray(f, float)
+    g = np.asarray(gain_db, float)
+    lo, hi = ATT_BAND
+    if f[0] > lo or f[-1] < hi * 0.9999:
+        raise ValueError("sweep does not cover 1.4 to 10 MHz")
+    inside = (f > lo) & (f < hi)
+    vals = np.concatenate(([_interp_log(f, g, lo), _interp_log(f, g, hi)], g[inside]))
+    return float(reference_db(f, gain_db) - vals.max())
+
+
+def notches_hz(f, gain_db, depth_db=30.0):
+    """Frequencies of local minima deeper than depth_db below the reference (parabolic in log f)."""
+    f = np.asarray(f, float)
+    g = np.asarray(gain_db, float) - reference_db(f, gain_db)
+    out = []
+    for i in range(1, len(g) - 1):
+        if g[i] < g[i - 1] and g[i] <= g[i + 1] and g[i] < -depth_db:
+            x = np.log10(f[i - 1:i + 2])
+            a, b, _ = np.polyfit(x, g[i - 1:i + 2], 2)
+            out.append(10 ** (-b / (2 * a)) if a > 0 else f[i])
+    return out
+
+
+def summary(f, gain_db):
+    """edge (Hz or None), ripple (dB or None), attenuation (dB) of one response."""
+    e = edge_hz(f, gain_db)
+    return {"edge_hz": e, "ripple_db": ripple_db(f, gain_db, e), "atten_db": attenuation_db(f, gain_db)}
+
+
+def best_code(edges, target=1e6):
+    """The code whose edge lies nearest the target; codes with no edge (None) are dropped by name.
+
+    edges: {code: edge in Hz or None}. Returns (best code, [dropped codes]). Raises if no code has an edge.
+    """
+    defined = {c: e for c, e in edges.items() if e is not None and math.isfinite(e)}
+    dropped = sorted(c for c in edges if c not in defined)
+    if not defined:
+        raise ValueError("no code has a defined edge")
+    best = min(defined, key=lambda c: (abs(defined[c] - target), c))
+    return best, dropped
+
+
+def integrated_noise(f, density, band=NOISE_BAND):
+    """RMS of a density (V/sqrt(Hz)) over the band, trapezoids on the density squared."""
+    f = np.asarray(f, float)
+    d2 = np.asarray(density, float) ** 2
+    lo, hi = band
+    if f[0] > lo * 1.0001 or f[-1] < hi * 0.9999:
+        raise ValueError("noise sweep does not cover the band")
+    grid = np.unique(np.concatenate(([lo, hi], f[(f > lo) & (f < hi)])))
+    d2g = np.interp(grid, f, d2)
+    return float(math.sqrt(np.trapezoid(d2g, grid)))
+
+
+def harmonic_dbc(t, v, f0, n=3, periods=None):
+    """Harmonic n against the fundamental in dBc, from samples of whole periods of f0.
+
+    t, v: samples (any spacing): resampled uniformly on the last `periods` whole periods, then an FFT with no
+    window (coherent: the record holds an integer number of periods)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    span = t[-1] - t[0]
+    k = int(math.floor(span * f0 + 1e-9)) if periods is None else int(periods)
+    if k < 1:
+        raise ValueError("record shorter than one period")
+    t0 = t[-1] - k / f0
+    m = 64 * k
+    grid = t0 + np.arange(m) * (k / f0) / m
+    spec = np.abs(np.fft.rfft(np.interp(grid, t, v)))
+    fund = spec[k]
+    harm = spec[n * k]
+    if fund <= 0:
+        raise ValueError("no fundamental")
+    return 20 * math.log10(max(harm, 1e-30) / fund)
+
+
+def read_columns(path):
+    """Numbers of a whitespace table (ngspice wrdata), one array per column."""
+    rows = []
+    with open(path) as fh:
+        for line in fh:
+            parts = line.split()
+            if not parts:
+                continue
+            try:
+                rows.append([float(x) for x in parts])
+            except ValueError as e:
+                raise ValueError(f"{path}: unparsed line {line.strip()[:60]!r}") from e
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    return np.array(rows).T

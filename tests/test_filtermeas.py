@@ -1,0 +1,93 @@
+"""pytest of measure/filtermeas.py on data whose answer is known without this circuit."""
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
+sys.path.insert(0, os.path.dirname(__file__))
+import filtermeas as fm  # noqa: E402
+import lc_prototype as lc  # noqa: E402
+
+
+@pytest.fixture(scope="module")
+def proto():
+    f = lc.sweep()
+    return f, lc.gain_db(f)
+
+
+def test_prototype_edge(proto):
+    f, g = proto
+    assert fm.edge_hz(f, g) == pytest.approx(0.99977e6, abs=300)
+
+
+def test_prototype_ripple(proto):
+    f, g = proto
+    assert fm.ripple_db(f, g, fm.edge_hz(f, g)) == pytest.approx(0.500, abs=0.005)
+
+
+def test_prototype_attenuation(proto):
+    f, g = proto
+    assert fm.attenuation_db(f, g) == pytest.approx(43.0, abs=0.1)
+
+
+def test_prototype_notches(proto):
+    f, g = proto
+    n = fm.notches_hz(f, g)
+    assert len(n) == 2
+    assert n[0] == pytest.approx(1.373e6, rel=2e-3)
+    assert n[1] == pytest.approx(1.995e6, rel=2e-3)
+
+
+def test_ripple_troughs_are_not_the_edge(proto):
+    # the prototype's troughs touch -0.5 dB at 0.37 and 0.86 MHz: a first-crossing search would stop there
+    f, g = proto
+    assert fm.edge_hz(f, g) > 0.95e6
+
+
+def test_scaled_to_1p5_mhz_is_defined():
+    # R5: an edge above the 1.33 MHz stop-band corner must still be found
+    f = lc.sweep()
+    g = lc.gain_db(f, scale=1.5)
+    assert fm.edge_hz(f, g) == pytest.approx(1.5 * 0.99977e6, rel=5e-4)
+
+
+def test_no_crossing_is_undefined():
+    f = lc.sweep()
+    flat = np.zeros_like(f)                      # never drops: no stop band, no edge
+    assert fm.edge_hz(f, flat) is None
+    assert fm.ripple_db(f, flat, None) is None
+    rising = 30 * np.log10(1 + f / 1e6)          # a high-pass-like code: rises, never falls
+    assert fm.edge_hz(f, rising) is None
+
+
+def test_undefined_code_is_dropped_by_name():
+    best, dropped = fm.best_code({3: None, 4: 1.08e6, 5: 1.01e6, 6: float("nan"), 7: 0.97e6})
+    assert best == 5
+    assert dropped == [3, 6]
+    with pytest.raises(ValueError):
+        fm.best_code({0: None})
+
+
+def test_hd3_of_known_sine():
+    f0 = 200e3
+    t = np.arange(0, 25e-6, 5e-9)
+    a3 = 10 ** (-57.0 / 20)
+    v = 0.5 * np.sin(2 * np.pi * f0 * t) + 0.5 * a3 * np.sin(2 * np.pi * 3 * f0 * t + 0.3) + 0.01
+    assert fm.harmonic_dbc(t, v, f0, periods=4) == pytest.approx(-57.0, abs=0.05)
+
+
+def test_flat_noise_integral():
+    f = np.logspace(3, 8, 501)
+    d = np.full_like(f, 100e-9)                  # 100 nV/sqrt(Hz) from 10 kHz to 1 MHz: 99.5 uVrms
+    assert fm.integrated_noise(f, d) == pytest.approx(100e-9 * math.sqrt(990e3), rel=1e-6)
+
+
+def test_sweep_must_cover_the_bands():
+    f = np.logspace(5, 7, 101)
+    with pytest.raises(ValueError):
+        fm.attenuation_db(f, np.zeros_like(f))
+    with pytest.raises(ValueError):
+        fm.integrated_noise(f, np.ones_like(f))
