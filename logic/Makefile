@@ -1,0 +1,96 @@
+# trim_sar: synthesis to sky130_fd_sc_hd, its transistor-level subcircuit, and its testbench.
+# Run from the project root as `make -C logic TARGET`; outputs go to ../build/logic.
+#
+#   synth       ../build/logic/trim_sar.v (Yosys, typical Liberty) and ../build/logic/trim_sar.spice
+#   test        testbench on the RTL
+#   test-gates  the same testbench on the gate netlist, with the kit's functional cell models
+#   bench       both; prints `rtl_failures = N` and `gate_failures = N` and nothing else on stdout.
+#               A testbench that does not run or prints no count gets no line, and bench exits 1.
+#               Exit 0 means both counts were printed, whatever they are: the row judges N.
+#   clean
+#
+# RESET_CODE is the code SENSED takes at reset (nearest t0 at the typical corner: 11 or 12).
+
+RESET_CODE ?= 12
+
+MAKEFLAGS += --no-print-directory
+
+BUILD   := ../build/logic
+RTL     := trim_sar.sv
+TB      := tb_trim_sar.sv
+GATE_V  := $(BUILD)/trim_sar.v
+SPICE   := $(BUILD)/trim_sar.spice
+
+YOSYS    ?= yosys
+IVERILOG ?= iverilog
+VVP      ?= vvp
+PYTHON   ?= python3
+
+SC_HD    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY  = $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SP  = $(SC_HD)/spice/sky130_fd_sc_hd.spice
+# The kit's cell models without power pins (USE_POWER_PINS undefined); FUNCTIONAL drops the specify
+# blocks, UNIT_DELAY gives the flops 1 ns clock-to-Q so the testbench's half-period sampling is clean.
+CELL_V   = $(SC_HD)/verilog/primitives.v $(SC_HD)/verilog/sky130_fd_sc_hd.v
+CELL_DEF = -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+TB_PARAM = -Ptb_trim_sar.RESET_CODE=$(RESET_CODE)
+# compile commands of the two testbenches (shared by test, test-gates and bench)
+RTL_SIM  = $(IVERILOG) -g2012 $(TB_PARAM) -o $(BUILD)/tb_rtl.vvp $(RTL) $(TB)
+GATE_SIM = $(IVERILOG) -g2012 -DGATES $(CELL_DEF) $(TB_PARAM) -o $(BUILD)/tb_gates.vvp \
+           $(CELL_V) $(GATE_V) $(TB)
+# the last `failures = N` of a log, or nothing
+COUNT    = sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p'
+
+.PHONY: all synth test test-gates bench clean check-pdk
+.DELETE_ON_ERROR:
+
+all: synth
+
+synth: $(GATE_V) $(SPICE)
+
+check-pdk:
+	@test -f "$(LIBERTY)" || { echo "PDK_ROOT is unset or has no sky130_fd_sc_hd (looked for $(LIBERTY))" >&2; exit 1; }
+
+$(BUILD):
+	@mkdir -p $@
+
+# rebuilt when RESET_CODE changes
+$(BUILD)/params: FORCE | $(BUILD)
+	@echo 'RESET_CODE=$(RESET_CODE)' | cmp -s - $@ || echo 'RESET_CODE=$(RESET_CODE)' > $@
+FORCE:
+
+# abc hangs where TMPDIR is long and TERM unset: TMPDIR=/tmp
+$(GATE_V): $(RTL) synth.tcl $(BUILD)/params | check-pdk $(BUILD)
+	TMPDIR=/tmp LIB=$(LIBERTY) SRC=$(RTL) OUT=$@ RESET_CODE=$(RESET_CODE) \
+	    $(YOSYS) -q -l $(BUILD)/synth.log -c synth.tcl
+	@grep -E '^ +[0-9]+ +[0-9.E+]+ +cells$$' $@.stat || true
+
+$(SPICE): $(GATE_V) to_spice.py | check-pdk
+	$(PYTHON) to_spice.py $(GATE_V) -o $@ --cells $(CELL_SP)
+
+test: | $(BUILD)
+	$(RTL_SIM)
+	$(VVP) -n $(BUILD)/tb_rtl.vvp
+
+test-gates: $(GATE_V) | check-pdk
+	$(GATE_SIM)
+	$(VVP) -n $(BUILD)/tb_gates.vvp
+
+# Each testbench's output goes to a log; only the counts reach stdout. Synthesis runs inside the recipe,
+# so a failed synthesis loses the gate count and still reports the RTL one.
+bench: | $(BUILD)
+	@status=0; \
+	{ $(RTL_SIM) && $(VVP) -n $(BUILD)/tb_rtl.vvp; } > $(BUILD)/bench_rtl.log 2>&1; \
+	n=$$($(COUNT) $(BUILD)/bench_rtl.log | tail -n 1); \
+	if [ -n "$$n" ]; then echo "rtl_failures = $$n"; \
+	else echo "bench: the RTL testbench printed no count: $(BUILD)/bench_rtl.log" >&2; status=1; fi; \
+	{ $(MAKE) --no-print-directory -s $(GATE_V) RESET_CODE=$(RESET_CODE) && $(GATE_SIM) \
+	  && $(VVP) -n $(BUILD)/tb_gates.vvp; } > $(BUILD)/bench_gates.log 2>&1; \
+	n=$$($(COUNT) $(BUILD)/bench_gates.log | tail -n 1); \
+	if [ -n "$$n" ]; then echo "gate_failures = $$n"; \
+	else echo "bench: the gate testbench printed no count: $(BUILD)/bench_gates.log" >&2; status=1; fi; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)
