@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := ota runit trimbank tgate strongarm bias
 NETS    := $(CELLS:%=build/xschem/%.spice)
-BENCHES := ota bank cmp sensor startup cal noise hd3 power
+BENCHES := logic ota bank cmp sensor startup cal noise hd3 power
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 

@@ -1,0 +1,49 @@
+* cmp: strongarm input offset and decision delay, both inputs about VCM = vdd/2
+* Run 1: differential input ramps -20 mV -> +20 mV over 200 clocks of 20 MHz (0.2 mV a decision);
+*   offset_mv = the input at the first 0 -> 1 flip of OUT, taken midway between the flipping clock and
+*   the one before (linear interpolation). A flip outside the ramp fails the measure (no number printed).
+* Run 2 (same sample): one clock at offset - 10 mV (OUT = 0), then offset + 1 mV;
+*   delay_ns = CLK rising (50%) to OUT rising (50%) at 1 mV overdrive.
+.option num_threads=1
+.param vcm={vdd/2} ph=0 os=0
+VDD VDD 0 {vdd}
+* clock: 20 MHz, first rising edge at 25 ns, 100 ps edges, high 25 ns (evaluate)
+VCLK CLK 0 PULSE(0 {vdd} 24.95n 100p 100p 24.9n 50n)
+* ramp: -20 mV at t = 0 to +20 mV at 10 us (decision k at 25n + 50n*k sees -20m + 4m/us*t)
+VRAMP RAMP 0 PWL(0 -20m 10u 20m)
+* step for run 2: offset - 10 mV until 50 ns, then offset + 1 mV (decisions at 25 ns and 75 ns)
+VSTEP STEP 0 PWL(0 {os-10m} 50n {os-10m} 50.1n {os+1m})
+BVD VD 0 V = (1-ph)*v(RAMP) + ph*v(STEP)
+EP INP 0 VOL = 'vcm + 0.5*v(VD)'
+EN INN 0 VOL = 'vcm - 0.5*v(VD)'
+XDUT VDD 0 CLK INP INN OUT strongarm
+* a logic load on OUT
+COUT OUT 0 5f
+.control
+set num_threads=1
+save v(out) v(vd) v(clk) v(vdd)
+tran 0.2n 10.2u
+let vhalf = v(vdd)[0]/2
+meas tran tflip WHEN v(out)=$&vhalf RISE=1 FROM=60n
+* decision edges are at 25n + 50n*k; the flip was decided at the last edge before tflip
+let kf = floor((tflip - 25n)/50n)
+let tedge = 25n + 50n*kf
+let vedge = -20m + 40m*tedge/10u
+let osv = vedge - 0.1m
+let offset_mv = 1000*osv
+if kf < 2
+  echo "cmp: OUT flipped at the first decisions: offset beyond -20 mV, no number"
+  quit 1
+end
+print offset_mv
+alterparam ph=1
+alterparam os=$&osv
+reset
+save v(out) v(clk) v(vdd)
+tran 0.02n 120n
+let vhalf2 = v(vdd)[0]/2
+meas tran tout WHEN v(out)=$&vhalf2 RISE=1 FROM=75n
+let delay_ns = (tout - 75n)*1e9
+print delay_ns
+.endc
+.end
