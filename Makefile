@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := ota runit trimbank tgate strongarm bias
 NETS    := $(CELLS:%=build/xschem/%.spice)
-BENCHES := logic ota bank cmp sensor startup cal noise hd3 power
+BENCHES := logic ota bank cmp sensor startup startup_ota cal noise hd3 power
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
@@ -22,9 +22,15 @@ build/xschem/%.spice: xschem/%.sch
 logic:
 	$(MAKE) -C logic synth
 
-# every bench once at tt, as sign-off runs it; the table is printed from the runs' figures
+# every bench once at tt, as sign-off runs it; the table is printed from the runs' figures. The benches
+# that calibrate the whole circuit run without their 30 mismatch samples here (--samples 0); the
+# comparator's and op-amp's run theirs (seconds each), for the sigma rows. `signoff run` runs them all.
+LONG    := cal noise hd3 power
 benches: netlists logic
-	@for b in $(BENCHES); do echo "== $$b"; signoff sim $(CONFIG) $$b --corner tt || exit 1; done
+	@for b in $(BENCHES); do echo "== $$b"; \
+	  signoff sim $(CONFIG) $$b --corner tt \
+	    $$(case " $(LONG) " in *" $$b "*) echo --samples 0;; esac); \
+	  test $$? -le 1 || exit 1; done
 
 table:
 	$(PYTHON) measure/table.py $(CONFIG)

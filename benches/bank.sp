@@ -4,10 +4,16 @@
 * Prints ratio_c0, ratio_c31 (C/CNOM), step_max_pct, step_min_pct (neighbour steps, % of CNOM),
 * monotonic (1/0), lsb_pct_ideal = 100*0.65/31 for reference, and tau_sw_max_ns / tau_sw_min_ns:
 * the bit switches' Ron*C_bit over the five bits (from the phase of each bit's admittance at 100 MHz).
+* CNOM in the ratios is the capacitance of 10 pF worth of the same MIM (one square plate, XCREF) at the
+* run's corner: the rows judge the bank's ratios, while the MIM's absolute spread (+-11% at the cap corners)
+* is what the trim corrects. c0_pf, c31_pf and cref_pf print the absolute values.
 .option num_threads=1
 VDD VDD 0 {vdd}
 VLO LO 0 0
 VTOP TOP 0 dc {vdd/2} ac 1
+* reference: 10.00 pF at the nominal 2 fF/um^2 ((W + 0.15)^2 = 5000 um^2)
+XCREF TOP BREF sky130_fd_pr__cap_mim_m3_1 W=70.5607 L=70.5607 MF=1
+VBREF BREF 0 {vdd/2}
 X0 TOP B0 LO LO LO LO LO VDD 0 trimbank CNOM=10p FIX=0.7
 VB0 B0 0 {vdd/2}
 X1 TOP B1 VDD LO LO LO LO VDD 0 trimbank CNOM=10p FIX=0.7
@@ -75,8 +81,8 @@ VB31 B31 0 {vdd/2}
 .control
 set num_threads=1
 ac lin 1 1meg 1meg
-let cnom = 10e-12
 let w = 2*pi*1e6
+let cnom = imag(i(vbref))/w
 let c = vector(32)*0
 let c[0] = imag(i(vb0))/w
 let c[1] = imag(i(vb1))/w
@@ -120,7 +126,10 @@ if vecmin(d) > 0
   let monotonic = 1
 end
 let lsb_pct_ideal = 100*0.65/31
-print ratio_c0 ratio_c31 step_max_pct step_min_pct monotonic lsb_pct_ideal
+let c0_pf = c[0]*1e12
+let c31_pf = c[31]*1e12
+let cref_pf = cnom*1e12
+print ratio_c0 ratio_c31 step_max_pct step_min_pct monotonic lsb_pct_ideal c0_pf c31_pf cref_pf
 * switch time constant of each bit: dY = Y(2^k) - Y(0) is that bit alone, a series R-C: Re/Im = w*Ron*C
 ac lin 1 100meg 100meg
 let w2 = 2*pi*100e6

@@ -3,7 +3,9 @@
 *   offset_mv = the input at the first 0 -> 1 flip of OUT, taken midway between the flipping clock and
 *   the one before (linear interpolation). A flip outside the ramp fails the measure (no number printed).
 * Run 2 (same sample): one clock at offset - 10 mV (OUT = 0), then offset + 1 mV;
-*   delay_ns = CLK rising (50%) to OUT rising (50%) at 1 mV overdrive.
+*   delay_ns = CLK rising (50%) to OUT rising (50%) at 1 mV overdrive, within the 25 ns evaluate phase:
+*   the run stops at 99.9 ns, before CLK falls (a run through the falling edge at 0.02 ns steps stopped
+*   with "timestep too small" at 99.95 ns in ngspice 45), so a decision later than 24.9 ns gives no number.
 .option num_threads=1
 .param vcm={vdd/2} ph=0 os=0
 VDD VDD 0 {vdd}
@@ -40,7 +42,7 @@ alterparam ph=1
 alterparam os=$&osv
 reset
 save v(out) v(clk) v(vdd)
-tran 0.02n 120n
+tran 0.02n 99.9n
 let vhalf2 = v(vdd)[0]/2
 meas tran tout WHEN v(out)=$&vhalf2 RISE=1 FROM=75n
 let delay_ns = (tout - 75n)*1e9

@@ -9,7 +9,8 @@ XRN rn 0 0 runit
 IRN 0 rn 1u
 .save v(vdd) v(sensed0) v(sensed1) v(sensed2) v(sensed3) v(sensed4) v(outp) v(outn) v(rn)
 .control
-reset
+* .save limits what is kept; a noise analysis keeps nothing without this
+save all
 noise v(outp,outn) VIP dec 50 5k 2meg
 setplot previous
 wrdata noise_out.dat onoise_spectrum
@@ -18,7 +19,7 @@ let r_unit = v(rn) / 1u
 set ru = "$&r_unit"
 noise v(rn) VIP lin 1 100k 100k
 let r_unit = $ru
-let r_density = onoise_spectrum[0]
+let r_density = onoise_spectrum
 wrdata noise_runit.dat r_unit r_density
 quit
 .endc

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Post script of the cal bench: reads cal_tran.dat and cal_ac_<code>.dat in $SIGNOFF_DIR (or the
-directory given) and prints the cal figures as `name = number`.
+"""Post script of the cal bench: reads cal_tran.dat, cal_ac_<code>.dat (the 32-code sweep, edges
+only) and cal_ac_sensed.dat (the sensed code, full band) in $SIGNOFF_DIR (or the directory given) and prints the cal figures as `name = number`.
 
 cal_clocks counts rising clock edges after CAL rises up to and including the edge that raises DONE
 (design review R4). SENSED is read when DONE rises; sensed_moves counts its changes after that.
@@ -62,8 +62,8 @@ def main(folder):
     resp = {}
     for c in CODES:
         d = fm.read_columns(os.path.join(folder, f"cal_ac_{c}.dat"))
-        resp[c] = fm.summary(d[0], d[1])
-    edges = {c: r["edge_hz"] for c, r in resp.items()}
+        resp[c] = fm.edge_hz(d[0], d[1])
+    edges = dict(resp)
     best, dropped = fm.best_code(edges)
     for c in dropped:
         print(f"note: code {c} has no edge (no -0.5 dB crossing before -20 dB): dropped")
@@ -71,7 +71,8 @@ def main(folder):
         e = edges[c]
         print(f"note: code {c:2d} edge " + (f"{e / 1e6:.4f} MHz" if e else "undefined"))
     s = tr["sensed_code"]
-    at = resp[s]
+    d = fm.read_columns(os.path.join(folder, "cal_ac_sensed.dat"))
+    at = fm.summary(d[0], d[1])
     if at["edge_hz"] is None:
         raise ValueError(f"the sensed code {s} has no edge")
     print(f"edge_mhz = {at['edge_hz'] / 1e6:.5f}")

@@ -43,10 +43,20 @@ def edge_hz(f, gain_db):
     if not crossings:
         return None
     i = crossings[-1]
-    # interpolate in log f between the two points that bracket the crossing
-    x0, x1 = math.log10(f[i]), math.log10(f[i + 1])
-    t = (g[i] - EDGE_DB) / (g[i] - g[i + 1])
-    return 10 ** (x0 + t * (x1 - x0))
+    x = np.log10(f)
+    # the cubic in log f through the four points around the bracket (two where the sweep ends), solved
+    # for -0.5 dB inside the bracket by bisection: the gain bends sharply just past the last ripple
+    # peak, where a straight line between points 5 % apart misplaces the edge by up to 1 %
+    lo, hi = max(i - 1, 0), min(i + 3, len(g))
+    coef = np.polyfit(x[lo:hi] - x[i], g[lo:hi], hi - lo - 1)
+    a, b = 0.0, x[i + 1] - x[i]
+    for _ in range(60):
+        m = 0.5 * (a + b)
+        if np.polyval(coef, m) >= EDGE_DB:
+            a = m
+        else:
+            b = m
+    return 10 ** (x[i] + 0.5 * (a + b))
 
 
 def ripple_db(f, gain_db, edge):

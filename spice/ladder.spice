@@ -4,7 +4,13 @@
 * Params: CSCALE scales every capacitor's nominal value (set once so that the typical corner needs
 *         t0 ~ 0.94, between codes 11 and 12: design review R1, R6); CL = the phase-lead capacitance across
 *         one runit (tau = R_u*CL = 1/omega_t of the ota, design review R7).
-*
+*         Defaults, set at tt with the ota and bias cells (scratch AC of the ladder at forced codes 10 to 13):
+*         CL = 140 fF, omega_t*R_u*CL = 0.85 (ota bench: loaded GBW 32.1 MHz): with the real ota the last
+*         ripple peak (0.98 MHz) sits at -0.14 dB; at CL = 151, 158 fF it falls to -0.33, -0.45 dB and at
+*         165 fF (omega_t*tau = 1) below -0.5 dB, where the -0.5 dB edge jumps to the trough before it
+*         (0.82 MHz): the lead is set under 1/omega_t on purpose (docs/failures.md).
+*         CSCALE = 0.9676 puts the 1 MHz edge at code 11.45 (t0 = 0.94) in the whole circuit (cal bench at
+*         tt: code 11.526 with 0.966).
 * Synthesis (node-scaled leapfrog, y_i = k_i * x_i, x the prototype's node voltages and R*branch currents):
 *   int1  tau1 s y1 = 2k1 Vin - y1 - (k1/k2) y2 + s b2 (k1/k3) y3
 *   int2  tau2 s y2 = (k2/k1) y1 - (k2/k3) y3
@@ -28,23 +34,23 @@
 * negative side into Ai and its positive side into Bi; a term -c*z the other way round.
 
 * n runits in series with a phase-lead MIM across them (tau = n*R_u * CL/n = R_u*CL for any n)
-.subckt rlead1 A B VSS CL=130f
+.subckt rlead1 A B VSS CL=140f
 XR1 A B VSS runit
 XC A B sky130_fd_pr__cap_mim_m3_1 W={sqrt(CL/2f)} L={sqrt(CL/2f)} MF=1 m=1
 .ends rlead1
-.subckt rlead2 A B VSS CL=130f
+.subckt rlead2 A B VSS CL=140f
 XR1 A m1 VSS runit
 XR2 m1 B VSS runit
 XC A B sky130_fd_pr__cap_mim_m3_1 W={sqrt(CL/4f)} L={sqrt(CL/4f)} MF=1 m=1
 .ends rlead2
-.subckt rlead3 A B VSS CL=130f
+.subckt rlead3 A B VSS CL=140f
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
 XR3 m2 B VSS runit
 XC A B sky130_fd_pr__cap_mim_m3_1 W={sqrt(CL/6f)} L={sqrt(CL/6f)} MF=1 m=1
 .ends rlead3
 
-.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 CSCALE=1 CL=130f
+.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 CSCALE=0.9676 CL=140f
 .param k0=CSCALE/0.94
 
 * ---- int1: tau1 s y1 = Vin - y1 - 1.5 y2 + s b2 y3 ----

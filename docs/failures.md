@@ -1,0 +1,50 @@
+# Design failures of colter-ladder
+
+Each failure met while designing: what failed, its cause, and its fix (or that it is still open). Figures
+name the run that made them. Scratch runs are ngspice decks outside the repository, at tt, on the kit's
+models; the benches named are the project's.
+
+## Ladder scaling: peak gains outside the plan's +-0.5 dB window
+- **Seen:** node scaling to equal peaks (the plan's window: every op-amp output within +-0.5 dB of the
+  output's peak) needs resistor ratios up to 12 units of R_u.
+- **Cause:** the prototype's internal peaks (V1 +4.5, I2*R +9.5, V3 +5.0, I4*R +10.0 dB) are far apart, and
+  whole-unit resistors quantise the scale factors.
+- **Fix:** k = (1/2, 1/3, 1/2, 1/3, 1) puts every resistor on 1 to 3 units; the peaks are V1 -1.5, X2 0.0,
+  V3 -1.0, X4 +0.5, V5 0.0 dB (spice/ladder.spice header). No peak is above the output's by more than
+  0.5 dB, so the HD3 budget (every op-amp swinging no more than the output) holds; the lower peaks cost a
+  little noise. The window's lower side is not met for V1 and V3: recorded, not pending (it is the plan's
+  guide, not a row).
+
+## Ripple from the op-amps' phase lag (design review R7)
+- **Seen:** the ladder with single-pole op-amps of 40 MHz (A0 60 dB), no lead: ripple 3.92 dB, edge
+  1.016 MHz (scratch, ideal elements).
+- **Cause:** each integrator's excess phase 1/(omega_t) adds up around the leapfrog loops.
+- **Fix:** a MIM across every input resistor (rlead1..3), tau = R_u*CL = 1/omega_t: 0.61 dB with CL =
+  133 fF on the stand-in op-amp; with the ota cell at tt, CL = 151 fF from its loaded GBW of 33.8 MHz gives
+  0.61 dB at codes 10 to 13 (scratch AC of the ladder with ota and bias cells).
+
+## Edge at the wrong code once the real op-amp was in
+- **Seen:** with CSCALE = 1 the 1 MHz edge fell at code 9.83 (scratch AC, ota and bias cells, tt):
+  t0 = 0.906, not the plan's 0.94 (design review R1).
+- **Cause:** the ota's finite gain and the lead's residual, and the trimbank switches' parasitics, lower
+  the edge by about 3.7 % against ideal op-amps.
+- **Fix:** CSCALE = 0.963: edge 1 MHz at code 11.48 (t0 = 0.941).
+
+## Calibration bench too slow for CI (12 minutes a run)
+- **Seen:** the cal bench took 12 min 12 s at tt (scratch with stand-in op-amps): 3.5 min of transient and
+  about 15 s for each of the 32 AC runs.
+- **Cause:** each code was forced by `alterparam` and `reset`, and every `reset` reads the deck again,
+  the kit's model library included (about 12 s); an AC run itself takes about 1 s.
+- **Fix:** the FORCE and TEST_EN sources are set by `alter`, which needs no reset; the 32-code sweep
+  runs 50 points a decade to 5 MHz (edges only; tests/test_cal_post.py shows its edge of the LC
+  prototype within 0.1 % of the fine one), and the sensed code alone gets 200 points a decade to
+  20 MHz; CAL rises at 0.26 us instead of 1 us.
+
+## Replica op-amp wakes up slowly (first-bit reset residue)
+- **Seen:** `sensor` bench at tt: residue on the first bit after SENSE_EN rises 5.65 mV against the own
+  row's 1 mV (sim:sensor); after a full-scale trial 0.88 mV. The virtual ground swings from 0.80 V to
+  1.71 V and back over microseconds after the bias turns on.
+- **Cause:** in the ota, the push-pull sinks get their DC gate bias from the CMFB node only through
+  300 kOhm and 1 pF: a 0.3 to 0.5 us pole inside the common-mode loop; until it charges, the CMFB's
+  direct sinks alone cannot balance the output stage.
+- **Fix:** in progress (see the README's table for the state).
