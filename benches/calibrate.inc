@@ -4,9 +4,11 @@
 * .ac or .noise sees the calibrated filter; the params ten and code are set too, for a deck that resets.
 * Leaves the variables sensed_code and vdd_v, and the tran plot (vector vh = half the supply) behind.
 * ngspice runs the .control blocks of included files first, in order, then the deck's own.
+* The largest step is 5 ns (clock edges are breakpoints anyway): 186 s against 242 s with 1 ns, same code
+* (scratch copy of sim:cal's deck at tt).
 .control
 set num_threads=1
-tran 0.2n 3.8u 0 1n
+tran 0.2n 3.8u 0 5n
 let vh = v(vdd)[0] / 2
 meas tran s0 find v(sensed0) at=3.5u
 meas tran s1 find v(sensed1) at=3.5u

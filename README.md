@@ -23,16 +23,38 @@ resistive common-mode feedback, and phase-lead MIMs across the input resistors.
 
 ## Results
 
-The specification's rows (locked) and the project's own rows, at the typical corner (tt: 1.8 V, 27 °C),
-on the schematic netlists; each figure names the run that made it: `sim:BENCH` is
-`signoff sim signoff/ladder.toml BENCH --corner tt` (with `--samples 0` for the four benches that
-calibrate the whole circuit; the sigma rows run their 30 mismatch samples). Other corners, the
-mismatch runs of the whole circuit and the model are not judged here: they stand in `signoff/pending`
-until `signoff run` meets them. Only `SIGNOFF PASS` from `signoff run` is a sign-off; this table is not.
+The specification's rows (locked) and the project's own rows, on the schematic netlists (the op-amp is
+not laid out yet). `run1` is one `signoff run signoff/ladder.toml` of the commit "Op-amp, bias and
+comparator cells; sensor; benches at tt tuned" on a clean clone: the four locked corners (tt 1.8 V 27 °C,
+ss_cold 1.62 V -40 °C, ss_hot 1.62 V 85 °C, ff_hot 1.98 V 85 °C) and 30 mismatch samples at tt; its
+verdict was SIGNOFF FAIL only because `signoff/pending` did not yet list `ota_wt_rc` (now listed). Only
+`SIGNOFF PASS` from `signoff run` is a sign-off; this table is not. Items not met stand in
+`signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | tt | worst corner (where) | run | state |
+|---|---|---|---|---|---|
+| edge (after calibration) | 0.95 to 1.05 MHz | 1.0099 MHz | 0.9807 MHz (ss_hot) | run1 | met at every corner, on the schematic |
+| edge_mismatch | 0.95 to 1.05 MHz, 30 samples | - | 0.9872 to 1.0131 MHz | run1 | met on the schematic |
+| ripple | <= 1.0 dB | 0.616 dB | 0.650 dB (ff_hot) | run1 | met |
+| attenuation, 1.4 to 10 MHz | >= 30 dB | 43.80 dB | 43.49 dB (ff_hot) | run1 | met |
+| attenuation_mismatch | >= 30 dB, 30 samples | - | 43.71 dB | run1 | met |
+| noise, 10 kHz to 1 MHz | <= 250 uVrms | 184.1 uVrms | 219.7 uVrms (ss_hot) | run1 | met |
+| noise_stretch | <= 180 uVrms | 184.1 uVrms | 219.7 uVrms (ss_hot) | run1 | missed (stretch; gives way to power, R8) |
+| hd3, 1 Vpp, 200 kHz | <= -50 dBc | -98.9 dBc | -83.5 dBc (ss_hot) | run1 | met, stretch (-60) met |
+| cal_code | -1 to +1 LSB | 0 | +1 (ss_hot, ff_hot) | run1 | met |
+| cal_time | <= 64 clocks | 62 | 62 | run1 | met |
+| power (tt) | <= 11 mW | 6.18 mW | - | run1 | met |
+| cmp_offset, sigma of 30 | <= 4 mV | 2.24 mV | - | run1 | met |
+| ota_offset, sigma of 30 | <= 2 mV | 1.31 mV | - | run1 | met |
+| model_edge | -3 to +3 % | not built | - | run1 | pending (model: later issue) |
+| own: bank ratio code 0 / 31, step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.350 / 2.10 % | 0.697 / 1.337 / 2.13 % | run1 | met |
+| own: sensor_residue (R3, review case 2) | <= 1 mV | 0.33 mV | 0.47 mV (ss_hot) | run1 | met |
+| own: startup, startup_ota (review case 1) | <= 20 mV | 3.8 / 3.8 mV | 6.3 / 6.3 mV (ss_hot) | run1 | met |
+| own: ota_wt_rc (review case 3) | 0.79 to 0.97 | 0.877 | 0.687 (ss_cold); 1.007 (ss_hot) | run1 | missed: pending |
+| own: logic_rtl, logic_gates | 0 failures | 0, 0 | - | run1 | met; planted fault stop_search caught |
 
-The edge before calibration, at the reset code (12), is EDGE_RESET MHz (sim:cal, `edge_reset_mhz`).
+The edge before calibration, at the reset code (12): 0.988 MHz at tt, 1.368 MHz at ss_cold, 0.745 MHz at
+ss_hot, 1.035 MHz at ff_hot (run1, `edge_reset_mhz`); the search then chose codes 11, 29, 1 and 24.
 
 ## Commands
 
@@ -64,8 +86,11 @@ supplies the corners and models to every bench, judges every row, and runs the p
 
 ## Known limits of this first cut
 
-- Judged at tt only; the corners and the 30-sample mismatch run of the whole circuit run in
-  `signoff run` and what they miss is listed in `signoff/pending`.
-- The op-amp is not laid out yet: the rows that name extracted op-amps are judged on the schematic.
+- Every figure is on the schematic netlists; what is not met or not built is listed in `signoff/pending`
+  (the model row, the op-amp's layout, omega_t*R_u*C_lead over corners, the trim banks' unit size).
+- The trim range has a third of an LSB to spare at ss_hot (1 MHz at code 0.34).
+- In the noise bench, signoff notes that one operating point converged only through ngspice's transient
+  fallback (the logic's flops have no DC state); the filter's path is set by TEST_EN and FORCE and does
+  not depend on them.
 - The trim search: a CAL edge that arrives in the last two clocks before DONE starts a new search right
   after DONE; CAL held high while RST_N is released counts as a rising edge.

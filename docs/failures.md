@@ -38,13 +38,50 @@ models; the benches named are the project's.
 - **Fix:** the FORCE and TEST_EN sources are set by `alter`, which needs no reset; the 32-code sweep
   runs 50 points a decade to 5 MHz (edges only; tests/test_cal_post.py shows its edge of the LC
   prototype within 0.1 % of the fine one), and the sensed code alone gets 200 points a decade to
-  20 MHz; CAL rises at 0.26 us instead of 1 us.
+  20 MHz; CAL rises at 0.26 us instead of 1 us. The whole `signoff run` then took 60 min on 8 cores
+  (run1: 34 calibrated runs of the cal bench and 9 more that calibrate first); the calibration
+  transient's largest step was then raised from 1 ns to 5 ns (clock edges are breakpoints anyway):
+  186 s against 242 s, same code (scratch copy of run1's tt deck).
 
 ## Replica op-amp wakes up slowly (first-bit reset residue)
 - **Seen:** `sensor` bench at tt: residue on the first bit after SENSE_EN rises 5.65 mV against the own
-  row's 1 mV (sim:sensor); after a full-scale trial 0.88 mV. The virtual ground swings from 0.80 V to
-  1.71 V and back over microseconds after the bias turns on.
-- **Cause:** in the ota, the push-pull sinks get their DC gate bias from the CMFB node only through
-  300 kOhm and 1 pF: a 0.3 to 0.5 us pole inside the common-mode loop; until it charges, the CMFB's
-  direct sinks alone cannot balance the output stage.
-- **Fix:** in progress (see the README's table for the state).
+  row's 1 mV (sim:sensor, first ota); after a full-scale trial 0.88 mV. The virtual ground swung from
+  0.80 V to 1.71 V and back over microseconds after the bias turned on. In the whole circuit (sim:cal,
+  first ota) the search kept the MSB and ended at code 16 (best 11): the first trial ran with the op-amp's
+  output common mode far from VCM.
+- **Cause:** two slow poles in the ota's common-mode loop: the push-pull sinks took their DC gate bias
+  from the CMFB node through 300 kOhm and 1 pF (0.3 to 0.5 us), and the stage-1 loads' common-mode
+  resistors (400 kOhm) gave stage 1 an underdamped loop.
+- **Fix:** the stage-1 loads mirror the CMFB diode (no resistors); the push-pull sinks are biased from their
+  own diode through 20 kOhm (25 ns). Residue on the first bit 0.11 mV, after a full-scale trial 0.33 mV
+  (sim:sensor); the search ends at code 11 = best (sim:cal).
+
+## Unity-gain switches of the replica too slow at ss_cold
+- **Seen:** the precharge current also flows through the op-amp's unity-gain feedback switches; at 4 um
+  they are 5.6 kOhm at ss_cold, 31 ns with the code-31 bank against a 100 ns reset (cell check of tgate).
+- **Cause:** switch sized for no current; it carries the bank's charge.
+- **Fix:** 20 um (6 ns); both sides alike, so their charge injection is common mode.
+
+## Phase lead at 1/omega_t collapses the last ripple peak
+- **Seen:** with the reworked ota, CL = 165 fF (omega_t R_u CL = 1 by the ota bench) put the last ripple
+  peak of the passband below -0.5 dB, and the measured edge jumped to 0.82 MHz (scratch AC of the ladder,
+  tt, codes 10 to 13); 151 and 158 fF left it at -0.33 and -0.45 dB.
+- **Cause:** the ota is not a single pole (finite A0 of 57 dB, a second pole near 2 GBW): the lead that
+  restores the ripple is less than 1/omega_t; the edge definition (-0.5 dB, 0.5 dB ripple prototype)
+  leaves no margin when the last peak droops.
+- **Fix:** CL = 140 fF (omega_t tau = 0.88 at tt, sim:ota): last peak at -0.14 dB, ripple 0.62 dB
+  (sim:cal). The own row `ota_wt_rc` holds omega_t tau within 10 % of this design point over corners
+  (review case 3).
+
+## Calibrated one code off the best at tt
+- **Seen:** sim:cal with CSCALE = 0.966: sensed 11, best 12, code_error_lsb -1 (edges 1.0114 and 0.9897 MHz);
+  the 1 MHz edge sat at code 11.53 in the whole circuit against 11.44 in the ladder alone.
+- **Cause:** the whole circuit's edge is 0.2 % lower than the ladder's alone (bias and VCM cells, output
+  loads); the replica's crossing (11.94) rounds at 11.44.
+- **Fix:** CSCALE = 0.9676: 1 MHz at code 11.451, sensed 11 = best, edge 1.0099 MHz (sim:cal).
+
+## Noise bench gave no data
+- **Seen:** sim:noise failed: "no data saved for Noise analysis".
+- **Cause:** the deck's `.save` list, kept small for the calibration transient, left the noise analysis
+  nothing to keep.
+- **Fix:** `save all` before the noise analyses; one runit's density is a one-point sweep (a scalar).
