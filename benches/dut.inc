@@ -1,6 +1,6 @@
 * The whole circuit on its bench, shared by the cal, noise, hd3 and power decks.
 * Params: code and ten (FORCE code and TEST_EN), amp (1 kHz..: sine amplitude, V differential peak-to-peak
-* at fin), clkon (1: the 20 MHz clock runs). CAL rises at 0.26 us, between clock edges; RST_N at 0.1 us.
+* at fin), clkon (1: the 20 MHz clock runs). CAL rises at 60 ns, 15 ns before a clock edge; RST_N at 20 ns.
 .include spice/colter_ladder.spice
 .param code=0 ten=0 amp=0 fin=200k clkon=1
 VDD VDD 0 {vdd}
@@ -12,8 +12,8 @@ VIN INN icm dc 0 ac -0.5 sin(0 {-amp/4} {fin})
 VREFP REFP 0 {vdd/2+0.4}
 VREFN REFN 0 {vdd/2-0.4}
 VCLK CLK 0 pulse(0 {vdd*clkon} 25n 0.2n 0.2n 24.8n 50n)
-VRST RST_N 0 pwl(0 0 100n 0 100.2n {vdd})
-VCAL CAL 0 pwl(0 0 260n 0 260.2n {vdd})
+VRST RST_N 0 pwl(0 0 20n 0 20.2n {vdd})
+VCAL CAL 0 pwl(0 0 60n 0 60.2n {vdd})
 VTE TEST_EN 0 {vdd*ten}
 VF0 FORCE0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 VF1 FORCE1 0 {vdd*(floor(code/2)-2*floor(code/4))}
