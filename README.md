@@ -27,7 +27,9 @@ The specification's rows (locked) and the project's own rows, on the schematic n
 not laid out yet). `run1` is one `signoff run signoff/ladder.toml` of the commit "Op-amp, bias and
 comparator cells; sensor; benches at tt tuned" on a clean clone: the four locked corners (tt 1.8 V 27 °C,
 ss_cold 1.62 V -40 °C, ss_hot 1.62 V 85 °C, ff_hot 1.98 V 85 °C) and 30 mismatch samples at tt; its
-verdict was SIGNOFF FAIL only because `signoff/pending` did not yet list `ota_wt_rc` (now listed). Only
+verdict was SIGNOFF FAIL only because `signoff/pending` did not yet list `ota_wt_rc` (now listed). The
+calibration transient's timing changed after run1 (reset and CAL earlier); the cal bench at tt and
+ss_cold (`signoff sim ... cal --corner tt|ss_cold --samples 0`) gave run1's figures again. Only
 `SIGNOFF PASS` from `signoff run` is a sign-off; this table is not. Items not met stand in
 `signoff/pending`.
 

@@ -39,9 +39,9 @@ models; the benches named are the project's.
   runs 50 points a decade to 5 MHz (edges only; tests/test_cal_post.py shows its edge of the LC
   prototype within 0.1 % of the fine one), and the sensed code alone gets 200 points a decade to
   20 MHz; CAL rises at 0.26 us instead of 1 us. The whole `signoff run` then took 60 min on 8 cores
-  (run1: 34 calibrated runs of the cal bench and 9 more that calibrate first); the calibration
-  transient's largest step was then raised from 1 ns to 5 ns (clock edges are breakpoints anyway):
-  186 s against 242 s, same code (scratch copy of run1's tt deck).
+  (run1: 34 calibrated runs of the cal bench and 9 more that calibrate first). The reset and CAL now come
+  at 20 and 60 ns (the transient ends at 3.6 us, not 3.8), and the long benches (hd3, noise) are listed
+  first so the cal bench's runs fill in around them.
 
 ## Replica op-amp wakes up slowly (first-bit reset residue)
 - **Seen:** `sensor` bench at tt: residue on the first bit after SENSE_EN rises 5.65 mV against the own
@@ -85,3 +85,13 @@ models; the benches named are the project's.
 - **Cause:** the deck's `.save` list, kept small for the calibration transient, left the noise analysis
   nothing to keep.
 - **Fix:** `save all` before the noise analyses; one runit's density is a one-point sweep (a scalar).
+
+## A 5 ns largest step lost the CAL edge at ss_cold
+- **Seen:** with the calibration transient's largest step raised from 1 ns to 5 ns (186 s against 242 s
+  at tt, same code), the CI run gave cal_clocks = 63 at ss_cold against 62 in run1 and in the RTL. A
+  scratch copy of that deck showed the first synchroniser flop rising at 325 ns with 5 ns steps and at
+  275 ns with 1 ns: CAL, 15 ns before the 275 ns edge, was missed.
+- **Cause:** the simulation, not the circuit: with long steps after CAL's edge the flop's master latch
+  was not resolved; 15 ns is far beyond the cell's setup time.
+- **Fix:** back to 1 ns. The row was met either way (<= 64), but a count that depends on the time step is
+  no measurement.
