@@ -91,6 +91,9 @@ supplies the corners and models to every bench, judges every row, and runs the p
 - Every figure is on the schematic netlists; what is not met or not built is listed in `signoff/pending`
   (the model row, the op-amp's layout, omega_t*R_u*C_lead over corners, the trim banks' unit size).
 - The trim range has a third of an LSB to spare at ss_hot (1 MHz at code 0.34).
+- CI (`.ci/run` on a clean clone, empty HOME, 8 cores) took 62 min 5 s, over the 60 min aimed at: 43 runs
+  calibrate the whole circuit in transistors (the cal bench's 4 corners and 30 samples, noise, hd3, power),
+  about 11 min each when 8 run side by side. Open (docs/failures.md).
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient
   fallback (the logic's flops have no DC state); the filter's path is set by TEST_EN and FORCE and does
   not depend on them.

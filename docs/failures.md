@@ -95,3 +95,12 @@ models; the benches named are the project's.
   was not resolved; 15 ns is far beyond the cell's setup time.
 - **Fix:** back to 1 ns. The row was met either way (<= 64), but a count that depends on the time step is
   no measurement.
+
+## CI over its 60 minutes
+- **Seen:** `.ci/run` on a clean clone of the commit "Failure note on the time step" took 62 min 5 s on
+  8 cores (SIGNOFF OPEN, same figures as run1); the 5 ns step had brought it to 49.6 min, but was wrong.
+- **Cause:** 43 runs each simulate the 3.6 us calibration of the whole circuit with 1 ns steps (the cal
+  bench at 4 corners and 30 mismatch samples, noise and hd3 at 4 corners, power); 8 side by side take
+  about 11 min each, against 4 min alone.
+- **Fix:** not yet. Next: a resolved CAL edge with longer steps elsewhere (CAL synchronised to the bench
+  clock's falling edge, so no step lands near an asynchronous edge), and a shorter hd3 transient.
