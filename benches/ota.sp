@@ -9,7 +9,7 @@
 *   a0_db at 10 Hz; gbw_mhz where |OUTP-OUTN| = 1; pm_deg = 180 + phase there.
 * tail_vds_v: the input pair's tail (xdut.tail). power_uw: this ota's VDD current times vdd (IB comes from the bias cell).
 * wt_rc = omega_t * R_u * C_lead, tau = R_u * C_lead of the ladder's rlead1 (default CL) measured as the 45-degree
-*   point of its admittance at this corner; the ladder needs ~1.0 +-10% at every corner (issue case 3).
+*   point of its admittance at this corner; the ladder needs it within 10 % of its design point 0.88 at every corner (own row ota_wt_rc; review case 3).
 *   cl_lead_ff: the C_lead that would give wt_rc = 1 here: C_lead = tau * G(1 kHz) of the branch, divided by wt_rc.
 .include spice/ladder.spice
 .option num_threads=1
@@ -40,7 +40,6 @@ op
 let offset_mv = (v(outp) - v(outn)) * 1000
 let tail_vds_v = v(xdut.tail)
 let power_uw = i(vmeas) * v(vdd) * 1e6
-let vcm_op = v(vcm)
 let ocm_err_mv = ((v(outp) + v(outn))/2 - v(vcm)) * 1000
 print offset_mv tail_vds_v power_uw ocm_err_mv
 ac dec 100 1 1G

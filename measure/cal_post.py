@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Post script of the cal bench: reads cal_tran.dat, cal_ac_<code>.dat (the 32-code sweep, edges
-only) and cal_ac_sensed.dat (the sensed code, full band) in $SIGNOFF_DIR (or the directory given) and prints the cal figures as `name = number`.
+only) and cal_ac_sensed.dat (the sensed code, full band) in $SIGNOFF_DIR (or the directory given) and
+prints the cal figures as `name = number`.
 
 cal_clocks counts rising clock edges after CAL rises up to and including the edge that raises DONE
 (design review R4). SENSED is read when DONE rises; sensed_moves counts its changes after that.
@@ -59,11 +60,10 @@ def transient(path):
 
 def main(folder):
     tr = transient(os.path.join(folder, "cal_tran.dat"))
-    resp = {}
+    edges = {}
     for c in CODES:
         d = fm.read_columns(os.path.join(folder, f"cal_ac_{c}.dat"))
-        resp[c] = fm.edge_hz(d[0], d[1])
-    edges = dict(resp)
+        edges[c] = fm.edge_hz(d[0], d[1])
     best, dropped = fm.best_code(edges)
     for c in dropped:
         print(f"note: code {c} has no edge (no -0.5 dB crossing before -20 dB): dropped")

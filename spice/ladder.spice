@@ -5,7 +5,7 @@
 *         t0 ~ 0.94, between codes 11 and 12: design review R1, R6); CL = the phase-lead capacitance across
 *         one runit (tau = R_u*CL = 1/omega_t of the ota, design review R7).
 *         Defaults, set at tt with the ota and bias cells (scratch AC of the ladder at forced codes 10 to 13):
-*         CL = 140 fF, omega_t*R_u*CL = 0.85 (ota bench: loaded GBW 32.1 MHz): with the real ota the last
+*         CL = 140 fF, omega_t*R_u*CL = 0.88 (sim:ota: loaded GBW 32.1 MHz): with the real ota the last
 *         ripple peak (0.98 MHz) sits at -0.14 dB; at CL = 151, 158 fF it falls to -0.33, -0.45 dB and at
 *         165 fF (omega_t*tau = 1) below -0.5 dB, where the -0.5 dB edge jumps to the trough before it
 *         (0.82 MHz): the lead is set under 1/omega_t on purpose (docs/failures.md).

@@ -41,7 +41,7 @@ models; the benches named are the project's.
   20 MHz; CAL rises at 0.26 us instead of 1 us. The whole `signoff run` then took 60 min on 8 cores
   (run1: 34 calibrated runs of the cal bench and 9 more that calibrate first). The reset and CAL now come
   at 20 and 60 ns (the transient ends at 3.6 us, not 3.8), and the long benches (hd3, noise) are listed
-  first so the cal bench's runs fill in around them.
+  first in the configuration (the final CI run shows signoff did not run them first).
 
 ## Replica op-amp wakes up slowly (first-bit reset residue)
 - **Seen:** `sensor` bench at tt: residue on the first bit after SENSE_EN rises 5.65 mV against the own
