@@ -1,25 +1,33 @@
 * The whole circuit on its bench, shared by the cal, noise, hd3 and power decks.
-* Params: code and ten (FORCE code and TEST_EN), amp (1 kHz..: sine amplitude, V differential peak-to-peak
-* at fin), clkon (1: the 20 MHz clock runs). CAL rises at 60 ns, 15 ns before a clock edge; RST_N at 20 ns.
 .include spice/colter_ladder.spice
-.param code=0 ten=0 amp=0 fin=200k clkon=1
+.param code=0 ten=0
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-* differential input about VCM: 0.5 V AC a side for .ac (1 V differential), a sine for the transient
+* differential input about VCM: 0.5 V AC a side for .ac (1 V differential); in series, the hd3 bench's
+* 200 kHz sine of v(hamp) a side, its amplitude raised over the first period (raised cosine) so that it
+* hardly excites the filter's high-Q poles, whose ringing would sit in the record
 EICM icm 0 VCM 0 1
-VIP INP icm dc 0 ac 0.5 sin(0 {amp/4} {fin})
-VIN INN icm dc 0 ac -0.5 sin(0 {-amp/4} {fin})
+VHA hamp 0 0
+BIP ipd icm V = v(hamp) * sin(1.2566371e6*time) * (time < 5u ? 0.5 - 0.5*cos(6.2831853e5*time) : 1)
+BIN ind icm V = -v(hamp) * sin(1.2566371e6*time) * (time < 5u ? 0.5 - 0.5*cos(6.2831853e5*time) : 1)
+VIP INP ipd dc 0 ac 0.5
+VIN INN ind dc 0 ac -0.5
 VREFP REFP 0 {vdd/2+0.4}
 VREFN REFN 0 {vdd/2-0.4}
-VCLK CLK 0 pulse(0 {vdd*clkon} 25n 0.2n 0.2n 24.8n 50n)
-VRST RST_N 0 pwl(0 0 20n 0 20.2n {vdd})
-VCAL CAL 0 pwl(0 0 60n 0 60.2n {vdd})
+* clock edges at 25 ns + k 50 ns; RST_N and CAL change half a period away from them, so no time step
+* lands near an asynchronous edge. The clock's edges stay 0.2 ns: with 1 ns the logic's flops raced
+* (the phase counter skipped states, differently at each time step: docs/failures.md)
+VCLK CLK 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
+VRST RST_N 0 pwl(0 0 50n 0 51n {vdd})
+VCAL CAL 0 pwl(0 0 100n 0 101n {vdd})
 VTE TEST_EN 0 {vdd*ten}
 VF0 FORCE0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 VF1 FORCE1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VF2 FORCE2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VF3 FORCE3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VF4 FORCE4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* 1 in a mismatch sample (signoff's MC_MM_SWITCH), read by sweep32.inc
+VMM mm 0 {MC_MM_SWITCH}
 * outputs loaded with 2 pF each to VSS (architecture, top cell)
 CLP OUTP 0 2p
 CLN OUTN 0 2p

@@ -1,13 +1,13 @@
-* noise: differential output noise of the calibrated filter, integrated from 10 kHz to 1 MHz
-* (measure/noise_post.py prints out_uvrms). .noise of v(outp,outn) at the sensed code, forced through
-* TEST_EN; no KLU (tool notes). Also one runit's noise density against 4kTR (runit_noise_ratio), to show
-* that the poly resistors make noise in .noise.
+* noise: differential output noise of the filter at its best code, 10 kHz to 1 MHz
+* The code is the one whose edge lies nearest 1 MHz by the bench's own 32-code sweep (sweep32.inc), the
+* reference of cal_code, which the cal bench shows the search reaches within 1 LSB; no calibration
+* transient runs here. .noise without KLU (tool notes).
 .include benches/dut.inc
-.include benches/calibrate.inc
-* one runit alone, 1 uA through it to read its resistance
+.include benches/sweep32.inc
+* one runit alone, 1 uA through it to read its resistance: the poly resistors must make noise in .noise
 XRN rn 0 0 runit
 IRN 0 rn 1u
-.save v(vdd) v(sensed0) v(sensed1) v(sensed2) v(sensed3) v(sensed4) v(outp) v(outn) v(rn)
+.save v(vdd) v(outp) v(outn) v(rn)
 .control
 * .save limits what is kept; a noise analysis keeps nothing without this
 save all
@@ -21,6 +21,7 @@ noise v(rn) VIP lin 1 100k 100k
 let r_unit = $ru
 let r_density = onoise_spectrum
 wrdata noise_runit.dat r_unit r_density
+echo "best_code = $best_code"
 quit
 .endc
 .end

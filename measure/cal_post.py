@@ -1,13 +1,9 @@
 #!/usr/bin/env python3
-"""Post script of the cal bench: reads cal_tran.dat, cal_ac_<code>.dat (the 32-code sweep, edges
-only) and cal_ac_sensed.dat (the sensed code, full band) in $SIGNOFF_DIR (or the directory given) and
-prints the cal figures as `name = number`.
+"""Figures of the cal bench, from its records in $SIGNOFF_DIR (or the folder given).
 
-cal_clocks counts rising clock edges after CAL rises up to and including the edge that raises DONE
-(design review R4). SENSED is read when DONE rises; sensed_moves counts its changes after that.
-The best code is the forced code whose edge lies nearest 1 MHz; codes without an edge are dropped by
-name (R5). Exits non-zero when anything it needs is missing or unreadable.
-"""
+cal_clocks counts the rising clock edges after CAL rises, up to the one that raises DONE (design review
+R4); search_restarts counts DONE falling and SENSE_EN rising after that (F6: a search that starts again
+would change SENSED only 62 clocks later)."""
 import os
 import sys
 
@@ -15,8 +11,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import filtermeas as fm  # noqa: E402
+import pick_code  # noqa: E402
 
-CODES = range(32)
+CODES = pick_code.CODES
 
 
 def rising(t, v, th, after=-1.0):
@@ -33,12 +30,16 @@ def code_at(bits, t, when, th):
     return sum((1 << k) for k, b in enumerate(bits) if np.interp(when, t, b) > th)
 
 
+def falling(t, v, th, after=-1.0):
+    return rising(t, -np.asarray(v), -th, after)
+
+
 def transient(path):
     d = fm.read_columns(path)
     # wrdata writes a time column before each vector
     t = d[0]
-    clk, cal, done = d[1], d[3], d[5]
-    bits = [d[7 + 2 * k] for k in range(5)]
+    clk, cal, done, sense_en = d[1], d[3], d[5], d[7]
+    bits = [d[9 + 2 * k] for k in range(5)]
     th = 0.5 * max(clk.max(), cal.max())
     cal_up = rising(t, cal, th)
     if not cal_up:
@@ -51,25 +52,37 @@ def transient(path):
     t_read = done_up[0] + 12.5e-9
     sensed = code_at(bits, t, t_read, th)
     reset_code = code_at(bits, t, cal_up[0] - 10e-9, th)
-    later = t[t > t_read]
-    moves = sum(1 for a, b in zip(later[:-1], later[1:])
-                if code_at(bits, t, a, th) != code_at(bits, t, b, th))
+    restarts = len(falling(t, done, th, after=done_up[0])) + len(rising(t, sense_en, th, after=done_up[0]))
     return {"cal_clocks": len(edges), "sensed_code": sensed, "reset_code": reset_code,
-            "sensed_moves": moves, "done_us": done_up[0] * 1e6}
+            "search_restarts": restarts, "done_us": done_up[0] * 1e6}
+
+
+def sweep_figures(folder, tr):
+    """The 32-code sweep's figures: best code, code error, edge before calibration, code of 1 MHz."""
+    best, dropped, edges, peaks = pick_code.choose(folder)
+    for c in dropped:
+        print(f"note: code {c} dropped: no edge, or its last peak under -0.5 dB")
+    for c in CODES:
+        e, p = edges[c], peaks[c]
+        print(f"note: code {c:2d} edge " + (f"{e / 1e6:.4f} MHz" if e else "undefined")
+              + (f", last peak {p:.3f} dB" if p is not None else ""))
+    print(f"code_error_lsb = {tr['sensed_code'] - best}")
+    print(f"best_code = {best}")
+    er = edges[tr["reset_code"]]
+    if er is not None:
+        print(f"edge_reset_mhz = {er / 1e6:.5f}")
+    else:
+        print(f"note: the reset code {tr['reset_code']} has no edge: edge_reset_mhz undefined")
+    # the continuous code of a 1 MHz edge, between the two codes around it
+    cs = sorted(c for c in CODES if edges[c] and c not in dropped)
+    for a, b in zip(cs[:-1], cs[1:]):
+        if b == a + 1 and edges[a] >= 1e6 > edges[b]:
+            print(f"code_1mhz = {a + (edges[a] - 1e6) / (edges[a] - edges[b]):.3f}")
+            break
 
 
 def main(folder):
     tr = transient(os.path.join(folder, "cal_tran.dat"))
-    edges = {}
-    for c in CODES:
-        d = fm.read_columns(os.path.join(folder, f"cal_ac_{c}.dat"))
-        edges[c] = fm.edge_hz(d[0], d[1])
-    best, dropped = fm.best_code(edges)
-    for c in dropped:
-        print(f"note: code {c} has no edge (no -0.5 dB crossing before -20 dB): dropped")
-    for c in CODES:
-        e = edges[c]
-        print(f"note: code {c:2d} edge " + (f"{e / 1e6:.4f} MHz" if e else "undefined"))
     s = tr["sensed_code"]
     d = fm.read_columns(os.path.join(folder, "cal_ac_sensed.dat"))
     at = fm.summary(d[0], d[1])
@@ -78,23 +91,19 @@ def main(folder):
     print(f"edge_mhz = {at['edge_hz'] / 1e6:.5f}")
     print(f"ripple_db = {at['ripple_db']:.4f}")
     print(f"atten_db = {at['atten_db']:.3f}")
-    print(f"code_error_lsb = {s - best}")
+    print(f"last_peak_db = {at['last_peak_db']:.4f}")
     print(f"cal_clocks = {tr['cal_clocks']}")
     print(f"sensed_code = {s}")
-    print(f"best_code = {best}")
     print(f"reset_code = {tr['reset_code']}")
-    print(f"sensed_moves = {tr['sensed_moves']}")
-    er = edges[tr["reset_code"]]
-    if er is not None:
-        print(f"edge_reset_mhz = {er / 1e6:.5f}")
+    print(f"search_restarts = {tr['search_restarts']}")
+    # a mismatch sample skips the sweep (benches/sweep32.inc) and says so in sweep_skipped.dat
+    skipped = os.path.join(folder, "sweep_skipped.dat")
+    if os.path.exists(skipped):
+        if fm.read_columns(skipped)[1][0] != 1:
+            raise ValueError("sweep_skipped.dat does not hold the mismatch flag")
+        print("note: mismatch sample: no 32-code sweep (cal_code is judged at the corners)")
     else:
-        print(f"note: the reset code {tr['reset_code']} has no edge: edge_reset_mhz undefined")
-    # continuous code of a 1 MHz edge (interpolated between the two codes around it): t0 for the record
-    cs = sorted(c for c in CODES if edges[c])
-    for a, b in zip(cs[:-1], cs[1:]):
-        if b == a + 1 and edges[a] >= 1e6 > edges[b]:
-            print(f"code_1mhz = {a + (edges[a] - 1e6) / (edges[a] - edges[b]):.3f}")
-            break
+        sweep_figures(folder, tr)
 
 
 if __name__ == "__main__":

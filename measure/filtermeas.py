@@ -4,6 +4,9 @@ Gain is (OUTP-OUTN)/(INP-INN) in dB; the reference is the gain at 10 kHz.
 - edge: the last falling -0.5 dB crossing (relative to the reference) before the gain first drops below
   -20 dB (design review R5). A response with no such crossing has no edge: None, never a number.
 - ripple: max - min of the gain from 10 kHz to the edge.
+- last peak: the last local maximum of the gain before the stop band (the first drop below -20 dB), against
+  the reference: the last ripple peak, or, where it has collapsed under -0.5 dB, that peak past the edge it
+  moved (design review F1). A code whose last peak is under -0.5 dB is dropped by name like one with no edge.
 - attenuation: the least of (reference - gain) from 1.4 to 10 MHz.
 - noise: the square root of the integral of the density squared from 10 kHz to 1 MHz.
 - hd3: the third harmonic against the fundamental, from a coherent FFT of whole periods.
@@ -94,21 +97,56 @@ def notches_hz(f, gain_db, depth_db=30.0):
     return out
 
 
+def last_peak_db(f, gain_db):
+    """The last local maximum before the gain first drops below -20 dB, in dB against the reference.
+
+    None where the response has no edge. The grid's maximum is refined by the cubic in log f through it,
+    its two neighbours and the next point on the higher neighbour's side: the last peak is narrow (a few %
+    wide), and a parabola through three points 2.3 % apart misreads it by up to 0.03 dB (0.005 dB here, on
+    the LC prototype at 100 points a decade), so the grid cannot decide whether a code is dropped.
+    """
+    if edge_hz(f, gain_db) is None:
+        return None
+    f = np.asarray(f, float)
+    g = np.asarray(gain_db, float) - reference_db(f, gain_db)
+    stop = np.nonzero(g < STOP_DB)[0][0]
+    peaks = [i for i in range(1, stop) if g[i] > g[i - 1] and g[i] >= g[i + 1]]
+    if not peaks:
+        return None
+    i = peaks[-1]
+    x = np.log10(f) - math.log10(f[i])
+    lo, hi = (i - 2, i + 2) if g[i - 1] > g[i + 1] else (i - 1, i + 3)
+    if lo < 0 or hi > len(g):
+        lo, hi = i - 1, i + 2
+    coef = np.polyfit(x[lo:hi], g[lo:hi], hi - lo - 1)
+    xs = np.linspace(x[i - 1], x[i + 1], 401)
+    return float(max(g[i], np.polyval(coef, xs).max()))
+
+
 def summary(f, gain_db):
-    """edge (Hz or None), ripple (dB or None), attenuation (dB) of one response."""
+    """edge (Hz or None), ripple (dB or None), last peak (dB or None), attenuation (dB) of one response."""
     e = edge_hz(f, gain_db)
-    return {"edge_hz": e, "ripple_db": ripple_db(f, gain_db, e), "atten_db": attenuation_db(f, gain_db)}
+    return {"edge_hz": e, "ripple_db": ripple_db(f, gain_db, e), "last_peak_db": last_peak_db(f, gain_db),
+            "atten_db": attenuation_db(f, gain_db)}
 
 
-def best_code(edges, target=1e6):
-    """The code whose edge lies nearest the target; codes with no edge (None) are dropped by name.
+PEAK_MIN_DB = EDGE_DB
 
-    edges: {code: edge in Hz or None}. Returns (best code, [dropped codes]). Raises if no code has an edge.
+
+def best_code(edges, target=1e6, peaks=None):
+    """The code whose edge lies nearest the target; codes with no edge (None), and, where peaks are given,
+    codes whose last peak is None or under -0.5 dB, are dropped by name.
+
+    edges: {code: edge in Hz or None}; peaks: {code: last peak in dB or None}. Returns (best code,
+    [dropped codes]). Raises if no code is left.
     """
     defined = {c: e for c, e in edges.items() if e is not None and math.isfinite(e)}
+    if peaks is not None:
+        defined = {c: e for c, e in defined.items()
+                   if peaks.get(c) is not None and math.isfinite(peaks[c]) and peaks[c] >= PEAK_MIN_DB}
     dropped = sorted(c for c in edges if c not in defined)
     if not defined:
-        raise ValueError("no code has a defined edge")
+        raise ValueError("no code has a defined edge" + ("" if peaks is None else " and a last peak"))
     best = min(defined, key=lambda c: (abs(defined[c] - target), c))
     return best, dropped
 

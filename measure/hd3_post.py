@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the hd3 bench: hd3_dbc (and hd2_dbc, out_vpp) from the last 4 whole periods of the
-differential output at 200 kHz, in hd3_tran.dat."""
+"""Figures of the hd3 bench: hd3_dbc, hd2_dbc and out_vpp from the last whole period of hd3_tran.dat."""
 import os
 import sys
 
@@ -10,13 +9,14 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import filtermeas as fm  # noqa: E402
 
 F_IN = 200e3
-PERIODS = 4
+SETTLE = 15e-6      # the input's raised-cosine start (benches/dut.inc) lets the filter settle by then
+PERIODS = 1
 
 
 def main(folder):
     t, v = fm.read_columns(os.path.join(folder, "hd3_tran.dat"))[:2]
-    if t[-1] < 20e-6 + PERIODS / F_IN * 0.999:
-        raise ValueError("transient shorter than 20 us of settling plus the analysed periods")
+    if t[-1] < SETTLE + PERIODS / F_IN * 0.999:
+        raise ValueError("transient shorter than the settling time plus the analysed periods")
     print(f"hd3_dbc = {fm.harmonic_dbc(t, v, F_IN, n=3, periods=PERIODS):.2f}")
     print(f"hd2_dbc = {fm.harmonic_dbc(t, v, F_IN, n=2, periods=PERIODS):.2f}")
     last = v[t >= t[-1] - PERIODS / F_IN]

@@ -13,24 +13,29 @@ import filtermeas as fm  # noqa: E402
 import lc_prototype as lc  # noqa: E402
 
 VDD = 1.8
-T_CAL = 260e-9          # CAL rises between clock edges (edges at 25 ns + k * 50 ns)
+T_CAL = 100e-9          # CAL rises half a period from the clock edges (25 ns + k * 50 ns)
 N_CLOCKS = 62           # DONE rises on the 62nd rising edge after CAL
 
 
-def record(tmp_path, sensed=11, reset_code=12, move_after=None):
-    """Write cal_tran.dat: time and value pairs of clk cal done sensed0..4, 0.1 ns grid."""
-    t = np.arange(0, 3.8e-6, 0.1e-9)
+def record(tmp_path, sensed=11, reset_code=12, restart=False):
+    """Write cal_tran.dat: time and value pairs of clk cal done sense_en sensed0..4, 0.1 ns grid; with
+    restart, a second search starts on the clock edge after DONE."""
+    t = np.arange(0, 3.275e-6, 0.1e-9)
     phase = np.mod(t - 25e-9, 50e-9)
     clk = np.where((t >= 25e-9) & (phase < 25e-9), VDD, 0.0)
     cal = np.where(t >= T_CAL, VDD, 0.0)
     t_done = 25e-9 + 50e-9 * (np.ceil((T_CAL - 25e-9) / 50e-9) + N_CLOCKS - 1)
+    t_start = 25e-9 + 50e-9 * (np.ceil((T_CAL - 25e-9) / 50e-9) + 2)
     done = np.where(t >= t_done + 0.3e-9, VDD, 0.0)
+    sense_en = np.where((t >= t_start + 0.3e-9) & (t < t_done + 0.3e-9), VDD, 0.0)
+    if restart:
+        again = t >= t_done + 50e-9 + 0.3e-9
+        done = np.where(again, 0.0, done)
+        sense_en = np.where(again, VDD, sense_en)
     code = np.where(t >= t_done + 0.3e-9, sensed, reset_code)
-    if move_after is not None:
-        code = np.where(t >= move_after, sensed + 1, code)
     bits = [np.where((code >> k) & 1, VDD, 0.0) for k in range(5)]
     cols = []
-    for v in [clk, cal, done] + bits:
+    for v in [clk, cal, done, sense_en] + bits:
         cols += [t, v]
     np.savetxt(tmp_path / "cal_tran.dat", np.column_stack(cols))
     return tmp_path / "cal_tran.dat"
@@ -41,12 +46,12 @@ def test_clocks_and_codes(tmp_path):
     assert r["cal_clocks"] == N_CLOCKS
     assert r["sensed_code"] == 11
     assert r["reset_code"] == 12
-    assert r["sensed_moves"] == 0
+    assert r["search_restarts"] == 0
 
 
-def test_sensed_moving_after_done_is_counted(tmp_path):
-    r = cal_post.transient(str(record(tmp_path, move_after=3.6e-6)))
-    assert r["sensed_moves"] == 1
+def test_search_starting_again_after_done_is_counted(tmp_path):
+    r = cal_post.transient(str(record(tmp_path, restart=True)))
+    assert r["search_restarts"] == 2    # DONE falls and SENSE_EN rises
 
 
 def test_no_done_is_an_error(tmp_path):
@@ -58,10 +63,35 @@ def test_no_done_is_an_error(tmp_path):
         cal_post.transient(str(path))
 
 
+def sweep32_grid():
+    """The grid of benches/sweep32.inc: ac dec 100 10k 2.5meg."""
+    n = int(round(np.log10(2.5e6 / 1e4) * 100)) + 1
+    return np.logspace(4, np.log10(2.5e6), n)
+
+
 def test_coarse_sweep_edge_matches_fine():
-    """The 32-code sweep runs 100 points a decade from 10 kHz to 5 MHz: its edge of the LC prototype lies
-    within 0.05 % of the fine sweep's, far inside the 2.1 % between neighbour codes."""
-    n = int(round(np.log10(5e6 / 1e4) * 100)) + 1
-    f = np.logspace(4, np.log10(5e6), n)
+    """The 32-code sweep's edge of the LC prototype lies within 0.05 % of the fine sweep's, far inside
+    the 2.1 % between neighbour codes."""
+    f = sweep32_grid()
     coarse = fm.edge_hz(f, lc.gain_db(f))
     assert coarse == pytest.approx(0.99977e6, rel=5e-4)
+
+
+@pytest.mark.parametrize("scale", [0.52, 0.75, 1.0, 1.4, 1.95])
+def test_sweep_band_covers_every_code(scale):
+    """From the lowest edge (ss_hot, code 31: about 0.53 MHz) to the highest (ss_cold, code 0: about
+    1.9 MHz), the band reaches each one's -20 dB point and gives the fine sweep's edge."""
+    f = sweep32_grid()
+    fine = lc.sweep(1e3, 20e6, 2000)
+    assert fm.edge_hz(f, lc.gain_db(f, scale)) == pytest.approx(fm.edge_hz(fine, lc.gain_db(fine, scale)),
+                                                                rel=5e-4)
+
+
+def test_pick_code_writes_the_best(tmp_path):
+    """32 records of the prototype scaled so that code 13's edge lies nearest 1 MHz: pick.raw holds 13."""
+    import pick_code
+    f = sweep32_grid()
+    for c in range(32):
+        np.savetxt(tmp_path / f"sweep_{c}.dat", np.column_stack((f, lc.gain_db(f, 1.0 + 0.021 * (13 - c)))))
+    pick_code.main(str(tmp_path))
+    assert (tmp_path / "pick.raw").read_text().split()[-1] == "13"

@@ -91,3 +91,52 @@ def test_sweep_must_cover_the_bands():
         fm.attenuation_db(f, np.zeros_like(f))
     with pytest.raises(ValueError):
         fm.integrated_noise(f, np.ones_like(f))
+
+
+def test_prototype_last_peak(proto):
+    # an odd-order elliptic's ripple peaks touch the DC gain: the last one, just under the edge, is 0 dB
+    f, g = proto
+    assert fm.last_peak_db(f, g) == pytest.approx(0.0, abs=0.005)
+    assert fm.summary(f, g)["last_peak_db"] == pytest.approx(0.0, abs=0.005)
+
+
+def test_last_peak_does_not_depend_on_the_grid():
+    # 100 points a decade, the grid shifted by eighths of a step: the fit reads the same peak
+    for k in range(8):
+        f = np.concatenate(([1e4], np.logspace(5.5 + k / 800, 6.5, 101)))
+        assert fm.last_peak_db(f, lc.gain_db(f)) == pytest.approx(0.0, abs=0.01)
+
+
+def drooped(f, droop_db, scale=1.0):
+    """The prototype scaled in frequency, with a droop of droop_db at its last peak (0.98 MHz): the last peak
+    falls to about 0.86 times droop_db, as an excess phase lead makes it."""
+    return lc.gain_db(f, scale) + droop_db * (f / scale / 0.98e6) ** 8
+
+
+def test_collapsed_last_peak():
+    # the last peak under -0.5 dB: the edge moves to the trough before it, and the peak is still read
+    f = lc.sweep()
+    s = fm.summary(f, drooped(f, -0.75))
+    assert s["edge_hz"] == pytest.approx(0.80e6, rel=0.01)
+    assert s["last_peak_db"] == pytest.approx(-0.647, abs=0.005)
+    assert s["last_peak_db"] < fm.PEAK_MIN_DB
+
+
+def test_collapsed_code_is_dropped_by_name():
+    f = lc.sweep()
+    edges, peaks = {}, {}
+    # code 1: scaled up 23 %, last peak collapsed, its edge folded back to 0.984 MHz; code 2: 0.963 MHz
+    for c, (scale, droop) in enumerate([(1.06, 0.0), (1.23, -0.75), (0.97, -0.2), (0.93, 0.0)]):
+        s = fm.summary(f, drooped(f, droop, scale))
+        edges[c], peaks[c] = s["edge_hz"], s["last_peak_db"]
+    edges[4], peaks[4] = None, None
+    # code 1 has the edge nearest 1 MHz by the grid of edges alone, but its last peak has collapsed
+    assert fm.best_code(edges)[0] == 1
+    best, dropped = fm.best_code(edges, peaks=peaks)
+    assert best == 2
+    assert dropped == [1, 4]
+
+
+def test_no_edge_no_last_peak():
+    f = lc.sweep()
+    assert fm.last_peak_db(f, np.zeros_like(f)) is None

@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""The 32-code sweep's records, and the code whose edge lies nearest 1 MHz.
+
+Run by benches/sweep32.inc inside ngspice (`shell`), in the run's folder: writes pick.raw, a one-point
+ASCII rawfile holding the vector `best`, which the deck loads to force that code."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import filtermeas as fm  # noqa: E402
+
+CODES = range(32)
+
+
+def response(folder, code):
+    """Frequencies and gain (dB) of one code."""
+    d = fm.read_columns(os.path.join(folder, f"sweep_{code}.dat"))
+    return d[0], d[1]
+
+
+def edges_and_peaks(folder):
+    """{code: edge in Hz or None} and {code: last peak in dB or None} over the 32 codes."""
+    edges, peaks = {}, {}
+    for c in CODES:
+        f, g = response(folder, c)
+        edges[c], peaks[c] = fm.edge_hz(f, g), fm.last_peak_db(f, g)
+    return edges, peaks
+
+
+def choose(folder):
+    """The best code, the codes dropped by name, and the edges and last peaks."""
+    edges, peaks = edges_and_peaks(folder)
+    best, dropped = fm.best_code(edges, peaks=peaks)
+    return best, dropped, edges, peaks
+
+
+def main(folder):
+    best, dropped = choose(folder)[:2]
+    with open(os.path.join(folder, "pick.raw"), "w") as fh:
+        fh.write("Title: pick_code\nDate: -\nPlotname: pick\nFlags: real\nNo. Variables: 1\n"
+                 "No. Points: 1\nVariables:\n\t0\tbest\tvoltage\nValues:\n"
+                 f" 0\t{best}\n")
+    print(f"pick_code: best code {best}; dropped (no edge, or last peak under -0.5 dB) {dropped}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else ".")
+    except (OSError, ValueError) as e:
+        sys.exit(f"pick_code: {e}")
