@@ -5,11 +5,11 @@ SHELL   := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := ota runit trimbank tgate strongarm bias
 NETS    := $(CELLS:%=build/xschem/%.spice)
-BENCHES := logic ota bank cmp sensor startup startup_ota cal noise hd3 power
+BENCHES := logic ota bank peaks cmp sensor startup startup_ota cal noise hd3 power
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic benches table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout benches table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -22,11 +22,19 @@ build/xschem/%.spice: xschem/%.sch
 logic:
 	$(MAKE) -C logic synth
 
+# the ota drawn by layout/ota.tcl in Magic; signoff/ota.toml judges it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ota.gds
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout: see build/layout/ota.log"; exit 1; }
+
 # every bench once at tt, as sign-off runs it; the table is printed from the runs' figures. The benches
 # that calibrate the whole circuit run without their 30 mismatch samples here (--samples 0); the
 # comparator's and op-amp's run theirs (seconds each), for the sigma rows. `signoff run` runs them all.
 LONG    := cal noise hd3 power
-benches: netlists logic
+benches: netlists logic layout
 	@for b in $(BENCHES); do echo "== $$b"; \
 	  signoff sim $(CONFIG) $$b --corner tt \
 	    $$(case " $(LONG) " in *" $$b "*) echo --samples 0;; esac); \
@@ -43,8 +51,11 @@ pytest:
 logic-test:
 	$(MAKE) -C logic test test-gates
 
-signoff: netlists logic
-	signoff run $(CONFIG)
+# every configuration in signoff/, the filter's own last: each prints its verdict as its last line
+CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml)) $(CONFIG)
+signoff: netlists logic layout
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
+	  exit $$status
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ VR2 R2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VR3 R3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VR4 R4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 XBIAS VDD 0 EN5 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
-XS VDD 0 REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP sensor
+XS VDD 0 REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP EN5 sensor
 .save v(xs.ctp) v(xs.ctn) v(xs.a) v(xs.b) v(cmp) v(vdd)
 .control
 set num_threads=1

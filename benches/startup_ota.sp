@@ -1,6 +1,6 @@
 * startup_ota: two otas wired as the ladder's int1 and int2, supply ramped from 0 V and, apart, from all nodes at VDD
-* Each op-amp's inputs get their common mode only from op-amp outputs through 30 kOhm resistors (as in the
-* ladder); int1 has the source termination (own output back through 90 kOhm), int2 is lossless; the
+* Each op-amp's inputs get their common mode only from op-amp outputs through the ladder's resistors;
+* int1 has the source termination (own output back through 70 kOhm), int2 is lossless; the
 * integrating capacitors are MIM. Bias: ideal 10 uA into each IB (from the supply node); VCM from a resistor
 * divider with 20 pF decoupling. Start A: all nodes at 0 V (uic), VDD ramps 0 -> {vdd} in 10 us.
 * Start B: VDD at {vdd} from t = 0 and every node of the pair, inner ota nodes included, at VDD.
@@ -15,18 +15,18 @@ IBA1 VDDA IBA1 10u
 IBA2 VDDA IBA2 10u
 XA1 VDDA 0 BA1 AA1 YA1P YA1N VCMA IBA1 ota
 XA2 VDDA 0 BA2 AA2 YA2P YA2N VCMA IBA2 ota
-* int1: -y2 (2 units), -y1 (3 units, termination), C1 3.1 pF
-RA12P YA2P AA1 60k
-RA12N YA2N BA1 60k
-RA11P YA1P AA1 90k
-RA11N YA1N BA1 90k
-CA1P YA1P AA1 3.1p
-CA1N YA1N BA1 3.1p
-* int2: +y1 (1 unit), C2 8.3 pF
+* int1: -y2 (4 units), -y1 (7 units, termination), C1 4.0 pF
+RA12P YA2P AA1 40k
+RA12N YA2N BA1 40k
+RA11P YA1P AA1 70k
+RA11N YA1N BA1 70k
+CA1P YA1P AA1 4.0p
+CA1N YA1N BA1 4.0p
+* int2: +y1 (3 units), C2 9.7 pF
 RA21P YA1N AA2 30k
 RA21N YA1P BA2 30k
-CA2P YA2P AA2 8.3p
-CA2N YA2N BA2 8.3p
+CA2P YA2P AA2 9.7p
+CA2N YA2N BA2 9.7p
 * ---- start B ----
 VDDB VDDB 0 {vdd}
 RDB1 VDDB VCMB 100k
@@ -36,16 +36,16 @@ IBB1 VDDB IBB1 10u
 IBB2 VDDB IBB2 10u
 XB1 VDDB 0 BB1 AB1 YB1P YB1N VCMB IBB1 ota
 XB2 VDDB 0 BB2 AB2 YB2P YB2N VCMB IBB2 ota
-RB12P YB2P AB1 60k
-RB12N YB2N BB1 60k
-RB11P YB1P AB1 90k
-RB11N YB1N BB1 90k
-CB1P YB1P AB1 3.1p
-CB1N YB1N BB1 3.1p
+RB12P YB2P AB1 40k
+RB12N YB2N BB1 40k
+RB11P YB1P AB1 70k
+RB11N YB1N BB1 70k
+CB1P YB1P AB1 4.0p
+CB1N YB1N BB1 4.0p
 RB21P YB1N AB2 30k
 RB21N YB1P BB2 30k
-CB2P YB2P AB2 8.3p
-CB2N YB2N BB2 8.3p
+CB2P YB2P AB2 9.7p
+CB2N YB2N BB2 9.7p
 .ic v(vcmb)={vdd} v(ibb1)={vdd} v(ibb2)={vdd} v(ab1)={vdd} v(bb1)={vdd} v(ab2)={vdd} v(bb2)={vdd}
 + v(yb1p)={vdd} v(yb1n)={vdd} v(yb2p)={vdd} v(yb2n)={vdd}
 + v(xb1.d1)={vdd} v(xb1.d2)={vdd} v(xb1.vbs)={vdd} v(xb1.g7)={vdd} v(xb1.g8)={vdd} v(xb1.nc)={vdd}

@@ -1,73 +1,80 @@
-* sensor: the RC-product sensor of colter-ladder: a replica integrator precharged to -REF and a StrongARM.
-*
-* Ports: VDD VSS REFP REFN VCM IB5 R0..R4 (trial code, R0 = LSB) RESET CMP_CLK CMP
-* Param: CNOM_REP, the replica bank's nominal capacitance (set once at tt, with the ladder's CSCALE, so that
-*        the replica crosses zero after 400 ns half an LSB above the code whose filter edge is 1 MHz:
-*        design review R6).
-*
-* Per bit (architecture, "Calibration"; design review R2, R3):
-*   RESET = 1 (2 clocks; 6 for the first bit): R_rep's inputs at VCM, so no reference current flows; the
-*     op-amp in unity gain (OP to its own input), storing its offset on the virtual grounds; the bank's
-*     top plates (CTP, CTN) disconnected from the outputs and precharged to REFN and REFP, so each bank
-*     holds -(REFP-REFN)/2 against its virtual ground.
-*   RESET = 0 (8 clocks): the tops join the outputs, R_rep's inputs go to REFN (P side) and REFP (N side);
-*     CTP-CTN starts at -0.8 V and ramps up at 0.8 V/(R_rep*C_rep), crossing zero at T = R_rep*C_rep.
-*   CMP_CLK rises at the edge ending the 8th clock (T = 400 ns): the StrongARM judges the sign of CTP-CTN,
-*     read at the bank's top plate (not at the op-amp output) so the output switch's I*Ron is not seen.
-*     CMP = 1: CTP > CTN, RC too small, the search keeps the bit (more capacitance).
-*
-* Sizes (tgate: LVT transmission gate, Ron ~ 3.2 kOhm*um at mid-rail, 6.9 kOhm*um at 1.3 V, tt):
-*   R_rep = 4 runits = 120 kOhm: one unit's 3-sigma mismatch (0.56 %) would exceed the 0.5 % matching share
-*     (R3); C_rep = 400 ns / 120 k = 3.33 pF at t0.
-*   REF input switches WN = WP = 40 um: < 0.2 kOhm in series with 120 kOhm (< 0.15 % of R_rep, carried by
-*     the reference current during the whole integration).
-*   precharge switches 10 um: Ron*C_rep(code 31, 4.8 pF) ~ 1.5 ns at tt, <= 7 ns at ss_cold (R3).
-*   output switches 20 um: carry 3.3 uA, i.e. < 1 mV of I*Ron, not seen by the comparator (reads CTP).
-*   feedback (unity-gain) switches 20 um: the precharge current flows through them too (5.6 kOhm*um at mid-rail,
-*     ss_cold: 31 ns with 4 um, 6 ns with 20 um, for the code-31 bank); both sides alike, so their charge
-*     injection is common mode.
-*   VCM input switches 4 um: no current flows through them at the end of reset.
-* The replica bank is the filter's less half an LSB (FIX = 0.70 - 0.65/62): the search's truncation then
-* rounds to the nearest filter code (the 1.5 % half-step of the edge budget).
+* sensor: the RC-product sensor, a replica integrator precharged to -REF and a StrongARM
 
-.subckt sensor VDD VSS REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP CNOM_REP=3.545p
-* RESET's complement, for the switches closed while integrating (min-size static inverter)
+* R_rep for one side: 12 runits of 10 kOhm = 120 kOhm. Twelve units average their mismatch: one unit's
+* 3-sigma (0.56 %) alone would exceed the 0.5 % replica-to-filter share (design review R3).
+.subckt rrep A B VSS
+XR1 A m1 VSS runit
+XR2 m1 m2 VSS runit
+XR3 m2 m3 VSS runit
+XR4 m3 m4 VSS runit
+XR5 m4 m5 VSS runit
+XR6 m5 m6 VSS runit
+XR7 m6 m7 VSS runit
+XR8 m7 m8 VSS runit
+XR9 m8 m9 VSS runit
+XR10 m9 m10 VSS runit
+XR11 m10 m11 VSS runit
+XR12 m11 B VSS runit
+.ends rrep
+
+* CNOM_REP: set at tt with the ladder's CSCALE so that the replica crosses zero after 400 ns half an LSB
+* above the code whose filter edge is 1 MHz (design review R6)
+.subckt sensor VDD VSS REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP SENSE_EN CNOM_REP=3.534p
+
+* control: RESETB, and VCMSW = RESET and SENSE_EN (minimum-size gates). Idle, RESET stays high with the
+* op-amp off: closed VCM switches would let the leakage into the replica lift the unbuffered VCM (13 mV at
+* ff_hot, review of the first cut F10), so they open with SENSE_EN low.
 XIP RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XIN RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XNP1 NVCM RESET VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XNP2 NVCM SENSE_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XNN1 NVCM RESET nv VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XNN2 nv SENSE_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XVP VCMSW NVCM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XVN VCMSW NVCM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
-* the replica op-amp: INP = B (N-side virtual ground), INN = A (P-side), outputs OP/ON; IB5 is on only
-* while a search runs (SENSE_EN gates it in the bias cell)
+* the replica op-amp: INP = B (N side), INN = A (P side); IB5 flows only while a search runs
 XO VDD VSS B A OP ON VCM IB5 ota
 
-* R_rep, 4 runits a side, from the switched inputs RIP/RIN to the virtual grounds
-XRP1 RIP rp1 VSS runit
-XRP2 rp1 rp2 VSS runit
-XRP3 rp2 rp3 VSS runit
-XRP4 rp3 A VSS runit
-XRN1 RIN rn1 VSS runit
-XRN2 rn1 rn2 VSS runit
-XRN3 rn2 rn3 VSS runit
-XRN4 rn3 B VSS runit
+* R_rep, from the switched inputs RIP/RIN to the virtual grounds
+XRP RIP A VSS rrep
+XRN RIN B VSS rrep
 
-* input switches: VCM during reset, the reference while integrating (crossed: REFN into the P side)
-XSVP RIP VCM RESET VDD VSS tgate WN=4 WP=4
-XSVN RIN VCM RESET VDD VSS tgate WN=4 WP=4
-XSRP RIP REFN RESETB VDD VSS tgate WN=40 WP=40
+* inputs: VCM in reset, so no reference current flows through a closed switch (R3); the reference while
+* integrating, crossed (REFN into the P side)
+XSVP RIP VCM VCMSW VDD VSS tgate WN=4 WP=4     $ no current at the end of reset
+XSVN RIN VCM VCMSW VDD VSS tgate WN=4 WP=4
+XSRP RIP REFN RESETB VDD VSS tgate WN=40 WP=40  $ < 0.2 kOhm: < 0.15 % of R_rep, carried all integration
 XSRN RIN REFP RESETB VDD VSS tgate WN=40 WP=40
 
-* the replica banks: top plate CTP/CTN, bottom plate on the virtual ground
+* the replica banks, top plates CTP/CTN, bottoms on the virtual grounds: the filter's bank less half an
+* LSB (FIX = 0.70 - 0.65/62), so the search's truncation rounds to the nearest filter code
 XCP CTP A R0 R1 R2 R3 R4 VDD VSS trimbank CNOM={CNOM_REP} FIX=0.6895161
 XCN CTN B R0 R1 R2 R3 R4 VDD VSS trimbank CNOM={CNOM_REP} FIX=0.6895161
 
-* reset: unity gain, tops precharged to REFN / REFP
-XSFP OP A RESET VDD VSS tgate WN=20 WP=20
+* reset: the op-amp in unity gain, the tops precharged to REFN / REFP (-0.8 V across the pair). The
+* op-amp's input offset is not stored: at T = R_rep*C_rep the tops differ by it, and it adds to the
+* comparator's (review of the first cut F4).
+XSFP OP A RESET VDD VSS tgate WN=20 WP=20       $ carries the precharge: 6 ns at ss_cold, code 31 (4 um: 31)
 XSFN ON B RESET VDD VSS tgate WN=20 WP=20
-XSPP CTP REFN RESET VDD VSS tgate WN=10 WP=10
+XSPP CTP REFN RESET VDD VSS tgate WN=10 WP=10   $ Ron*C_rep <= 7 ns at ss_cold, code 31 (R3)
 XSPN CTN REFP RESET VDD VSS tgate WN=10 WP=10
-* integrate: tops to the outputs
-XSOP CTP OP RESETB VDD VSS tgate WN=20 WP=20
+
+* integrate: the tops to the outputs; CTP-CTN ramps from -0.8 V and crosses zero at T = R_rep*C_rep
+XSOP CTP OP RESETB VDD VSS tgate WN=20 WP=20    $ 3.3 uA: < 1 mV of I*Ron, unseen at CTP
 XSON CTN ON RESETB VDD VSS tgate WN=20 WP=20
 
-* the sign of CTP - CTN at CMP_CLK's rising edge
+* decision at CMP_CLK's rise, T = 400 ns: CMP = 1 when CTP > CTN, RC too small, keep the bit. Read at the
+* tops, not at the outputs, so the output switches' I*Ron is not seen.
 XCMP VDD VSS CMP_CLK CTP CTN CMP strongarm
+
+* estimated wire loads (the ladder's rule: 0.1 fF/um, 200 um for a net inside one block)
+CWA A VSS 20f
+CWB B VSS 20f
+CWOP OP VSS 20f
+CWON ON VSS 20f
+CWTP CTP VSS 20f
+CWTN CTN VSS 20f
+CWRP RIP VSS 20f
+CWRN RIN VSS 20f
 .ends sensor

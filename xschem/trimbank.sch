@@ -7,14 +7,15 @@ E {}
 T {trimbank: C(TOP,BOT) = (FIX + code*0.65/31)*CNOM, code = D4..D0, D = 1 adds the bit; code 0 = least C} -400 -700 0 0 0.3 0.3 {}
 T {TOP = MIM top plate (c0), op-amp output side; BOT = virtual-ground side. Bit switches on the BOT side,} -400 -660 0 0 0.25 0.25 {}
 T {so their parasitics hang on the virtual ground and carry no signal swing.} -400 -635 0 0 0.25 0.25 {}
-T {Sizes follow CNOM by expression (cap_mim_m3_1: W, L in um, C = 2 fF/um^2 * (W+0.15)(L+0.15) at tt):} -400 -600 0 0 0.25 0.25 {}
-T {  LSB unit C_u = CNOM*0.65/31, square, side sqrt(C_u/2f)-0.15; bit k = 2^k MF copies of it (ratios hold).} -400 -575 0 0 0.25 0.25 {}
-T {  unit side: 0.45p -> 2.02 um (kit minimum 2 um: CNOM >= 0.441 pF), 1p -> 3.09, 3.5p -> 5.91,} -400 -550 0 0 0.25 0.25 {}
-T {  5p -> 7.09, 10p -> 10.09, 11p -> 10.59 um; >= 10 um (review R1) needs CNOM >= 9.83 pF.} -400 -525 0 0 0.25 0.25 {}
-T {  fixed FIX*CNOM: ceil(FIX*CNOM/1.8p) equal square copies, <= 30 um a side (generator limit).} -400 -500 0 0 0.25 0.25 {}
+T {Sizes follow CNOM by expression. cap_mim_m3_1 at tt: C = 2 fF/um^2 (W-0.025)^2 + 0.19 fF/um 4(W-0.025), so a square} -400 -600 0 0 0.25 0.25 {}
+T {  of C has W = (sqrt(0.5776 + 8 C/1fF) - 0.76)/4 + 0.025 um. Each part (the fixed FIX*CNOM and bit k, 2^k LSB) is the fewest} -400 -575 0 0 0.25 0.25 {}
+T {  equal squares of at most 1.8 pF (30 um a side, the generator's limit), but bit 4 is two squares of bit 3's size: the} -400 -550 0 0 0.25 0.25 {}
+T {  perimeter term, whose share the cap corners move (0.03 to 0.35 fF/um), stays small in every bank at every code (review} -400 -525 0 0 0.25 0.25 {}
+T {  R1, F5), and the 15-16 step keeps bits 3 and 4 alike (one square for bit 4 gave a 2.7 % step at cap low, docs/failures.md).} -400 -500 0 0 0.25 0.25 {}
 T {Switches: LVT transmission gates (nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35, Wn = Wp) scaled with the bit:} -400 -465 0 0 0.25 0.25 {}
-T {  W = max(0.42, 8 um/pF * C_bit): Ron*C_bit ~ 0.4 ns at tt for every bit (LVT: 3.4x less Ron*W than} -400 -440 0 0 0.25 0.25 {}
-T {  the standard nfet at mid-rail). Local inverters (min size) give Dk_B for the PMOS gate.} -400 -415 0 0 0.25 0.25 {}
+T {  W = max(0.42, 8 um/pF * C_bit): Ron*C_bit 0.3 to 0.6 ns at tt (LVT: 3.4x less Ron*W than the standard nfet at} -400 -440 0 0 0.25 0.25 {}
+T {  mid-rail), but 2.3 to 5 ns at ss_cold, where the gate drive at mid-rail is least (bank bench, tau_sw_ns per size).} -400 -415 0 0 0.25 0.25 {}
+T {  Local inverters (min size) give Dk_B for the PMOS gate.} -400 -390 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=BOT}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=D0}
@@ -24,14 +25,14 @@ C {ipin.sym} -400 -150 0 0 {name=p6 lab=D3}
 C {ipin.sym} -400 -120 0 0 {name=p7 lab=D4}
 C {iopin.sym} -400 -90 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -60 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -100 100 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W="\{sqrt(FIX*CNOM/ceil(FIX*CNOM/1.8e-12)/2e-15)-0.15\}" L="\{sqrt(FIX*CNOM/ceil(FIX*CNOM/1.8e-12)/2e-15)-0.15\}" MF="\{ceil(FIX*CNOM/1.8e-12)\}"}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 100 0 0 {name=CF model=cap_mim_m3_1 spiceprefix=X W="\{(sqrt(0.5776+8e15*FIX*CNOM/ceil(FIX*CNOM/1.8e-12))-0.76)/4+0.025\}" L="\{(sqrt(0.5776+8e15*FIX*CNOM/ceil(FIX*CNOM/1.8e-12))-0.76)/4+0.025\}" MF="\{ceil(FIX*CNOM/1.8e-12)\}"}
 C {lab_pin.sym} -100 70 0 0 {name=l10 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} -100 130 0 0 {name=l11 sig_type=std_logic lab=BOT}
-T {fixed FIX*CNOM, split into ceil(FIX*CNOM/1.8p) copies} -40 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=CU0 model=cap_mim_m3_1 spiceprefix=X W="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" L="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" MF=1}
+T {fixed FIX*CNOM: ceil(FIX*CNOM/1.8p) equal squares} -40 80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=CU0 model=cap_mim_m3_1 spiceprefix=X W="\{(sqrt(0.5776+8e15*1*CNOM*0.65/31/ceil(1*CNOM*0.65/31/1.8e-12))-0.76)/4+0.025\}" L="\{(sqrt(0.5776+8e15*1*CNOM*0.65/31/ceil(1*CNOM*0.65/31/1.8e-12))-0.76)/4+0.025\}" MF="\{ceil(1*CNOM*0.65/31/1.8e-12)\}"}
 C {lab_pin.sym} 300 -130 0 0 {name=l12 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 300 -70 0 0 {name=l13 sig_type=std_logic lab=N0}
-T {bit 0: 1 LSB units} 360 -120 0 0 0.2 0.2 {}
+T {bit 0: 1 LSB, fewest squares <= 1.8 pF} 360 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN0 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*1*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 320 70 0 0 {name=l14 sig_type=std_logic lab=N0}
 C {lab_pin.sym} 280 100 0 0 {name=l15 sig_type=std_logic lab=D0}
@@ -55,10 +56,10 @@ C {lab_pin.sym} 320 520 0 0 {name=l26 sig_type=std_logic lab=D0_B}
 C {lab_pin.sym} 280 550 0 0 {name=l27 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 320 580 0 0 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 550 0 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -100 0 0 {name=CU1 model=cap_mim_m3_1 spiceprefix=X W="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" L="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" MF=2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -100 0 0 {name=CU1 model=cap_mim_m3_1 spiceprefix=X W="\{(sqrt(0.5776+8e15*2*CNOM*0.65/31/ceil(2*CNOM*0.65/31/1.8e-12))-0.76)/4+0.025\}" L="\{(sqrt(0.5776+8e15*2*CNOM*0.65/31/ceil(2*CNOM*0.65/31/1.8e-12))-0.76)/4+0.025\}" MF="\{ceil(2*CNOM*0.65/31/1.8e-12)\}"}
 C {lab_pin.sym} 750 -130 0 0 {name=l30 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 750 -70 0 0 {name=l31 sig_type=std_logic lab=N1}
-T {bit 1: 2 LSB units} 810 -120 0 0 0.2 0.2 {}
+T {bit 1: 2 LSB, fewest squares <= 1.8 pF} 810 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 100 0 0 {name=MN1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*2*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 770 70 0 0 {name=l32 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 730 100 0 0 {name=l33 sig_type=std_logic lab=D1}
@@ -82,10 +83,10 @@ C {lab_pin.sym} 770 520 0 0 {name=l44 sig_type=std_logic lab=D1_B}
 C {lab_pin.sym} 730 550 0 0 {name=l45 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 770 580 0 0 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 770 550 0 0 {name=l47 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CU2 model=cap_mim_m3_1 spiceprefix=X W="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" L="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" MF=4}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CU2 model=cap_mim_m3_1 spiceprefix=X W="\{(sqrt(0.5776+8e15*4*CNOM*0.65/31/ceil(4*CNOM*0.65/31/1.8e-12))-0.76)/4+0.025\}" L="\{(sqrt(0.5776+8e15*4*CNOM*0.65/31/ceil(4*CNOM*0.65/31/1.8e-12))-0.76)/4+0.025\}" MF="\{ceil(4*CNOM*0.65/31/1.8e-12)\}"}
 C {lab_pin.sym} 1200 -130 0 0 {name=l48 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1200 -70 0 0 {name=l49 sig_type=std_logic lab=N2}
-T {bit 2: 4 LSB units} 1260 -120 0 0 0.2 0.2 {}
+T {bit 2: 4 LSB, fewest squares <= 1.8 pF} 1260 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MN2 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*4*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 1220 70 0 0 {name=l50 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1180 100 0 0 {name=l51 sig_type=std_logic lab=D2}
@@ -109,10 +110,10 @@ C {lab_pin.sym} 1220 520 0 0 {name=l62 sig_type=std_logic lab=D2_B}
 C {lab_pin.sym} 1180 550 0 0 {name=l63 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1220 580 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 550 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -100 0 0 {name=CU3 model=cap_mim_m3_1 spiceprefix=X W="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" L="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" MF=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -100 0 0 {name=CU3 model=cap_mim_m3_1 spiceprefix=X W="\{(sqrt(0.5776+8e15*8*CNOM*0.65/31/ceil(8*CNOM*0.65/31/1.8e-12))-0.76)/4+0.025\}" L="\{(sqrt(0.5776+8e15*8*CNOM*0.65/31/ceil(8*CNOM*0.65/31/1.8e-12))-0.76)/4+0.025\}" MF="\{ceil(8*CNOM*0.65/31/1.8e-12)\}"}
 C {lab_pin.sym} 1650 -130 0 0 {name=l66 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1650 -70 0 0 {name=l67 sig_type=std_logic lab=N3}
-T {bit 3: 8 LSB units} 1710 -120 0 0 0.2 0.2 {}
+T {bit 3: 8 LSB, fewest squares <= 1.8 pF} 1710 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 100 0 0 {name=MN3 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*8*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 1670 70 0 0 {name=l68 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1630 100 0 0 {name=l69 sig_type=std_logic lab=D3}
@@ -136,10 +137,10 @@ C {lab_pin.sym} 1670 520 0 0 {name=l80 sig_type=std_logic lab=D3_B}
 C {lab_pin.sym} 1630 550 0 0 {name=l81 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 1670 580 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 550 0 0 {name=l83 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=CU4 model=cap_mim_m3_1 spiceprefix=X W="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" L="\{sqrt(CNOM*0.65/31/2e-15)-0.15\}" MF=16}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=CU4 model=cap_mim_m3_1 spiceprefix=X W="\{(sqrt(0.5776+8e15*16*CNOM*0.65/31/max(2,ceil(16*CNOM*0.65/31/1.8e-12)))-0.76)/4+0.025\}" L="\{(sqrt(0.5776+8e15*16*CNOM*0.65/31/max(2,ceil(16*CNOM*0.65/31/1.8e-12)))-0.76)/4+0.025\}" MF="\{max(2,ceil(16*CNOM*0.65/31/1.8e-12))\}"}
 C {lab_pin.sym} 2100 -130 0 0 {name=l84 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 2100 -70 0 0 {name=l85 sig_type=std_logic lab=N4}
-T {bit 4: 16 LSB units} 2160 -120 0 0 0.2 0.2 {}
+T {bit 4: 16 LSB, two squares of bit 3 (at least)} 2160 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=MN4 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*16*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 2120 70 0 0 {name=l86 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 2080 100 0 0 {name=l87 sig_type=std_logic lab=D4}
@@ -163,3 +164,34 @@ C {lab_pin.sym} 2120 520 0 0 {name=l98 sig_type=std_logic lab=D4_B}
 C {lab_pin.sym} 2080 550 0 0 {name=l99 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 2120 580 0 0 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 550 0 0 {name=l101 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 450 -20 0 0 {name=CW0
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 450 -50 0 0 {name=lw0a sig_type=std_logic lab=N0}
+C {lab_pin.sym} 450 10 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 900 -20 0 0 {name=CW1
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 900 -50 0 0 {name=lw1a sig_type=std_logic lab=N1}
+C {lab_pin.sym} 900 10 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1350 -20 0 0 {name=CW2
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 1350 -50 0 0 {name=lw2a sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1350 10 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1800 -20 0 0 {name=CW3
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 1800 -50 0 0 {name=lw3a sig_type=std_logic lab=N3}
+C {lab_pin.sym} 1800 10 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2250 -20 0 0 {name=CW4
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2250 -50 0 0 {name=lw4a sig_type=std_logic lab=N4}
+C {lab_pin.sym} 2250 10 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+T {CW0..CW4: wire load of each bit plate, 200 um (20 fF) by the ladder's one rule (spice/ladder.spice, review F8)} -400 -360 0 0 0.25 0.25 {}

@@ -98,9 +98,61 @@ models; the benches named are the project's.
 
 ## CI over its 60 minutes
 - **Seen:** `.ci/run` on a clean clone of the commit "Failure note on the time step" took 62 min 5 s on
-  8 cores (SIGNOFF OPEN, same figures as run1); the 5 ns step had brought it to 49.6 min, but was wrong.
-- **Cause:** 43 runs each simulate the 3.6 us calibration of the whole circuit with 1 ns steps (the cal
-  bench at 4 corners and 30 mismatch samples, noise and hd3 at 4 corners, power); 8 side by side take
-  about 11 min each, against 4 min alone.
-- **Fix:** not yet. Next: a resolved CAL edge with longer steps elsewhere (CAL synchronised to the bench
-  clock's falling edge, so no step lands near an asynchronous edge), and a shorter hd3 transient.
+  8 cores (SIGNOFF OPEN, same figures as run1); a rerun of the landed commit on another day took
+  122 min 15 s and failed on time-outs (review of the first cut, F2).
+- **Cause:** 43 runs each simulated the 3.6 us calibration of the whole circuit (the cal bench at 4 corners
+  and 30 mismatch samples, noise and hd3 at 4 corners, power), hd3 added a 40 us transient, and every
+  code of a 32-code sweep cost about 2 s of operating point (dynamic gmin stepping: the logic's flops have
+  no DC state) whatever its points.
+- **Fix:** only the cal and power benches calibrate by transient (power at tt alone); noise and hd3 force
+  the code whose edge lies nearest 1 MHz by their own 32-code sweep; one AC a code, 10 kHz to 2.5 MHz,
+  with KLU; a mismatch sample of the cal bench skips the sweep, whose one figure (cal_code's best code) is
+  judged at the corners; hd3 records 20 us (below). At tt alone (sim:cal in a clean work tree of the
+  first cut's circuit): cal 3 min 2 s, noise 1 min 38 s, power 2 min 28 s, hd3 5 min 1 s with three more
+  runs beside it; the figures are run1's (code 11, 62 clocks, edge 1.0099 MHz, noise 184.07 uVrms,
+  power 6.178 mW, HD3 -98.68 against -98.89 dBc from the 40 us record). The final CI time is in the README.
+
+## Bench clock with 1 ns edges: the logic's flops raced
+- **Seen:** with 1 ns clock edges (suggested by the tool notes for speed), the cal bench at tt gave code 11
+  in 62 clocks with a 1 ns largest step, but with 0.5 ns no DONE at all: the phase counter skipped states
+  and CMP_CLK stayed high for 9 clocks. The trim search alone on transistors (scratch deck, ideal CMP)
+  skipped from phase 11 to 14 with 1 ns steps and counted right with 0.5 and 0.25 ns.
+- **Cause:** a hold race in the gate netlist: with a slow clock edge the flops' internal clock phases
+  overlap longer than clock-to-Q plus the next state's logic, so a flop can take the new state of its
+  neighbours; which way it falls depended on the time step.
+- **Fix:** the bench clock keeps 0.2 ns edges (a buffered on-chip clock is faster still); RST_N and CAL,
+  which the logic synchronises, keep 1 ns edges half a period from the clock's. With 0.2 ns edges the
+  logic alone counts right at 1 and 0.5 ns, and the cal bench gives code 11 in 62 clocks at tt with 1 and
+  0.5 ns largest steps, and code 29 in 62 clocks at ss_cold.
+
+## HD3 record: the filter's ringing sat in a short record
+- **Seen:** the old record (sine from t = 0, 20 us settling, 4 periods) gave -98.89 dBc at tt. A 20 us
+  record with 2 periods after 10 us gave -103.0; one period ending at 10, 12.5, 15, 17.5, 20 us gave -72,
+  -82, -95, -106, -100 dBc.
+- **Cause:** a sine switched on at full amplitude excites the filter's high-Q poles near the edge, whose
+  ringing decays over about 3 us a time constant and leaks into the harmonic bins.
+- **Fix:** the sine's amplitude rises over its first period as a raised cosine (benches/dut.inc): one
+  period ending at 15, 17.5, 20 us gives -97.4, -98.3, -98.6 dBc. The bench takes the period from 15 to
+  20 us. A run at 0.1 Vpp (where a third-order term falls 40 dB) gives -121.6 dBc on the same period: the
+  record's floor is more than 20 dB under the figure.
+
+## Ladder rescaled for equal peaks: the lead cancelled by the resistor joints
+- **Seen:** with the 10 kOhm unit (review of the first cut, F3) and the lead MIM sized CL/n across an
+  n-unit string, ripple 0.82 dB and last peak +0.30 dB at tt (scratch AC of ladder and bias, codes 10 to
+  13); 0.74 dB with no wire loads at all.
+- **Cause:** each joint of a string carries capacitance to substrate, its 20 fF wire load and the units'
+  own 6.6 fF of poly over substrate (kit model), which delays the current into the virtual ground by
+  R_u*C_j*(n^2-1)/6, up to 6.3 ns for 12 units against the 4.2 ns lead.
+- **Fix:** the MIM across n units is CL/n + (CJ+CP)(n^2-1)/(6n) (spice/ladder.spice, rlead3..rlead12):
+  ripple 0.62 dB, last peak +0.04 dB (same scratch).
+
+## Trim banks: the largest step and the small banks at the cap corners
+- **Seen:** the first cut's banks (every bit of LSB cells, down to 2.3 um) gave ratio_c31 from 1.302 to
+  1.381 over the bank sizes in use (the kit's MIM model; review F5 quoted 1.30 and 1.39). With every part
+  one square, the bank bench gave a 2.70 % step at ss_cold and ff_hot on the 0.56 pF bridge.
+- **Cause:** area and perimeter move differently at the cap corners (perimeter term 0.19 fF/um at tt, 0.03
+  at cap low): parts with different perimeter per area lose their ratio, and a one-square bit 4 has less
+  than bits 0 to 3.
+- **Fix:** each part is the fewest squares of at most 1.8 pF, exact to the kit at tt, bit 4 two squares of
+  bit 3's size: ratio_c31 1.3327 to 1.3636 and steps up to 2.40 % for all ten sizes at the four corners;
+  the replica tracks the integrating banks within 0.06 % (bank bench).
