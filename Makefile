@@ -9,7 +9,7 @@ BENCHES := logic ota bank peaks cmp sensor startup startup_ota cal noise hd3 pow
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic layout benches table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout benches mismatch-slow block-crossings table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -39,6 +39,21 @@ benches: netlists logic layout
 	  signoff sim $(CONFIG) $$b --corner tt \
 	    $$(case " $(LONG) " in *" $$b "*) echo --samples 0;; esac); \
 	  test $$? -le 1 || exit 1; done
+
+# 30 mismatch samples of the calibration at the slow corners, where the trim range is nearest its ends
+# (review of the first cut, F7): outside CI, about half an hour on 8 cores; docs/mismatch.md keeps them
+mismatch-slow: netlists logic layout
+	@for c in ss_hot ss_cold; do echo "== cal, 30 samples at $$c"; \
+	  signoff sim $(CONFIG) cal --corner $$c --samples 30 --out build/mismatch_$$c \
+	    | tee build/mismatch_$$c.log || exit 1; done
+
+# each block's short bench at the crossings of benches/block_crossings.toml (issue 6, 3i): outside CI, two
+# runs side by side; docs/crossings.md keeps the table. A missed row ends the target non-zero after the table.
+BXOUT := build/sim_D_block_crossings
+block-crossings: netlists layout
+	@start=$$(date +%s); signoff run -j 2 --out $(BXOUT) benches/block_crossings.toml | tee $(BXOUT).log; \
+	  status=$${PIPESTATUS[0]}; echo "wall time: $$(( $$(date +%s) - start )) s"; \
+	  cat $(BXOUT)/spec/table.md; exit $$status
 
 table:
 	$(PYTHON) measure/table.py $(CONFIG)

@@ -1,47 +1,88 @@
-* ota: one op-amp fed from the bias cell (IB0) with int3's load at trim code 31; offset, A0, GBW, PM, tail VDS, power, wt_rc
+* ota: one op-amp fed from the bias cell (IB0) with int3's load at trim code 31; offset, A0, GBW, PM, the common-mode
+* loop's PM, tail VDS, power, wt_rc
 * DC: OUTP -> INN and OUTN -> INP through 1 GOhm (unity-gain follower for the operating point; no DC current flows
 *   into the gates), inputs at VCM;
 *   offset_mv = V(OUTP) - V(OUTN) there, the input-referred offset of this sample (Vout = A/(1+A) * Vos).
 * AC: the inputs are driven through 1 F, +-0.5 V about VCM, so the loop is open above 1 nHz (a 1 MH inductor in place
-*   of the 1 GOhm gave an ill-conditioned matrix above 1 MHz at some operating points); load per output
-*   18.2 pF to ground (int3's capacitor 14.7 pF at code 31 plus its bridge into int5, 3.5 pF, both into virtual
-*   grounds) and 15 kOhm to VCM (two 30 kOhm runits into the neighbours' virtual grounds).
+*   of the 1 GOhm gave an ill-conditioned matrix above 1 MHz at some operating points).
+* Load per output, int3's in spice/ladder.spice at code 31, built of the ladder's own kinds so that it follows the
+*   corner as there: its capacitors C3 + Cb13 + Cb53 = 11.43 pF * 1.35 * CSCALE/0.94 = 15.9 pF as one MIM (area term),
+*   and its resistors into the neighbours' virtual grounds, 3 and 7 runits (21 kOhm). The far ends go to a copy of VCM:
+*   into the bias cell's VCM (60 kOhm) the output's common mode fed MC2's gate back (a second, positive CM loop that
+*   the ladder's virtual grounds do not have) and lifted VCM by 28 mV.
 *   a0_db at 10 Hz; gbw_mhz where |OUTP-OUTN| = 1; pm_deg = 180 + phase there.
-* tail_vds_v: the input pair's tail (xdut.tail). power_uw: this ota's VDD current times vdd (IB comes from the bias cell).
+* Common-mode loop, broken at the CMFB sense node VCMS (xdut.vcms, RS1/RS2 into MC1's gate):
+*   beta = V(VCMS) / output CM, with the loop closed and a common-mode current driven into both outputs;
+*   A = output CM / V(VCMS) with VCMS held at AC through 1 F from an ideal source (its DC left to the loop);
+*   loop gain -A*beta: cm_a0_db at 10 kHz, cm_fu_mhz where it is 1, cm_pm_deg = 180 + its phase there.
+*   sense_lag_deg: beta's phase at cm_fu_mhz (the sense node's pole, RS1||RS2 into MC1's gate).
+* tail_vds_v: the input pair's tail (xdut.tail). power_uw: this ota's VDD current times vdd; bias_uw the bias cell's
+*   (all six outputs loaded), ib_ua its IB0.
 * wt_rc = omega_t * R_u * C_lead, tau = R_u * C_lead of the ladder's rlead1 (default CL) measured as the 45-degree
-*   point of its admittance at this corner; the ladder needs it within 10 % of its design point 0.88 at every corner (own row ota_wt_rc; review case 3).
+*   point of its admittance at this corner; the ladder needs it within 10 % of its design point at every corner and
+*   crossing (own row ota_wt_rc; review of the first cut, F1).
 *   cl_lead_ff: the C_lead that would give wt_rc = 1 here: C_lead = tau * G(1 kHz) of the branch, divided by wt_rc.
 .include spice/ladder.spice
 .option num_threads=1
+.param cload=15.9p
 VDD VDD 0 {vdd}
-XBIAS VDD 0 VDD IB0 IBX IBX IBX IBX IBX VCM bias
+VBM VDD VDDB 0
+XBIAS VDDB 0 VDD IB0 IBX IBX IBX IBX IBX VCM bias
 * the other five bias outputs into one dummy node near an ota's IB level
 VIBX IBX 0 0.7
 VMEAS VDD VDDO 0
-XDUT VDDO 0 INP INN OUTP OUTN VCM IB0 ota
+VIBM IB0 IBD 0
+XDUT VDDO 0 INP INN OUTP OUTN VCM IBD ota
 RFP OUTP INN 1e9
 RFN OUTN INP 1e9
 CIP INP IP 1
 CIN INN IN 1
 VIP IP VCM dc 0 ac 0.5
 VIN IN VCM dc 0 ac -0.5
-CLP OUTP 0 18.2p
-CLN OUTN 0 18.2p
-RLP OUTP VCM 15k
-RLN OUTN VCM 15k
+* int3's load
+EVB VCMB 0 VCM 0 1
+XCLP OUTP 0 sky130_fd_pr__cap_mim_m3_1 W={sqrt(cload/2f)} L={sqrt(cload/2f)} MF=1 m=1
+XCLN OUTN 0 sky130_fd_pr__cap_mim_m3_1 W={sqrt(cload/2f)} L={sqrt(cload/2f)} MF=1 m=1
+XL3P OUTP VCMB VSSL rstring3
+XL7P OUTP VCMB VSSL rstring7
+XL3N OUTN VCMB VSSL rstring3
+XL7N OUTN VCMB VSSL rstring7
+VSSL VSSL 0 0
+.subckt rstring3 A B VSS
+XR1 A m1 VSS runit
+XR2 m1 m2 VSS runit
+XR3 m2 B VSS runit
+.ends rstring3
+.subckt rstring7 A B VSS
+XR1 A m1 VSS runit
+XR2 m1 m2 VSS runit
+XR3 m2 m3 VSS runit
+XR4 m3 m4 VSS runit
+XR5 m4 m5 VSS runit
+XR6 m5 m6 VSS runit
+XR7 m6 B VSS runit
+.ends rstring7
+* common-mode probes: a current into both outputs; VCMS held at AC through CF (1e-18 F, open, until altered)
+ICMP 0 OUTP dc 0 ac 0
+ICMN 0 OUTN dc 0 ac 0
+CF xdut.vcms VFN 1e-18
+VF VFN 0 dc 0 ac 0
 * the ladder's phase-lead branch, driven alone about VCM
 VRA RA VCM dc 0 ac 1
 XRL RA RB 0 rlead1
 VRB RB VCM 0
-.save v(vdd) v(outp) v(outn) v(inp) v(inn) v(vcm) v(xdut.tail) i(vmeas) i(vrb)
+.save v(vdd) v(outp) v(outn) v(inp) v(inn) v(vcm) v(xdut.tail) v(xdut.vcms) i(vmeas) i(vbm) i(vibm) i(vrb)
 .control
 set num_threads=1
 op
 let offset_mv = (v(outp) - v(outn)) * 1000
 let tail_vds_v = v(xdut.tail)
 let power_uw = i(vmeas) * v(vdd) * 1e6
+let bias_uw = i(vbm) * v(vdd) * 1e6
+let ib_ua = i(vibm) * 1e6
 let ocm_err_mv = ((v(outp) + v(outn))/2 - v(vcm)) * 1000
-print offset_mv tail_vds_v power_uw ocm_err_mv
+print offset_mv tail_vds_v power_uw bias_uw ib_ua ocm_err_mv
+* -- differential loop --
 ac dec 100 1 1G
 let g = v(outp) - v(outn)
 let gdb = db(g)
@@ -60,5 +101,30 @@ let gy = real(y)
 meas ac g1k find gy at=1k
 let cl_lead_ff = tau_ns * 1e-9 * g1k / wt_rc * 1e15
 print a0_db gbw_mhz pm_deg tau_ns wt_rc cl_lead_ff
+* -- common-mode loop: beta with the loop closed --
+alter @vip[acmag] = 0
+alter @vin[acmag] = 0
+alter @icmp[acmag] = 1u
+alter @icmn[acmag] = 1u
+ac dec 50 10k 1G
+let beta = v(xdut.vcms) / ((v(outp) + v(outn)) / 2)
+set bplot = $curplot
+* -- A with VCMS held --
+alter @icmp[acmag] = 0
+alter @icmn[acmag] = 0
+alter @vf[acmag] = 1
+alter cf = 1
+ac dec 50 10k 1G
+let lg = -(v(outp) + v(outn)) / 2 / v(xdut.vcms) * {$bplot}.beta
+let lgdb = db(lg)
+let lgph = 180 * cph(lg) / pi
+let bph = 180 * cph({$bplot}.beta) / pi
+meas ac cm_a0_db find lgdb at=10k
+meas ac fcm when lgdb=0
+meas ac phcm find lgph at=fcm
+meas ac sense_lag_deg find bph at=fcm
+let cm_fu_mhz = fcm / 1e6
+let cm_pm_deg = 180 + phcm
+print cm_a0_db cm_fu_mhz cm_pm_deg sense_lag_deg
 .endc
 .end

@@ -245,7 +245,7 @@ proc rsnake {row inst l nx a b} {
 rsnake n xRS1 20.3 10 OUTP VCMS         ;# 10 strips of 20.3 um: L 200.0 as Magic extracts the bends
 rsnake n xRS2 20.3 10 OUTN VCMS
 set nstart $cursor(n)
-mos n xMC12 nfet_01v8_lvt 6 5 1 {- VCMS VCM VCM VCMS -} {CA CA CT CB CT CA CA} ;# MC1 MC2 as ABBA, dummies
+mos n xMC12 nfet_01v8_lvt 6 2.5 1 {- VCMS VCM VCM VCMS -} {CA CA CT CB CT CA CA} ;# MC1 MC2 (W 5 each) as ABBA, dummies
 lassign [fingers 6 IB CT VSS] g d;   mos n xMCT  nfet_01v8     6  4   1   $g $d   ;# CMFB tail
 lassign [fingers 2 IB IB VSS] g d;   mos n xMNB  nfet_01v8     2  4   1   $g $d   ;# IB diode
 lassign [fingers 8 IB TAIL VSS] g d; mos n xMT   nfet_01v8     8  5   1   $g $d   ;# tail
@@ -266,9 +266,11 @@ res n xRB8 res_high_po_0p35 20 G8 VBS
 mim n xCB8 22.21 D2 G8
 
 # ---------------- upper row: PMOS, then RZ and CC ----------------
-# 0 to 16 um, over RS1 and RS2, left free for MIMs from OUTP and OUTN to VCMS across them: their lines
-# (e.g. "mim p xCS1 4.5 OUTP VCMS") go here, and the offset goes.
-set cursor(p) 16.0
+# over RS1 and RS2: the MIMs across them, top plates on VCMS
+set cursor(p) 0.0
+mim p xCS1 6.91 VCMS OUTP
+mim p xCS2 6.91 VCMS OUTN
+set cursor(p) [expr {max($cursor(p), 16.0)}]
 set pstart $cursor(p)
 set YP [g [expr {$EDGET + 0.3 + 5 + 2*0.83}]]   ;# ring tops: the 5 um devices' rings 0.3 um off the bus side
 lassign [fingers 4 CA CA VDD] g d;  mos p xMC3 pfet_01v8_lvt 4 4.62 1.4 $g $d   ;# 4.62: 4.625 (W 18.5) falls off the 5 nm grid

@@ -63,13 +63,16 @@ def edge_hz(f, gain_db):
 
 
 def ripple_db(f, gain_db, edge):
-    """max - min of the gain from 10 kHz to the edge (endpoints interpolated)."""
+    """max - min of the gain from 10 kHz to the edge. The gain at the edge is the reference less 0.5 dB by the
+    edge's definition: a straight line between the grid points around it read up to 0.025 dB lower at 200
+    points a decade, where the gain bends just past the last peak."""
     if edge is None:
         return None
     f = np.asarray(f, float)
     g = np.asarray(gain_db, float)
+    ref = reference_db(f, gain_db)
     inside = (f > F_REF) & (f < edge)
-    vals = np.concatenate(([_interp_log(f, g, F_REF), _interp_log(f, g, edge)], g[inside]))
+    vals = np.concatenate(([ref, ref + EDGE_DB], g[inside]))
     return float(vals.max() - vals.min())
 
 

@@ -3,10 +3,12 @@
 * Params: CSCALE scales every capacitor's nominal value (set once so that the typical corner needs
 *         t0 ~ 0.94, between codes 11 and 12: design review R1, R6); CL = the phase-lead capacitance across
 *         ONE runit (tau = R_u*CL = 1/omega_t of the ota, design review R7).
-*         CL = 420 fF: R_u is 10 kOhm, so tau = R_u*CL = 4.2 ns, the first cut's 30 kOhm * 140 fF
-*         (its design point omega_t*tau = 0.88 is under 1 on purpose, docs/failures.md).
-*         CSCALE = 0.9711 puts the 1 MHz edge at code 11.45 (t0 = 0.94) with the ota and bias cells at tt
-*         (scratch AC of the ladder and bias at forced codes 10 to 13); the whole circuit is re-tuned last.
+*         CL = 415 fF: tau = R_u*CL = 4.15 ns, omega_t*tau = 0.90 at tt with the tracking bias and the
+*         extracted ota (ota bench); set by the last ripple peak over the corners and crossings (sweep and
+*         cal benches): with the schematic ota 460 fF collapsed code 0 at fast devices, 85 C, R and C high,
+*         and 386 fF gave 0.73 dB of ripple at tt; with the extracted ota 400 fF gave 0.82 dB at tt.
+*         CSCALE = 0.9536 (with the replica's bank, spice/colter_ladder.spice) puts the 1 MHz edge of the
+*         slow, hot corner and of the slow, cold one equally far inside the trim range (review F7).
 * Synthesis (node-scaled leapfrog, y_i = k_i * x_i, x the prototype's node voltages and R*branch currents):
 *   int1  tau1 s y1 = 2k1 Vin - y1 - (k1/k2) y2 + s b2 (k1/k3) y3
 *   int2  tau2 s y2 = (k2/k1) y1 - (k2/k3) y3
@@ -45,11 +47,11 @@
 * tau = R_u*CL net, for any n. MIM side from C = 2 fF/um^2 area plus
 * 0.19 fF/um perimeter at tt, 0.025 um edge loss: W = (sqrt(0.5776 + 8*C/1f) - 0.76)/4 + 0.025.
 * rlead1 is one unit with no joint: the ota bench measures tau = R_u*CL on it.
-.subckt rlead1 A B VSS CL=420f
+.subckt rlead1 A B VSS CL=415f
 XR1 A B VSS runit
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*CL)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*CL)-0.76)/4+0.025} MF=1 m=1
 .ends rlead1
-.subckt rlead3 A B VSS CL=420f CJ=20f CP=6.6f
+.subckt rlead3 A B VSS CL=415f CJ=20f CP=6.6f
 .param cm={CL/3+(CJ+CP)*8/18}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -58,7 +60,7 @@ CJ1 m1 VSS {CJ}
 CJ2 m2 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead3
-.subckt rlead4 A B VSS CL=420f CJ=20f CP=6.6f
+.subckt rlead4 A B VSS CL=415f CJ=20f CP=6.6f
 .param cm={CL/4+(CJ+CP)*15/24}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -69,7 +71,7 @@ CJ2 m2 VSS {CJ}
 CJ3 m3 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead4
-.subckt rlead6 A B VSS CL=420f CJ=20f CP=6.6f
+.subckt rlead6 A B VSS CL=415f CJ=20f CP=6.6f
 .param cm={CL/6+(CJ+CP)*35/36}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -84,7 +86,7 @@ CJ4 m4 VSS {CJ}
 CJ5 m5 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead6
-.subckt rlead7 A B VSS CL=420f CJ=20f CP=6.6f
+.subckt rlead7 A B VSS CL=415f CJ=20f CP=6.6f
 .param cm={CL/7+(CJ+CP)*48/42}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -101,7 +103,7 @@ CJ5 m5 VSS {CJ}
 CJ6 m6 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead7
-.subckt rlead9 A B VSS CL=420f CJ=20f CP=6.6f
+.subckt rlead9 A B VSS CL=415f CJ=20f CP=6.6f
 .param cm={CL/9+(CJ+CP)*80/54}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -122,7 +124,7 @@ CJ7 m7 VSS {CJ}
 CJ8 m8 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead9
-.subckt rlead12 A B VSS CL=420f CJ=20f CP=6.6f
+.subckt rlead12 A B VSS CL=415f CJ=20f CP=6.6f
 .param cm={CL/12+(CJ+CP)*143/72}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -150,7 +152,7 @@ CJ11 m11 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead12
 
-.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 CSCALE=0.9711 CL=420f
+.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 CSCALE=0.9536 CL=415f
 .param k0=CSCALE/0.94 cwi=20f cwo=50f
 
 * ---- wire loads between integrators and blocks (CWO) ----

@@ -19,16 +19,27 @@ XR12 m11 B VSS runit
 
 * CNOM_REP: set at tt with the ladder's CSCALE so that the replica crosses zero after 400 ns half an LSB
 * above the code whose filter edge is 1 MHz (design review R6)
-.subckt sensor VDD VSS REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP SENSE_EN CNOM_REP=3.534p
+.subckt sensor VDD VSS REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP SENSE_EN CNOM_REP=3.4597p
 
-* control: RESETB, and VCMSW = RESET and SENSE_EN (minimum-size gates). Idle, RESET stays high with the
-* op-amp off: closed VCM switches would let the leakage into the replica lift the unbuffered VCM (13 mV at
-* ff_hot, review of the first cut F10), so they open with SENSE_EN low.
-XIP RESETB RESET VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XIN RESETB RESET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XNP1 NVCM RESET VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* control: RESET and CMP_CLK buffered (RESETI, RESETB, CKI). Straight from the logic's minimum flops, their
+* slow edges into the switches' and comparator's gates moved the search's decisions by about 7 mV at the
+* fast and slow corners (code errors -2 and +2, docs/failures.md).
+XB1P RB0 RESET VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XB1N RB0 RESET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XB2P RESETI RB0 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
+XB2N RESETI RB0 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+XIP RESETB RESETI VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
+XIN RESETB RESETI VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+XC1P CK0 CMP_CLK VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XC1N CK0 CMP_CLK VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XC2P CKI CK0 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
+XC2N CKI CK0 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15
+* VCMSW = RESET and SENSE_EN (minimum-size gates). Idle, RESET stays high with the op-amp off: closed VCM
+* switches would let the leakage into the replica lift the unbuffered VCM (13 mV at ff_hot, review of the
+* first cut F10), so they open with SENSE_EN low.
+XNP1 NVCM RESETI VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XNP2 NVCM SENSE_EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XNN1 NVCM RESET nv VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XNN1 NVCM RESETI nv VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 XNN2 nv SENSE_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 XVP VCMSW NVCM VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XVN VCMSW NVCM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
@@ -55,10 +66,10 @@ XCN CTN B R0 R1 R2 R3 R4 VDD VSS trimbank CNOM={CNOM_REP} FIX=0.6895161
 * reset: the op-amp in unity gain, the tops precharged to REFN / REFP (-0.8 V across the pair). The
 * op-amp's input offset is not stored: at T = R_rep*C_rep the tops differ by it, and it adds to the
 * comparator's (review of the first cut F4).
-XSFP OP A RESET VDD VSS tgate WN=20 WP=20       $ carries the precharge: 6 ns at ss_cold, code 31 (4 um: 31)
-XSFN ON B RESET VDD VSS tgate WN=20 WP=20
-XSPP CTP REFN RESET VDD VSS tgate WN=10 WP=10   $ Ron*C_rep <= 7 ns at ss_cold, code 31 (R3)
-XSPN CTN REFP RESET VDD VSS tgate WN=10 WP=10
+XSFP OP A RESETI VDD VSS tgate WN=20 WP=20       $ carries the precharge: 6 ns at ss_cold, code 31 (4 um: 31)
+XSFN ON B RESETI VDD VSS tgate WN=20 WP=20
+XSPP CTP REFN RESETI VDD VSS tgate WN=10 WP=10   $ Ron*C_rep <= 7 ns at ss_cold, code 31 (R3)
+XSPN CTN REFP RESETI VDD VSS tgate WN=10 WP=10
 
 * integrate: the tops to the outputs; CTP-CTN ramps from -0.8 V and crosses zero at T = R_rep*C_rep
 XSOP CTP OP RESETB VDD VSS tgate WN=20 WP=20    $ 3.3 uA: < 1 mV of I*Ron, unseen at CTP
@@ -66,7 +77,7 @@ XSON CTN ON RESETB VDD VSS tgate WN=20 WP=20
 
 * decision at CMP_CLK's rise, T = 400 ns: CMP = 1 when CTP > CTN, RC too small, keep the bit. Read at the
 * tops, not at the outputs, so the output switches' I*Ron is not seen.
-XCMP VDD VSS CMP_CLK CTP CTN CMP strongarm
+XCMP VDD VSS CKI CTP CTN CMP strongarm
 
 * estimated wire loads (the ladder's rule: 0.1 fF/um, 200 um for a net inside one block)
 CWA A VSS 20f

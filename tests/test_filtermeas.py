@@ -140,3 +140,25 @@ def test_collapsed_code_is_dropped_by_name():
 def test_no_edge_no_last_peak():
     f = lc.sweep()
     assert fm.last_peak_db(f, np.zeros_like(f)) is None
+
+
+def test_sweep_post_on_prototype_codes(tmp_path, capsys):
+    # the sweep bench's records (measure/sweep_post.py): 32 codes of the prototype, the edge scaled as 1/t(c)
+    # about 1 MHz at code 12.5, and code 12 with a collapsed last peak: it is dropped and 13 is chosen
+    import sweep_post
+    lo = np.logspace(4, math.log10(3e5), 16)
+    hi = np.logspace(math.log10(3e5), math.log10(3e6), 201)
+    t = lambda c: 0.70 + c * 0.65 / 31
+    for c in range(32):
+        scale = t(12.5) / t(c)
+        droop = -0.75 if c == 12 else 0.0
+        for name, f in (("lo", lo), ("hi", hi)):
+            np.savetxt(tmp_path / f"sweep_{name}_{c}.dat", np.column_stack((f, drooped(f, droop, scale))))
+    sweep_post.main(str(tmp_path))
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert int(out["best_code"]) == 13
+    assert float(out["edge_mhz"]) == pytest.approx(t(12.5) / t(13), rel=1e-3)
+    assert float(out["last_peak_db"]) == pytest.approx(0.0, abs=0.01)
+    assert float(out["ripple_db"]) == pytest.approx(0.5, abs=0.01)
+    # 1 MHz lies between the kept codes 13 and 14 only if 12 is dropped: 11 and 13 are not neighbours
+    assert "code_1mhz" not in out

@@ -5,22 +5,23 @@ V {}
 S {}
 E {}
 T {bias: constant-gm (beta-multiplier) reference, start-up, cascoded PMOS mirrors IB0..IB5 (10 uA each, sourced), VCM = VDD/2} -400 -1100 0 0 0.3 0.3 {}
-T {Core: M1 (diode) against M2A..D (K = 4, four copies of M1) with R_b in M2's source: gm(M1) = 2(1 - 1/sqrt K)/R_b = 1/R_b.} -400 -1060 0 0 0.25 0.25 {}
-T {R_b = two res_high_po_1p41 segments of the runit's length (L 129.06, 30 k each) in parallel = 15 kOhm: same width, heads and} -400 -1035 0 0 0.25 0.25 {}
-T {material as the filter's R_u, so the op-amps' gm/Cc (omega_t) follows 1/(R_u*C) over process and temperature.} -400 -1010 0 0 0.25 0.25 {}
-T {All mirror PMOS are pfet_01v8_lvt: the standard pfet needs VSG = 1.31 V at 10 uA (W 16, L 2, ss, -40 C), no room for a cascode at 1.62 V.} -400 -985 0 0 0.25 0.25 {}
-T {Wide-swing cascodes: M6 (W/L 1/3.2 of the mirror) sets VBPC so every mirror device sits at VDS ~ 0.5 to 0.6 V; the core's own PMOS} -400 -960 0 0 0.25 0.25 {}
-T {are cascoded the same way (M4C feeds back to VBP), so core and outputs run at equal VDS and the core's current is copied 1:1.} -400 -935 0 0 0.25 0.25 {}
-T {IB5 (replica op-amp) is gated by EN5: 0 pulls its cascode gate G5 to VDD and shunts IB5 to VSS (LVT off-leakage 0.22 uA at ff 85 C).} -400 -910 0 0 0.25 0.25 {}
-T {Figures (scratch decks: sky130 continuous models, outputs into diode nfet_01v8_lvt W 4 L 1 or forced 0.5..1.0 V):} -400 -870 0 0 0.25 0.25 {}
-T {  IB at tt 1.8 V 27 C: 10.09 uA from 0.5 to 1.0 V (10.08 at 1.1 V); into the diode load 10.09 uA at 0.61 V.} -400 -845 0 0 0.25 0.25 {}
-T {  ss_cold 1.62 V -40 C: 9.82 uA at 0.5 V, 9.81 at 1.0 V (diode load: 0.66 V); ss_hot 1.62 V 85 C: 9.79 / 9.77 uA; ff_hot 1.98 V 85 C: 16.7 uA} -400 -820 0 0 0.25 0.25 {}
-T {  (constant gm: I ~ 1/(mu Cox R_b^2) rises where mobility and R fall; gm*R_b is what is held).} -400 -795 0 0 0.25 0.25 {}
-T {  VCM = 0.900 V at tt (0.810 at 1.62 V), divider 7.5 uA, 9.9 pF MIM. Supply power, outputs loaded: 179 uW at tt (budget 400), 321 uW ff_hot.} -400 -770 0 0 0.25 0.25 {}
-T {  Start-up: VDD ramped from 0 V with uic (1 us and 100 us ramps; tt, ss_cold, ff_hot): every IB reaches its value; without MS3/MS4 it stays at 7 pA.} -400 -745 0 0 0.25 0.25 {}
-T {  EN5 = 0: IB5 < 1 pA into its diode load, the other five unchanged.} -400 -720 0 0 0.25 0.25 {}
-T {  Mismatch (tt_mm, 60 seeds): sigma(IB)/IB = 1.64% for each output (core M3/M4 ratio dominates, amplified ~3x by the loop);} -400 -695 0 0 0.25 0.25 {}
-T {  output-to-output sigma 0.30%; VCM sigma 0.4 mV. With mirrors W 16 L 2 it was 5.3%: hence L = 8.} -400 -670 0 0 0.25 0.25 {}
+T {Core: M1 (diode, cascoded by M1C) against M21..M24 (K = 4 copies) with R_b in their sources. M1 is the ota's input device} -400 -1060 0 0 0.25 0.25 {}
+T {(nfet_01v8_lvt, L 1, 5 um fingers) at the input pair's current density, so both sit at one inversion level (moderate, gm/ID ~ 20/V):} -400 -1035 0 0 0.25 0.25 {}
+T {gm*R_b of the pair is held over process and temperature (ln K / n in weak inversion, 2(1 - 1/sqrt K) in strong: at K = 4 the two} -400 -1010 0 0 0.25 0.25 {}
+T {lie within 7 %), and R_b is of the filter's unit kind, so omega_t ~ gm1/Cc follows 1/(R_u*C) (review of the first cut, F1).} -400 -985 0 0 0.25 0.25 {}
+T {The first cut's L 8 core sat in strong inversion against a moderate-inversion pair: omega_t*R_u*C_lead spread 0.68 to 1.05.} -400 -960 0 0 0.25 0.25 {}
+T {K = 4 tracks best (K = 6, 8 spread 2 % more over the crossings) at the cost of mismatch: hence the core at 21 uA, twice an output.} -400 -935 0 0 0.25 0.25 {}
+T {NMOS cascodes M1C/M2C hold M1 and M2 at VDS 0.16 to 0.28 V from VBNC: at L 1 M2's DIBL alone moved IB 15 % from 1.62 to 1.98 V.} -400 -910 0 0 0.25 0.25 {}
+T {All mirror PMOS are pfet_01v8_lvt: the standard pfet needs VSG = 1.31 V at 10 uA (W 16, L 2, ss, -40 C), no room for a cascode at 1.62 V.} -400 -885 0 0 0.25 0.25 {}
+T {Wide-swing cascodes: M6 sets VBPC so every mirror device sits at VDS ~ 0.5 V; the core PMOS are cascoded the same way (M4C to VBP).} -400 -860 0 0 0.25 0.25 {}
+T {IB5 (replica op-amp) is gated by EN5: 0 pulls its cascode gate G5 to VDD and shunts IB5 to VSS (LVT off-leakage 0.22 uA at ff 85 C).} -400 -835 0 0 0.25 0.25 {}
+T {Figures (signoff sim signoff/ladder.toml ota, and signoff/crossings.toml ota, int3's load; scratch decks for start-up and EN5):} -400 -810 0 0 0.25 0.25 {}
+T {  IB 10.47 uA tt, 11.16 ss_cold, 10.07 ss_hot, 13.69 ff_hot; 7.93 to 13.96 over the eight crossings; 1.62 to 1.98 V moves it 0.3 %.} -400 -785 0 0 0.25 0.25 {}
+T {  omega_t*R_u*C_lead with CL 420 fF: 0.945 tt, 0.870 ss_cold, 0.999 ss_hot, 0.916 ff_hot; 0.870 to 1.043 over the crossings.} -400 -760 0 0 0.25 0.25 {}
+T {  Mismatch (tt, 30 samples): IB sigma 1.74 %; omega_t*R_u*C_lead sigma 3.2 % (the ota's own tail mirror included).} -400 -735 0 0 0.25 0.25 {}
+T {  Supply power 265 uW at tt with one ota and five dummy loads (the first cut's 179 uW); VCM 0.900 V (0.810 at 1.62 V).} -400 -710 0 0 0.25 0.25 {}
+T {  Start-up: VDD ramped from 0 V in 1, 10 and 100 us (uic): IB reaches its value at the four corners and seven crossings, X under} -400 -685 0 0 0.25 0.25 {}
+T {  15 mV; with MS3 to VBN the cascoded core stayed off at ss_cold (VBNC 0.29 V, IB 15 pA). EN5 = 0: IB5 under 0.3 pA.} -400 -660 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=EN5}
@@ -31,245 +32,281 @@ C {opin.sym} -400 -420 0 0 {name=p7 lab=IB3}
 C {opin.sym} -400 -390 0 0 {name=p8 lab=IB4}
 C {opin.sym} -400 -360 0 0 {name=p9 lab=IB5}
 C {opin.sym} -400 -330 0 0 {name=p10 lab=VCM}
-T {--- core NMOS: L 8 for matching and low lambda; W 5.6 sets I = 10 uA at tt with R_b = 15 k} 0 -600 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X L=8 W=5.6 nf=1 mult=1}
-C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} -20 -400 0 0 {name=l2 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=VSS}
+T {--- core NMOS: the input pair's device (nfet_01v8_lvt L 1, 5 um fingers) at its current density, 0.42 uA/um} 0 -640 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X L=1 W=50 nf=10 mult=1}
+C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 20 -370 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {M1: diode, LVT so VBN = 0.77 V (tt)} 40 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -400 0 0 {name=M2A model=nfet_01v8_lvt spiceprefix=X L=8 W=5.6 nf=1 mult=1}
-C {lab_pin.sym} 320 -430 0 0 {name=l5 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 280 -400 0 0 {name=l6 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 320 -370 0 0 {name=l7 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 320 -400 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {M2A..D: K = 4 unit copies of M1 (separate instances: each draws its own mismatch)} 340 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=M2B model=nfet_01v8_lvt spiceprefix=X L=8 W=5.6 nf=1 mult=1}
-C {lab_pin.sym} 620 -430 0 0 {name=l9 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 580 -400 0 0 {name=l10 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 620 -370 0 0 {name=l11 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 620 -400 0 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=M2C model=nfet_01v8_lvt spiceprefix=X L=8 W=5.6 nf=1 mult=1}
-C {lab_pin.sym} 920 -430 0 0 {name=l13 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 880 -400 0 0 {name=l14 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 920 -370 0 0 {name=l15 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 920 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=M2D model=nfet_01v8_lvt spiceprefix=X L=8 W=5.6 nf=1 mult=1}
-C {lab_pin.sym} 1220 -430 0 0 {name=l17 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1180 -400 0 0 {name=l18 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1220 -370 0 0 {name=l19 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 1220 -400 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1500 -400 0 0 {name=RB1 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 -430 0 0 {name=l21 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 1500 -370 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 -400 0 0 {name=l23 sig_type=std_logic lab=VSS}
-T {R_b: two runit-length segments in parallel = 15 k (I*R_b = 0.15 V)} 1540 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_1p41.sym} 1800 -400 0 0 {name=RB2 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 -430 0 0 {name=l24 sig_type=std_logic lab=SR}
-C {lab_pin.sym} 1800 -370 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1780 -400 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {--- core PMOS and cascode bias: L 8, W 16 (gm/I ~ 5/V, 128 um^2: the core's ratio error is multiplied ~3x into I)} 0 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 model=pfet_01v8_lvt spiceprefix=X L=8 W=16 nf=1 mult=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l28 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 30 0 0 {name=l29 sig_type=std_logic lab=A3}
-C {lab_pin.sym} 20 0 0 0 {name=l30 sig_type=std_logic lab=VDD}
+T {M1: W 50 nf 10 at 21 uA = the pair's 25 uA in W 60 nf 12} 40 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -550 0 0 {name=M1C model=nfet_01v8_lvt spiceprefix=X L=0.5 W=24 nf=4 mult=1}
+C {lab_pin.sym} 20 -580 0 0 {name=l5 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 20 -520 0 0 {name=l6 sig_type=std_logic lab=N1}
+C {lab_pin.sym} -20 -550 0 0 {name=l7 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 20 -550 0 0 {name=l8 sig_type=std_logic lab=VSS}
+T {M1C: cascode, VBN taken at its drain; VDS(M1) 0.16 to 0.28 V} 40 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -400 0 0 {name=M21 model=nfet_01v8_lvt spiceprefix=X L=1 W=50 nf=10 mult=1}
+C {lab_pin.sym} 320 -430 0 0 {name=l9 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 320 -370 0 0 {name=l10 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 280 -400 0 0 {name=l11 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 320 -400 0 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -400 0 0 {name=M22 model=nfet_01v8_lvt spiceprefix=X L=1 W=50 nf=10 mult=1}
+C {lab_pin.sym} 620 -430 0 0 {name=l13 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 620 -370 0 0 {name=l14 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 580 -400 0 0 {name=l15 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -400 0 0 {name=M23 model=nfet_01v8_lvt spiceprefix=X L=1 W=50 nf=10 mult=1}
+C {lab_pin.sym} 920 -430 0 0 {name=l17 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 920 -370 0 0 {name=l18 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 880 -400 0 0 {name=l19 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 920 -400 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -400 0 0 {name=M24 model=nfet_01v8_lvt spiceprefix=X L=1 W=50 nf=10 mult=1}
+C {lab_pin.sym} 1220 -430 0 0 {name=l21 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 1220 -370 0 0 {name=l22 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 1180 -400 0 0 {name=l23 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1220 -400 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {M21..M24: K = 4 copies of M1 (separate instances: each draws its own mismatch)} 340 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -550 0 0 {name=M2C model=nfet_01v8_lvt spiceprefix=X L=0.5 W=96 nf=16 mult=1}
+C {lab_pin.sym} 320 -580 0 0 {name=l25 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 320 -520 0 0 {name=l26 sig_type=std_logic lab=N2}
+C {lab_pin.sym} 280 -550 0 0 {name=l27 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 320 -550 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {M2C: cascode; without it DIBL at L 1 moved IB 15 % from 1.62 to 1.98 V} 340 -570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1500 -400 0 0 {name=RB1 L=42.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1500 -430 0 0 {name=l29 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 1500 -370 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 -400 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1650 -400 0 0 {name=RB2 L=42.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1650 -430 0 0 {name=l32 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 1650 -370 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1630 -400 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1800 -400 0 0 {name=RB3 L=42.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 -430 0 0 {name=l35 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 1800 -370 0 0 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 -400 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1950 -400 0 0 {name=RB4 L=42.34 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 1950 -430 0 0 {name=l38 sig_type=std_logic lab=SR}
+C {lab_pin.sym} 1950 -370 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1930 -400 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {R_b: four runit-length segments (L 42.34) in parallel = 2.5 k (I*R_b = 53 mV)} 1540 -440 0 0 0.2 0.2 {}
+T {--- core PMOS and cascode bias: L 8, W 32 (21 uA: twice each output, so one output device is half the core's)} 0 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M3 model=pfet_01v8_lvt spiceprefix=X L=8 W=32 nf=2 mult=1}
+C {lab_pin.sym} 20 -30 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 30 0 0 {name=l42 sig_type=std_logic lab=A3}
+C {lab_pin.sym} -20 0 0 0 {name=l43 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 0 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {M3: feeds M1} 40 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=M3C model=pfet_01v8_lvt spiceprefix=X L=0.5 W=16 nf=1 mult=1}
-C {lab_pin.sym} 20 120 0 0 {name=l31 sig_type=std_logic lab=A3}
-C {lab_pin.sym} -20 150 0 0 {name=l32 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 20 180 0 0 {name=l33 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 20 150 0 0 {name=l34 sig_type=std_logic lab=VDD}
-T {cascode: L 0.5, W 16 (small VSG, VDS drop 0.2 V)} 40 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X L=8 W=16 nf=1 mult=1}
-C {lab_pin.sym} 320 -30 0 0 {name=l35 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 0 0 0 {name=l36 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 320 30 0 0 {name=l37 sig_type=std_logic lab=A4}
-C {lab_pin.sym} 320 0 0 0 {name=l38 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=M3C model=pfet_01v8_lvt spiceprefix=X L=0.5 W=32 nf=2 mult=1}
+C {lab_pin.sym} 20 120 0 0 {name=l45 sig_type=std_logic lab=A3}
+C {lab_pin.sym} 20 180 0 0 {name=l46 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} -20 150 0 0 {name=l47 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 20 150 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {cascode: L 0.5 (small VSG)} 40 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M4 model=pfet_01v8_lvt spiceprefix=X L=8 W=32 nf=2 mult=1}
+C {lab_pin.sym} 320 -30 0 0 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 30 0 0 {name=l50 sig_type=std_logic lab=A4}
+C {lab_pin.sym} 280 0 0 0 {name=l51 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 320 0 0 0 {name=l52 sig_type=std_logic lab=VDD}
 T {M4: VBP taken at its cascode's drain} 340 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 150 0 0 {name=M4C model=pfet_01v8_lvt spiceprefix=X L=0.5 W=16 nf=1 mult=1}
-C {lab_pin.sym} 320 120 0 0 {name=l39 sig_type=std_logic lab=A4}
-C {lab_pin.sym} 280 150 0 0 {name=l40 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 320 180 0 0 {name=l41 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 320 150 0 0 {name=l42 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 150 0 0 {name=M5 model=nfet_01v8_lvt spiceprefix=X L=8 W=5.6 nf=1 mult=1}
-C {lab_pin.sym} 620 120 0 0 {name=l43 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 580 150 0 0 {name=l44 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 620 180 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 150 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {M5: copy of M1, 10 uA into M6} 640 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X L=8 W=5 nf=1 mult=1}
-C {lab_pin.sym} 620 -30 0 0 {name=l47 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l48 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 620 30 0 0 {name=l49 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 620 0 0 0 {name=l50 sig_type=std_logic lab=VDD}
-T {M6: W 5 (1/3.2 of 16): VBPC = 0.57 V at tt; mirror VDS 0.63 V tt, 0.49 V ss_cold} 640 -20 0 0 0.2 0.2 {}
-T {--- start-up: X high while VBN = 0 turns MS3 (VBP -> VBN) and MS4 (VBPC -> VSS) on; once M1 runs MS2 pulls X to 22 mV} 900 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MS1 model=pfet_01v8 spiceprefix=X L=8 W=0.42 nf=1 mult=1}
-C {lab_pin.sym} 920 -30 0 0 {name=l51 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 0 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 30 0 0 {name=l53 sig_type=std_logic lab=X}
-C {lab_pin.sym} 920 0 0 0 {name=l54 sig_type=std_logic lab=VDD}
-T {MS1: weak pull-up, ~0.3 uA (L 8: L 20 fails the ss model's check)} 940 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 150 0 0 {name=MS2 model=nfet_01v8_lvt spiceprefix=X L=1 W=1 nf=1 mult=1}
-C {lab_pin.sym} 920 120 0 0 {name=l55 sig_type=std_logic lab=X}
-C {lab_pin.sym} 880 150 0 0 {name=l56 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 920 180 0 0 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 150 0 0 {name=l58 sig_type=std_logic lab=VSS}
-T {MS2: LVT, so VBN alone overpowers MS1 at ss_cold} 940 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MS3 model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
-C {lab_pin.sym} 1220 -30 0 0 {name=l59 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1180 0 0 0 {name=l60 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l61 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1220 0 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {MS3: standard Vt, VGS < 0 when running: off} 1240 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 150 0 0 {name=MS4 model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
-C {lab_pin.sym} 1220 120 0 0 {name=l63 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 1180 150 0 0 {name=l64 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1220 180 0 0 {name=l65 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 150 0 0 {name=l66 sig_type=std_logic lab=VSS}
-T {MS4: opens the cascodes from the zero state} 1240 130 0 0 0.2 0.2 {}
-T {--- outputs: mirror MOk = M4 (L 8 W 16), cascode MCk = M4C; output-to-output sigma 0.30%} 0 300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 150 0 0 {name=M4C model=pfet_01v8_lvt spiceprefix=X L=0.5 W=32 nf=2 mult=1}
+C {lab_pin.sym} 320 120 0 0 {name=l53 sig_type=std_logic lab=A4}
+C {lab_pin.sym} 320 180 0 0 {name=l54 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 280 150 0 0 {name=l55 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 320 150 0 0 {name=l56 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 150 0 0 {name=M5 model=nfet_01v8_lvt spiceprefix=X L=1 W=50 nf=10 mult=1}
+C {lab_pin.sym} 620 120 0 0 {name=l57 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 620 180 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 150 0 0 {name=l59 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 620 150 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {M5: copy of M1, 21 uA into M6} 640 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=M6 model=pfet_01v8_lvt spiceprefix=X L=8 W=10 nf=1 mult=1}
+C {lab_pin.sym} 620 -30 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 30 0 0 {name=l62 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 580 0 0 0 {name=l63 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 620 0 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {M6: W 10 (1/3.2 of 32): VBPC = VDD - 1.2 V; mirror VDS ~ 0.5 V} 640 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MOB model=pfet_01v8_lvt spiceprefix=X L=8 W=16 nf=1 mult=1}
+C {lab_pin.sym} 920 -30 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 30 0 0 {name=l66 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 880 0 0 0 {name=l67 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 920 0 0 0 {name=l68 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 150 0 0 {name=MCB model=pfet_01v8_lvt spiceprefix=X L=0.5 W=16 nf=1 mult=1}
+C {lab_pin.sym} 920 120 0 0 {name=l69 sig_type=std_logic lab=OB}
+C {lab_pin.sym} 920 180 0 0 {name=l70 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 880 150 0 0 {name=l71 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 920 150 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 150 0 0 {name=MNBC model=nfet_01v8_lvt spiceprefix=X L=2 W=2 nf=1 mult=1}
+C {lab_pin.sym} 1220 120 0 0 {name=l73 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1220 180 0 0 {name=l74 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 150 0 0 {name=l75 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1220 150 0 0 {name=l76 sig_type=std_logic lab=VSS}
+T {MOB/MCB 10 uA into MNBC (LVT W 2 L 2): VBNC 0.70 to 0.83 V, the NMOS cascodes' gate} 940 -20 0 0 0.2 0.2 {}
+T {--- start-up: X high while VBN = 0 turns MS3 (VBP -> VBNC) and MS4 (VBPC -> VSS) on; once M1 runs MS2 pulls X under 15 mV} 1500 -200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MS1 model=pfet_01v8 spiceprefix=X L=8 W=0.42 nf=1 mult=1}
+C {lab_pin.sym} 1520 -30 0 0 {name=l77 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 30 0 0 {name=l78 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1480 0 0 0 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 0 0 0 {name=l80 sig_type=std_logic lab=VDD}
+T {MS1: weak pull-up, ~0.3 uA (L 8: L 20 fails the ss model's check)} 1540 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 150 0 0 {name=MS2 model=nfet_01v8_lvt spiceprefix=X L=1 W=20 nf=4 mult=1}
+C {lab_pin.sym} 1520 120 0 0 {name=l81 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1520 180 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1480 150 0 0 {name=l83 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1520 150 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {MS2: W 20 (VBN is now 0.45 V, moderate inversion): at W 4 MS1 won at ff -40 C 1.98 V and X fed the core} 1540 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MS3 model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
+C {lab_pin.sym} 1820 -30 0 0 {name=l85 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1820 30 0 0 {name=l86 sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 1780 0 0 0 {name=l87 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1820 0 0 0 {name=l88 sig_type=std_logic lab=VSS}
+T {MS3: VBP -> VBNC starts the PMOS and the NMOS cascodes' gate (to VBN, ss_cold stayed off); VGS < 0 when running} 1840 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 150 0 0 {name=MS4 model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
+C {lab_pin.sym} 1820 120 0 0 {name=l89 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1820 180 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1780 150 0 0 {name=l91 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1820 150 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {MS4: opens the PMOS cascodes (and so MCB, VBNC) from the zero state} 1840 130 0 0 0.2 0.2 {}
+T {--- outputs: mirror MOk (L 8 W 16, half of M3/M4), cascode MCk (L 0.5 W 16)} 0 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MO0 model=pfet_01v8_lvt spiceprefix=X L=8 W=16 nf=1 mult=1}
-C {lab_pin.sym} 20 470 0 0 {name=l67 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 500 0 0 {name=l68 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 20 530 0 0 {name=l69 sig_type=std_logic lab=O0}
-C {lab_pin.sym} 20 500 0 0 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 470 0 0 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 530 0 0 {name=l94 sig_type=std_logic lab=O0}
+C {lab_pin.sym} -20 500 0 0 {name=l95 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 20 500 0 0 {name=l96 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 650 0 0 {name=MC0 model=pfet_01v8_lvt spiceprefix=X L=0.5 W=16 nf=1 mult=1}
-C {lab_pin.sym} 20 620 0 0 {name=l71 sig_type=std_logic lab=O0}
-C {lab_pin.sym} -20 650 0 0 {name=l72 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 20 680 0 0 {name=l73 sig_type=std_logic lab=IB0}
-C {lab_pin.sym} 20 650 0 0 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 620 0 0 {name=l97 sig_type=std_logic lab=O0}
+C {lab_pin.sym} 20 680 0 0 {name=l98 sig_type=std_logic lab=IB0}
+C {lab_pin.sym} -20 650 0 0 {name=l99 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 20 650 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=MO1 model=pfet_01v8_lvt spiceprefix=X L=8 W=16 nf=1 mult=1}
-C {lab_pin.sym} 320 470 0 0 {name=l75 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 500 0 0 {name=l76 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 320 530 0 0 {name=l77 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 320 500 0 0 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 470 0 0 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 530 0 0 {name=l102 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 280 500 0 0 {name=l103 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 320 500 0 0 {name=l104 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 650 0 0 {name=MC1 model=pfet_01v8_lvt spiceprefix=X L=0.5 W=16 nf=1 mult=1}
-C {lab_pin.sym} 320 620 0 0 {name=l79 sig_type=std_logic lab=O1}
-C {lab_pin.sym} 280 650 0 0 {name=l80 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 320 680 0 0 {name=l81 sig_type=std_logic lab=IB1}
-C {lab_pin.sym} 320 650 0 0 {name=l82 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 620 0 0 {name=l105 sig_type=std_logic lab=O1}
+C {lab_pin.sym} 320 680 0 0 {name=l106 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 280 650 0 0 {name=l107 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 320 650 0 0 {name=l108 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 500 0 0 {name=MO2 model=pfet_01v8_lvt spiceprefix=X L=8 W=16 nf=1 mult=1}
-C {lab_pin.sym} 620 470 0 0 {name=l83 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 580 500 0 0 {name=l84 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 620 530 0 0 {name=l85 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 620 500 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 470 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 530 0 0 {name=l110 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 580 500 0 0 {name=l111 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 620 500 0 0 {name=l112 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 650 0 0 {name=MC2 model=pfet_01v8_lvt spiceprefix=X L=0.5 W=16 nf=1 mult=1}
-C {lab_pin.sym} 620 620 0 0 {name=l87 sig_type=std_logic lab=O2}
-C {lab_pin.sym} 580 650 0 0 {name=l88 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 620 680 0 0 {name=l89 sig_type=std_logic lab=IB2}
-C {lab_pin.sym} 620 650 0 0 {name=l90 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 620 0 0 {name=l113 sig_type=std_logic lab=O2}
+C {lab_pin.sym} 620 680 0 0 {name=l114 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 580 650 0 0 {name=l115 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 620 650 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 500 0 0 {name=MO3 model=pfet_01v8_lvt spiceprefix=X L=8 W=16 nf=1 mult=1}
-C {lab_pin.sym} 920 470 0 0 {name=l91 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 500 0 0 {name=l92 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 920 530 0 0 {name=l93 sig_type=std_logic lab=O3}
-C {lab_pin.sym} 920 500 0 0 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 470 0 0 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 530 0 0 {name=l118 sig_type=std_logic lab=O3}
+C {lab_pin.sym} 880 500 0 0 {name=l119 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 920 500 0 0 {name=l120 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 650 0 0 {name=MC3 model=pfet_01v8_lvt spiceprefix=X L=0.5 W=16 nf=1 mult=1}
-C {lab_pin.sym} 920 620 0 0 {name=l95 sig_type=std_logic lab=O3}
-C {lab_pin.sym} 880 650 0 0 {name=l96 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 920 680 0 0 {name=l97 sig_type=std_logic lab=IB3}
-C {lab_pin.sym} 920 650 0 0 {name=l98 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 620 0 0 {name=l121 sig_type=std_logic lab=O3}
+C {lab_pin.sym} 920 680 0 0 {name=l122 sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 880 650 0 0 {name=l123 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 920 650 0 0 {name=l124 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 500 0 0 {name=MO4 model=pfet_01v8_lvt spiceprefix=X L=8 W=16 nf=1 mult=1}
-C {lab_pin.sym} 1220 470 0 0 {name=l99 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 500 0 0 {name=l100 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1220 530 0 0 {name=l101 sig_type=std_logic lab=O4}
-C {lab_pin.sym} 1220 500 0 0 {name=l102 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 470 0 0 {name=l125 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 530 0 0 {name=l126 sig_type=std_logic lab=O4}
+C {lab_pin.sym} 1180 500 0 0 {name=l127 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1220 500 0 0 {name=l128 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 650 0 0 {name=MC4 model=pfet_01v8_lvt spiceprefix=X L=0.5 W=16 nf=1 mult=1}
-C {lab_pin.sym} 1220 620 0 0 {name=l103 sig_type=std_logic lab=O4}
-C {lab_pin.sym} 1180 650 0 0 {name=l104 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 1220 680 0 0 {name=l105 sig_type=std_logic lab=IB4}
-C {lab_pin.sym} 1220 650 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 620 0 0 {name=l129 sig_type=std_logic lab=O4}
+C {lab_pin.sym} 1220 680 0 0 {name=l130 sig_type=std_logic lab=IB4}
+C {lab_pin.sym} 1180 650 0 0 {name=l131 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 1220 650 0 0 {name=l132 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MO5 model=pfet_01v8_lvt spiceprefix=X L=8 W=16 nf=1 mult=1}
-C {lab_pin.sym} 1520 470 0 0 {name=l107 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1480 500 0 0 {name=l108 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1520 530 0 0 {name=l109 sig_type=std_logic lab=O5}
-C {lab_pin.sym} 1520 500 0 0 {name=l110 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 470 0 0 {name=l133 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 530 0 0 {name=l134 sig_type=std_logic lab=O5}
+C {lab_pin.sym} 1480 500 0 0 {name=l135 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 1520 500 0 0 {name=l136 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 650 0 0 {name=MC5 model=pfet_01v8_lvt spiceprefix=X L=0.5 W=16 nf=1 mult=1}
-C {lab_pin.sym} 1520 620 0 0 {name=l111 sig_type=std_logic lab=O5}
-C {lab_pin.sym} 1480 650 0 0 {name=l112 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 1520 680 0 0 {name=l113 sig_type=std_logic lab=IB5}
-C {lab_pin.sym} 1520 650 0 0 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 620 0 0 {name=l137 sig_type=std_logic lab=O5}
+C {lab_pin.sym} 1520 680 0 0 {name=l138 sig_type=std_logic lab=IB5}
+C {lab_pin.sym} 1480 650 0 0 {name=l139 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 1520 650 0 0 {name=l140 sig_type=std_logic lab=VDD}
 T {IB5: cascode gate G5 switched by EN5} 1540 630 0 0 0.2 0.2 {}
 T {--- EN5 gating (static): EN5 = 1 passes VBPC to G5; EN5 = 0 pulls G5 to VDD and clamps IB5 to VSS} 0 800 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MI1 model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
-C {lab_pin.sym} 20 970 0 0 {name=l115 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -20 1000 0 0 {name=l116 sig_type=std_logic lab=EN5}
-C {lab_pin.sym} 20 1030 0 0 {name=l117 sig_type=std_logic lab=EN5B}
-C {lab_pin.sym} 20 1000 0 0 {name=l118 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 970 0 0 {name=l141 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1030 0 0 {name=l142 sig_type=std_logic lab=EN5B}
+C {lab_pin.sym} -20 1000 0 0 {name=l143 sig_type=std_logic lab=EN5}
+C {lab_pin.sym} 20 1000 0 0 {name=l144 sig_type=std_logic lab=VDD}
 T {EN5 inverter, min size} 40 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=MI2 model=nfet_01v8 spiceprefix=X L=0.15 W=0.42 nf=1 mult=1}
-C {lab_pin.sym} 20 1120 0 0 {name=l119 sig_type=std_logic lab=EN5B}
-C {lab_pin.sym} -20 1150 0 0 {name=l120 sig_type=std_logic lab=EN5}
-C {lab_pin.sym} 20 1180 0 0 {name=l121 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 1150 0 0 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 1120 0 0 {name=l145 sig_type=std_logic lab=EN5B}
+C {lab_pin.sym} 20 1180 0 0 {name=l146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 1150 0 0 {name=l147 sig_type=std_logic lab=EN5}
+C {lab_pin.sym} 20 1150 0 0 {name=l148 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MT1 model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
-C {lab_pin.sym} 320 970 0 0 {name=l123 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 280 1000 0 0 {name=l124 sig_type=std_logic lab=EN5}
-C {lab_pin.sym} 320 1030 0 0 {name=l125 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 320 1000 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 970 0 0 {name=l149 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 320 1030 0 0 {name=l150 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 280 1000 0 0 {name=l151 sig_type=std_logic lab=EN5}
+C {lab_pin.sym} 320 1000 0 0 {name=l152 sig_type=std_logic lab=VSS}
 T {MT1/MT2: VBPC -> G5 pass gate (no DC current)} 340 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1150 0 0 {name=MT2 model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
-C {lab_pin.sym} 320 1180 0 0 {name=l127 sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 280 1150 0 0 {name=l128 sig_type=std_logic lab=EN5B}
-C {lab_pin.sym} 320 1120 0 0 {name=l129 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 320 1150 0 0 {name=l130 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 1120 0 0 {name=l153 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 320 1180 0 0 {name=l154 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 280 1150 0 0 {name=l155 sig_type=std_logic lab=EN5B}
+C {lab_pin.sym} 320 1150 0 0 {name=l156 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MPU model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
-C {lab_pin.sym} 620 970 0 0 {name=l131 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 580 1000 0 0 {name=l132 sig_type=std_logic lab=EN5}
-C {lab_pin.sym} 620 1030 0 0 {name=l133 sig_type=std_logic lab=G5}
-C {lab_pin.sym} 620 1000 0 0 {name=l134 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 970 0 0 {name=l157 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1030 0 0 {name=l158 sig_type=std_logic lab=G5}
+C {lab_pin.sym} 580 1000 0 0 {name=l159 sig_type=std_logic lab=EN5}
+C {lab_pin.sym} 620 1000 0 0 {name=l160 sig_type=std_logic lab=VDD}
 T {MPU: G5 to VDD when EN5 = 0 (MC5 off)} 640 980 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 1000 0 0 {name=MSH model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
-C {lab_pin.sym} 920 970 0 0 {name=l135 sig_type=std_logic lab=IB5}
-C {lab_pin.sym} 880 1000 0 0 {name=l136 sig_type=std_logic lab=EN5B}
-C {lab_pin.sym} 920 1030 0 0 {name=l137 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 1000 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 970 0 0 {name=l161 sig_type=std_logic lab=IB5}
+C {lab_pin.sym} 920 1030 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 1000 0 0 {name=l163 sig_type=std_logic lab=EN5B}
+C {lab_pin.sym} 920 1000 0 0 {name=l164 sig_type=std_logic lab=VSS}
 T {MSH: takes MC5's off-leakage (0.22 uA at ff 85 C) so the replica op-amp is fully off; L 0.5: pA when on} 940 980 0 0 0.2 0.2 {}
-T {--- VCM = VDD/2: eight runit-length res_high_po_1p41 segments, 240 k (7.5 uA at 1.8 V); 4 MIM 35 x 35 um = 9.9 pF to VSS, top plate on VCM} 0 1300 0 0 0.25 0.25 {}
+T {--- VCM = VDD/2: eight res_high_po_1p41 segments, L 129.06 (30 k each), 240 k (7.5 uA at 1.8 V); 4 MIM 35 x 35 um = 9.9 pF to VSS, top plate on VCM} 0 1300 0 0 0.25 0.25 {}
 T {No buffer: VCM drives only gates (CMFB reference) and the bench's common mode; Thevenin 60 k with 9.9 pF: 270 kHz corner} 0 1325 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 1450 0 0 {name=RV1 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1420 0 0 {name=l139 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 0 1480 0 0 {name=l140 sig_type=std_logic lab=V1}
-C {lab_pin.sym} -20 1450 0 0 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 1420 0 0 {name=l165 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1480 0 0 {name=l166 sig_type=std_logic lab=V1}
+C {lab_pin.sym} -20 1450 0 0 {name=l167 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 150 1450 0 0 {name=RV2 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 150 1420 0 0 {name=l142 sig_type=std_logic lab=V1}
-C {lab_pin.sym} 150 1480 0 0 {name=l143 sig_type=std_logic lab=V2}
-C {lab_pin.sym} 130 1450 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 150 1420 0 0 {name=l168 sig_type=std_logic lab=V1}
+C {lab_pin.sym} 150 1480 0 0 {name=l169 sig_type=std_logic lab=V2}
+C {lab_pin.sym} 130 1450 0 0 {name=l170 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 300 1450 0 0 {name=RV3 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1420 0 0 {name=l145 sig_type=std_logic lab=V2}
-C {lab_pin.sym} 300 1480 0 0 {name=l146 sig_type=std_logic lab=V3}
-C {lab_pin.sym} 280 1450 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 300 1420 0 0 {name=l171 sig_type=std_logic lab=V2}
+C {lab_pin.sym} 300 1480 0 0 {name=l172 sig_type=std_logic lab=V3}
+C {lab_pin.sym} 280 1450 0 0 {name=l173 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 450 1450 0 0 {name=RV4 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 450 1420 0 0 {name=l148 sig_type=std_logic lab=V3}
-C {lab_pin.sym} 450 1480 0 0 {name=l149 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 430 1450 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 1420 0 0 {name=l174 sig_type=std_logic lab=V3}
+C {lab_pin.sym} 450 1480 0 0 {name=l175 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 430 1450 0 0 {name=l176 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 1450 0 0 {name=RV5 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 600 1420 0 0 {name=l151 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 600 1480 0 0 {name=l152 sig_type=std_logic lab=V5}
-C {lab_pin.sym} 580 1450 0 0 {name=l153 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1420 0 0 {name=l177 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 600 1480 0 0 {name=l178 sig_type=std_logic lab=V5}
+C {lab_pin.sym} 580 1450 0 0 {name=l179 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 750 1450 0 0 {name=RV6 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 750 1420 0 0 {name=l154 sig_type=std_logic lab=V5}
-C {lab_pin.sym} 750 1480 0 0 {name=l155 sig_type=std_logic lab=V6}
-C {lab_pin.sym} 730 1450 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 750 1420 0 0 {name=l180 sig_type=std_logic lab=V5}
+C {lab_pin.sym} 750 1480 0 0 {name=l181 sig_type=std_logic lab=V6}
+C {lab_pin.sym} 730 1450 0 0 {name=l182 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 900 1450 0 0 {name=RV7 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 900 1420 0 0 {name=l157 sig_type=std_logic lab=V6}
-C {lab_pin.sym} 900 1480 0 0 {name=l158 sig_type=std_logic lab=V7}
-C {lab_pin.sym} 880 1450 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 900 1420 0 0 {name=l183 sig_type=std_logic lab=V6}
+C {lab_pin.sym} 900 1480 0 0 {name=l184 sig_type=std_logic lab=V7}
+C {lab_pin.sym} 880 1450 0 0 {name=l185 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1050 1450 0 0 {name=RV8 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1050 1420 0 0 {name=l160 sig_type=std_logic lab=V7}
-C {lab_pin.sym} 1050 1480 0 0 {name=l161 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1030 1450 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1050 1420 0 0 {name=l186 sig_type=std_logic lab=V7}
+C {lab_pin.sym} 1050 1480 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1030 1450 0 0 {name=l188 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1450 0 0 {name=CV1 model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
-C {lab_pin.sym} 1300 1420 0 0 {name=l163 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1300 1480 0 0 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 1420 0 0 {name=l189 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1300 1480 0 0 {name=l190 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 1450 0 0 {name=CV2 model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
-C {lab_pin.sym} 1450 1420 0 0 {name=l165 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1450 1480 0 0 {name=l166 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1450 1420 0 0 {name=l191 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1450 1480 0 0 {name=l192 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1450 0 0 {name=CV3 model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
-C {lab_pin.sym} 1600 1420 0 0 {name=l167 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1600 1480 0 0 {name=l168 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1600 1420 0 0 {name=l193 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1600 1480 0 0 {name=l194 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 1450 0 0 {name=CV4 model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
-C {lab_pin.sym} 1750 1420 0 0 {name=l169 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1750 1480 0 0 {name=l170 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1750 1420 0 0 {name=l195 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1750 1480 0 0 {name=l196 sig_type=std_logic lab=VSS}
 T {2.47 pF each; > 5 pF asked} 1800 1430 0 0 0.2 0.2 {}

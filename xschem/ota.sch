@@ -148,17 +148,24 @@ C {lab_pin.sym} 2900 -30 0 1 {name=l86 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 2900 30 0 1 {name=l87 sig_type=std_logic lab=VCMS}
 C {lab_pin.sym} 2880 0 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {CM sense 200 kOhm each (>= 100 k: no load on the output)} 2640 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 400 0 0 {name=MC1 model=nfet_01v8_lvt spiceprefix=X L=1 W=10 nf=2 mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CS1 model=cap_mim_m3_1 spiceprefix=X W=6.91 L=6.91 MF=1}
+C {lab_pin.sym} 3200 -30 0 1 {name=l200 sig_type=std_logic lab=VCMS}
+C {lab_pin.sym} 3200 30 0 1 {name=l201 sig_type=std_logic lab=OUTP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 0 0 0 {name=CS2 model=cap_mim_m3_1 spiceprefix=X W=6.91 L=6.91 MF=1}
+C {lab_pin.sym} 3400 -30 0 1 {name=l202 sig_type=std_logic lab=VCMS}
+C {lab_pin.sym} 3400 30 0 1 {name=l203 sig_type=std_logic lab=OUTN}
+T {CS 100 fF each across RS: the sense node's pole (24 to 35 MHz with the gate and wiring) cancelled; top plate on VCMS} 3140 60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 400 0 0 {name=MC1 model=nfet_01v8_lvt spiceprefix=X L=1 W=5 nf=2 mult=1}
 C {lab_pin.sym} 2720 370 0 1 {name=l89 sig_type=std_logic lab=CA}
 C {lab_pin.sym} 2680 400 0 0 {name=l90 sig_type=std_logic lab=VCMS}
 C {lab_pin.sym} 2720 430 0 1 {name=l91 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 2720 400 0 1 {name=l92 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 400 0 0 {name=MC2 model=nfet_01v8_lvt spiceprefix=X L=1 W=10 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3000 400 0 0 {name=MC2 model=nfet_01v8_lvt spiceprefix=X L=1 W=5 nf=2 mult=1}
 C {lab_pin.sym} 3020 370 0 1 {name=l93 sig_type=std_logic lab=CB}
 C {lab_pin.sym} 2980 400 0 0 {name=l94 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 3020 430 0 1 {name=l95 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 3020 400 0 1 {name=l96 sig_type=std_logic lab=VSS}
-T {CMFB pair 15 uA each, LVT for the 0.81 V CM at ss_cold} 2640 460 0 0 0.2 0.2 {}
+T {CMFB pair 15 uA each, LVT for the 0.81 V CM at ss_cold; W 5 (from 10): less CM loop gain, so its crossover stays under the sense pole} 2640 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2850 650 0 0 {name=MCT model=nfet_01v8 spiceprefix=X L=1 W=24 nf=6 mult=1}
 C {lab_pin.sym} 2870 620 0 1 {name=l97 sig_type=std_logic lab=CT}
 C {lab_pin.sym} 2830 650 0 0 {name=l98 sig_type=std_logic lab=IB}

@@ -101,7 +101,7 @@ C {lab_pin.sym} 1120 120 0 0 {name=l57 sig_type=std_logic lab=XNB}
 C {lab_pin.sym} 1080 150 0 0 {name=l58 sig_type=std_logic lab=XN}
 C {lab_pin.sym} 1120 180 0 0 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 150 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {--- SR latch of NOR gates: OUT = nor(XNB, OUTB), OUTB = nor(XPB, OUT); PMOS W 2 (two in series), NMOS W 0.5} 900 300 0 0 0.25 0.25 {}
+T {--- SR latch of NOR gates: LQ = nor(XNB, OUTB), OUTB = nor(XPB, LQ); PMOS W 2 (two in series), NMOS W 0.5} 900 300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=A1 model=pfet_01v8 spiceprefix=X L=0.15 W=2 nf=1 mult=1}
 C {lab_pin.sym} 920 470 0 0 {name=l61 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 500 0 0 {name=l62 sig_type=std_logic lab=XNB}
@@ -110,15 +110,15 @@ C {lab_pin.sym} 920 500 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 900 650 0 0 {name=A2 model=pfet_01v8 spiceprefix=X L=0.15 W=2 nf=1 mult=1}
 C {lab_pin.sym} 920 620 0 0 {name=l65 sig_type=std_logic lab=NA}
 C {lab_pin.sym} 880 650 0 0 {name=l66 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 920 680 0 0 {name=l67 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 920 680 0 0 {name=l67 sig_type=std_logic lab=LQ}
 C {lab_pin.sym} 920 650 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=A3 model=nfet_01v8 spiceprefix=X L=0.15 W=0.5 nf=1 mult=1}
-C {lab_pin.sym} 920 770 0 0 {name=l69 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 920 770 0 0 {name=l69 sig_type=std_logic lab=LQ}
 C {lab_pin.sym} 880 800 0 0 {name=l70 sig_type=std_logic lab=XNB}
 C {lab_pin.sym} 920 830 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 800 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=A4 model=nfet_01v8 spiceprefix=X L=0.15 W=0.5 nf=1 mult=1}
-C {lab_pin.sym} 1120 770 0 0 {name=l73 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1120 770 0 0 {name=l73 sig_type=std_logic lab=LQ}
 C {lab_pin.sym} 1080 800 0 0 {name=l74 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 1120 830 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 800 0 0 {name=l76 sig_type=std_logic lab=VSS}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1420 530 0 0 {name=l79 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 1420 500 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 650 0 0 {name=B2 model=pfet_01v8 spiceprefix=X L=0.15 W=2 nf=1 mult=1}
 C {lab_pin.sym} 1420 620 0 0 {name=l81 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 1380 650 0 0 {name=l82 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1380 650 0 0 {name=l82 sig_type=std_logic lab=LQ}
 C {lab_pin.sym} 1420 680 0 0 {name=l83 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 1420 650 0 0 {name=l84 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=B3 model=nfet_01v8 spiceprefix=X L=0.15 W=0.5 nf=1 mult=1}
@@ -139,6 +139,38 @@ C {lab_pin.sym} 1420 830 0 0 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 800 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=B4 model=nfet_01v8 spiceprefix=X L=0.15 W=0.5 nf=1 mult=1}
 C {lab_pin.sym} 1620 770 0 0 {name=l89 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 1580 800 0 0 {name=l90 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1580 800 0 0 {name=l90 sig_type=std_logic lab=LQ}
 C {lab_pin.sym} 1620 830 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 800 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {--- output: equal inverters on LQ and OUTB, so the latch's two nodes carry the same load whatever OUT drives (with} 900 1000 0 0 0.25 0.25 {}
+T {OUT on the latch, its wire to the logic made the latch keep its last state: 7 mV of hysteresis in the whole circuit, docs/failures.md)} 900 1025 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1150 0 0 {name=IQP model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 920 1120 0 0 {name=lIQ1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 1150 0 0 {name=lIQ2 sig_type=std_logic lab=LQ}
+C {lab_pin.sym} 920 1180 0 0 {name=lIQ3 sig_type=std_logic lab=LQN}
+C {lab_pin.sym} 920 1150 0 0 {name=lIQ4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=IQN model=nfet_01v8 spiceprefix=X L=0.15 W=0.5 nf=1 mult=1}
+C {lab_pin.sym} 920 1270 0 0 {name=lIQ5 sig_type=std_logic lab=LQN}
+C {lab_pin.sym} 880 1300 0 0 {name=lIQ6 sig_type=std_logic lab=LQ}
+C {lab_pin.sym} 920 1330 0 0 {name=lIQ7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 1300 0 0 {name=lIQ8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1150 0 0 {name=IBP model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 1220 1120 0 0 {name=lIB1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 1150 0 0 {name=lIB2 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 1220 1180 0 0 {name=lIB3 sig_type=std_logic lab=OBN}
+C {lab_pin.sym} 1220 1150 0 0 {name=lIB4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=IBN model=nfet_01v8 spiceprefix=X L=0.15 W=0.5 nf=1 mult=1}
+C {lab_pin.sym} 1220 1270 0 0 {name=lIB5 sig_type=std_logic lab=OBN}
+C {lab_pin.sym} 1180 1300 0 0 {name=lIB6 sig_type=std_logic lab=OUTB}
+C {lab_pin.sym} 1220 1330 0 0 {name=lIB7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 1300 0 0 {name=lIB8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 1150 0 0 {name=IOP model=pfet_01v8 spiceprefix=X L=0.15 W=2 nf=1 mult=1}
+C {lab_pin.sym} 1520 1120 0 0 {name=lIO1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1480 1150 0 0 {name=lIO2 sig_type=std_logic lab=LQN}
+C {lab_pin.sym} 1520 1180 0 0 {name=lIO3 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1520 1150 0 0 {name=lIO4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1300 0 0 {name=ION model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 1520 1270 0 0 {name=lIO5 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1480 1300 0 0 {name=lIO6 sig_type=std_logic lab=LQN}
+C {lab_pin.sym} 1520 1330 0 0 {name=lIO7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 1300 0 0 {name=lIO8 sig_type=std_logic lab=VSS}

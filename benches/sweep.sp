@@ -1,0 +1,48 @@
+* sweep: the ladder with its bias cell over the 32 codes forced on T0..T4 (no sensor, no logic)
+* Each code: 10 points a decade from the 10 kHz reference to 300 kHz, then 200 from 300 kHz to 3 MHz, past every
+* code's -20 dB point at every corner (code 0 at R and C low: edge near 1.9 MHz, -20 dB near 2.5 MHz).
+* Figures: measure/sweep_post.py.
+.include spice/ladder.spice
+.option klu
+VDD VDD 0 {vdd}
+* EN5 low: IB5 (the replica's) off, as after calibration
+XBIAS VDD 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+* differential input about VCM: 0.5 V AC a side (1 V differential)
+EICM ICM 0 VCM 0 1
+VIP INP ICM dc 0 ac 0.5
+VIN INN ICM dc 0 ac -0.5
+VT0 T0 0 0
+VT1 T1 0 0
+VT2 T2 0 0
+VT3 T3 0 0
+VT4 T4 0 0
+XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 ladder
+* outputs loaded with 2 pF each to VSS (architecture, top cell)
+CLP OUTP 0 2p
+CLN OUTN 0 2p
+.save v(outp) v(outn) v(vdd)
+.control
+set num_threads=1
+op
+let vddnow = v(vdd)
+set vdd_v = "$&vddnow"
+* codes forced by `alter` on the T sources: no reset (each reset reads the kit's library again)
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let b0 = $vdd_v*($c - 2*floor($c/2))
+  let b1 = $vdd_v*(floor($c/2) - 2*floor($c/4))
+  let b2 = $vdd_v*(floor($c/4) - 2*floor($c/8))
+  let b3 = $vdd_v*(floor($c/8) - 2*floor($c/16))
+  let b4 = $vdd_v*(floor($c/16) - 2*floor($c/32))
+  alter vt0 dc = $&b0
+  alter vt1 dc = $&b1
+  alter vt2 dc = $&b2
+  alter vt3 dc = $&b3
+  alter vt4 dc = $&b4
+  ac dec 10 10k 300k
+  wrdata sweep_lo_{$c}.dat vdb(outp,outn)
+  ac dec 200 300k 3meg
+  wrdata sweep_hi_{$c}.dat vdb(outp,outn)
+end
+quit
+.endc
+.end

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Post script of the sweep bench: reads sweep_lo_<code>.dat and sweep_hi_<code>.dat (the ladder with its bias
+cell, each code forced on T0..T4) in $SIGNOFF_DIR (or the folder given) and prints best_code, edge_mhz,
+ripple_db, last_peak_db at it, and code_1mhz. Exits non-zero when a record is missing or unreadable.
+"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import filtermeas as fm  # noqa: E402
+
+CODES = range(32)
+
+
+def response(folder, c):
+    """One code's two sweeps joined into one ascending record (frequency, gain in dB)."""
+    lo = fm.read_columns(os.path.join(folder, f"sweep_lo_{c}.dat"))
+    hi = fm.read_columns(os.path.join(folder, f"sweep_hi_{c}.dat"))
+    f = np.concatenate((lo[0], hi[0]))
+    g = np.concatenate((lo[1], hi[1]))
+    f, i = np.unique(f, return_index=True)
+    return f, g[i]
+
+
+def figures(f, g):
+    """edge, ripple and last peak of one code (the sweep stops at 3 MHz: no attenuation)."""
+    e = fm.edge_hz(f, g)
+    return {"edge_hz": e, "ripple_db": fm.ripple_db(f, g, e), "last_peak_db": fm.last_peak_db(f, g)}
+
+
+def main(folder):
+    at = {c: figures(*response(folder, c)) for c in CODES}
+    edges = {c: at[c]["edge_hz"] for c in CODES}
+    peaks = {c: at[c]["last_peak_db"] for c in CODES}
+    for c in CODES:
+        e, p = edges[c], peaks[c]
+        print(f"note: code {c:2d} edge " + (f"{e / 1e6:.4f} MHz" if e else "undefined")
+              + (f", last peak {p:+.3f} dB" if p is not None else ""))
+    best, dropped = fm.best_code(edges, peaks=peaks)
+    for c in dropped:
+        why = "no edge" if edges[c] is None else "last peak under -0.5 dB"
+        print(f"note: code {c} dropped ({why})")
+    s = at[best]
+    print(f"best_code = {best}")
+    print(f"edge_mhz = {s['edge_hz'] / 1e6:.5f}")
+    print(f"ripple_db = {s['ripple_db']:.4f}")
+    print(f"last_peak_db = {s['last_peak_db']:.4f}")
+    # continuous code of a 1 MHz edge, between the two kept neighbour codes around it
+    kept = sorted(c for c in CODES if c not in dropped)
+    for a, b in zip(kept[:-1], kept[1:]):
+        if b == a + 1 and edges[a] >= 1e6 > edges[b]:
+            print(f"code_1mhz = {a + (edges[a] - 1e6) / (edges[a] - edges[b]):.3f}")
+            break
+    else:
+        print("note: no two neighbour codes bracket a 1 MHz edge: code_1mhz undefined")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    except (OSError, ValueError, KeyError) as e:
+        sys.exit(f"sweep_post: {e}")

@@ -156,3 +156,71 @@ models; the benches named are the project's.
 - **Fix:** each part is the fewest squares of at most 1.8 pF, exact to the kit at tt, bit 4 two squares of
   bit 3's size: ratio_c31 1.3327 to 1.3636 and steps up to 2.40 % for all ten sizes at the four corners;
   the replica tracks the integrating banks within 0.06 % (bank bench).
+
+## Bias core in strong inversion against the op-amps' input pair (review of the first cut, F1)
+- **Seen:** omega_t*R_u*C_lead from 0.687 (ss_cold) to 1.047 over the corners and crossings (first cut);
+  at ff_hot codes 0 to 18 had lost their last ripple peak.
+- **Cause:** the L 8 reference device held gm*R_b for itself, not for the pair (moderate inversion,
+  gm/I_D about 20/V): at -40 C kT/q falls and the pair's gm rises while R*C falls.
+- **Fix:** the reference copies the pair's device and current density (nfet_01v8_lvt L 1, W 50 at
+  0.42 uA/um), K = 4, R_b of four unit-length runit segments in parallel (2.5 kOhm); on the ota bench
+  (schematic ota) 0.869 to 1.043 over corners and crossings at CL 420 fF.
+
+## DIBL of the L 1 core moved the bias current with the supply
+- **Seen:** IB +15 % from 1.62 to 1.98 V (ff, R and C high, -40 C).
+- **Cause:** M2's drain follows VBP; at L 1 its threshold shift over 0.36 V of V_DS is comparable to
+  I*R_b (53 mV).
+- **Fix:** NMOS cascodes M1C/M2C from VBNC: 0.3 %.
+
+## Start-up of the new core
+- **Seen:** at ff, -40 C, 1.98 V the start-up node X stayed at 1.28 V and IB was 15 % high (MS2, W 4, lost
+  to MS1 once VBN sat in moderate inversion); with the cascoded core the startup row gave 652 mV at
+  ss_cold (IB 15 pA: MS3 pulled VBP only to VBN, which nothing sank while the cascodes waited).
+- **Fix:** MS2 W 20 (X under 15 mV); MS3 pulls VBP to VBNC. startup 3.8 to 6.3 mV at the four corners.
+
+## The ota bench's loads formed a second common-mode loop
+- **Seen:** with the load resistors returned to the bias cell's VCM, VCM rose 28 mV and the outputs latched
+  when the CMFB sense node was held for the loop-gain measurement.
+- **Cause:** the outputs' common mode reached MC2's gate through the 60 kOhm VCM node.
+- **Fix:** the bench's loads (int3's own parts at code 31: a MIM and runit strings) return to a buffered
+  copy of VCM, as the ladder's virtual grounds are held.
+
+## Common-mode loop under 45 degrees of phase margin
+- **Seen:** stability_cm (new locked row) 23.9 deg (ff_hot) to 36.8 deg over the corners and crossings
+  (ota bench, loop broken at the CMFB sense node); 3 deg less with the extracted ota.
+- **Cause:** the sense node (two 200 kOhm resistors into MC1's gate and the wiring) has its pole at 24 to
+  35 MHz, 22 to 24 deg of lag at the loop's 13 to 22 MHz crossover, and the forward path alone has 39 to
+  47 deg.
+- **Attempts:** a 100 fF MIM from each output to the sense node: 45.6 deg at ff_hot on the schematic, under
+  45 once extracted; 200 fF: no better; 100 fF and the CMFB pair MC1/MC2 at W 5 (from 10): 51 to 62 deg
+  on the schematic.
+- **Fix:** the third, in the schematic and the drawing: 50.3 deg (ff_hot) to 60.1 deg with the extracted
+  ota. The output common-mode error grows to 6 to 14 mV at the locked corners (21 mV at slow devices, R and
+  C low, 85 C, 1.62 V); the startup rows read it and stay under 14 mV.
+
+## Drawing the ota
+- **MIM top-plate via:** the first drawing failed DRC (KLayout capm.2b_a, m3.3cd; Magic capm.11, met3.3d):
+  the top plate's via3 sat 0.35 um from the MIM's m3 plate. Moved 1.45 um out.
+- **MC3/MC4 finger width:** 5 fingers of 3.7 um (4.625 um is off the 5 nm grid) gave 9.0 mV of output
+  common-mode error against 3.8 mV on the schematic (the MC3 : MP1/MP2 ratio); 4 fingers of 4.62 um
+  (W 18.48) gave 3.68 mV.
+- **RS1/RS2 as straight segments:** 8 to 10 segments at the far end of a row put 15 fF of wiring on the
+  sense node and 1.2 fF at each of 18 joints: its pole fell from 39.7 to 24.9 MHz and the common-mode
+  margin by 9 deg. The kit's snake resistor beside MC1/MC2 (one device, no joints), VCMS on a low track.
+- **Magic's MIM extraction:** it adds m4-over-m3 overlap capacitance under each MIM's top plate on top of
+  the device model (73.9 fF, 4.3 %, on a 29 um MIM; 1.2 % of GBW at tt). Conservative; recorded, no item
+  fails on it.
+
+## Comparator kept its last decision in the whole circuit
+- **Seen:** with the extracted ota and the new sensor, the cal bench sensed 24 at ff_hot (best 26) and 31
+  at ss_cold (best 29): code errors -2 and +2. A record of the ff_hot search showed CTP-CTN at +7.0 mV at
+  the last decision and the comparator answering 0, its previous answer; at ss_cold it kept 1 at -6 mV.
+  The sensor bench gave the right answers at the same inputs (its trials repeat one code, so the latch
+  never had to change state at a small input); without the top level's wire loads the codes were 25 and
+  30.
+- **Cause:** the SR latch's output OUT carried the wire to the logic (50 fF) and the logic's input, its
+  other node OUTB nothing: at a small input both latch inputs rise for a moment and the lighter node wins,
+  so the latch kept its state.
+- **Fix:** OUT is buffered: equal inverters on both latch nodes (LQ and OUTB), a second inverter drives
+  the wire. cmp bench at tt: offset sigma 2.24 mV, 0.59 to 0.64 ns, as before. (A first try named the new
+  node Q, which is the StrongARM's own internal node: the short made it decide wrongly; renamed LQ.)

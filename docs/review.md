@@ -7,8 +7,11 @@ its state. A state names the run that showed it; "open" items stand in `signoff/
 
 Runs named below: `run1` is one `signoff run signoff/ladder.toml` of the commit "Op-amp, bias and comparator
 cells; sensor; benches at tt tuned" on a clean clone (four corners, 30 mismatch samples, the planted
-fault); `sim:BENCH` is `signoff sim signoff/ladder.toml BENCH --corner tt`. Every figure is on the
-schematic netlists.
+fault), on the schematic netlists; `run2` is `.ci/run` on a clean clone of the commit "Corners closed,
+ota drawn and extracted" (every configuration in signoff/: ladder, crossings, ota), with the extracted
+ota in all six positions; `sim:BENCH` is `signoff sim signoff/ladder.toml BENCH --corner tt`. The rows R1
+to R10 and cases 1 to 3 keep the state they were given on the first cut, with run1's figures; the
+findings F1 to F11 of the review of the first cut follow them.
 
 | # | finding (short) | answered by | state |
 |---|---|---|---|
@@ -25,3 +28,16 @@ schematic netlists.
 | case 1 | op-amps can latch at a rail at power-up; no bench ramps the supply | ota: CMFB drives the output sinks, bleed currents keep stage 1 on with the input pair off; own rows `startup` (whole ladder and bias, supply ramp from 0 V) and `startup_ota` (two otas, from 0 V and from every node at VDD) | held for the plan; fixed in the ota; met at every corner: worst 6.3 mV (ss_hot) against 20 mV (run1) |
 | case 2 | replica op-amp has no wake-up time before the MSB decision | trim_sar: first reset 6 clocks (62 of 64 clocks); `sensor` bench measures the residue on the first bit after SENSE_EN rises (residue_first_mv, inside `sensor_residue`) | held for the plan; the logic part was already handled; the first ota's slow common-mode loop made it real (5.65 mV, search ended at code 16 at tt), fixed in the ota (docs/failures.md); now met at every corner (run1) |
 | case 3 | ota's +-10 % GBW target contradicts constant-gm bias and lead compensation | ota bench prints wt_rc = omega_t * R_u * C_lead with IB from the bias cell; GBW allowed 30 to 60 MHz; own row `ota_wt_rc` (design point 0.88 +-10 %) | held for the plan; still open and listed: 0.687 at ss_cold, 1.007 at ss_hot, 1.003 at ff_hot (run1), though the binding rows hold at every corner |
+| F1 | last ripple peak decides the edge; the phase lead does not track across crossings | bias core rebuilt so the reference copies the input pair (xschem/bias.sch); CL 415 fF across each 10 kOhm unit; `last_peak_db` in measure/filtermeas.py, codes with a collapsed last peak dropped by name from the best code; own rows `last_peak`, `last_peak_mismatch` (cal bench), `ota_wt_rc` in ladder.toml and crossings.toml; signoff/crossings.toml (8 crossings: ota and 32-code sweep rows) | last peak and ripple met at every corner and crossing (run2). omega_t*R_u*C_lead 0.816 to 1.006 over the corners and crossings against 0.81 to 0.99 (its tt design point 0.90 +-10 %): met at the four corners, missed at fast devices, R and C high, 85 C, 1.98 V (pending, three attempts in docs/failures.md) |
+| F2 | CI 62 min on 8 cores | only cal and power calibrate by transient; noise and hd3 force their own sweep's best code; one AC a code; mismatch samples skip the sweep; hd3 record 20 us | run2's time in the README; every row, sample and corner kept |
+| F3 | peak gains spread 2 dB | ladder rescaled on a 10 kOhm unit, k = (7/12, 1/3, 7/12, 1/3, 1), whole units per resistor; `peaks` bench, own row `peak_spread` <= 1 dB | met at every corner (run2); V1 sits 0.51 to 0.60 dB under the output's peak at ss_cold and ss_hot with the real ota (outside the plan's +-0.5 dB window, inside the row) |
+| F4 | replica op-amp offset not stored | sensor texts corrected (spice/sensor.spice; architecture's sensing budget already counts it at full weight); comparator and op-amp sigma rows | texts corrected. The sensor bench's mismatch run does not yet print the 3-sigma threshold error with its terms: pending `sensing_budget_print` |
+| F5 | bank rows judged at one size; small banks off at the cap corners; replica 0.34 % low | trimbank parts of the fewest exact squares, bit 4 two of bit 3's size; bank bench at all ten sizes; own rows on the worst size and `bank_track_replica` | met at every corner (run2): ratio_c31 1.333 to 1.364, steps <= 2.40 %, replica within 0.06 % of the integrators |
+| F6 | sensed_moves could not fail | the transient ends two clocks after DONE; cal_post counts DONE falling and SENSE_EN rising after DONE (`search_restarts`, own row 0); tests/test_cal_post.py plants a restart | met, 0 at every corner and sample (run2) |
+| F7 | trim margin 0.34 LSB at ss_hot | CSCALE 0.9536 with the replica's bank tied to it (spice/colter_ladder.spice); own row `code_margin` (code of the 1 MHz edge in 0.5 to 30.5); `make mismatch-slow` (30 samples at ss_hot and ss_cold, outside CI) | code of the 1 MHz edge 1.15 (ss_hot) to 29.49 (ss_cold) (run2); the crossings reach 0.51 and 30.38 (crossings sweep). The mismatch runs at ss_hot and ss_cold: see docs/mismatch.md or pending `mismatch_slow` |
+| F8 | no wire loads | one rule (README, spice/ladder.spice): 0.1 fF/um, 200 um inside a block, 500 um between blocks; ladder, trimbank plates, sensor and top level | built for the SPICE levels and the trim bank; the leaf cells bias, strongarm and tgate carry none yet: pending `wire_loads_leaf` |
+| F9 | rows of the specification's CI paragraph not locked | lock copied: edge_typical, stability, stability_cm, startup, startup_ota, logic_rtl, logic_gates, flow rows | met but the flow rows (next issue, pending) (run2) |
+| F10 | VCM lifted by the idle replica | sensor: VCM switches closed only while RESET and SENSE_EN | built; no bench measures VCM idle at ff_hot yet |
+| F11 | one fault of four | `rz_shorted` (Miller zero shorted, caught by `stability` at every corner), `miller_wrong_output` (layout slip, caught by LVS in ota.toml), `stop_search` (logic bench); the model's fault comes with the model (pending `model_fault`) | three of four caught (run2) |
+| layout | the ota drawn, extracted and placed back | layout/ota.tcl (Magic), signoff/ota.toml (DRC in both decks, LVS, capacitance extraction, row `ota_alone_pm` at tt, ss_cold, ff_hot); `layout` key in ladder.toml and crossings.toml | SIGNOFF PASS for ota.toml; every ladder bench simulates the extracted ota (run2) |
+
