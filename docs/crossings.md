@@ -13,6 +13,26 @@ names another command.
 extracted from `build/layout/ota.gds` (capacitance only) in every bench, the other cells from their
 schematics.
 
+**Rerun on the committed circuit:** `make block-crossings` again at 10:26 the same day, on the netlists
+of the commit "Corners closed, ota drawn and extracted" (sensor controls and comparator output buffered,
+CL 415 fF, CSCALE 0.9536): SIGNOFF PASS, 317 s wall time. The table below keeps the first run's figures;
+the rerun's least and greatest over the seven corners, row by row:
+
+| row | limit | least | greatest | worst at |
+|---|---|---|---|---|
+| stability | >= 55 deg | 64.4 | 71.4 | ff_hot_lo |
+| stability_cm | >= 45 deg | 49.5 | 60.2 | ff_hot_lo |
+| ota_wt_rc | 0.81 to 0.99 | 0.816 | 0.954 | ss_cold_lo |
+| startup | <= 20 mV | 3.7 | 12.2 | ff_hot_lo |
+| startup_ota | <= 20 mV | 3.7 | 10.7 | ss_cold_lo |
+| sensor_residue | <= 1 mV | 0.084 | 0.400 | tt_rchi |
+| bank_ratio_c0 | 0.69 to 0.71 | 0.6968 | 0.7023 | ff_hot_lo |
+| bank_ratio_c31 | 1.33 to 1.37 | 1.3327 | 1.3636 | ss_cold_lo |
+| bank_step | <= 2.6 % | 2.12 | 2.40 | ss_cold_lo |
+| bank_track_replica | <= 0.2 % | 0.006 | 0.057 | ss_cold_lo |
+| peak_spread | <= 1 dB | 0.565 | 0.847 | fs |
+| cmp_decides | <= 25 ns | 0.568 | 1.012 | ss_cold_lo |
+
 **Corners** (`benches/block_crossings.toml`):
 - ss_cold_lo, ss_cold_hi: ss, -40 C, 1.62 V and 1.98 V, R and C low (ss_cold_lo is the locked ss_cold)
 - ff_hot_lo: ff, 85 C, 1.62 V, R and C low

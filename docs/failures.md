@@ -211,16 +211,23 @@ models; the benches named are the project's.
   the device model (73.9 fF, 4.3 %, on a 29 um MIM; 1.2 % of GBW at tt). Conservative; recorded, no item
   fails on it.
 
-## Comparator kept its last decision in the whole circuit
+## The search's decisions moved at the fast and slow corners
 - **Seen:** with the extracted ota and the new sensor, the cal bench sensed 24 at ff_hot (best 26) and 31
   at ss_cold (best 29): code errors -2 and +2. A record of the ff_hot search showed CTP-CTN at +7.0 mV at
-  the last decision and the comparator answering 0, its previous answer; at ss_cold it kept 1 at -6 mV.
-  The sensor bench gave the right answers at the same inputs (its trials repeat one code, so the latch
-  never had to change state at a small input); without the top level's wire loads the codes were 25 and
-  30.
-- **Cause:** the SR latch's output OUT carried the wire to the logic (50 fF) and the logic's input, its
-  other node OUTB nothing: at a small input both latch inputs rise for a moment and the lighter node wins,
-  so the latch kept its state.
-- **Fix:** OUT is buffered: equal inverters on both latch nodes (LQ and OUTB), a second inverter drives
-  the wire. cmp bench at tt: offset sigma 2.24 mV, 0.59 to 0.64 ns, as before. (A first try named the new
-  node Q, which is the StrongARM's own internal node: the short made it decide wrongly; renamed LQ.)
+  the last decision and the comparator answering 0 (1.3 to 11.8 mV during the clock's edge); at ss_cold
+  it answered 1 at about -6 mV. The sensor bench, whose RESET and CMP_CLK are ideal sources, gave the right
+  answers at the same inputs; the whole circuit without the top level's wire loads (RESET, CMP_CLK, CMP,
+  REP) gave 25 and 30.
+- **Cause:** RESET and CMP_CLK came straight from the logic's minimum flops into the sensor's switches,
+  its minimum RESETB inverter and the comparator's clock, with their 50 fF of wire: slow, corner-dependent
+  edges that open and close the switches and start the decision at different moments on the two sides.
+- **Attempts:** the comparator's SR latch output buffered (equal inverters on both latch nodes, a second
+  inverter drives the wire): the cmp bench unchanged (offset sigma 2.24 mV, 0.59 to 0.64 ns), the ff_hot
+  search still 24. (A first try named the new node Q, the StrongARM's own internal node: the short made
+  it decide wrongly; renamed LQ.) Kept: the latch's two nodes now carry equal loads whatever OUT drives.
+- **Fix:** RESET and CMP_CLK buffered in the sensor (2/1 then 6/3 um inverters; RESETB from the buffered
+  RESET, 6/3 um): sensed 25 at ff_hot (best 26), 30 at ss_cold (29), 13 at tt (12), 2 at ss_hot (1), every
+  edge within 2.4 % (sim:cal at tt and ss_hot; at ff_hot and ss_cold a scratch copy of the same sensor
+  before its comments were written). The code errors sit at -1 and +1: the replica and the filter
+  still part by about 1 LSB between ff_hot and the other corners (their 1 MHz codes against the replica's
+  crossing), which no shift of the replica's bank removes; open as a margin, not a row.
