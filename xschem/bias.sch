@@ -310,3 +310,154 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 1450 0 0 {name=CV4 model=cap_mim_m3_1 spi
 C {lab_pin.sym} 1750 1420 0 0 {name=l195 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1750 1480 0 0 {name=l196 sig_type=std_logic lab=VSS}
 T {2.47 pF each; > 5 pF asked} 1800 1430 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2200 -1100 0 0 {name=CW1
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2200 -1130 0 0 {name=lw1a sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2200 -1070 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2350 -1100 0 0 {name=CW2
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2350 -1130 0 0 {name=lw2a sig_type=std_logic lab=VBNC}
+C {lab_pin.sym} 2350 -1070 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 -1100 0 0 {name=CW3
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2500 -1130 0 0 {name=lw3a sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 2500 -1070 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2650 -1100 0 0 {name=CW4
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2650 -1130 0 0 {name=lw4a sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 2650 -1070 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2800 -1100 0 0 {name=CW5
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2800 -1130 0 0 {name=lw5a sig_type=std_logic lab=X}
+C {lab_pin.sym} 2800 -1070 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2950 -1100 0 0 {name=CW6
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2950 -1130 0 0 {name=lw6a sig_type=std_logic lab=G5}
+C {lab_pin.sym} 2950 -1070 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2200 -950 0 0 {name=CW7
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2200 -980 0 0 {name=lw7a sig_type=std_logic lab=EN5B}
+C {lab_pin.sym} 2200 -920 0 0 {name=lw7b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2350 -950 0 0 {name=CW8
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2350 -980 0 0 {name=lw8a sig_type=std_logic lab=OB}
+C {lab_pin.sym} 2350 -920 0 0 {name=lw8b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 -950 0 0 {name=CW9
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2500 -980 0 0 {name=lw9a sig_type=std_logic lab=N1}
+C {lab_pin.sym} 2500 -920 0 0 {name=lw9b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2650 -950 0 0 {name=CW10
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2650 -980 0 0 {name=lw10a sig_type=std_logic lab=N2}
+C {lab_pin.sym} 2650 -920 0 0 {name=lw10b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2800 -950 0 0 {name=CW11
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2800 -980 0 0 {name=lw11a sig_type=std_logic lab=SR}
+C {lab_pin.sym} 2800 -920 0 0 {name=lw11b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2950 -950 0 0 {name=CW12
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2950 -980 0 0 {name=lw12a sig_type=std_logic lab=A3}
+C {lab_pin.sym} 2950 -920 0 0 {name=lw12b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2200 -800 0 0 {name=CW13
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2200 -830 0 0 {name=lw13a sig_type=std_logic lab=A4}
+C {lab_pin.sym} 2200 -770 0 0 {name=lw13b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2350 -800 0 0 {name=CW14
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2350 -830 0 0 {name=lw14a sig_type=std_logic lab=O0}
+C {lab_pin.sym} 2350 -770 0 0 {name=lw14b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 -800 0 0 {name=CW15
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2500 -830 0 0 {name=lw15a sig_type=std_logic lab=O1}
+C {lab_pin.sym} 2500 -770 0 0 {name=lw15b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2650 -800 0 0 {name=CW16
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2650 -830 0 0 {name=lw16a sig_type=std_logic lab=O2}
+C {lab_pin.sym} 2650 -770 0 0 {name=lw16b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2800 -800 0 0 {name=CW17
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2800 -830 0 0 {name=lw17a sig_type=std_logic lab=O3}
+C {lab_pin.sym} 2800 -770 0 0 {name=lw17b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2950 -800 0 0 {name=CW18
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2950 -830 0 0 {name=lw18a sig_type=std_logic lab=O4}
+C {lab_pin.sym} 2950 -770 0 0 {name=lw18b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2200 -650 0 0 {name=CW19
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2200 -680 0 0 {name=lw19a sig_type=std_logic lab=O5}
+C {lab_pin.sym} 2200 -620 0 0 {name=lw19b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2350 -650 0 0 {name=CW20
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2350 -680 0 0 {name=lw20a sig_type=std_logic lab=V1}
+C {lab_pin.sym} 2350 -620 0 0 {name=lw20b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 -650 0 0 {name=CW21
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2500 -680 0 0 {name=lw21a sig_type=std_logic lab=V2}
+C {lab_pin.sym} 2500 -620 0 0 {name=lw21b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2650 -650 0 0 {name=CW22
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2650 -680 0 0 {name=lw22a sig_type=std_logic lab=V3}
+C {lab_pin.sym} 2650 -620 0 0 {name=lw22b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2800 -650 0 0 {name=CW23
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2800 -680 0 0 {name=lw23a sig_type=std_logic lab=V5}
+C {lab_pin.sym} 2800 -620 0 0 {name=lw23b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2950 -650 0 0 {name=CW24
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2950 -680 0 0 {name=lw24a sig_type=std_logic lab=V6}
+C {lab_pin.sym} 2950 -620 0 0 {name=lw24b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2200 -500 0 0 {name=CW25
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2200 -530 0 0 {name=lw25a sig_type=std_logic lab=V7}
+C {lab_pin.sym} 2200 -470 0 0 {name=lw25b sig_type=std_logic lab=VSS}
+T {CW*: wire load of each net inside the cell, 200 um (20fF) by the ladder's rule of 0.1 fF/um (spice/ladder.spice), the cell's half perimeter as the length} 2200 -1200 0 0 0.25 0.25 {}

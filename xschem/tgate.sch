@@ -37,3 +37,10 @@ C {lab_pin.sym} 520 170 0 0 {name=l18 sig_type=std_logic lab=EN_B}
 C {lab_pin.sym} 480 200 0 0 {name=l19 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 520 230 0 0 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 200 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 900 -200 0 0 {name=CW1
+m=1
+value=2f
+device="wire load"}
+C {lab_pin.sym} 900 -230 0 0 {name=lw1a sig_type=std_logic lab=EN_B}
+C {lab_pin.sym} 900 -170 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+T {CW*: wire load of each net inside the cell, 20 um (2fF) by the ladder's rule of 0.1 fF/um (spice/ladder.spice), the cell's half perimeter as the length} 900 -300 0 0 0.25 0.25 {}
