@@ -30,6 +30,12 @@ CCT CT 0 5f
 
 .control
 set num_threads=1
+
+* idle (SENSE_EN low, RESET high, as after DONE): VCM against VDD/2, with the replica's leakage (F10)
+op
+let vcm_idle_mv = (v(vcm) - v(vdd)/2)*1e3
+print vcm_idle_mv
+
 save v(xs.ctp) v(xs.ctn) v(xs.a) v(xs.b) v(ct) v(vdd) v(refp) v(refn)
 tran 0.5n 3u
 

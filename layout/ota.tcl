@@ -176,6 +176,14 @@ proc fingers {nf g d s} {
 
 # ---------------- passives ----------------
 # MIM of side x side um: top plate (m4) and bottom plate (m3) each by a riser from the bus side
+# the last device's right edge; the row's passives start a micron past it
+proc endrow {row} {
+    global cursor
+    set end [expr {$cursor($row) - 1.0}]
+    set cursor($row) [expr {$cursor($row) + 1.0}]
+    return $end
+}
+
 proc mim {row inst side top bot} {
     global cursor EDGEB EDGET
     set x1 [g $cursor($row)]
@@ -258,12 +266,11 @@ lassign [fingers 10 NC OUTP VSS] g d; mos n xM7A nfet_01v8 10 5 0.5 $g $d
 lassign [fingers 10 G7 OUTP VSS] g d; mos n xM7B nfet_01v8 10 5 0.5 $g $d
 lassign [fingers 10 NC OUTN VSS] g d; mos n xM8A nfet_01v8 10 5 0.5 $g $d
 lassign [fingers 10 G8 OUTN VSS] g d; mos n xM8B nfet_01v8 10 5 0.5 $g $d
-set nend [expr {$cursor(n) - 1.0}]
-set cursor(n) [expr {$cursor(n) + 1.0}]
-res n xRB7 res_high_po_0p35 20 G7 VBS
-mim n xCB7 22.21 D1 G7
-res n xRB8 res_high_po_0p35 20 G8 VBS
-mim n xCB8 22.21 D2 G8
+set nend [endrow n]
+foreach s {7 8} d {D1 D2} {
+    res n xRB$s res_high_po_0p35 20 G$s VBS
+    mim n xCB$s 22.21 $d G$s
+}
 
 # ---------------- upper row: PMOS, then RZ and CC ----------------
 # over RS1 and RS2: the MIMs across them, top plates on VCMS
@@ -281,12 +288,11 @@ lassign [pairfingers ABBAABBA CA D1 CA D2 VDD] g d
 mos p xMP12 pfet_01v8_lvt 18 5 1.4 $g $d                                     ;# MP1 (A) MP2 (B): common centroid, dummies
 lassign [fingers 28 D1 OUTP VDD] g d; mos p xM5 pfet_01v8_lvt 28 5 0.7 $g $d
 lassign [fingers 28 D2 OUTN VDD] g d; mos p xM6 pfet_01v8_lvt 28 5 0.7 $g $d
-set pend [expr {$cursor(p) - 1.0}]
-set cursor(p) [expr {$cursor(p) + 1.0}]
-res p xRZ1 res_high_po_1p41 8.5 OUTP Z1
-mim p xCC1 29 D1 Z1
-res p xRZ2 res_high_po_1p41 8.5 OUTN Z2
-mim p xCC2 29 D2 Z2
+set pend [endrow p]
+foreach s {1 2} d {D1 D2} o {OUTP OUTN} {
+    res p xRZ$s res_high_po_1p41 8.5 $o Z$s
+    mim p xCC$s 29 $d Z$s
+}
 
 # ---------------- rails, well, tracks, ports ----------------
 rect m1 [expr {$nstart - 0.2}] [expr {$YN - 0.6}] $nend [expr {$YN + 0.115}]
