@@ -18,6 +18,13 @@ of the commit "Corners closed, ota drawn and extracted" (sensor controls and com
 CL 415 fF, CSCALE 0.9536): SIGNOFF PASS, 317 s wall time. The table below keeps the first run's figures;
 the rerun's least and greatest over the seven corners, row by row:
 
+**Second rerun, with the leaf cells' wire loads and the sensing bench:** `make block-crossings` at 15:13
+the same day, on the netlists of the commit "Wire loads on the leaf cells ..." with the sensing bench
+added to benches/block_crossings.toml: SIGNOFF PASS, 430 s wall time, every row within the same least and
+greatest as the first rerun below but the comparator's decision, now 0.80 to 1.36 ns (its wire loads), and
+the new rows: `vcm_idle` 0.0000 to 0.0012 mV (worst ff_hot_lo), and the threshold shift with no mismatch
+(`sensing_shift`, printed) 0.79 to 1.46 % of the ramp (largest at ss_cold_lo).
+
 | row | limit | least | greatest | worst at |
 |---|---|---|---|---|
 | stability | >= 55 deg | 64.4 | 71.4 | ff_hot_lo |

@@ -231,3 +231,48 @@ models; the benches named are the project's.
   before its comments were written). The code errors sit at -1 and +1: the replica and the filter
   still part by about 1 LSB between ff_hot and the other corners (their 1 MHz codes against the replica's
   crossing), which no shift of the replica's bank removes; open as a margin, not a row.
+
+## Wire loads on the leaf cells (review of the first cut, F8)
+- **Seen:** the ladder's rule (0.1 fF/um) on the leaf cells' internal nets, the cell's half perimeter as
+  the length (strongarm 50 um, 5 fF; tgate's EN_B 20 um, 2 fF; bias 200 um, 20 fF): the comparator's
+  decision at 1 mV overdrive went from 0.55 to 0.86 ns at tt (sim:cmp), against a 25 ns evaluate phase;
+  offset with no mismatch still 0.0 mV. The sensor's crossing code 12.93 at tt (sim:sensor), ota and
+  start-up figures unchanged to the printed digits (sim:ota, sim:startup).
+- **Fix:** none needed; kept.
+
+## The sensing threshold shift with no mismatch
+- **Seen:** the sensing bench at tt with no mismatch reads 8.35 mV (1.04 % of the ramp) at the comparator:
+  the virtual grounds lag the 2 V/us ramp by -7.6 mV (slope over omega_t) and the reset's opening steps the
+  banks by +15.9 mV (sim:sensing); at ff_hot 6.14 mV (0.77 %).
+- **Cause:** both are systematic and alike at every trial, so they shift the replica's crossing, not its
+  spread; the replica bank's half-LSB placement at tt (spice/colter_ladder.spice) takes the tt part up.
+- **Fix:** none; the part that moves with the corner (about 0.3 %) is printed as `sensing_shift` and is
+  inside the +-1 LSB of cal_code. The mismatch spread is the row `sensing_budget` (sigma 2.72 mV at tt,
+  3 sigma 8.2 mV against 16 mV: 30 samples, sim:sensing with --samples 30).
+
+## Trim-bank units under 10 um a side (design review R1, pending `bank_unit_size`)
+- **Seen:** R1 asks units of at least 10 um a side in the integrating and replica banks. Bits 0 and 1 of
+  the banks under about 10 pF are smaller: the first cut built every bit of LSB cells down to 2.3 um; the
+  second cut builds each part as the fewest exact squares, whose bits 0 and 1 are 5.6 to 14.3 um (C4's
+  bank: its LSB is 66 fF).
+- **Cause:** a 10 um square is 219 fF at tt; an LSB is 0.65/31 of the bank's nominal, so only banks of
+  10.4 pF or more can have it. Meeting the letter means every integrating capacitor about three times
+  larger and every resistor three times smaller at the same tau: three times the op-amps' output current
+  into the ladder (R8's power and noise balance) and larger op-amps; series pairs of 10 um squares leave a
+  floating plate in every LSB.
+- **What R1 asked it for is met:** the edge term is alike across banks (exact squares, perimeter in each
+  part's size), the bank rows hold for all ten sizes at every corner (ratio_c31 1.333 to 1.364, steps up
+  to 2.40 %, replica within 0.06 %), and the trim range covers every corner with margin (code of the 1 MHz
+  edge 1.15 to 29.49, crossings 0.51 to 30.38; the mismatch runs at ss_hot and ss_cold, docs/mismatch.md).
+  The letter stays open as a listed item, not a row of the specification.
+
+## The search reaches code 31 in the ss_cold mismatch run (review of the first cut, F7)
+- **Seen:** `make mismatch-slow` (docs/mismatch.md): every sample holds the edge within 5 % at ss_hot
+  (0.973 to 1.007 MHz, codes 1 and 2) and at ss_cold (0.975 to 0.996 MHz), but 6 of the 30 ss_cold samples
+  end at code 31, the top of the range; the nominal ss_cold search ends at 30 with its best code 29
+  (1 MHz at code 29.49).
+- **Cause:** the replica reads about one LSB high against the filter at tt, ss_hot and ss_cold and one low
+  at ff_hot (docs/failures.md, "The search's decisions moved"); with the replica's sensing spread (sigma
+  0.34 % of RC, sensing bench) a sample at ss_cold lands on 31.
+- **Fix:** none yet: at code 31 the edge is 0.975 MHz or more, inside the row. Margin, not a row: a
+  re-centring of the replica against the filter across corners would take it up (next issue).
