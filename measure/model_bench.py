@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Model bench: the real-number model against the transistors at one corner.
+
+Run by signoff as the command of bench `model`, from the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER
+and SIGNOFF_NETLIST set. Prints figures as "name = number"; exits non-zero when a simulation fails or a
+figure is missing.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import filtermeas as fm  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+RC_CODE = 12  # the reset code: the RC product is measured there, the model's t(code) carries it to others
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def figures(text):
+    """{name: value} of every "name = number" line; the last one of a name wins."""
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                pass
+    return out
+
+
+def need(figs, names, where):
+    missing = [n for n in names if n not in figs or not math.isfinite(figs[n])]
+    if missing:
+        raise BenchError(f"{where}: no figure {', '.join(missing)}")
+    return [figs[n] for n in names]
+
+
+def run_deck(name, folder, header, netlist, code):
+    """benches/NAME.sp with the corner's header, the cells and the code, run by ngspice in folder."""
+    with open(os.path.join(ROOT, "benches", name + ".sp")) as fh:
+        lines = fh.read().splitlines()
+    body = [re.sub(r"^\.include spice/", f".include {ROOT}/spice/", l) for l in lines[1:]]
+    deck = [lines[0], f".include {header}", f".include {netlist}", f".param code={code}"] + body
+    path = os.path.join(folder, name + ".sp")
+    with open(path, "w") as fh:
+        fh.write("\n".join(deck) + "\n")
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as fh:
+        rc = subprocess.call(["ngspice", "-b", path], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
+    text = open(log).read()
+    if rc != 0 or re.search(r"^\s*Error", text, re.M):
+        raise BenchError(f"ngspice {name} failed (exit {rc}): {log}")
+    return figures(text)
+
+
+def run_model(folder, rc_rho, a0_db, ft_hz, tau_lead_s, vos_v):
+    """The model (Icarus) with the block figures: its sensed code and its edge there."""
+    vvp = os.path.join(folder, "tb_corner.vvp")
+    params = {"RC_RHO": rc_rho, "A0_DB": a0_db, "FT_HZ": ft_hz, "TAU_LEAD": tau_lead_s, "VOS_CMP": vos_v}
+    cmd = ["iverilog", "-g2012", "-o", vvp] + [f"-Ptb_corner.{k}={v:.9e}" for k, v in params.items()] + [
+        os.path.join(ROOT, "model", "colter_ladder_model.sv"),
+        os.path.join(ROOT, "logic", "trim_sar.sv"),
+        os.path.join(ROOT, "model", "tb_corner.sv")]
+    log = os.path.join(folder, "model.log")
+    with open(log, "w") as fh:
+        rc = subprocess.call(cmd, stdout=fh, stderr=subprocess.STDOUT)
+        if rc == 0:
+            rc = subprocess.call(["vvp", "-n", vvp], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
+    if rc != 0:
+        raise BenchError(f"the model's run failed (exit {rc}): {log}")
+    code, edge = need(figures(open(log).read()), ["model_code", "model_edge_hz"], "model")
+    return int(code), edge
+
+
+def edge_error_pct(model_hz, transistor_hz):
+    return 100.0 * (model_hz - transistor_hz) / transistor_hz
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # block runs
+    blk = run_deck("model_blocks", folder, header, netlist, RC_CODE)
+    a0_db, ft_hz, tau_ns, rc_rho = need(blk, ["a0_db", "ft_hz", "tau_lead_ns", "rc_rho"], "model_blocks")
+    (vos_mv,) = need(run_deck("model_cmp", folder, header, netlist, 0), ["cmp_offset_mv"], "model_cmp")
+
+    # the model: calibration, then its edge at the sensed code
+    code, model_hz = run_model(folder, rc_rho, a0_db, ft_hz, tau_ns * 1e-9, vos_mv * 1e-3)
+
+    # the transistors at the same code
+    run_deck("model_ladder", folder, header, netlist, code)
+    f, g = fm.read_columns(os.path.join(folder, "ladder_ac.dat"))[:2]
+    tr_hz = fm.edge_hz(f, g)
+    if tr_hz is None:
+        raise BenchError(f"the transistor filter has no edge at code {code}")
+
+    print(f"rc_rho = {rc_rho:.5f}")
+    print(f"a0_db = {a0_db:.3f}")
+    print(f"ft_mhz = {ft_hz / 1e6:.4f}")
+    print(f"tau_lead_ns = {tau_ns:.4f}")
+    print(f"cmp_offset_mv = {vos_mv:.3f}")
+    print(f"code = {code}")
+    print(f"model_edge_mhz = {model_hz / 1e6:.5f}")
+    print(f"transistor_edge_mhz = {tr_hz / 1e6:.5f}")
+    print(f"edge_error_pct = {edge_error_pct(model_hz, tr_hz):.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, ValueError, KeyError) as e:
+        sys.exit(f"model_bench: {e}")
