@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := ota runit trimbank tgate strongarm bias
 NETS    := $(CELLS:%=build/xschem/%.spice)
-BENCHES := logic ota bank peaks cmp sensor startup startup_ota cal noise hd3 power
+BENCHES := logic model_check ota bank peaks cmp sensor startup startup_ota model cal noise hd3 power
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 

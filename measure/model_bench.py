@@ -43,15 +43,21 @@ def need(figs, names, where):
     return [figs[n] for n in names]
 
 
+def deck_text(deck, header, netlist, code, root):
+    """A bench deck made runnable: its title, the corner's header, the cells, the code, then its body with
+    the project's spice/ includes made absolute."""
+    lines = deck.splitlines()
+    body = [re.sub(r"^\.include spice/", f".include {root}/spice/", line) for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param code={code}"] + body) + "\n"
+
+
 def run_deck(name, folder, header, netlist, code):
     """benches/NAME.sp with the corner's header, the cells and the code, run by ngspice in folder."""
     with open(os.path.join(ROOT, "benches", name + ".sp")) as fh:
-        lines = fh.read().splitlines()
-    body = [re.sub(r"^\.include spice/", f".include {ROOT}/spice/", l) for l in lines[1:]]
-    deck = [lines[0], f".include {header}", f".include {netlist}", f".param code={code}"] + body
+        text = deck_text(fh.read(), header, netlist, code, ROOT)
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as fh:
-        fh.write("\n".join(deck) + "\n")
+        fh.write(text)
     log = os.path.join(folder, name + ".log")
     with open(log, "w") as fh:
         rc = subprocess.call(["ngspice", "-b", path], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)

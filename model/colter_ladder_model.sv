@@ -16,9 +16,11 @@
 // R_u*C over its design value, scales the capacitors.
 //
 // The sensor: reset precharges the replica's tops to -REF; integrating, they ramp towards +REF through
-// R_rep*C_rep(rep) and cross zero at T = R_rep*C_rep + 2/omega_t (the op-amp's lag 1/omega_t and its
-// slope's loss 1/(omega_t R C), first order); the comparator decides at cmp_clk's rise, cmp = 1 when the
-// tops are above its offset (RC too small: keep the bit).
+// R_rep*C_rep(rep) and cross zero at T = R_rep*C_rep; the comparator decides at cmp_clk's rise, cmp = 1
+// when the tops are above its offset (RC too small: keep the bit). The replica op-amp's terms are left
+// out: at tt its lag (-7.6 mV at the decision) and its slope's loss (1/(omega_t R C), 1.2 %) are nearly
+// cancelled by the reset's injection (+15.9 mV): the tops stand 1.9 mV (0.24 % of the ramp) from the
+// ideal ramp at the decision (sensing bench, run sim_hm_sensing).
 //
 // The trim search is logic/trim_sar.sv, unchanged.
 `timescale 1ns / 1ps
@@ -163,8 +165,8 @@ module colter_ladder_model #(
     endfunction
 
     // ---- the edge (measure/filtermeas.py's definition): the last falling -0.5 dB crossing, against the
-    // 10 kHz gain, before the gain first drops below -20 dB; found on a 200-a-decade grid, then bisected ----
-    localparam int PER_DEC = 200;
+    // 10 kHz gain, before the gain first drops below -20 dB; found on a 100-a-decade grid, then bisected ----
+    localparam int PER_DEC = 100;
     function automatic real edge_of(input int code);
         real ref_db, g, gp, fa, fb, fm, fl, x;
         int n, last;
@@ -185,7 +187,7 @@ module colter_ladder_model #(
         if (last < 0 || n > 3 * PER_DEC) return 0.0;       // no edge
         fb = fl;
         fa = 10.0e3 * 10.0 ** (real'(last - 1) / PER_DEC);
-        repeat (40) begin
+        repeat (24) begin               // the bracket, 2.3 %, to 1e-9
             fm = $sqrt(fa * fb);
             if (gain_db(fm, code) - ref_db >= -0.5) fa = fm;
             else fb = fm;
@@ -207,7 +209,7 @@ module colter_ladder_model #(
     endfunction
     // the tops' difference t seconds after reset falls
     function automatic real v_rep(input real t, input int code);
-        return -VREF + VREF * (t - 1.0 / wt) / (rc_rep(code) + 1.0 / wt);
+        return -VREF + VREF * t / rc_rep(code);
     endfunction
 
     real t_int;   // when the replica began integrating, s

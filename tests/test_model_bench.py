@@ -1,0 +1,44 @@
+"""Model bench: figures read from a log, the deck made runnable, the edge error."""
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "measure"))
+import model_bench as mb  # noqa: E402
+
+
+def test_figures_of_ngspice_and_model_logs():
+    log = ("Doing analysis at TEMP = 27.000000\n"
+           "a0_db               =  5.826293e+01\n"
+           "a0_db = 5.826293e+01\n"
+           "tau_lead_ns = 4.154131e+00\n"
+           "Error: RHS \"x\" invalid\n"
+           "model_code = 13\n"
+           "model_edge_hz = 9.912500e+05\n")
+    f = mb.figures(log)
+    assert f["a0_db"] == pytest.approx(58.26293)
+    assert f["tau_lead_ns"] == pytest.approx(4.154131)
+    assert f["model_code"] == 13
+    assert f["model_edge_hz"] == pytest.approx(991250.0)
+    assert "TEMP" not in f
+
+
+def test_missing_figure_is_an_error():
+    with pytest.raises(mb.BenchError):
+        mb.need({"a0_db": 58.0}, ["a0_db", "ft_hz"], "model_blocks")
+    with pytest.raises(mb.BenchError):
+        mb.need({"a0_db": float("nan")}, ["a0_db"], "model_blocks")
+
+
+def test_deck_text():
+    deck = "* title\n.include spice/ladder.spice\nVDD VDD 0 {vdd}\n.end\n"
+    out = mb.deck_text(deck, "/r/h.spice", "/r/c.spice", 13, "/p").splitlines()
+    assert out[:4] == ["* title", ".include /r/h.spice", ".include /r/c.spice", ".param code=13"]
+    assert out[4] == ".include /p/spice/ladder.spice"
+    assert out[-1] == ".end"
+
+
+def test_edge_error_pct():
+    assert mb.edge_error_pct(1.01e6, 1.0e6) == pytest.approx(1.0)
+    assert mb.edge_error_pct(0.97e6, 1.0e6) == pytest.approx(-3.0)

@@ -48,12 +48,13 @@ ss_cold (`signoff sim ... cal --corner tt|ss_cold --samples 0`) gave run1's figu
 | power (tt) | <= 11 mW | 6.18 mW | - | run1 | met |
 | cmp_offset, sigma of 30 | <= 4 mV | 2.24 mV | - | run1 | met |
 | ota_offset, sigma of 30 | <= 2 mV | 1.31 mV | - | run1 | met |
-| model_edge | -3 to +3 % | not built | - | run1 | pending (model: later issue) |
+| model_edge | -3 to +3 % | +0.22 % | +0.535 % (ss_hot) | sim_hm_model* | met at tt, ss_hot, ss_cold (one `signoff sim` each, not run1) |
 | own: bank ratio code 0 / 31, step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.350 / 2.10 % | 0.697 / 1.337 / 2.13 % | run1 | met |
 | own: sensor_residue (R3, review case 2) | <= 1 mV | 0.33 mV | 0.47 mV (ss_hot) | run1 | met |
 | own: startup, startup_ota (review case 1) | <= 20 mV | 3.8 / 3.8 mV | 6.3 / 6.3 mV (ss_hot) | run1 | met |
 | own: ota_wt_rc (review case 3) | 0.79 to 0.97 | 0.877 | 0.687 (ss_cold); 1.007 (ss_hot) | run1 | missed: pending |
 | own: logic_rtl, logic_gates | 0 failures | 0, 0 | - | run1 | met; planted fault stop_search caught |
+| own: model_check | 0 failures | 0 | - | sim_hm_model_check | met |
 
 The edge before calibration, at the reset code (12): 0.988 MHz at tt, 1.368 MHz at ss_cold, 0.745 MHz at
 ss_hot, 1.035 MHz at ff_hot (run1, `edge_reset_mhz`); the search then chose codes 11, 29, 1 and 24.
@@ -80,6 +81,7 @@ supplies the corners and models to every bench, judges every row, and runs the p
 | `xschem/` | leaf cells: `ota`, `runit`, `trimbank`, `tgate`, `strongarm`, `bias` |
 | `spice/` | levels above: `ladder`, `sensor`, `colter_ladder` (the top) |
 | `logic/` | `trim_sar.sv`, its testbench, synthesis and the transistor netlist writer |
+| `model/` | `colter_ladder_model.sv` (real-number model of filter and sensor around `trim_sar.sv`), its self-checking bench `tb_check.sv` (`make -C model check`), `tb_corner.sv` for the model bench |
 | `benches/` | ngspice decks, one for each row's bench |
 | `measure/` | Python measurements run as the benches' post scripts |
 | `tests/` | pytest of the measurements on data with known answers; planted faults |
@@ -89,7 +91,7 @@ supplies the corners and models to every bench, judges every row, and runs the p
 ## Known limits of this first cut
 
 - Every figure is on the schematic netlists; what is not met or not built is listed in `signoff/pending`
-  (the model row, the op-amp's layout, omega_t*R_u*C_lead over corners, the trim banks' unit size).
+  (the trim search's flow, omega_t*R_u*C_lead over corners, the trim banks' unit size).
 - The trim range has a third of an LSB to spare at ss_hot (1 MHz at code 0.34).
 - CI (`.ci/run` on a clean clone, empty HOME, 8 cores) took 62 min 5 s, over the 60 min aimed at: 43 runs
   calibrate the whole circuit in transistors (the cal bench's 4 corners and 30 samples, noise, hd3, power),
@@ -97,5 +99,9 @@ supplies the corners and models to every bench, judges every row, and runs the p
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient
   fallback (the logic's flops have no DC state); the filter's path is set by TEST_EN and FORCE and does
   not depend on them.
+- The real-number model (model/) gives the filter as its AC response only (the integrators' equations at
+  s = j*omega), not as a waveform in time; its sensor has no op-amp terms and no reset injection (at tt
+  they cancel to 0.24 % of the ramp, docs/failures.md), and its trim law is t(code) exactly, carried from
+  the RC product measured at code 12. Its op-amp is one pole (A0, omega_t under int3's code-31 load).
 - The trim search: a CAL edge that arrives in the last two clocks before DONE starts a new search right
   after DONE; CAL held high while RST_N is released counts as a rising edge.

@@ -231,3 +231,14 @@ models; the benches named are the project's.
   before its comments were written). The code errors sit at -1 and +1: the replica and the filter
   still part by about 1 LSB between ff_hot and the other corners (their 1 MHz codes against the replica's
   crossing), which no shift of the replica's bank removes; open as a margin, not a row.
+
+## The model's sensor two codes below the model's best code
+- **Seen:** the model's self-checking bench (model/tb_check.sv) found the sensed code 2 below the model's
+  best code at 16 of 131 RC values from 0.70 to 1.35 of nominal, all at small RC (high codes).
+- **Cause:** the model's replica crossed zero at R*C + 2/omega_t (the op-amp's lag and its slope's loss,
+  9.2 ns at tt). In the transistors the reset's injection (+15.9 mV) all but cancels the op-amp's terms
+  (-7.6 mV at the virtual grounds, slope 1.2 % low): the tops stand 1.9 mV, 0.24 % of the ramp, from the
+  ideal ramp at the decision (`signoff sim ... sensing --corner tt --samples 0`, run sim_hm_sensing).
+- **Fix:** the model's replica crosses at R*C, as the sensor was designed (spice/sensor.spice); the
+  self-check passes (0 failures), and at tt the model senses 13, where its edge is 0.99125 MHz and the
+  transistors' 0.98906 MHz (model bench, run sim_hm_model).
