@@ -5,6 +5,8 @@
 * a0_db, ft_hz: the ota with the bias cell's IB0 and int3's load at code 31, as benches/ota.sp: DC gain at 10 Hz,
 *   frequency of unity differential gain (the model's omega_t / 2 pi).
 * tau_lead_ns: R_u*C_lead of the ladder's rlead1, the 45-degree point of its admittance (as benches/ota.sp).
+* tau_sw_ns: the bits' switches, Ron*C_bit: int1's bank at code 31 less the same at code 0, driven at 10 MHz with
+*   BOT held, is the bits' capacitance through their switches, Z = 1/(s C_b) + Ron, so tau = -Re(Z)/(w Im(Z)).
 .include spice/ladder.spice
 .option num_threads=1
 .param cload=15.9p
@@ -49,13 +51,19 @@ VRY RY 0 dc {vdd/2} ac 0
 XRS RY RA 0 rstr7
 XCB RY RA D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={3.9853p*0.9536/0.94}
 VRA RA 0 {vdd/2}
+* the bits' switches: int1's bank at code 0 and at code 31
+VBT BT 0 dc {vdd/2} ac 0
+XB0 BT BB0 0 0 0 0 0 VDD 0 trimbank CNOM={3.9853p*0.9536/0.94}
+VBB0 BB0 0 {vdd/2}
+XB31 BT BB31 VDD VDD VDD VDD VDD VDD 0 trimbank CNOM={3.9853p*0.9536/0.94}
+VBB31 BB31 0 {vdd/2}
 VCODE NCODE 0 {code}
 VD0 D0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 VD1 D1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VD2 D2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VD3 D3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VD4 D4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-.save v(outp) v(outn) i(vlb) i(vra)
+.save v(outp) v(outn) i(vlb) i(vra) i(vbb0) i(vbb31)
 .control
 set num_threads=1
 op
@@ -84,5 +92,12 @@ let rc_ns = 1e9 * abs(imag(yr) / real(yr)) / (2 * pi * 100k)
 let t_code = 0.70 + @vcode[dc] * 0.65 / 31
 let rc_rho = rc_ns * 1e-9 / (7 * 10e3 * 3.9853e-12 * 0.9536 / 0.94 * t_code)
 print rc_ns rc_rho
+* the bits' switches
+alter @vry[acmag] = 0
+alter @vbt[acmag] = 1
+ac lin 1 10meg 10meg
+let z = 1 / (i(vbb31) - i(vbb0))
+let tau_sw_ns = -1e9 * real(z) / (2 * pi * 10meg * imag(z))
+print tau_sw_ns
 .endc
 .end

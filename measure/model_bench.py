@@ -67,10 +67,11 @@ def run_deck(name, folder, header, netlist, code):
     return figures(text)
 
 
-def run_model(folder, rc_rho, a0_db, ft_hz, tau_lead_s, vos_v):
+def run_model(folder, rc_rho, a0_db, ft_hz, tau_lead_s, vos_v, tau_sw_s):
     """The model (Icarus) with the block figures: its sensed code and its edge there."""
     vvp = os.path.join(folder, "tb_corner.vvp")
-    params = {"RC_RHO": rc_rho, "A0_DB": a0_db, "FT_HZ": ft_hz, "TAU_LEAD": tau_lead_s, "VOS_CMP": vos_v}
+    params = {"RC_RHO": rc_rho, "A0_DB": a0_db, "FT_HZ": ft_hz, "TAU_LEAD": tau_lead_s, "VOS_CMP": vos_v,
+              "TAU_SW": tau_sw_s}
     cmd = ["iverilog", "-g2012", "-o", vvp] + [f"-Ptb_corner.{k}={v:.9e}" for k, v in params.items()] + [
         os.path.join(ROOT, "model", "colter_ladder_model.sv"),
         os.path.join(ROOT, "logic", "trim_sar.sv"),
@@ -97,11 +98,12 @@ def main():
 
     # block runs
     blk = run_deck("model_blocks", folder, header, netlist, RC_CODE)
-    a0_db, ft_hz, tau_ns, rc_rho = need(blk, ["a0_db", "ft_hz", "tau_lead_ns", "rc_rho"], "model_blocks")
+    a0_db, ft_hz, tau_ns, rc_rho, tsw_ns = need(blk, ["a0_db", "ft_hz", "tau_lead_ns", "rc_rho", "tau_sw_ns"],
+                                                "model_blocks")
     (vos_mv,) = need(run_deck("model_cmp", folder, header, netlist, 0), ["cmp_offset_mv"], "model_cmp")
 
     # the model: calibration, then its edge at the sensed code
-    code, model_hz = run_model(folder, rc_rho, a0_db, ft_hz, tau_ns * 1e-9, vos_mv * 1e-3)
+    code, model_hz = run_model(folder, rc_rho, a0_db, ft_hz, tau_ns * 1e-9, vos_mv * 1e-3, tsw_ns * 1e-9)
 
     # the transistors at the same code
     run_deck("model_ladder", folder, header, netlist, code)
@@ -114,6 +116,7 @@ def main():
     print(f"a0_db = {a0_db:.3f}")
     print(f"ft_mhz = {ft_hz / 1e6:.4f}")
     print(f"tau_lead_ns = {tau_ns:.4f}")
+    print(f"tau_sw_ns = {tsw_ns:.4f}")
     print(f"cmp_offset_mv = {vos_mv:.3f}")
     print(f"code = {code}")
     print(f"model_edge_mhz = {model_hz / 1e6:.5f}")

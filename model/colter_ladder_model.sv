@@ -3,7 +3,9 @@
 // The filter is spice/ladder.spice's leapfrog, node-scaled (y_i = k_i x_i, k = 7/12, 1/3, 7/12, 1/3, 1),
 // written in the circuit's own terms: integrator i is C_i s y_i = (branch currents into its virtual
 // ground), each resistor a whole number of units R_u, each capacitor (bridging ones too) scaled by the
-// applied code, C = C_i(t=1) * CSCALE/0.94 * t(code) * rc_rho. From the synthesis in the ladder's header:
+// applied code, C = C_i(t=1) * CSCALE/0.94 * t(code) * rc_rho, its bits (code*0.65/31 of it) through
+// switches of time constant tau_sw: Y = s C_i CSCALE/0.94 rc_rho (0.70 + (code*0.65/31)/(1 + s tau_sw)).
+// From the synthesis in the ladder's header:
 //   int1  tau1 s y1 = (7/6) Vin - y1 - (7/4) y2 + s b2 y3          6, 7, 4 units; Cb13
 //   int2  tau2 s y2 = (4/7) y1 - (4/7) y3                          3, 3 units
 //   int3  tau3 s y3 = (7/4) y2 - (7/4) y4 + s b2 y1 + s b4 (7/12) y5   3, 3 units; Cb31, Cb35
@@ -44,6 +46,7 @@ module colter_ladder_model #(
     real wt       = 2.17e8;     // op-amp omega_t, rad/s, under int3's load
     real tau_lead = 4.15e-9;    // R_u*C_lead
     real vos_cmp  = 0.0;        // comparator's input offset, V
+    real tau_sw   = 0.0;        // the bits' switch Ron*C_bit, a trimbank at code 31 against code 0
 
     // ---- design values (spice/ladder.spice, spice/sensor.spice, spice/colter_ladder.spice) ----
     localparam real RU     = 10.0e3;
@@ -64,7 +67,8 @@ module colter_ladder_model #(
 
     // ---- the filter at s = j*w: M y = b, complex as pairs of reals (index 5*i + j, i, j = 0..4) ----
     real mr[0:24], mi[0:24], br[0:4], bi[0:4], nr[0:4], ni[0:4];
-    real w_;
+    real w_, yb_r, yb_i;
+    int  code_;
 
     // a branch into integrator i from y_j (j = -1: the input) with sign sg, admittance yr + j yi
     function automatic void branch(input int i, input int j, input real sg, input real yr, input real yi);
@@ -82,9 +86,19 @@ module colter_ladder_model #(
     function automatic void res(input int i, input int j, input real sg, input int n);
         branch(i, j, sg, 1.0 / (n * RU), w_ * tau_lead / (n * RU));
     endfunction
+    // a trimbank of design value c (times CSCALE/0.94 rc_rho) at the applied code: the fixed part 0.70 c,
+    // the bits' part b c through their switches, s b c/(1 + s tau_sw); left in yb_r + j yb_i
+    function automatic void bank(input real c);
+        real b, d;
+        b = code_ * 0.65 / 31;
+        d = 1.0 + (w_ * tau_sw) ** 2;
+        yb_r = w_ * w_ * c * b * tau_sw / d;
+        yb_i = w_ * c * (0.70 + b / d);
+    endfunction
     // a bridging trimbank
     function automatic void cap(input int i, input int j, input real sg, input real c);
-        branch(i, j, sg, 0.0, w_ * c);
+        bank(c);
+        branch(i, j, sg, yb_r, yb_i);
     endfunction
 
     // the response y5/Vin at frequency f and code, left in br[4] + j bi[4]
@@ -92,7 +106,8 @@ module colter_ladder_model #(
         real k, c[0:4], invr, invi, dr, di, pr, pi_, fr, fi, tr, ti, sr, si;
         int p, q, r;
         w_ = 2 * PI * f;
-        k  = CSCALE / 0.94 * t_code(0.70, code) * rc_rho;
+        code_ = code;
+        k  = CSCALE / 0.94 * rc_rho;
         for (p = 0; p < 25; p++) begin mr[p] = 0; mi[p] = 0; end
         for (p = 0; p < 5; p++) begin br[p] = 0; bi[p] = 0; nr[p] = 0; ni[p] = w_ * CWI; end
         c[0] = C1 * k; c[1] = C2 * k; c[2] = C3 * k; c[3] = C4 * k; c[4] = C5 * k;
@@ -106,14 +121,16 @@ module colter_ladder_model #(
         res(3, 2, +1, 7); res(3, 4, -1, 12);
         // int5: C5 s y5 = y4/3Ru - y5/9Ru + s Cb53 y3
         res(4, 3, +1, 3); res(4, 4, -1, 9); cap(4, 2, +1, CB53 * k);
-        // the op-amp: 1/A = 1/A0 + s/omega_t; each row gains (s C_i + node admittance)/A
+        // the integrating bank, and the op-amp: 1/A = 1/A0 + s/omega_t; each row gains (bank + node
+        // admittance)/A
         invr = 1.0 / a0;
         invi = w_ / wt;
         for (p = 0; p < 5; p++) begin
-            dr = nr[p];                     // node admittance with the integrating capacitor
-            di = ni[p] + w_ * c[p];
-            mr[6*p] += dr * invr - di * invi;
-            mi[6*p] += w_ * c[p] + dr * invi + di * invr;
+            bank(c[p]);
+            dr = nr[p] + yb_r;
+            di = ni[p] + yb_i;
+            mr[6*p] += yb_r + dr * invr - di * invi;
+            mi[6*p] += yb_i + dr * invi + di * invr;
         end
         // Gaussian elimination with row pivoting (at low frequency int2's and int4's rows have no
         // diagonal to speak of: their capacitors' admittance is small against their resistors')

@@ -1,15 +1,15 @@
 // tb_check: self-checking bench of the real-number model
 //
-// Block figures: the model bench's at tt (A0 58.27 dB, f_t 34.48 MHz, tau_lead 4.154 ns, no comparator
-// offset). Each failure is printed on its own line; the run ends with `failures = N`.
+// Block figures: the model bench's at tt (A0 58.27 dB, f_t 34.48 MHz, tau_lead 4.154 ns, switches' tau
+// 0.367 ns, no comparator offset). Each failure is printed on its own line; the run ends with `failures = N`.
 `timescale 1ns / 1ps
 
 module tb_check;
     localparam real PI     = 3.14159265358979;
     localparam real CSCALE = 0.9536;
     localparam real TOL_IDEAL = 0.05;   // %, ideal op-amps: the synthesis' capacitors are given to 5 digits
-    localparam real OPAMP_LO  = -4.0;   // %, the tt op-amp against ideal ones: omega_t 30 to 50 times the edge
-    localparam real OPAMP_HI  = 0.5;    //    lowers it a little; the phase lead keeps it from peaking up
+    localparam real OPAMP_LO  = -4.0;   // %, the tt op-amp and switches against ideal ones: omega_t 30 to 50
+    localparam real OPAMP_HI  = 0.5;    //    times the edge lowers it a little; the phase lead keeps it from peaking up
 
     logic       clk = 1'b0, rst_n = 1'b0, cal = 1'b0, test_en = 1'b0;
     logic [4:0] force_code = 5'd0, trim, sensed;
@@ -35,6 +35,7 @@ module tb_check;
         dut.wt       = 2 * PI * 34.475e6;
         dut.tau_lead = 4.1541e-9;
         dut.vos_cmp  = 0.0;
+        dut.tau_sw   = 0.367e-9;
     endtask
 
     function automatic real t_code(input int c);
@@ -95,6 +96,7 @@ module tb_check;
         dut.a0 = 1.0e12;
         dut.wt = 1.0e18;
         dut.tau_lead = 0.0;
+        dut.tau_sw = 0.0;
         for (c = 0; c < 32; c++) begin
             ideal = 1.0e6 * 0.94 / (CSCALE * t_code(c));
             e = dut.edge_of(c);
@@ -109,7 +111,16 @@ module tb_check;
             check($abs(100.0 * (e - ideal) / ideal) <= TOL_IDEAL,
                   $sformatf("ideal op-amps, RC x1.25, code %0d: edge %.2f kHz, against %.2f kHz", c, e / 1e3, ideal / 1e3));
         end
-        // the tt op-amp and lead: near the ideal edge, falling with the code
+        // the switches carry only the bits: at code 0 their tau does not move the edge, at code 31 it lowers it
+        tt_figures();
+        e0 = dut.edge_of(0);
+        ideal = dut.edge_of(31);
+        dut.tau_sw = 1.5e-9;
+        e = dut.edge_of(0);
+        check($abs(e - e0) <= 1e-6 * e0, $sformatf("switches' tau at code 0: edge %.4f kHz, %.4f kHz without", e / 1e3, e0 / 1e3));
+        e = dut.edge_of(31);
+        check(e < ideal, $sformatf("switches' tau 1.5 ns at code 31: edge %.2f kHz, not under %.2f kHz", e / 1e3, ideal / 1e3));
+        // the tt op-amp, lead and switches: near the ideal edge, falling with the code
         tt_figures();
         mono = 1;
         e0 = 1.0e12;
@@ -117,12 +128,12 @@ module tb_check;
             ideal = 1.0e6 * 0.94 / (CSCALE * t_code(c));
             e = dut.edge_of(c);
             check(100.0 * (e - ideal) / ideal >= OPAMP_LO && 100.0 * (e - ideal) / ideal <= OPAMP_HI,
-                  $sformatf("tt op-amp, code %0d: edge %.2f kHz, %.2f %% from ideal op-amps' (%.1f to %.1f)",
+                  $sformatf("tt op-amp and switches, code %0d: edge %.2f kHz, %.2f %% from ideal op-amps' (%.1f to %.1f)",
                             c, e / 1e3, 100.0 * (e - ideal) / ideal, OPAMP_LO, OPAMP_HI));
             if (e >= e0) mono = 0;
             e0 = e;
         end
-        check(mono, "tt op-amp: the edge does not fall at every code step");
+        check(mono, "tt op-amp and switches: the edge does not fall at every code step");
 
         // ---- reset (the flops take it at the first clock edge: rst_n is low from time 0, no edge) ----
         #40;

@@ -11,6 +11,7 @@ module tb_corner;
     parameter real FT_HZ    = 34.4e6;
     parameter real TAU_LEAD = 4.15e-9;
     parameter real VOS_CMP  = 0.0;      // V
+    parameter real TAU_SW   = 0.0;
     localparam real PI = 3.14159265358979;
 
     logic       clk = 1'b0, rst_n = 1'b0, cal = 1'b0, test_en = 1'b0;
@@ -28,6 +29,7 @@ module tb_corner;
         dut.wt       = 2 * PI * FT_HZ;
         dut.tau_lead = TAU_LEAD;
         dut.vos_cmp  = VOS_CMP;
+        dut.tau_sw   = TAU_SW;
         // reset and CAL half a period from the clock's edges, as benches/dut.inc
         #50 rst_n = 1'b1;
         #50 cal = 1'b1;

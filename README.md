@@ -48,7 +48,7 @@ ss_cold (`signoff sim ... cal --corner tt|ss_cold --samples 0`) gave run1's figu
 | power (tt) | <= 11 mW | 6.18 mW | - | run1 | met |
 | cmp_offset, sigma of 30 | <= 4 mV | 2.24 mV | - | run1 | met |
 | ota_offset, sigma of 30 | <= 2 mV | 1.31 mV | - | run1 | met |
-| model_edge | -3 to +3 % | +0.22 % | +0.535 % (ss_hot) | sim_hm_model* | met at tt, ss_hot, ss_cold (one `signoff sim` each, not run1) |
+| model_edge | -3 to +3 % | +0.052 % (0.98958 against 0.98906 MHz, code 13) | +0.438 % (ss_hot); ss_cold +0.304, ff_hot -0.099 | sim_hm_model2_* | met at the four corners (one `signoff sim` each, not run1) |
 | own: bank ratio code 0 / 31, step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.350 / 2.10 % | 0.697 / 1.337 / 2.13 % | run1 | met |
 | own: sensor_residue (R3, review case 2) | <= 1 mV | 0.33 mV | 0.47 mV (ss_hot) | run1 | met |
 | own: startup, startup_ota (review case 1) | <= 20 mV | 3.8 / 3.8 mV | 6.3 / 6.3 mV (ss_hot) | run1 | met |
@@ -102,6 +102,7 @@ supplies the corners and models to every bench, judges every row, and runs the p
 - The real-number model (model/) gives the filter as its AC response only (the integrators' equations at
   s = j*omega), not as a waveform in time; its sensor has no op-amp terms and no reset injection (at tt
   they cancel to 0.24 % of the ramp, docs/failures.md), and its trim law is t(code) exactly, carried from
-  the RC product measured at code 12. Its op-amp is one pole (A0, omega_t under int3's code-31 load).
+  the RC product measured at code 12. Its op-amp is one pole (A0, omega_t under int3's code-31 load); the
+  banks' bit switches are one time constant for every bit (int1's bank, code 31 against code 0).
 - The trim search: a CAL edge that arrives in the last two clocks before DONE starts a new search right
   after DONE; CAL held high while RST_N is released counts as a rising edge.

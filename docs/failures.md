@@ -242,3 +242,13 @@ models; the benches named are the project's.
 - **Fix:** the model's replica crosses at R*C, as the sensor was designed (spice/sensor.spice); the
   self-check passes (0 failures), and at tt the model senses 13, where its edge is 0.99125 MHz and the
   transistors' 0.98906 MHz (model bench, run sim_hm_model).
+
+## The model's edge 1.6 % high at ss_cold
+- **Seen:** model bench at ss_cold, code 30: model 1.0079 MHz, transistors 0.9918 MHz, +1.62 % (tt +0.22 %,
+  ss_hot +0.54 %, ff_hot +0.06 %; runs sim_hm_model_sscold and the like, before the fix).
+- **Cause:** the banks' bit switches, Ron*C_bit up to 5 ns at ss_cold (bank bench), make each integrator
+  lossy; the model had ideal capacitors. One nanosecond on the bits lowers the model's edge at code 30 by
+  2 % (scratch run of the model); the RC product at 100 kHz does not see it.
+- **Fix:** a block figure tau_sw (int1's bank at code 31 against code 0 at 10 MHz: 0.37 ns tt, 1.52 ns
+  ss_cold, 1.03 ns ss_hot, 0.21 ns ff_hot) and the bits' part of each bank through it in the model. The
+  edge error is now +0.052 % tt, +0.304 % ss_cold, +0.438 % ss_hot, -0.099 % ff_hot (runs sim_hm_model2_*).
