@@ -234,6 +234,6 @@ module colter_ladder_model #(
     always @(negedge reset) t_int = $realtime * 1.0e-9;
     always @(posedge cmp_clk) cmp <= v_rep($realtime * 1.0e-9 - t_int, rep) > vos_cmp;
 
-    // ---- the edge at the applied code ----
+    // ---- the edge at the applied code (worked out again when trim changes, not when a figure does) ----
     always @(trim) f_edge = edge_of(trim);
 endmodule
