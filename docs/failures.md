@@ -276,3 +276,24 @@ models; the benches named are the project's.
   0.34 % of RC, sensing bench) a sample at ss_cold lands on 31.
 - **Fix:** none yet: at code 31 the edge is 0.975 MHz or more, inside the row. Margin, not a row: a
   re-centring of the replica against the filter across corners would take it up (next issue).
+
+## The model's sensor two codes below the model's best code
+- **Seen:** the model's self-checking bench (model/tb_check.sv) found the sensed code 2 below the model's
+  best code at 16 of 131 RC values from 0.70 to 1.35 of nominal, all at small RC (high codes).
+- **Cause:** the model's replica crossed zero at R*C + 2/omega_t (the op-amp's lag and its slope's loss,
+  9.2 ns at tt). In the transistors the reset's injection (+15.9 mV) all but cancels the op-amp's terms
+  (-7.6 mV at the virtual grounds, slope 1.2 % low): the tops stand 1.9 mV, 0.24 % of the ramp, from the
+  ideal ramp at the decision (`signoff sim ... sensing --corner tt --samples 0`, run sim_hm_sensing).
+- **Fix:** the model's replica crosses at R*C, as the sensor was designed (spice/sensor.spice); the
+  self-check passes (0 failures), and at tt the model senses 13, where its edge is 0.99125 MHz and the
+  transistors' 0.98906 MHz (model bench, run sim_hm_model).
+
+## The model's edge 1.6 % high at ss_cold
+- **Seen:** model bench at ss_cold, code 30: model 1.0079 MHz, transistors 0.9918 MHz, +1.62 % (tt +0.22 %,
+  ss_hot +0.54 %, ff_hot +0.06 %; runs sim_hm_model_sscold and the like, before the fix).
+- **Cause:** the banks' bit switches, Ron*C_bit up to 5 ns at ss_cold (bank bench), make each integrator
+  lossy; the model had ideal capacitors. One nanosecond on the bits lowers the model's edge at code 30 by
+  2 % (scratch run of the model); the RC product at 100 kHz does not see it.
+- **Fix:** a block figure tau_sw (int1's bank at code 31 against code 0 at 10 MHz: 0.37 ns tt, 1.52 ns
+  ss_cold, 1.03 ns ss_hot, 0.21 ns ff_hot) and the bits' part of each bank through it in the model. The
+  edge error is now +0.052 % tt, +0.304 % ss_cold, +0.438 % ss_hot, -0.099 % ff_hot (runs sim_hm_model2_*).
