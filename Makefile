@@ -5,7 +5,7 @@ SHELL   := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := ota runit trimbank tgate strongarm bias
 NETS    := $(CELLS:%=build/xschem/%.spice)
-BENCHES := logic ota bank peaks cmp sensor startup startup_ota cal noise hd3 power
+BENCHES := logic flow ota bank peaks cmp sensor startup startup_ota cal noise hd3 power
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
@@ -30,7 +30,8 @@ build/layout/ota.gds: layout/ota.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout: see build/layout/ota.log"; exit 1; }
 
-# every bench once at tt, as sign-off runs it; the table is printed from the runs' figures. The benches
+# every bench once at tt, as sign-off runs it (flow reads the run of the stock flow that `logic` made);
+# the table is printed from the runs' figures. The benches
 # that calibrate the whole circuit run without their 30 mismatch samples here (--samples 0); the
 # comparator's and op-amp's run theirs (seconds each), for the sigma rows. `signoff run` runs them all.
 LONG    := cal noise hd3 power

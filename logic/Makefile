@@ -1,7 +1,11 @@
-# trim_sar: synthesis to sky130_fd_sc_hd, its transistor-level subcircuit, and its testbench.
-# Run from the project root as `make -C logic TARGET`; outputs go to ../build/logic.
+# trim_sar: the stock OpenROAD flow, its netlist as a transistor-level subcircuit, and the testbench.
+# Run from the project root as `make -C logic TARGET`; outputs go to ../build/logic and ../build/flow.
 #
-#   synth       ../build/logic/trim_sar.v (Yosys, typical Liberty) and ../build/logic/trim_sar.spice
+#   synth       ../build/logic/trim_sar.v (the flow's routed 6_final.v, physical cells dropped) and
+#               ../build/logic/trim_sar.spice; runs the flow (flow.sh, about a minute) when the RTL,
+#               flow.sh, flow/ or RESET_CODE changed
+#   flow-bench  the flow's figures: prints `violations = N`, `setup_slack_ns = X`, `hold_slack_ns = X`
+#   yosys       ../build/logic/yosys/trim_sar.v and .spice: Yosys alone (synth.tcl), for comparison
 #   test        testbench on the RTL
 #   test-gates  the same testbench on the gate netlist, with the kit's functional cell models
 #   bench       both; prints `rtl_failures = N` and `gate_failures = N` and nothing else on stdout.
@@ -20,6 +24,9 @@ RTL     := trim_sar.sv
 TB      := tb_trim_sar.sv
 GATE_V  := $(BUILD)/trim_sar.v
 SPICE   := $(BUILD)/trim_sar.spice
+FLOW    := ../build/flow
+FLOW_V  := $(FLOW)/results/sky130hd/trim_sar/base/6_final.v
+YOSYS_V := $(BUILD)/yosys/trim_sar.v
 
 YOSYS    ?= yosys
 IVERILOG ?= iverilog
@@ -42,7 +49,7 @@ GATE_SIM = $(IVERILOG) -g2012 -DGATES $(CELL_DEF) $(TB_PARAM) -o $(BUILD)/tb_gat
 # the last `failures = N` of a log, or nothing
 COUNT    = sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p'
 
-.PHONY: all synth test test-gates bench clean check-pdk
+.PHONY: all synth flow-bench yosys test test-gates bench clean check-pdk
 .DELETE_ON_ERROR:
 
 all: synth
@@ -60,14 +67,29 @@ $(BUILD)/params: FORCE | $(BUILD)
 	@echo 'RESET_CODE=$(RESET_CODE)' | cmp -s - $@ || echo 'RESET_CODE=$(RESET_CODE)' > $@
 FORCE:
 
-# abc hangs where TMPDIR is long and TERM unset: TMPDIR=/tmp
-$(GATE_V): $(RTL) synth.tcl $(BUILD)/params | check-pdk $(BUILD)
-	TMPDIR=/tmp LIB=$(LIBERTY) SRC=$(RTL) OUT=$@ RESET_CODE=$(RESET_CODE) \
-	    $(YOSYS) -q -l $(BUILD)/synth.log -c synth.tcl
-	@grep -E '^ +[0-9]+ +[0-9.E+]+ +cells$$' $@.stat || true
+# the routed block: what is routed is what the testbench and the whole circuit simulate
+$(FLOW_V): $(RTL) flow.sh flow/config.mk flow/constraint.sdc $(BUILD)/params | check-pdk
+	RESET_CODE=$(RESET_CODE) ./flow.sh
+
+$(GATE_V): $(FLOW_V) routed_netlist.py | $(BUILD)
+	$(PYTHON) routed_netlist.py $(FLOW_V) -o $@
 
 $(SPICE): $(GATE_V) to_spice.py | check-pdk
 	$(PYTHON) to_spice.py $(GATE_V) -o $@ --cells $(CELL_SP)
+
+# figures from the flow's final reports; the flow runs first if its results are missing or stale
+flow-bench: $(FLOW_V)
+	$(PYTHON) flow_figures.py $(FLOW)
+
+# abc hangs where TMPDIR is long and TERM unset: TMPDIR=/tmp
+yosys: $(YOSYS_V:.v=.spice)
+$(YOSYS_V): $(RTL) synth.tcl $(BUILD)/params | check-pdk
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIB=$(LIBERTY) SRC=$(RTL) OUT=$@ RESET_CODE=$(RESET_CODE) \
+	    $(YOSYS) -q -l $(@D)/synth.log -c synth.tcl
+	@grep -E '^ +[0-9]+ +[0-9.E+]+ +cells$$' $@.stat || true
+$(YOSYS_V:.v=.spice): $(YOSYS_V) to_spice.py | check-pdk
+	$(PYTHON) to_spice.py $< -o $@ --cells $(CELL_SP)
 
 test: | $(BUILD)
 	$(RTL_SIM)
@@ -93,4 +115,4 @@ bench: | $(BUILD)
 	exit $$status
 
 clean:
-	rm -rf $(BUILD)
+	rm -rf $(BUILD) $(FLOW)
