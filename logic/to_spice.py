@@ -128,8 +128,10 @@ def to_spice(netlist, cells, source="", generator=""):
     if names != want:
         raise NetlistError(f"ports differ: missing {sorted(want - names)}, extra {sorted(names - want)}")
 
-    # assign joins two nets: an inner net takes the other's node; two ports cannot share a node
-    alias = {}
+    # assign joins two nets: an inner net takes the other's node. Two ports cannot share a node: the
+    # routed netlist's feedthrough (an output wired to an input, left unbuffered by the flow) becomes a
+    # 0 V source, the wire itself.
+    alias, wires = {}, []
 
     def node(sig):
         while sig in alias:
@@ -145,7 +147,8 @@ def to_spice(netlist, cells, source="", generator=""):
         if a == b:
             continue
         if a in bits and b in bits:
-            raise NetlistError(f"assign joins ports {node(a)} and {node(b)}: buffer one (insbuf)")
+            wires.append((node(a), node(b)))
+            continue
         if a in bits:
             a, b = b, a
         alias[a] = b
@@ -187,6 +190,7 @@ def to_spice(netlist, cells, source="", generator=""):
                                               for c, n in sorted(count.items())),
            ".subckt " + MODULE + " " + " ".join(PORTS)]
     out += lines
+    out += [f"V{a}_{b} {a} {b} 0" for a, b in wires]
     out.append(".ends " + MODULE)
     return "\n".join(out) + "\n"
 

@@ -91,8 +91,14 @@ def test_unconnected_output_gets_its_own_node():
     assert b[-2] == "nc_b_X"
 
 
+def test_feedthrough_is_a_wire():
+    # an output port wired to an input port: a 0 V source between the two nodes, no cell
+    text = convert("assign trim[0] = force_code[0];")
+    assert "VTRIM0_FORCE0 TRIM0 FORCE0 0" in text.splitlines()
+    assert instance_lines(text) == []
+
+
 def test_refusals():
-    refused("assign done = cmp_clk;", "joins ports")
     refused("sky130_fd_sc_hd__buf_1 b (.A(1'b1), .X(done));", "constant")
     refused("sky130_fd_sc_hd__inv_1 i (.A(cmp), .Y(done));", "not in the kit")
     refused("sky130_fd_sc_hd__buf_1 b (.X(done));", "unconnected")

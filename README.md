@@ -16,7 +16,7 @@ resistive common-mode feedback, and phase-lead MIMs across the input resistors.
               │ every capacitor is a trimbank on TRIM[4:0]
  REFP/REFN ─► [ sensor: replica integrator precharged to −REF ─► strongarm (sign) ]
                     ▲ REP[4:0], RESET, SENSE_EN              │ CMP
- CLK,RST_N,CAL ─► [ trim_sar (SystemVerilog → sky130_fd_sc_hd) ] ◄┘──► SENSED[4:0], DONE
+ CLK,RST_N,CAL ─► [ trim_sar (SystemVerilog → OpenROAD → sky130_fd_sc_hd) ] ◄┘──► SENSED[4:0], DONE
  TEST_EN,FORCE ─►        TRIM = TEST_EN ? FORCE : SENSED
  VDD,VSS ──────► [ bias: constant-gm core, start-up, cascoded mirrors ] ─► IB to 6 otas; VCM = VDD/2
 ```
@@ -54,13 +54,22 @@ ss_cold (`signoff sim ... cal --corner tt|ss_cold --samples 0`) gave run1's figu
 | own: startup, startup_ota (review case 1) | <= 20 mV | 3.8 / 3.8 mV | 6.3 / 6.3 mV (ss_hot) | run1 | met |
 | own: ota_wt_rc (review case 3) | 0.79 to 0.97 | 0.877 | 0.687 (ss_cold); 1.007 (ss_hot) | run1 | missed: pending |
 | own: logic_rtl, logic_gates | 0 failures | 0, 0 | - | run1 | met; planted fault stop_search caught |
+| flow_violations (routing and DRC left) | 0 | 0 | - | F_flow | met, once (slow and fast Liberty) |
+| flow_setup_slack, 20 MHz, 5 % derate | >= 0 ns | 23.254 ns | worst of ss_100C_1v60 and ff_n40C_1v95 | F_flow | met |
+| flow_hold_slack, 5 % derate | >= 0 ns | 0.107 ns | worst of the same | F_flow | met |
 
 The edge before calibration, at the reset code (12): 0.988 MHz at tt, 1.368 MHz at ss_cold, 0.745 MHz at
 ss_hot, 1.035 MHz at ff_hot (run1, `edge_reset_mhz`); the search then chose codes 11, 29, 1 and 24.
 
+`F_flow` is `signoff sim signoff/ladder.toml flow --corner tt --out build/sim_F_flow` on the routed block
+of commit "Trim search through the kit's stock OpenROAD flow". Since that commit the trim search in every
+bench is the stock flow's routed netlist (6_final.v, 150 cells, 24 of them flops, 23 hold-delay buffers),
+not Yosys's (102 cells); the cal bench at tt on it (`--samples 0 --out build/sim_F_cal`) gave run1's
+figures again: sensed 13, best 12, 62 clocks, edge 0.989 MHz.
+
 ## Commands
 
-    make          # netlists (xschem), logic (Yosys), every bench at tt through signoff sim, the table
+    make          # netlists (xschem), logic (the stock OpenROAD flow), every bench at tt through signoff sim, the table
     make test     # pytest of the measurements, the logic testbench on RTL and gates, signoff run
 
 `make test` ends with `signoff run signoff/ladder.toml`, whose last line is the verdict: only
@@ -69,8 +78,8 @@ CI (`.ci/run`) installs what it needs and runs `make test`, then prints `signoff
 
 ## Tools
 
-ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy and pytest, the sky130A kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which the project needs: it
+ngspice, xschem, Yosys (with read_slang), OpenROAD-flow-scripts under `$FLOW_HOME` (its sky130hd platform,
+used where it lies), Icarus Verilog, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which the project needs: it
 supplies the corners and models to every bench, judges every row, and runs the planted faults.
 
 ## Layout of the project
@@ -79,7 +88,7 @@ supplies the corners and models to every bench, judges every row, and runs the p
 |---|---|
 | `xschem/` | leaf cells: `ota`, `runit`, `trimbank`, `tgate`, `strongarm`, `bias` |
 | `spice/` | levels above: `ladder`, `sensor`, `colter_ladder` (the top) |
-| `logic/` | `trim_sar.sv`, its testbench, synthesis and the transistor netlist writer |
+| `logic/` | `trim_sar.sv`, its testbench, the stock flow's script (`flow.sh`, `flow/`), its figures, and the transistor netlist writer |
 | `benches/` | ngspice decks, one for each row's bench |
 | `measure/` | Python measurements run as the benches' post scripts |
 | `tests/` | pytest of the measurements on data with known answers; planted faults |

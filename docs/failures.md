@@ -231,3 +231,15 @@ models; the benches named are the project's.
   before its comments were written). The code errors sit at -1 and +1: the replica and the filter
   still part by about 1 LSB between ff_hot and the other corners (their 1 MHz codes against the replica's
   crossing), which no shift of the replica's bank removes; open as a margin, not a row.
+
+## The planted fault stop_search broke the flow's netlist writer
+- **Seen:** with tests/faults/stop_search.patch applied, `make -s -C logic synth` ran the stock flow
+  (75 s) and then stopped in logic/to_spice.py: "assign joins ports TRIM0 and FORCE0" (a copy of the
+  project with the patch, outside the repository). A fault whose build fails is no catch.
+- **Cause:** the patch leaves `sensed` loaded only at reset; the flow's Yosys removed it, and its netlist
+  wires trim[4:0] straight to force_code[4:0]. OpenROAD's buffer_ports leaves such a feedthrough
+  unbuffered, so 6_final.v holds five port-to-port assigns, which to_spice.py refused (the Yosys script
+  alone had buffered them with insbuf).
+- **Fix:** to_spice.py writes a port-to-port assign as a 0 V source between the two ports: the routed
+  wire itself (tests/test_to_spice.py, test_feedthrough_is_a_wire). The clean design has none. On the
+  patched copy: rtl_failures = 40, gate_failures = 45, so logic_rtl fails.
