@@ -63,9 +63,9 @@ ss_hot, 1.035 MHz at ff_hot (run1, `edge_reset_mhz`); the search then chose code
 
 `F_flow` is `signoff sim signoff/ladder.toml flow --corner tt --out build/sim_F_flow` on the routed block
 of commit "Trim search through the kit's stock OpenROAD flow". Since that commit the trim search in every
-bench is the stock flow's routed netlist (6_final.v, 150 cells, 24 of them flops, 23 hold-delay buffers),
-not Yosys's (102 cells); the cal bench at tt on it (`--samples 0 --out build/sim_F_cal`) gave run1's
-figures again: sensed 13, best 12, 62 clocks, edge 0.989 MHz.
+bench is the stock flow's routed netlist (6_final.v, 150 cells, 24 of them flops, 23 hold-delay buffers;
+die 5575 um2), not Yosys's (102 cells). The cal bench at tt (`--samples 0 --out build/sim_F_cal`) on it
+printed sensed 13, best 12, 62 clocks, edge 0.989 MHz.
 
 ## Commands
 
@@ -106,5 +106,9 @@ supplies the corners and models to every bench, judges every row, and runs the p
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient
   fallback (the logic's flops have no DC state); the filter's path is set by TEST_EN and FORCE and does
   not depend on them.
+- The routed trim search is judged by the flow's own figures (`flow` bench): signoff's timing, layout
+  and LVS checks of a block are not run on it (this configuration is analog), and the flow's own `make
+  lvs` fails as installed. Port budgets count from the ideal clock edge; they are not re-read after the
+  tree is built (`signoff help closing`), which the 50 ns period leaves room for (setup slack 23 ns).
 - The trim search: a CAL edge that arrives in the last two clocks before DONE starts a new search right
   after DONE; CAL held high while RST_N is released counts as a rising edge.
