@@ -65,7 +65,8 @@ ss_hot, 1.035 MHz at ff_hot (run1, `edge_reset_mhz`); the search then chose code
 of commit "Trim search through the kit's stock OpenROAD flow". Since that commit the trim search in every
 bench is the stock flow's routed netlist (6_final.v, 150 cells, 24 of them flops, 23 hold-delay buffers;
 die 5575 um2), not Yosys's (102 cells). The cal bench at tt (`--samples 0 --out build/sim_F_cal`) on it
-printed sensed 13, best 12, 62 clocks, edge 0.989 MHz.
+printed sensed 13, best 12, 62 clocks, edge 0.989 MHz; the same bench on Yosys's netlist
+(`--out build/sim_F_cal_yosys`) printed the same figures.
 
 ## Commands
 
