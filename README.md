@@ -16,7 +16,7 @@ resistive common-mode feedback, and phase-lead MIMs across the input resistors.
               │ every capacitor is a trimbank on TRIM[4:0]
  REFP/REFN ─► [ sensor: replica integrator precharged to −REF ─► strongarm (sign) ]
                     ▲ REP[4:0], RESET, SENSE_EN              │ CMP
- CLK,RST_N,CAL ─► [ trim_sar (SystemVerilog → sky130_fd_sc_hd) ] ◄┘──► SENSED[4:0], DONE
+ CLK,RST_N,CAL ─► [ trim_sar (SystemVerilog → OpenROAD → sky130_fd_sc_hd) ] ◄┘──► SENSED[4:0], DONE
  TEST_EN,FORCE ─►        TRIM = TEST_EN ? FORCE : SENSED
  VDD,VSS ──────► [ bias: constant-gm core, start-up, cascoded mirrors ] ─► IB to 6 otas; VCM = VDD/2
 ```
@@ -55,13 +55,23 @@ ss_cold (`signoff sim ... cal --corner tt|ss_cold --samples 0`) gave run1's figu
 | own: ota_wt_rc (review case 3) | 0.79 to 0.97 | 0.877 | 0.687 (ss_cold); 1.007 (ss_hot) | run1 | missed: pending |
 | own: logic_rtl, logic_gates | 0 failures | 0, 0 | - | run1 | met; planted fault stop_search caught |
 | own: model_check | 0 failures | 0 | - | sim_hm_model_check | met |
+| flow_violations (routing and DRC left) | 0 | 0 | - | F_flow | met, once (slow and fast Liberty) |
+| flow_setup_slack, 20 MHz, 5 % derate | >= 0 ns | 23.254 ns | worst of ss_100C_1v60 and ff_n40C_1v95 | F_flow | met |
+| flow_hold_slack, 5 % derate | >= 0 ns | 0.107 ns | worst of the same | F_flow | met |
 
 The edge before calibration, at the reset code (12): 0.988 MHz at tt, 1.368 MHz at ss_cold, 0.745 MHz at
 ss_hot, 1.035 MHz at ff_hot (run1, `edge_reset_mhz`); the search then chose codes 11, 29, 1 and 24.
 
+`F_flow` is `signoff sim signoff/ladder.toml flow --corner tt --out build/sim_F_flow` on the routed block
+of commit "Trim search through the kit's stock OpenROAD flow". Since that commit the trim search in every
+bench is the stock flow's routed netlist (6_final.v, 150 cells, 24 of them flops, 23 hold-delay buffers;
+die 5575 um2), not Yosys's (102 cells). The cal bench at tt (`--samples 0 --out build/sim_F_cal`) on it
+printed sensed 13, best 12, 62 clocks, edge 0.989 MHz; the same bench on Yosys's netlist
+(`--out build/sim_F_cal_yosys`) printed the same figures.
+
 ## Commands
 
-    make          # netlists (xschem), logic (Yosys), every bench at tt through signoff sim, the table
+    make          # netlists (xschem), logic (the stock OpenROAD flow), every bench at tt through signoff sim, the table
     make test     # pytest of the measurements, the logic testbench on RTL and gates, signoff run
 
 `make test` ends with `signoff run signoff/ladder.toml`, whose last line is the verdict: only
@@ -70,8 +80,8 @@ CI (`.ci/run`) installs what it needs and runs `make test`, then prints `signoff
 
 ## Tools
 
-ngspice, xschem, Yosys (with read_slang), Icarus Verilog, Python 3 with numpy and pytest, the sky130A kit
-under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which the project needs: it
+ngspice, xschem, Yosys (with read_slang), OpenROAD-flow-scripts under `$FLOW_HOME` (its sky130hd platform,
+used where it lies), Icarus Verilog, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which the project needs: it
 supplies the corners and models to every bench, judges every row, and runs the planted faults.
 
 ## Layout of the project
@@ -82,6 +92,7 @@ supplies the corners and models to every bench, judges every row, and runs the p
 | `spice/` | levels above: `ladder`, `sensor`, `colter_ladder` (the top) |
 | `logic/` | `trim_sar.sv`, its testbench, synthesis and the transistor netlist writer |
 | `model/` | `colter_ladder_model.sv` (real-number model of filter and sensor around `trim_sar.sv`), its self-checking bench `tb_check.sv` (`make -C model check`), `tb_corner.sv` for the model bench |
+| `logic/` | `trim_sar.sv`, its testbench, the stock flow's script (`flow.sh`, `flow/`), its figures, and the transistor netlist writer |
 | `benches/` | ngspice decks, one for each row's bench |
 | `measure/` | Python measurements run as the benches' post scripts |
 | `tests/` | pytest of the measurements on data with known answers; planted faults |
@@ -104,5 +115,9 @@ supplies the corners and models to every bench, judges every row, and runs the p
   they cancel to 0.24 % of the ramp, docs/failures.md), and its trim law is t(code) exactly, carried from
   the RC product measured at code 12. Its op-amp is one pole (A0, omega_t under int3's code-31 load); the
   banks' bit switches are one time constant for every bit (int1's bank, code 31 against code 0).
+- The routed trim search is judged by the flow's own figures (`flow` bench): signoff's timing, layout
+  and LVS checks of a block are not run on it (this configuration is analog), and the flow's own `make
+  lvs` fails as installed. Port budgets count from the ideal clock edge; they are not re-read after the
+  tree is built (`signoff help closing`), which the 50 ns period leaves room for (setup slack 23 ns).
 - The trim search: a CAL edge that arrives in the last two clocks before DONE starts a new search right
   after DONE; CAL held high while RST_N is released counts as a rising edge.
