@@ -111,6 +111,12 @@ models; the benches named are the project's.
   first cut's circuit): cal 3 min 2 s, noise 1 min 38 s, power 2 min 28 s, hd3 5 min 1 s with three more
   runs beside it; the figures are run1's (code 11, 62 clocks, edge 1.0099 MHz, noise 184.07 uVrms,
   power 6.178 mW, HD3 -98.68 against -98.89 dBc from the 40 us record). The final CI time is in the README.
+- **Still open (CI time):** the clean clone of the commit "Corners closed, ota drawn and extracted" took 2460 s
+  alone on the machine; run2 took 3634 s with three other jobs on the cores. The
+  ladder's spec check is most of it: 34 cal runs of the whole circuit (4 corners, 30 samples), 10 to 21
+  minutes each when eight run side by side, then hd3 (12 to 18 minutes a run). The sweep, noise and hd3
+  savings above are in; what remains is the calibration transient itself, which the specification's
+  mismatch run asks of the whole circuit on transistors. No row, sample or corner is dropped.
 
 ## Bench clock with 1 ns edges: the logic's flops raced
 - **Seen:** with 1 ns clock edges (suggested by the tool notes for speed), the cal bench at tt gave code 11
