@@ -1,20 +1,7 @@
-# trim_sar: the stock OpenROAD flow, its netlist as a transistor-level subcircuit, and the testbench.
-# Run from the project root as `make -C logic TARGET`; outputs go to ../build/logic and ../build/flow.
-#
-#   synth       ../build/logic/trim_sar.v (the flow's routed 6_final.v, physical cells dropped) and
-#               ../build/logic/trim_sar.spice; runs the flow (flow.sh, about a minute) when the RTL,
-#               flow.sh, flow/ or RESET_CODE changed
-#   flow-bench  the flow's figures: prints `violations = N`, `setup_slack_ns = X`, `hold_slack_ns = X`
-#   yosys       ../build/logic/yosys/trim_sar.v and .spice: Yosys alone (synth.tcl), for comparison
-#   test        testbench on the RTL
-#   test-gates  the same testbench on the gate netlist, with the kit's functional cell models
-#   bench       both; prints `rtl_failures = N` and `gate_failures = N` and nothing else on stdout.
-#               A testbench that does not run or prints no count gets no line, and bench exits 1.
-#               Exit 0 means both counts were printed, whatever they are: the row judges N.
-#   clean
-#
-# RESET_CODE is the code SENSED takes at reset (nearest t0 at the typical corner: 11 or 12).
+# trim_sar: the stock flow, the routed netlist in transistors, and the testbench
+# Run from the project root as `make -C logic TARGET`.
 
+# the code SENSED takes at reset: nearest t0 at the typical corner
 RESET_CODE ?= 12
 
 MAKEFLAGS += --no-print-directory
@@ -91,6 +78,7 @@ $(YOSYS_V): $(RTL) synth.tcl $(BUILD)/params | check-pdk
 $(YOSYS_V:.v=.spice): $(YOSYS_V) to_spice.py | check-pdk
 	$(PYTHON) to_spice.py $< -o $@ --cells $(CELL_SP)
 
+# the testbench on the RTL, then on the routed gates
 test: | $(BUILD)
 	$(RTL_SIM)
 	$(VVP) -n $(BUILD)/tb_rtl.vvp
@@ -99,8 +87,9 @@ test-gates: $(GATE_V) | check-pdk
 	$(GATE_SIM)
 	$(VVP) -n $(BUILD)/tb_gates.vvp
 
-# Each testbench's output goes to a log; only the counts reach stdout. Synthesis runs inside the recipe,
-# so a failed synthesis loses the gate count and still reports the RTL one.
+# the logic bench: only `rtl_failures = N` and `gate_failures = N` reach stdout, and a testbench that
+# prints no count gets no line and fails the target. The flow runs inside the recipe, so a failed flow
+# loses the gate count and still reports the RTL one.
 bench: | $(BUILD)
 	@status=0; \
 	{ $(RTL_SIM) && $(VVP) -n $(BUILD)/tb_rtl.vvp; } > $(BUILD)/bench_rtl.log 2>&1; \

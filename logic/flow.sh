@@ -1,8 +1,5 @@
 #!/bin/bash
-# trim_sar: the stock OpenROAD flow, from the RTL to the routed block
-# Runs $FLOW_HOME's Makefile on logic/flow/config.mk afresh, on 2 cores; work, logs and results in
-# build/flow. Only the elapsed time and a failure's tail reach the terminal (stderr).
-#   logic/flow.sh   (RESET_CODE as for logic/Makefile, default 12)
+# trim_sar through the stock OpenROAD flow
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Flow figures: violations, setup and hold slack of the routed trim_sar, from the flow's final reports.
-
-    flow_figures.py build/flow   (WORK_HOME of logic/flow.sh)
-"""
+"""Flow figures of the routed trim_sar, from the flow's final reports."""
 import json
 import os
 import sys

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Routed netlist: the flow's 6_final.v without its physical cells.
-
-    routed_netlist.py build/flow/results/sky130hd/trim_sar/base/6_final.v -o build/logic/trim_sar.v
-"""
+"""Routed netlist: the flow's 6_final.v without its physical cells."""
 import argparse
 import re
 import sys

@@ -1,5 +1,4 @@
-# Yosys synthesis of trim_sar to sky130_fd_sc_hd (typical Liberty), run by `make yosys` for comparison:
-#   TMPDIR=/tmp LIB=... SRC=... OUT=... RESET_CODE=... yosys -c synth.tcl
+# Yosys synthesis of trim_sar, for comparison with the flow's netlist
 # Every cell it may pick has a subcircuit in the kit's cell SPICE with only VPWR/VPB/VGND/VNB supplies:
 # the low-power (lpflow) cells with extra supply pins and the probe cells are excluded.
 yosys -import

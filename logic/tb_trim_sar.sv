@@ -1,16 +1,8 @@
-// Testbench of trim_sar, for the RTL and for the synthesised gate netlist (define GATES).
+// tb_trim_sar: self-checking testbench of the trim search, RTL or gates (define GATES)
 //
-// The comparator is modelled: the replica needs the continuous code `need`; at each rising cmp_clk
-// cmp = (rep < need + 0.5), the replica bank's half-LSB offset turning truncation into rounding, and
-// the SR latch holds it until the next rising cmp_clk. A search must return round(need) clamped to 0..31.
-//
-// A monitor samples every output at the falling clock edge, half a period after the rising edge that
-// moved it, and checks each search against the protocol clock by clock: 6 reset clocks on the first
-// bit and 2 on the others, 8 integrate clocks, 1 decision clock with cmp_clk high, rep = the trial
-// code for the whole bit, sense_en high from start to done, done and the sensed load on one edge.
-//
-// Each failure is printed on its own line; the run ends with `failures = N` and `P passed, F failed`
-// and stops with $fatal when anything failed.
+// The replica's half-LSB offset is in the comparator model (cmp = rep < need + 0.5): truncation by the
+// search then rounds, so a search must return round(need), clamped to 0..31. Outputs are sampled at
+// the falling clock edge, half a period after the edge that moved them.
 `timescale 1ns / 1ps
 
 module tb_trim_sar;

@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Write the transistor-level subcircuit of trim_sar from its gate netlist.
+"""trim_sar as a transistor-level subcircuit of the kit's cells.
 
-    to_spice.py build/logic/trim_sar.v -o build/logic/trim_sar.spice [--cells KIT_CELL_SPICE]
-
-The netlist is the flow's routed one (routed_netlist.py) or Yosys's (synth.tcl, `make yosys`).
-
-Each gate becomes an instance of the kit's cell subcircuit `sky130_fd_sc_hd__*`. Its nodes are mapped by
-pin name, in the order of that cell's `.subckt` line in the kit's cell SPICE (which is not Liberty's
-order): VPWR and VPB to VDD, VGND and VNB to VSS. Cell definitions stay in the kit's file; the simulator
-includes it. The subcircuit's ports are in the fixed order of PORTS.
+Pins are mapped by name in the order of each cell's `.subckt` line in the kit's cell SPICE, which is not
+Liberty's order.
 """
 import argparse
 import os

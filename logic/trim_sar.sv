@@ -1,26 +1,8 @@
-// trim_sar: 5-bit successive-approximation search of the filter's RC trim code.
+// trim_sar: successive-approximation search of the filter's 5-bit trim code
 //
-// One clock domain (clk, 20 MHz bench clock). Every flop has an asynchronous reset (rst_n low), so the
-// transistor netlist starts defined after one reset pulse.
-//
-// A search, started by a rising edge of the synchronised cal (ignored while a search runs), decides
-// bits 4 down to 0. A cal edge counts when it leaves the synchroniser, two edges after it arrives: one
-// that arrives in the last two clocks before done rises starts a new search right after done.
-// cal held high through the release of rst_n counts as a rising edge. Each bit is one pass of the
-// phase counter `ph`:
-//   ph = 0..5   reset     (reset = 1)  first bit only: 4 extra clocks for the replica op-amp to wake up
-//   ph = 4..5   reset     (reset = 1)  every later bit: 2 clocks
-//   ph = 6..13  integrate (reset = 0)  8 clocks = 400 ns, from the edge where reset falls
-//   ph = 14     decide    (cmp_clk = 1) cmp_clk rises at the edge ending the 8th integrate clock;
-//                                      cmp is sampled at the edge ending this clock
-// rep carries the trial code (bits decided so far, plus the bit under trial) for the whole bit.
-// cmp = 1 means the replica's RC is too small: keep the bit (more capacitance).
-//
-// Clock edges from cal rising to done rising: 2 (synchroniser) + 1 (start) + 15 (bit 4) + 4 x 11
-// (bits 3..0) = 62; the last edge samples bit 0, loads sensed and raises done.
-//
-// reset and cmp_clk come straight from flops: they switch the replica and clock the comparator,
-// where a decoding glitch would be a false reset or a false decision.
+// Every flop resets asynchronously, so the transistor netlist starts defined after one reset pulse.
+// reset and cmp_clk come straight from flops: a decoding glitch there would be a false reset of the
+// replica or a false decision of the comparator.
 
 `timescale 1ns / 1ps
 
@@ -41,18 +23,21 @@ module trim_sar #(
     output logic       sense_en,    // replica op-amp on
     output logic       done
 );
-    localparam logic [3:0] PH_FIRST = 4'd0;   // first bit: 6 reset clocks
+    // phases of one bit: reset, 8 integrate clocks (400 ns), one decision clock
+    localparam logic [3:0] PH_FIRST = 4'd0;   // first bit: 6 reset clocks, 4 of them for the op-amp to wake
     localparam logic [3:0] PH_NEXT  = 4'd4;   // later bits: 2 reset clocks
-    localparam logic [3:0] PH_INT   = 4'd6;   // first integrate clock
-    localparam logic [3:0] PH_DEC   = 4'd14;  // decision clock
+    localparam logic [3:0] PH_INT   = 4'd6;   // first integrate clock, from the edge where reset falls
+    localparam logic [3:0] PH_DEC   = 4'd14;  // cmp_clk high; cmp is sampled at the edge ending it
 
+    // a cal edge counts two clocks after it arrives: one in the last two clocks before done starts a
+    // new search right after done; cal held high through the release of rst_n counts as an edge
     logic [2:0] cal_q;   // two synchroniser stages, then the previous value for the edge
     logic [3:0] ph;      // phase within the bit
     logic [2:0] bit_i;   // bit under trial, 4 down to 0
     logic [4:0] code;    // decided bits | trial bit; equals sensed between searches
 
     wire start  = cal_q[1] & ~cal_q[2] & ~sense_en;
-    wire decide = sense_en & (ph == PH_DEC);
+    wire decide = sense_en & (ph == PH_DEC);   // cmp = 1: the replica's RC too small, keep the bit
     wire last   = bit_i == 3'd0;
 
     // the code once bit_i is decided
@@ -81,6 +66,7 @@ module trim_sar #(
                 ph       <= PH_FIRST;
                 bit_i    <= 3'd4;
                 code     <= 5'b10000;
+            // 62 clock edges from cal to done: 2 synchroniser, 1 start, 15 for bit 4, 11 for each other
             end else if (decide) begin
                 cmp_clk <= 1'b0;
                 reset   <= 1'b1;

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the real-number model against the transistors at one corner.
-
-Run by signoff as the command of bench `model`, from the project's root, with SIGNOFF_DIR, SIGNOFF_HEADER
-and SIGNOFF_NETLIST set. Prints figures as "name = number"; exits non-zero when a simulation fails or a
-figure is missing.
-"""
+"""Model bench: the real-number model against the transistors at one corner."""
 import math
 import os
 import re

@@ -1,6 +1,4 @@
-# model: the real-number model's self-checking bench (Icarus). Run from the project root as
-# `make -s -C model check`; prints `failures = N` on stdout (its log in ../build/model/check.log, or in
-# $SIGNOFF_DIR under signoff).
+# model: the real-number model's self-checking bench
 # A testbench that does not run or prints no count gets no line, and check exits 1.
 
 IVERILOG ?= iverilog

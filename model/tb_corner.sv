@@ -1,8 +1,4 @@
-// tb_corner: the model at one corner, for the model bench (measure/model_bench.py)
-//
-// The block figures come in as parameters. The model calibrates (reset, CAL, DONE), then the sensed code
-// is forced through TEST_EN and FORCE, and the edge there is printed with the code. Nothing else reaches
-// stdout as "name = number".
+// tb_corner: the model at one corner, with the block figures of that corner
 `timescale 1ns / 1ps
 
 module tb_corner;

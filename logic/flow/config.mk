@@ -1,5 +1,4 @@
 # trim_sar through the stock OpenROAD flow (sky130hd)
-# Read by $(FLOW_HOME)/Makefile as DESIGN_CONFIG; logic/flow.sh sets WORK_HOME to build/flow.
 
 FLOW_SRC := $(realpath $(dir $(DESIGN_CONFIG)))
 RESET_CODE ?= 12
