@@ -1,22 +1,13 @@
-* bank: every trimbank size in use, capacitance TOP->BOT at every code, at this corner (design review F5)
-* Each size: one instance at code 0, one for each bit alone, one at code 31, all TOP on one AC source, BOT held
-* at VDD/2 (the virtual ground); C = Im(I into BOT)/w at 1 MHz. Each bit's branch is independent of the others
-* (TOP and BOT are forced), so C(code) = C(0) + the bits' increments: every code from seven instances; c31_err_pct
-* checks that sum against the code-31 instance.
-* Per size NAME (c1..c5 integrators, b13 b31 b35 b53 bridges, rep the replica): ratio_c0_NAME, ratio_c31_NAME
-* (C over CNOM, where CNOM is CNOM worth of one square MIM plate at this corner: the rows judge the trim law, the
-* MIM's absolute spread is what the trim corrects), step_max_pct_NAME (largest neighbour step, % of CNOM),
-* track_c0_NAME, track_c31_NAME: % of C/CNOM against the mean of the five integrators at that code (the bridges'
-* and the replica's tracking of the filter). The replica (FIX 0.70 - 0.65/62) is judged with its half LSB added back.
-* Worst over sizes, for the rows: ratio_c0 (farthest from 0.70), ratio_c31 (farthest from 1.35), step_max_pct,
-* step_min_pct, monotonic (1/0), track_max_pct (largest |track|), track_rep_max_pct (the replica's, codes 0 and 31).
-* tau_sw_ns_NAME, tau_sw_max_ns, tau_sw_min_ns: the bit switches' Ron*C_bit, largest of a size and over every size and
-* bit (phase of each bit's admittance at 100 MHz).
-* CNOM: the ladder's banks at CSCALE 0.9711 (C/0.94*CSCALE), the replica at CNOM_REP 3.534 pF.
+* bank: every trimbank size in use, its capacitance TOP->BOT at every code, at this corner (design review F5)
+.include benches/code.inc
 .option num_threads=1
 VDD VDD 0 {vdd}
 VLO LO 0 0
 VTOP TOP 0 dc {vdd/2} ac 1
+
+* each size: a square MIM plate of CNOM (XR), one bank at code 0, one for each bit alone, one at code 31;
+* TOP on one AC source, BOT held at VDD/2 (the virtual ground). CNOM: the ladder's banks at CSCALE 0.9711
+* (C/0.94*CSCALE), the replica at CNOM_REP 3.534 pF
 * c1: int1, CNOM 4.1172 pF
 XRc1 TOP BRc1 sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*4.1172p)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*4.1172p)-0.76)/4+0.025} MF=1
 VBRc1 BRc1 0 {vdd/2}
@@ -191,14 +182,15 @@ VBrep_31 Brep_31 0 {vdd/2}
 set num_threads=1
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
-* code vector and its bits
+* the 32 codes and their bits
 let code = vector(32)
-let bit0 = floor(code/1) - 2*floor(code/2)
-let bit1 = floor(code/2) - 2*floor(code/4)
-let bit2 = floor(code/4) - 2*floor(code/8)
-let bit3 = floor(code/8) - 2*floor(code/16)
-let bit4 = floor(code/16) - 2*floor(code/32)
+foreach k 0 1 2 3 4
+  let bit$k = bit(code, $k)
+end
 let tl = 0.70 + code*0.65/31
+
+* worst over the sizes, for the rows: ratio_c0 farthest from 0.70, ratio_c31 from 1.35, the least and largest
+* neighbour step (% of CNOM), the largest |track|
 let track_max_pct = 0
 let intsum = vector(32)*0
 let ratio_c0 = 0.70
@@ -206,6 +198,11 @@ let ratio_c31 = 1.35
 let step_max_pct = 0
 let step_min_pct = 100
 let monotonic = 1
+
+* C = Im(I into BOT)/w at 1 MHz. Each bit's branch is independent of the others (TOP and BOT are forced),
+* so C(code) = C(0) + the bits' increments: every code from seven banks, and c31_err_pct checks that sum
+* against the code-31 bank. The ratio is against the plate of CNOM at this corner: the rows judge the
+* trim law; the MIM's absolute spread is what the trim corrects.
 * c1
 let cn = imag(i(vbrc1))/w
 let z = imag(i(vbc1_0))/w

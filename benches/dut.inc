@@ -1,36 +1,47 @@
-* The whole circuit on its bench, shared by the cal, noise, hd3 and power decks.
+* dut: the whole circuit on its bench (cal, noise, hd3, power)
 .include spice/colter_ladder.spice
+.include benches/code.inc
 .param code=0 ten=0
+
+* supply
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-* differential input about VCM: 0.5 V AC a side for .ac (1 V differential); in series, the hd3 bench's
-* 200 kHz sine of v(hamp) a side, its amplitude raised over the first period (raised cosine) so that it
-* hardly excites the filter's high-Q poles, whose ringing would sit in the record
+
+* input: 0.5 V AC a side about VCM for .ac; in series, the hd3 bench's 200 kHz sine of v(hamp) a side,
+* raised over its first period (raised cosine) so that it hardly excites the filter's high-Q poles, whose
+* ringing would sit in the record
 EICM icm 0 VCM 0 1
 VHA hamp 0 0
 BIP ipd icm V = v(hamp) * sin(1.2566371e6*time) * (time < 5u ? 0.5 - 0.5*cos(6.2831853e5*time) : 1)
 BIN ind icm V = -v(hamp) * sin(1.2566371e6*time) * (time < 5u ? 0.5 - 0.5*cos(6.2831853e5*time) : 1)
 VIP INP ipd dc 0 ac 0.5
 VIN INN ind dc 0 ac -0.5
+
+* references
 VREFP REFP 0 {vdd/2+0.4}
 VREFN REFN 0 {vdd/2-0.4}
-* clock edges at 25 ns + k 50 ns; RST_N and CAL change half a period away from them, so no time step
-* lands near an asynchronous edge. The clock's edges stay 0.2 ns: with 1 ns the logic's flops raced
-* (the phase counter skipped states, differently at each time step: docs/failures.md)
+
+* clock, reset, CAL: clock edges at 25 ns + k 50 ns; RST_N and CAL change half a period away from them, so
+* no time step lands near an asynchronous edge. The clock's edges stay 0.2 ns: with 1 ns the logic's flops
+* raced (the phase counter skipped states, differently at each time step: docs/failures.md)
 VCLK CLK 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 VRST RST_N 0 pwl(0 0 50n 0 51n {vdd})
 VCAL CAL 0 pwl(0 0 100n 0 101n {vdd})
+
+* test mode: TEST_EN = ten, FORCE = code
 VTE TEST_EN 0 {vdd*ten}
-VF0 FORCE0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-VF1 FORCE1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VF2 FORCE2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VF3 FORCE3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VF4 FORCE4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VF0 FORCE0 0 {vdd*bit(code,0)}
+VF1 FORCE1 0 {vdd*bit(code,1)}
+VF2 FORCE2 0 {vdd*bit(code,2)}
+VF3 FORCE3 0 {vdd*bit(code,3)}
+VF4 FORCE4 0 {vdd*bit(code,4)}
 * 1 in a mismatch sample (signoff's MC_MM_SWITCH), read by sweep32.inc
 VMM mm 0 {MC_MM_SWITCH}
-* outputs loaded with 2 pF each to VSS (architecture, top cell)
+
+* loads: 2 pF a side to VSS (architecture, top cell)
 CLP OUTP 0 2p
 CLN OUTN 0 2p
+
 XDUT VDD VSS INP INN OUTP OUTN VCM REFP REFN CLK RST_N CAL TEST_EN
 + FORCE0 FORCE1 FORCE2 FORCE3 FORCE4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + SENSED0 SENSED1 SENSED2 SENSED3 SENSED4 DONE colter_ladder

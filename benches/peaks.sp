@@ -1,11 +1,6 @@
 * peaks: the five op-amp outputs' peak gains of the ladder with its bias cell (design review F3)
-* peak_v1_db .. peak_v5_db: each op-amp output's differential peak gain from 10 kHz to 3 MHz against the
-* output's peak gain (so peak_v5_db is 0 by definition); peak_spread_db = max - min of the five (own row
-* peak_spread <= 1 dB); out_peak_db: the output's peak against its 10 kHz gain.
-* The code is the one that puts the edge near 1 MHz at this corner, from the corner's RC product (one runit
-* and one 30 um MIM plate, against their product at tt, where the edge is 1 MHz at t0 = 0.94): the peaks
-* are judged where the filter works, within a code of the calibrated one.
 .include spice/ladder.spice
+.include benches/code.inc
 .option num_threads=1
 VDD VDD 0 {vdd}
 * EN5 low: IB5 (the replica's) off, as after calibration
@@ -23,7 +18,9 @@ XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 ladder
 * outputs loaded with 2 pF each to VSS (architecture, top cell)
 CLP OUTP 0 2p
 CLN OUTN 0 2p
-* the corner's RC product: one runit carrying 1 uA, one 30 um MIM plate (1.8 pF) driven by 1 V AC
+* the corner's RC product: one runit carrying 1 uA, one 30 um MIM plate (1.8 pF) driven by 1 V AC. It
+* picks the code whose edge is near 1 MHz here, within a code of the calibrated one: the peaks are judged
+* where the filter works
 XRU RU 0 0 runit
 IRU 0 RU 1u
 XCU CU CB sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
@@ -41,7 +38,8 @@ set ru_v = "$&r_unit"
 ac lin 1 1meg 1meg
 let c_plate = abs(imag(i(vcb)))/(2*pi*1meg)
 let r_unit = $ru_v
-* R_u*C at tt (10.029 kOhm, 1.8180 pF): the code of t = 0.94 * (RC at tt)/(RC here), rounded
+* the code: t = 0.94 * (RC at tt)/(RC here), rounded, with R_u*C at tt 10.029 kOhm * 1.8180 pF (where the
+* edge is 1 MHz at t0 = 0.94)
 let rc_ratio = r_unit*c_plate/(10.029e3*1.8180e-12)
 let tneed = 0.94/rc_ratio
 let code = floor((tneed - 0.70)*31/0.65 + 0.5)
@@ -53,16 +51,15 @@ if code > 31
 end
 set code_v = "$&code"
 set rc_v = "$&rc_ratio"
-let b0 = $vdd_v*(code - 2*floor(code/2))
-let b1 = $vdd_v*(floor(code/2) - 2*floor(code/4))
-let b2 = $vdd_v*(floor(code/4) - 2*floor(code/8))
-let b3 = $vdd_v*(floor(code/8) - 2*floor(code/16))
-let b4 = $vdd_v*(floor(code/16) - 2*floor(code/32))
-alter vt0 dc = $&b0
-alter vt1 dc = $&b1
-alter vt2 dc = $&b2
-alter vt3 dc = $&b3
-alter vt4 dc = $&b4
+
+* force it
+foreach k 0 1 2 3 4
+  let fb = $vdd_v*bit(code, $k)
+  alter vt$k dc = $&fb
+end
+
+* peaks, 10 kHz to 3 MHz, differential: each op-amp output's against the output's (peak_v5_db is 0 by
+* definition); the output's against its 10 kHz gain
 ac dec 200 10k 3meg
 let g5 = db(v(outp)-v(outn))
 let pk5 = vecmax(g5)
@@ -72,6 +69,8 @@ let peak_v3_db = vecmax(db(v(xlad.y3p)-v(xlad.y3n))) - pk5
 let peak_v4_db = vecmax(db(v(xlad.y4p)-v(xlad.y4n))) - pk5
 let peak_v5_db = pk5 - pk5
 let out_peak_db = pk5 - g5[0]
+
+* spread of the five (own row peak_spread)
 let pmax = peak_v5_db
 let pmin = peak_v5_db
 foreach p peak_v1_db peak_v2_db peak_v3_db peak_v4_db

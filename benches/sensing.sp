@@ -1,5 +1,6 @@
 * sensing: the sensor's threshold error at the comparator and its terms
 .include spice/sensor.spice
+.include benches/code.inc
 .param code=12
 VDD VDD 0 {vdd}
 VREFP REFP 0 {vdd/2+0.4}
@@ -10,11 +11,14 @@ VREFN REFN 0 {vdd/2-0.4}
 VEN EN5 0 pwl(0 0 50n 0 50.2n {vdd})
 VRST RESET 0 pwl(0 {vdd} 350n {vdd} 350.2n 0 800n 0 800.2n {vdd} 900n {vdd} 900.2n 0 1350n 0 1350.2n {vdd})
 VCK CMP_CLK 0 pwl(0 0 750n 0 750.2n {vdd} 800n {vdd} 800.2n 0 1300n 0 1300.2n {vdd} 1350n {vdd} 1350.2n 0)
-VR0 R0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-VR1 R1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VR2 R2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VR3 R3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VR4 R4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+
+* trial code
+VR0 R0 0 {vdd*bit(code,0)}
+VR1 R1 0 {vdd*bit(code,1)}
+VR2 R2 0 {vdd*bit(code,2)}
+VR3 R3 0 {vdd*bit(code,3)}
+VR4 R4 0 {vdd*bit(code,4)}
+
 XBIAS VDD 0 EN5 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
 XS VDD 0 REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP EN5 sensor
 

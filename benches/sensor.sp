@@ -1,36 +1,34 @@
 * sensor: the replica integrator and comparator through the search's timing, at fixed trial codes
-* The bias cell feeds IB5, gated by EN5 (SENSE_EN), which rises at 50 ns with RESET high, as at the start of
-* a search: the first reset lasts 6 clocks (the op-amp wakes up), then trials of 8 integrate clocks, one
-* decision clock (CMP_CLK) and 2 reset clocks, as trim_sar times them; the third reset is held 2 us (settled).
-* Figures:
-*   v_end11_mv, v_end12_mv: CTP-CTN at CMP_CLK's rise (T = 400 ns) of the second trial, codes 11 and 12;
-*   c_cross: the continuous code at which the replica crosses zero at 400 ns (linear between 11 and 12);
-*   cmp11, cmp12: the comparator's decisions at those codes (1: RC too small, keep the bit);
-*   residue_mv: a full-scale trial (code 0, the steepest ramp) and the first reset after wake-up, against a
-*     settled reset: the largest difference of the banks' precharge voltage at the end of a reset
-*     (design review R3; review case 2: the first bit after wake-up).
 .include spice/sensor.spice
+.include benches/code.inc
 .param code=11
 VDD VDD 0 {vdd}
 VREFP REFP 0 {vdd/2+0.4}
 VREFN REFN 0 {vdd/2-0.4}
+
+* search timing, as trim_sar times it: EN5 (SENSE_EN) rises at 50 ns with RESET high, as at a search's
+* start; the first reset lasts 6 clocks (the op-amp wakes up), then trials of 8 integrate clocks, one
+* decision clock (CMP_CLK) and 2 reset clocks; the third reset is held 2 us (settled)
 VEN EN5 0 pwl(0 0 50n 0 50.2n {vdd})
-* RESET: high to 350 ns (6 clocks after EN5), low for 9 clocks, high 2, low 9, then high (settled reset)
 VRST RESET 0 pwl(0 {vdd} 350n {vdd} 350.2n 0 800n 0 800.2n {vdd} 900n {vdd} 900.2n 0 1350n 0 1350.2n {vdd})
 * CMP_CLK: the decision clocks at the end of the 8th integrate clock of each trial
 VCK CMP_CLK 0 pwl(0 0 750n 0 750.2n {vdd} 800n {vdd} 800.2n 0 1300n 0 1300.2n {vdd} 1350n {vdd} 1350.2n 0)
-VR0 R0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-VR1 R1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VR2 R2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VR3 R3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-VR4 R4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+
+* trial code
+VR0 R0 0 {vdd*bit(code,0)}
+VR1 R1 0 {vdd*bit(code,1)}
+VR2 R2 0 {vdd*bit(code,2)}
+VR3 R3 0 {vdd*bit(code,3)}
+VR4 R4 0 {vdd*bit(code,4)}
+
 XBIAS VDD 0 EN5 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
 XS VDD 0 REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP EN5 sensor
 .save v(xs.ctp) v(xs.ctn) v(xs.a) v(xs.b) v(cmp) v(vdd)
 .control
 set num_threads=1
-* -- codes 11 and 12: the crossing --
-* code 11 is the deck's default; later codes by `alter` on the sources (no re-read of the deck)
+
+* code 11 (the deck's default): CTP-CTN and the decision at CMP_CLK's rise (T = 400 ns) of the second
+* trial; cmp = 1: RC too small, keep the bit
 tran 0.5n 1.5u
 let d11 = v(xs.ctp) - v(xs.ctn)
 meas tran e11 find d11 at=1300n
@@ -41,11 +39,14 @@ print v_end11_mv cmp11
 set e11s = "$&e11"
 let vd = v(vdd)[0]
 set vd_v = "$&vd"
-alter vr0 dc = 0
-alter vr1 dc = 0
-alter vr2 dc = $vd_v
-alter vr3 dc = $vd_v
-alter vr4 dc = 0
+
+* code 12, by `alter` on the sources (no re-read of the deck); c_cross: the continuous code of a zero
+* crossing at 400 ns, linear between 11 and 12
+let code = 12
+foreach k 0 1 2 3 4
+  let fb = $vd_v*bit(code, $k)
+  alter vr$k dc = $&fb
+end
 tran 0.5n 1.5u
 let d12 = v(xs.ctp) - v(xs.ctn)
 meas tran e12 find d12 at=1300n
@@ -54,9 +55,15 @@ let v_end12_mv = e12*1e3
 let cmp12 = c12 gt v(vdd)[0]/2
 let c_cross = 11 + $e11s/($e11s - e12)
 print v_end12_mv cmp12 c_cross
-* -- code 0: the full-scale trial, then the residue of the resets --
-alter vr2 dc = 0
-alter vr3 dc = 0
+
+* residue (design review R3; review case 2, the first bit after wake-up): code 0, the full-scale trial
+* (steepest ramp); the banks' precharge voltage at the end of the first reset and of a trial's reset,
+* against the settled reset
+let code = 0
+foreach k 0 1 2 3 4
+  let fb = $vd_v*bit(code, $k)
+  alter vr$k dc = $&fb
+end
 tran 0.5n 3.4u
 let pre = v(xs.ctp) - v(xs.a) - v(xs.ctn) + v(xs.b)
 meas tran r1 find pre at=349n

@@ -1,8 +1,6 @@
 * sweep: the ladder with its bias cell over the 32 codes forced on T0..T4 (no sensor, no logic)
-* Each code: 10 points a decade from the 10 kHz reference to 300 kHz, then 200 from 300 kHz to 3 MHz, past every
-* code's -20 dB point at every corner (code 0 at R and C low: edge near 1.9 MHz, -20 dB near 2.5 MHz).
-* Figures: measure/sweep_post.py.
 .include spice/ladder.spice
+.include benches/code.inc
 .option klu
 VDD VDD 0 {vdd}
 * EN5 low: IB5 (the replica's) off, as after calibration
@@ -28,16 +26,12 @@ let vddnow = v(vdd)
 set vdd_v = "$&vddnow"
 * codes forced by `alter` on the T sources: no reset (each reset reads the kit's library again)
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let b0 = $vdd_v*($c - 2*floor($c/2))
-  let b1 = $vdd_v*(floor($c/2) - 2*floor($c/4))
-  let b2 = $vdd_v*(floor($c/4) - 2*floor($c/8))
-  let b3 = $vdd_v*(floor($c/8) - 2*floor($c/16))
-  let b4 = $vdd_v*(floor($c/16) - 2*floor($c/32))
-  alter vt0 dc = $&b0
-  alter vt1 dc = $&b1
-  alter vt2 dc = $&b2
-  alter vt3 dc = $&b3
-  alter vt4 dc = $&b4
+  foreach k 0 1 2 3 4
+    let fb = $vdd_v*bit($c, $k)
+    alter vt$k dc = $&fb
+  end
+  * 10 points a decade from the 10 kHz reference to 300 kHz, then 200 from 300 kHz to 3 MHz, past every
+  * code's -20 dB point at every corner (code 0 at R and C low: edge near 1.9 MHz, -20 dB near 2.5 MHz)
   ac dec 10 10k 300k
   wrdata sweep_lo_{$c}.dat vdb(outp,outn)
   ac dec 200 300k 3meg

@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the cal bench, from its records in $SIGNOFF_DIR (or the folder given).
-
-cal_clocks counts the rising clock edges after CAL rises, up to the one that raises DONE (design review
-R4); search_restarts counts DONE falling and SENSE_EN rising after that (F6: a search that starts again
-would change SENSED only 62 clocks later)."""
+"""cal_post: the cal bench's calibration, its 32-code sweep and the response at the sensed code."""
 import os
 import sys
 
@@ -47,11 +43,14 @@ def transient(path):
     done_up = rising(t, done, th, after=cal_up[0])
     if not done_up:
         raise ValueError("DONE never rises after CAL")
+    # cal_clocks: the rising clock edges after CAL rises, up to the one that raises DONE (design review R4)
     edges = [x for x in rising(t, clk, th) if cal_up[0] < x <= done_up[0] + 1e-9]
     # SENSED is loaded by the edge that raises DONE: read it a quarter period after
     t_read = done_up[0] + 12.5e-9
     sensed = code_at(bits, t, t_read, th)
     reset_code = code_at(bits, t, cal_up[0] - 10e-9, th)
+    # search_restarts: DONE falling and SENSE_EN rising after DONE (F6: a search that starts again would
+    # change SENSED only 62 clocks later)
     restarts = len(falling(t, done, th, after=done_up[0])) + len(rising(t, sense_en, th, after=done_up[0]))
     return {"cal_clocks": len(edges), "sensed_code": sensed, "reset_code": reset_code,
             "search_restarts": restarts, "done_us": done_up[0] * 1e6}
@@ -107,7 +106,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (OSError, ValueError, KeyError) as e:
-        sys.exit(f"cal_post: {e}")
+    fm.run_post(main)

@@ -1,4 +1,4 @@
-"""Measurements of colter-ladder, by the architecture's definitions ("Measurement definitions").
+"""filtermeas: the filter's measurements, by the architecture's definitions ("Measurement definitions").
 
 Gain is (OUTP-OUTN)/(INP-INN) in dB; the reference is the gain at 10 kHz.
 - edge: the last falling -0.5 dB crossing (relative to the reference) before the gain first drops below
@@ -12,6 +12,8 @@ Gain is (OUTP-OUTN)/(INP-INN) in dB; the reference is the gain at 10 kHz.
 - hd3: the third harmonic against the fundamental, from a coherent FFT of whole periods.
 """
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -203,3 +205,13 @@ def read_columns(path):
     if not rows:
         raise ValueError(f"{path}: no data")
     return np.array(rows).T
+
+
+def run_post(main, default=None):
+    """Entry point of a post script: main(folder) on the folder given, else `default`, else $SIGNOFF_DIR.
+    A missing or unreadable record ends the script with its name and the reason, never a traceback."""
+    name = os.path.splitext(os.path.basename(sys.argv[0]))[0]
+    try:
+        main(sys.argv[1] if len(sys.argv) > 1 else default or os.environ["SIGNOFF_DIR"])
+    except (OSError, ValueError, KeyError, IndexError) as e:
+        sys.exit(f"{name}: {e}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the hd3 bench: hd3_dbc, hd2_dbc and out_vpp from the last whole period of hd3_tran.dat."""
+"""hd3_post: the hd3 bench's harmonics and swing, from the last whole period of its record."""
 import os
 import sys
 
@@ -24,7 +24,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (OSError, ValueError, KeyError, IndexError) as e:
-        sys.exit(f"hd3_post: {e}")
+    fm.run_post(main)

@@ -1,4 +1,4 @@
-"""Mismatch table: docs/mismatch.md from the runs of `make mismatch-slow`."""
+"""mismatch_table: docs/mismatch.md from the runs of `make mismatch-slow`."""
 import argparse
 import re
 import sys

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the noise bench: out_uvrms (10 kHz to 1 MHz, differential) from noise_out.dat, and one
-runit's noise density against 4kTR (runit_noise_ratio) from noise_runit.dat, at SIGNOFF_TEMP."""
+"""noise_post: the noise bench's output noise, and one runit's noise against 4kTR."""
 import os
 import sys
 
@@ -13,6 +12,7 @@ K_B = 1.380649e-23
 def main(folder):
     f, d = fm.read_columns(os.path.join(folder, "noise_out.dat"))[:2]
     print(f"out_uvrms = {fm.integrated_noise(f, d) * 1e6:.2f}")
+    # one runit: its density against 4kTR at the corner's temperature
     cols = fm.read_columns(os.path.join(folder, "noise_runit.dat"))
     r, dens = float(cols[1][0]), float(cols[3][0])
     temp_k = float(os.environ["SIGNOFF_TEMP"]) + 273.15
@@ -22,7 +22,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (OSError, ValueError, KeyError, IndexError) as e:
-        sys.exit(f"noise_post: {e}")
+    fm.run_post(main)

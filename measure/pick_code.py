@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""The 32-code sweep's records, and the code whose edge lies nearest 1 MHz.
+"""pick_code: the code of the 32-code sweep whose edge lies nearest 1 MHz.
 
-Run by benches/sweep32.inc inside ngspice (`shell`), in the run's folder: writes pick.raw, a one-point
-ASCII rawfile holding the vector `best`, which the deck loads to force that code."""
+Run inside ngspice (benches/sweep32.inc, `shell`) in the run's folder: ngspice reads no number from a text
+file, so the code goes back as pick.raw, a one-point ASCII rawfile of the vector `best`."""
 import os
 import sys
 
@@ -44,7 +44,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else ".")
-    except (OSError, ValueError) as e:
-        sys.exit(f"pick_code: {e}")
+    fm.run_post(main, ".")

@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Post script of the sweep bench: reads sweep_lo_<code>.dat and sweep_hi_<code>.dat (the ladder with its bias
-cell, each code forced on T0..T4) in $SIGNOFF_DIR (or the folder given) and prints best_code, edge_mhz,
-ripple_db, last_peak_db at it, and code_1mhz. Exits non-zero when a record is missing or unreadable.
-"""
+"""sweep_post: the sweep bench's best code and its response."""
 import os
 import sys
 
@@ -58,7 +55,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    except (OSError, ValueError, KeyError) as e:
-        sys.exit(f"sweep_post: {e}")
+    fm.run_post(main)

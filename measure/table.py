@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Print one table of the rows judged by the benches run with `signoff sim` (make benches), from each run's
-spec/table.md under build/signoff/; also written to build/table.md. A bench with no run folder is listed as
-not run. Usage: table.py signoff/ladder.toml"""
+"""table: the rows of the benches' `signoff sim` runs (make benches) in one table, build/table.md.
+
+A bench with no run folder is listed as not run, and the script ends non-zero."""
 import glob
 import os
 import re
