@@ -1,19 +1,12 @@
 * cmp: strongarm input offset and decision delay, both inputs about VCM = vdd/2
-* Run 1: differential input ramps -20 mV -> +20 mV over 200 clocks of 20 MHz (0.2 mV a decision);
-*   offset_mv = the input at the first 0 -> 1 flip of OUT, taken midway between the flipping clock and
-*   the one before (linear interpolation). A flip outside the ramp fails the measure (no number printed).
-* Run 2 (same sample): one clock at offset - 10 mV (OUT = 0), then offset + 1 mV;
-*   delay_ns = CLK rising (50%) to OUT rising (50%) at 1 mV overdrive, within the 25 ns evaluate phase:
-*   the run stops at 99.9 ns, before CLK falls (a run through the falling edge at 0.02 ns steps stopped
-*   with "timestep too small" at 99.95 ns in ngspice 45), so a decision later than 24.9 ns gives no number.
 .option num_threads=1
 .param vcm={vdd/2} ph=0 os=0
 VDD VDD 0 {vdd}
 * clock: 20 MHz, first rising edge at 25 ns, 100 ps edges, high 25 ns (evaluate)
 VCLK CLK 0 PULSE(0 {vdd} 24.95n 100p 100p 24.9n 50n)
-* ramp: -20 mV at t = 0 to +20 mV at 10 us (decision k at 25n + 50n*k sees -20m + 4m/us*t)
+* ramp: -20 mV at t = 0 to +20 mV at 10 us, 0.2 mV a decision (decision k at 25n + 50n*k sees -20m + 4m/us*t)
 VRAMP RAMP 0 PWL(0 -20m 10u 20m)
-* step for run 2: offset - 10 mV until 50 ns, then offset + 1 mV (decisions at 25 ns and 75 ns)
+* step for the delay run: offset - 10 mV (OUT = 0) until 50 ns, then offset + 1 mV (decisions at 25 ns and 75 ns)
 VSTEP STEP 0 PWL(0 {os-10m} 50n {os-10m} 50.1n {os+1m})
 BVD VD 0 V = (1-ph)*v(RAMP) + ph*v(STEP)
 EP INP 0 VOL = 'vcm + 0.5*v(VD)'
@@ -23,6 +16,9 @@ XDUT VDD 0 CLK INP INN OUT strongarm
 COUT OUT 0 5f
 .control
 set num_threads=1
+
+* offset: the ramp's input at the first 0 -> 1 flip of OUT, midway between the flipping decision and the
+* one before; a flip outside the ramp fails the measure (no number)
 save v(out) v(vd) v(clk) v(vdd)
 tran 0.2n 10.2u
 let vhalf = v(vdd)[0]/2
@@ -38,6 +34,10 @@ if kf < 2
   quit 1
 end
 print offset_mv
+
+* delay at 1 mV overdrive (same sample), CLK rising to OUT rising: the run stops at 99.9 ns, before CLK
+* falls (through the falling edge at 0.02 ns steps ngspice 45 stopped with "timestep too small" at
+* 99.95 ns), so a decision later than 24.9 ns gives no number
 alterparam ph=1
 alterparam os=$&osv
 reset

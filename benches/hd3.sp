@@ -1,11 +1,11 @@
 * hd3: third harmonic of the filter at its best code, 1 Vpp differential at 200 kHz
-* The code is the one whose edge lies nearest 1 MHz by the bench's own 32-code sweep (sweep32.inc), as in
-* the noise bench; the clock stops (the logic only holds TEST_EN's mux). The sine starts with the
-* transient; measure/hd3_post.py takes the whole periods after the settling time it names.
+* The code is the best of the bench's own 32-code sweep, as in the noise bench.
 .include benches/dut.inc
 .include benches/sweep32.inc
 .save v(vdd) v(outp) v(outn)
 .control
+* the sine starts with the transient: measure/hd3_post.py takes the whole periods after its settling time;
+* the clock stops (the logic only holds TEST_EN's mux)
 alter vha dc = 0.25
 alter @vclk[pulse] = [ 0 0 25n 0.2n 0.2n 24.8n 50n ]
 option reltol=1e-4

@@ -1,7 +1,6 @@
 * noise: differential output noise of the filter at its best code, 10 kHz to 1 MHz
-* The code is the one whose edge lies nearest 1 MHz by the bench's own 32-code sweep (sweep32.inc), the
-* reference of cal_code, which the cal bench shows the search reaches within 1 LSB; no calibration
-* transient runs here. .noise without KLU (tool notes).
+* The code is the best of the bench's own 32-code sweep (the reference of cal_code), which the cal bench
+* shows the search reaches within 1 LSB: no calibration transient runs here. .noise without KLU (tool notes).
 .include benches/dut.inc
 .include benches/sweep32.inc
 * one runit alone, 1 uA through it to read its resistance: the poly resistors must make noise in .noise

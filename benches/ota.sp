@@ -1,27 +1,4 @@
-* ota: one op-amp fed from the bias cell (IB0) with int3's load at trim code 31; offset, A0, GBW, PM, the common-mode
-* loop's PM, tail VDS, power, wt_rc
-* DC: OUTP -> INN and OUTN -> INP through 1 GOhm (unity-gain follower for the operating point; no DC current flows
-*   into the gates), inputs at VCM;
-*   offset_mv = V(OUTP) - V(OUTN) there, the input-referred offset of this sample (Vout = A/(1+A) * Vos).
-* AC: the inputs are driven through 1 F, +-0.5 V about VCM, so the loop is open above 1 nHz (a 1 MH inductor in place
-*   of the 1 GOhm gave an ill-conditioned matrix above 1 MHz at some operating points).
-* Load per output, int3's in spice/ladder.spice at code 31, built of the ladder's own kinds so that it follows the
-*   corner as there: its capacitors C3 + Cb13 + Cb53 = 11.43 pF * 1.35 * CSCALE/0.94 = 15.9 pF as one MIM (area term),
-*   and its resistors into the neighbours' virtual grounds, 3 and 7 runits (21 kOhm). The far ends go to a copy of VCM:
-*   into the bias cell's VCM (60 kOhm) the output's common mode fed MC2's gate back (a second, positive CM loop that
-*   the ladder's virtual grounds do not have) and lifted VCM by 28 mV.
-*   a0_db at 10 Hz; gbw_mhz where |OUTP-OUTN| = 1; pm_deg = 180 + phase there.
-* Common-mode loop, broken at the CMFB sense node VCMS (xdut.vcms, RS1/RS2 into MC1's gate):
-*   beta = V(VCMS) / output CM, with the loop closed and a common-mode current driven into both outputs;
-*   A = output CM / V(VCMS) with VCMS held at AC through 1 F from an ideal source (its DC left to the loop);
-*   loop gain -A*beta: cm_a0_db at 10 kHz, cm_fu_mhz where it is 1, cm_pm_deg = 180 + its phase there.
-*   sense_lag_deg: beta's phase at cm_fu_mhz (the sense node's pole, RS1||RS2 into MC1's gate).
-* tail_vds_v: the input pair's tail (xdut.tail). power_uw: this ota's VDD current times vdd; bias_uw the bias cell's
-*   (all six outputs loaded), ib_ua its IB0.
-* wt_rc = omega_t * R_u * C_lead, tau = R_u * C_lead of the ladder's rlead1 (default CL) measured as the 45-degree
-*   point of its admittance at this corner; the ladder needs it within 10 % of its design point at every corner and
-*   crossing (own row ota_wt_rc; review of the first cut, F1).
-*   cl_lead_ff: the C_lead that would give wt_rc = 1 here: C_lead = tau * G(1 kHz) of the branch, divided by wt_rc.
+* ota: one op-amp fed from the bias cell, with int3's load at trim code 31
 .include spice/ladder.spice
 .option num_threads=1
 .param cload=15.9p
@@ -33,13 +10,21 @@ VIBX IBX 0 0.7
 VMEAS VDD VDDO 0
 VIBM IB0 IBD 0
 XDUT VDDO 0 INP INN OUTP OUTN VCM IBD ota
+* feedback for the operating point: OUTP -> INN and OUTN -> INP through 1 GOhm (a unity-gain follower, no
+* DC current into the gates, so OUTP-OUTN = A/(1+A) * Vos); the inputs driven through 1 F: the loop is open above
+* 1 nHz (a 1 MH inductor in place of the 1 GOhm gave an ill-conditioned matrix above 1 MHz at some
+* operating points)
 RFP OUTP INN 1e9
 RFN OUTN INP 1e9
 CIP INP IP 1
 CIN INN IN 1
 VIP IP VCM dc 0 ac 0.5
 VIN IN VCM dc 0 ac -0.5
-* int3's load
+* int3's load at code 31, of the ladder's own kinds so that it follows the corner: C3 + Cb13 + Cb53 =
+* 11.43 pF * 1.35 * CSCALE/0.94 = 15.9 pF as one MIM (area term), and 3 and 7 runits (21 kOhm) into the
+* neighbours' virtual grounds. Their far ends go to a copy of VCM: into the bias cell's VCM (60 kOhm) the
+* output's common mode fed MC2's gate back (a second, positive CM loop the ladder does not have) and lifted
+* VCM by 28 mV.
 EVB VCMB 0 VCM 0 1
 XCLP OUTP 0 sky130_fd_pr__cap_mim_m3_1 W={sqrt(cload/2f)} L={sqrt(cload/2f)} MF=1 m=1
 XCLN OUTN 0 sky130_fd_pr__cap_mim_m3_1 W={sqrt(cload/2f)} L={sqrt(cload/2f)} MF=1 m=1
@@ -67,13 +52,16 @@ ICMP 0 OUTP dc 0 ac 0
 ICMN 0 OUTN dc 0 ac 0
 CF xdut.vcms VFN 1e-18
 VF VFN 0 dc 0 ac 0
-* the ladder's phase-lead branch, driven alone about VCM
+* the ladder's phase-lead branch (rlead1, default CL), driven alone about VCM: tau = R_u*C_lead at the
+* 45-degree point of its admittance; wt_rc within 10 % of its design point at every corner and crossing
+* (own row ota_wt_rc; review of the first cut, F1)
 VRA RA VCM dc 0 ac 1
 XRL RA RB 0 rlead1
 VRB RB VCM 0
 .save v(vdd) v(outp) v(outn) v(inp) v(inn) v(vcm) v(xdut.tail) v(xdut.vcms) i(vmeas) i(vbm) i(vibm) i(vrb)
 .control
 set num_threads=1
+* -- operating point: power_uw this ota's, bias_uw the bias cell's (all six outputs loaded) --
 op
 let offset_mv = (v(outp) - v(outn)) * 1000
 let tail_vds_v = v(xdut.tail)
@@ -82,7 +70,7 @@ let bias_uw = i(vbm) * v(vdd) * 1e6
 let ib_ua = i(vibm) * 1e6
 let ocm_err_mv = ((v(outp) + v(outn))/2 - v(vcm)) * 1000
 print offset_mv tail_vds_v power_uw bias_uw ib_ua ocm_err_mv
-* -- differential loop --
+* -- differential loop: a0_db at 10 Hz, gbw_mhz where |OUTP-OUTN| = 1, pm_deg = 180 + phase there --
 ac dec 100 1 1G
 let g = v(outp) - v(outn)
 let gdb = db(g)
@@ -97,11 +85,15 @@ let q = abs(imag(y) / real(y))
 meas ac f45 when q=1
 let tau_ns = 1e9 / (2 * pi * f45)
 let wt_rc = 2 * pi * fu * tau_ns * 1e-9
+* cl_lead_ff: the C_lead that would give wt_rc = 1 here
 let gy = real(y)
 meas ac g1k find gy at=1k
 let cl_lead_ff = tau_ns * 1e-9 * g1k / wt_rc * 1e15
 print a0_db gbw_mhz pm_deg tau_ns wt_rc cl_lead_ff
-* -- common-mode loop: beta with the loop closed --
+* -- common-mode loop, broken at the CMFB sense node VCMS (RS1/RS2 into MC1's gate): loop gain -A*beta,
+* cm_a0_db at 10 kHz, cm_fu_mhz where it is 1, cm_pm_deg = 180 + its phase there; sense_lag_deg: beta's
+* phase at cm_fu_mhz (the sense node's pole) --
+* beta = V(VCMS) / output CM, the loop closed, a common-mode current into both outputs
 alter @vip[acmag] = 0
 alter @vin[acmag] = 0
 alter @icmp[acmag] = 1u
@@ -109,7 +101,7 @@ alter @icmn[acmag] = 1u
 ac dec 50 10k 1G
 let beta = v(xdut.vcms) / ((v(outp) + v(outn)) / 2)
 set bplot = $curplot
-* -- A with VCMS held --
+* A = output CM / V(VCMS), VCMS held at AC through 1 F from an ideal source (its DC left to the loop)
 alter @icmp[acmag] = 0
 alter @icmn[acmag] = 0
 alter @vf[acmag] = 1

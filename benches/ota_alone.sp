@@ -1,18 +1,18 @@
-* ota_alone: the ota by itself, ideal 10 uA into IB, int3's load; A0, GBW and phase margin of the difference loop
-* DC: OUTP -> INN and OUTN -> INP through 1 GOhm, inputs at VCM (= vdd/2, ideal); AC through 1 F, as in benches/ota.sp.
-* Load a side: 18.2 pF to ground and 15 kOhm to VCM (int3 at trim code 31).
+* ota_alone: the ota by itself, ideal 10 uA into IB, int3's load
 .option num_threads=1
 VDD VDD 0 {vdd}
 VCM VCM 0 {vdd/2}
 * IB is sourced from VDD by the bias cell's PMOS mirror: here an ideal 10 uA into the pin
 IIB VDD IB 10u
 XDUT VDD 0 INP INN OUTP OUTN VCM IB ota
+* DC through 1 GOhm, AC through 1 F, as in benches/ota.sp
 RFP OUTP INN 1e9
 RFN OUTN INP 1e9
 CIP INP IP 1
 CIN INN IN 1
 VIP IP VCM dc 0 ac 0.5
 VIN IN VCM dc 0 ac -0.5
+* load a side: int3 at trim code 31
 CLP OUTP 0 18.2p
 CLN OUTN 0 18.2p
 RLP OUTP VCM 15k

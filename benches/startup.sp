@@ -1,10 +1,11 @@
-* startup: the filter and its bias with the supply ramped from 0 V (review case: op-amps whose inputs get
-* their common mode only from other op-amp outputs can latch with every output at a rail). All nodes start
-* at 0 V (uic), VDD ramps to {vdd} in 10 us, the inputs follow VCM as a driving stage would; at 40 us
-* settle_err_mv is the worst distance of the ten op-amp outputs from VCM (own row: <= 20 mV).
+* startup: the filter and its bias with the supply ramped from 0 V
+* Review case 1: op-amps whose inputs get their common mode only from other op-amp outputs can latch with
+* every output at a rail.
 .include spice/ladder.spice
+* all nodes at 0 V (uic), VDD to {vdd} in 10 us
 VDD VDD 0 pwl(0 0 10u {vdd})
 XBIAS VDD 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+* the inputs follow VCM, as a driving stage would
 EIP INP 0 VCM 0 1
 EIN INN 0 VCM 0 1
 * code 12 (the reset code): T2 and T3 high
@@ -16,6 +17,7 @@ CLN OUTN 0 2p
 .control
 set num_threads=1
 tran 20n 40u 0 50n uic
+* at 40 us, the ten op-amp outputs' worst distance from VCM
 meas tran e0 find v(xlad.y1p) at=40u
 meas tran e1 find v(xlad.y1n) at=40u
 meas tran e2 find v(xlad.y2p) at=40u

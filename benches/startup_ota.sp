@@ -1,12 +1,8 @@
-* startup_ota: two otas wired as the ladder's int1 and int2, supply ramped from 0 V and, apart, from all nodes at VDD
-* Each op-amp's inputs get their common mode only from op-amp outputs through the ladder's resistors;
-* int1 has the source termination (own output back through 70 kOhm), int2 is lossless; the
-* integrating capacitors are MIM. Bias: ideal 10 uA into each IB (from the supply node); VCM from a resistor
-* divider with 20 pF decoupling. Start A: all nodes at 0 V (uic), VDD ramps 0 -> {vdd} in 10 us.
-* Start B: VDD at {vdd} from t = 0 and every node of the pair, inner ota nodes included, at VDD.
-* At 40 us: settle_err_a_mv, settle_err_b_mv = worst |output - VCM| of the four outputs; settle_err_mv the worse.
+* startup_ota: two otas wired as the ladder's int1 and int2, from 0 V and from every node at VDD
+* Each op-amp's inputs get their common mode only from op-amp outputs through the ladder's resistors.
 .option num_threads=1
-* ---- start A ----
+* ---- start A: all nodes at 0 V (uic), VDD ramps 0 -> {vdd} in 10 us ----
+* bias: ideal 10 uA into each IB from the supply node; VCM from a divider with 20 pF decoupling
 VDDA VDDA 0 pwl(0 0 10u {vdd})
 RDA1 VDDA VCMA 100k
 RDA2 VCMA 0 100k
@@ -15,19 +11,19 @@ IBA1 VDDA IBA1 10u
 IBA2 VDDA IBA2 10u
 XA1 VDDA 0 BA1 AA1 YA1P YA1N VCMA IBA1 ota
 XA2 VDDA 0 BA2 AA2 YA2P YA2N VCMA IBA2 ota
-* int1: -y2 (4 units), -y1 (7 units, termination), C1 4.0 pF
+* int1: -y2 (4 units), -y1 (7 units, the source termination), C1 4.0 pF
 RA12P YA2P AA1 40k
 RA12N YA2N BA1 40k
 RA11P YA1P AA1 70k
 RA11N YA1N BA1 70k
 CA1P YA1P AA1 4.0p
 CA1N YA1N BA1 4.0p
-* int2: +y1 (3 units), C2 9.7 pF
+* int2: +y1 (3 units), C2 9.7 pF, lossless
 RA21P YA1N AA2 30k
 RA21N YA1P BA2 30k
 CA2P YA2P AA2 9.7p
 CA2N YA2N BA2 9.7p
-* ---- start B ----
+* ---- start B: VDD at {vdd} from t = 0, every node of the pair at VDD, inner ota nodes included ----
 VDDB VDDB 0 {vdd}
 RDB1 VDDB VCMB 100k
 RDB2 VCMB 0 100k
@@ -58,6 +54,7 @@ CB2N YB2N BB2 9.7p
 .control
 set num_threads=1
 tran 20n 40u 0 50n uic
+* at 40 us, the worst |output - VCM| of each start's four outputs, and the worse of the two
 meas tran a0 find v(ya1p) at=40u
 meas tran a1 find v(ya1n) at=40u
 meas tran a2 find v(ya2p) at=40u

@@ -2,9 +2,8 @@
 .include ladder.spice
 .include sensor.spice
 
-* CSCALE scales every capacitor of the filter and of the replica alike: set once at the typical corner for
-* t0 (design review R1, R6); the replica's bank is 3.628 pF per unit of CSCALE, 400 ns with R_rep half an
-* LSB above the code whose edge is 1 MHz.
+* CSCALE scales every capacitor of the filter and of the replica alike, set once at the typical corner for
+* t0 (design review R1, R6)
 .subckt colter_ladder VDD VSS INP INN OUTP OUTN VCM REFP REFN CLK RST_N CAL TEST_EN
 + FORCE0 FORCE1 FORCE2 FORCE3 FORCE4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + SENSED0 SENSED1 SENSED2 SENSED3 SENSED4 DONE CSCALE=0.9536
@@ -15,7 +14,8 @@ XBIAS VDD VSS SENSE_EN IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
 * the filter, on the applied code TRIM
 XLAD VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ladder CSCALE={CSCALE}
 
-* the RC sensor, on the trial code REP
+* the RC sensor, on the trial code REP; its bank, 3.628 pF per unit of CSCALE, crosses at 400 ns with R_rep
+* half an LSB above the code whose edge is 1 MHz
 XSEN VDD VSS REFP REFN VCM IB5 REP0 REP1 REP2 REP3 REP4 RESET CMP_CLK CMP SENSE_EN sensor
 + CNOM_REP={3.628p*CSCALE}
 

@@ -1,51 +1,10 @@
-* ladder: the five integrators of colter-ladder, leapfrog simulation of the specification's LC ladder.
-*
-* Params: CSCALE scales every capacitor's nominal value (set once so that the typical corner needs
-*         t0 ~ 0.94, between codes 11 and 12: design review R1, R6); CL = the phase-lead capacitance across
-*         ONE runit (tau = R_u*CL = 1/omega_t of the ota, design review R7).
-*         CL = 415 fF: tau = R_u*CL = 4.15 ns, omega_t*tau = 0.90 at tt with the tracking bias and the
-*         extracted ota (ota bench); set by the last ripple peak over the corners and crossings (sweep and
-*         cal benches): with the schematic ota 460 fF collapsed code 0 at fast devices, 85 C, R and C high,
-*         and 386 fF gave 0.73 dB of ripple at tt; with the extracted ota 400 fF gave 0.82 dB at tt.
-*         CSCALE = 0.9536 (with the replica's bank, spice/colter_ladder.spice) puts the 1 MHz edge of the
-*         slow, hot corner and of the slow, cold one equally far inside the trim range (review F7).
-* Synthesis (node-scaled leapfrog, y_i = k_i * x_i, x the prototype's node voltages and R*branch currents):
-*   int1  tau1 s y1 = 2k1 Vin - y1 - (k1/k2) y2 + s b2 (k1/k3) y3
-*   int2  tau2 s y2 = (k2/k1) y1 - (k2/k3) y3
-*   int3  tau3 s y3 = (k3/k2) y2 - (k3/k4) y4 + s b2 (k3/k1) y1 + s b4 k3 y5
-*   int4  tau4 s y4 = (k4/k3) y3 - k4 y5
-*   int5  tau5 s y5 = (1/k4) y4 - y5 + s b4 (1/k3) y3
-* tau = 278.97, 166.48, 460.42, 121.06, 302.53 ns; b2 = C2*R = 38.21 ns, b4 = C4*R = 110.96 ns (500 ohm).
-* Equal peaks need k = (0.594, 0.334, 0.564, 0.316, 1) (unscaled peaks +4.53, +9.54, +4.98, +10.00, 0 dB).
-* k = (7/12, 1/3, 7/12, 1/3, 1) is the nearest set whose ratios inside each integrator are small whole
-* numbers with the gain exact; it leaves the peaks at V1 -0.16, X2 0.00, V3 +0.29, X4 +0.46, V5 0 dB with
-* ideal op-amps, and at -0.46, -0.32, -0.01, +0.25, 0 dB with the ota and bias cells at tt (peaks bench).
-* Units of R_u = 10 kOhm per resistor (each integrator has its own base, chosen so that noise and the
-* op-amps' loads stay near the first cut's; int3's output drives 21 kOhm and 11.4 pF against 15 kOhm, 13.1 pF):
-*   int1: in 6, self 7, y2 4 | int2: y1 3, y3 3 | int3: y2 3, y4 3 | int4: y3 7, y5 12 | int5: y4 3, self 9
-* Capacitors at t = 1 (ideal op-amps, 1 MHz edge): C_i = tau_i / (R_i * coefficient of R_i):
-*   C1 3.9853 pF, C2 9.7113 pF, C3 8.7700 pF, C4 3.0265 pF, C5 3.3615 pF;
-*   bridging Cb13 = C1 b2 (k1/k3)/tau1 = 0.5459 pF, Cb31 = C3 b2 (k3/k1)/tau3 = 0.7278 pF,
-*   Cb35 = C3 b4 k3/tau3 = 1.2329 pF, Cb53 = C5 b4 (1/k3)/tau5 = 2.1135 pF.
-* Every capacitor is a trimbank on T (bridging ones too, so a code scales the response in frequency);
-* CNOM = C/0.94 * CSCALE, so code c gives C*t(c)/0.94*CSCALE with t(c) = 0.70 + c*0.65/31.
-*
-* Fully differential wiring: integrator i has op-amp XOi, outputs YiP/YiN, virtual grounds Ai (op-amp INN,
-* capacitor to YiP) and Bi (op-amp INP, capacitor to YiN). A term +c*z into integrator i comes from z's
-* negative side into Ai and its positive side into Bi; a term -c*z the other way round.
-*
-* Wire loads (design review F8), one rule for every routed net: a capacitor to VSS of 0.1 fF per um of
-* estimated length, 200 um (CWI = 20 fF) for a net inside one integrator (virtual grounds, resistor
-* joints, bank plates) and 500 um (CWO = 50 fF) for a net between integrators or blocks (op-amp outputs
-* and the lines they feed, the inputs, VCM, IB and the trim bus). None inside the ota: its extraction
-* replaces them.
+* ladder: the five integrators of colter-ladder, a leapfrog simulation of the specification's LC ladder
+* Synthesis, node scaling, units and capacitor values: docs/design-notes.md.
 
-* n runits in series, a wire load CJ on each of the n-1 joints, and a phase-lead MIM across the string.
-* Each joint also carries the units' own poly-to-substrate capacitance, CP = 6.6 fF at tt (kit model:
-* 0.106 fF/um^2 over w 1.41 by L + 2.08, half at each end of a unit). The joints delay the current into
-* the virtual ground by R_u*(CJ+CP)*(n^2-1)/6 (first order), so the MIM is CL/n + (CJ+CP)*(n^2-1)/(6n):
-* tau = R_u*CL net, for any n. MIM side from C = 2 fF/um^2 area plus
-* 0.19 fF/um perimeter at tt, 0.025 um edge loss: W = (sqrt(0.5776 + 8*C/1f) - 0.76)/4 + 0.025.
+* rleadN: N runits in series, a wire load CJ on each joint, a phase-lead MIM across the string. The joints
+* (CJ plus the units' own poly-to-substrate CP, 6.6 fF at tt) delay the current into the virtual ground by
+* R_u*(CJ+CP)*(N^2-1)/6, so the MIM is CL/N + (CJ+CP)*(N^2-1)/(6N): tau = R_u*CL net for any N. W and L:
+* the square MIM of that C at tt (2 fF/um^2, 0.19 fF/um, 0.025 um edge loss).
 * rlead1 is one unit with no joint: the ota bench measures tau = R_u*CL on it.
 .subckt rlead1 A B VSS CL=415f
 XR1 A B VSS runit
@@ -152,7 +111,17 @@ CJ11 m11 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead12
 
+* Fully differential wiring: integrator i has op-amp XOi, outputs YiP/YiN, virtual grounds Ai (op-amp INN,
+* capacitor to YiP) and Bi (op-amp INP, capacitor to YiN). A term +c*z into integrator i comes from z's
+* negative side into Ai and its positive side into Bi; a term -c*z the other way round.
+* CSCALE 0.9536: the slow corners' 1 MHz edges equally far inside the trim range (review F7; R1, R6).
+* CL 415 fF across one runit: R_u*CL = 1/omega_t of the ota (R7), 0.90 at tt; set by the last ripple peak
+* over the corners and crossings (docs/design-notes.md).
 .subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 CSCALE=0.9536 CL=415f
+* every capacitor, bridges too, is a bank on T (a code scales the response in frequency): CNOM =
+* C/0.94*CSCALE, and code c gives C*t(c)/0.94*CSCALE, t(c) = 0.70 + c*0.65/31.
+* wire loads (review F8): 0.1 fF/um, 200 um (cwi) for a net inside one integrator, 500 um (cwo) between
+* integrators or blocks; none inside the ota, whose extraction replaces them
 .param k0=CSCALE/0.94 cwi=20f cwo=50f
 
 * ---- wire loads between integrators and blocks (CWO) ----
@@ -181,6 +150,7 @@ CWT3 T3 VSS {cwo}
 CWT4 T4 VSS {cwo}
 
 * ---- int1: tau1 s y1 = (7/6) Vin - y1 - (7/4) y2 + s b2 y3 ----
+* C1 = tau1/(7 R_u) = 3.9853 pF at t = 1
 XO1 VDD VSS B1 A1 Y1P Y1N VCM IB0 ota
 CWA1 A1 VSS {cwi}
 CWB1 B1 VSS {cwi}
@@ -196,6 +166,7 @@ XB13P Y3N A1 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={0.5459p*k0}   $ +s b2 (k1/k3)
 XB13N Y3P B1 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={0.5459p*k0}
 
 * ---- int2: tau2 s y2 = (4/7) y1 - (4/7) y3 ----
+* C2 = tau2/(3 R_u * 4/7) = 9.7113 pF at t = 1
 XO2 VDD VSS B2 A2 Y2P Y2N VCM IB1 ota
 CWA2 A2 VSS {cwi}
 CWB2 B2 VSS {cwi}
@@ -207,6 +178,8 @@ XR23P Y3P A2 VSS rlead3 CL={CL} CJ={cwi}   $ -y3: 3 units
 XR23N Y3N B2 VSS rlead3 CL={CL} CJ={cwi}
 
 * ---- int3: tau3 s y3 = (7/4) y2 - (7/4) y4 + s b2 y1 + s b4 (7/12) y5 ----
+* its output drives 21 kOhm and 11.4 pF (the first cut's 15 kOhm, 13.1 pF)
+* C3 = tau3/(3 R_u * 7/4) = 8.7700 pF at t = 1
 XO3 VDD VSS B3 A3 Y3P Y3N VCM IB2 ota
 CWA3 A3 VSS {cwi}
 CWB3 B3 VSS {cwi}
@@ -222,6 +195,7 @@ XB35P OUTN A3 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={1.2329p*k0}   $ +s b4 k3 y5
 XB35N OUTP B3 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={1.2329p*k0}
 
 * ---- int4: tau4 s y4 = (4/7) y3 - (1/3) y5 ----
+* C4 = tau4/(7 R_u * 4/7) = 3.0265 pF at t = 1
 XO4 VDD VSS B4 A4 Y4P Y4N VCM IB3 ota
 CWA4 A4 VSS {cwi}
 CWB4 B4 VSS {cwi}
@@ -233,6 +207,7 @@ XR45P OUTP A4 VSS rlead12 CL={CL} CJ={cwi}   $ -k4 y5: 12 units
 XR45N OUTN B4 VSS rlead12 CL={CL} CJ={cwi}
 
 * ---- int5: tau5 s y5 = 3 y4 - y5 + s b4 (12/7) y3 ----
+* C5 = tau5/(9 R_u) = 3.3615 pF at t = 1
 XO5 VDD VSS B5 A5 OUTP OUTN VCM IB4 ota
 CWA5 A5 VSS {cwi}
 CWB5 B5 VSS {cwi}

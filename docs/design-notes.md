@@ -1,0 +1,79 @@
+# Design notes
+
+The synthesis and sizing of the ladder (spice/ladder.spice) and of the sensor's scale, where no single
+device holds them. The figures beside the devices cite these.
+
+## Synthesis
+
+Node-scaled leapfrog simulation of the specification's doubly terminated 500 ohm LC ladder:
+y_i = k_i * x_i, with x the prototype's node voltages and R times its branch currents.
+
+    int1  tau1 s y1 = 2k1 Vin - y1 - (k1/k2) y2 + s b2 (k1/k3) y3
+    int2  tau2 s y2 = (k2/k1) y1 - (k2/k3) y3
+    int3  tau3 s y3 = (k3/k2) y2 - (k3/k4) y4 + s b2 (k3/k1) y1 + s b4 k3 y5
+    int4  tau4 s y4 = (k4/k3) y3 - k4 y5
+    int5  tau5 s y5 = (1/k4) y4 - y5 + s b4 (1/k3) y3
+
+tau = 278.97, 166.48, 460.42, 121.06, 302.53 ns; b2 = C2*R = 38.21 ns, b4 = C4*R = 110.96 ns (R = 500 ohm).
+
+## Node scaling
+
+Equal peaks need k = (0.594, 0.334, 0.564, 0.316, 1) (unscaled peaks +4.53, +9.54, +4.98, +10.00, 0 dB).
+k = (7/12, 1/3, 7/12, 1/3, 1) is the nearest set whose ratios inside each integrator are small whole
+numbers with the gain exact. It leaves the peaks at V1 -0.16, X2 0.00, V3 +0.29, X4 +0.46, V5 0 dB with
+ideal op-amps, and at -0.46, -0.32, -0.01, +0.25, 0 dB with the ota and bias cells at tt (peaks bench).
+
+## Resistors
+
+Units of R_u = 10 kOhm per resistor. Each integrator has its own base, chosen so that noise and the
+op-amps' loads stay near the first cut's (int3's output drives 21 kOhm and 11.4 pF against 15 kOhm and
+13.1 pF):
+
+| integrator | units |
+|---|---|
+| int1 | in 6, self 7, y2 4 |
+| int2 | y1 3, y3 3 |
+| int3 | y2 3, y4 3 |
+| int4 | y3 7, y5 12 |
+| int5 | y4 3, self 9 |
+
+## Capacitors
+
+At t = 1 (ideal op-amps, 1 MHz edge), C_i = tau_i / (R_i * the coefficient of R_i): C1 3.9853 pF,
+C2 9.7113 pF, C3 8.7700 pF, C4 3.0265 pF, C5 3.3615 pF. Bridging: Cb13 = C1 b2 (k1/k3)/tau1 = 0.5459 pF,
+Cb31 = C3 b2 (k3/k1)/tau3 = 0.7278 pF, Cb35 = C3 b4 k3/tau3 = 1.2329 pF, Cb53 = C5 b4 (1/k3)/tau5 =
+2.1135 pF.
+
+Every capacitor, the bridging ones too, is a trimbank on the trim bus, so a code scales the response in
+frequency: CNOM = C/0.94 * CSCALE, and code c gives C * t(c)/0.94 * CSCALE with t(c) = 0.70 + c*0.65/31.
+
+## CSCALE
+
+CSCALE scales every capacitor of the filter and of the replica alike, set once at the typical corner
+(design review R1, R6) so that tt needs t0 ~ 0.94, between codes 11 and 12. Its value 0.9536, with the
+replica's bank, puts the 1 MHz edge of the slow, hot corner and of the slow, cold one equally far inside
+the trim range (review F7). The replica's bank is 3.628 pF per unit of CSCALE: 400 ns with R_rep half an LSB above
+the code whose edge is 1 MHz.
+
+## Phase lead
+
+CL is the phase-lead capacitance across one runit: tau = R_u*CL = 1/omega_t of the ota (design review
+R7). CL = 415 fF gives tau = 4.15 ns and omega_t*tau = 0.90 at tt with the tracking bias and the
+extracted ota (ota bench). It is set by the last ripple peak over the corners and crossings (sweep and cal
+benches): with the schematic ota, 460 fF collapsed code 0 at fast devices, 85 C, R and C high, and 386 fF
+gave 0.73 dB of ripple at tt; with the extracted ota, 400 fF gave 0.82 dB at tt.
+
+A string of n runits has joints, each loaded by a wire load CJ and by the units' own poly-to-substrate
+capacitance CP = 6.6 fF at tt (kit model: 0.106 fF/um^2 over w 1.41 by L + 2.08, half at each end of a
+unit). The joints delay the current into the virtual ground by R_u*(CJ+CP)*(n^2-1)/6 (first order), so
+the string's MIM is CL/n + (CJ+CP)*(n^2-1)/(6n), which keeps tau = R_u*CL net for any n. The MIM's side
+comes from C = 2 fF/um^2 area plus 0.19 fF/um perimeter at tt with a 0.025 um edge loss:
+W = (sqrt(0.5776 + 8*C/1f) - 0.76)/4 + 0.025.
+
+## Wire loads
+
+One rule for every routed net (design review F8): a capacitor to VSS of 0.1 fF per um of estimated
+length, 200 um (20 fF) for a net inside one block (virtual grounds, resistor joints, bank plates) and
+500 um (50 fF) for a net between integrators or blocks (op-amp outputs and the lines they feed, the
+inputs, VCM, IB and the trim bus). None inside the ota: its extraction replaces them. Leaf cells take
+the cell's half perimeter as the length.
