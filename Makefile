@@ -1,5 +1,4 @@
-# colter-ladder: netlists, logic, benches at the typical corner (`make`), and the tests (`make test`).
-# Tools: xschem, ngspice, Yosys (read_slang), Icarus, python3 with numpy and pytest, and `signoff`.
+# colter-ladder: build, benches and tests
 
 SHELL   := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

@@ -1,7 +1,4 @@
 # ota: layout of xschem/ota.sch from the kit's device generators (Magic, sky130A)
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ota.tcl
-# writes build/layout/ota.gds (from the project's root).
-#
 # Floor plan: RS, NMOS, RB and CB in a row under a bus of m4 tracks (one a net); PMOS, RZ and CC in a row over
 # it. In a device, m2 bars join the fingers of a net; an m3 riser takes each net from its bars to its track.
 # Risers of the lower row stand on odd 1.2 um slots, those of the upper row on even ones, so none can meet.

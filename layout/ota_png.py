@@ -1,5 +1,4 @@
-# ota_png: docs/ota_layout.png from build/layout/ota.gds, in the kit's KLayout colours
-# $PYTHON_EXE layout/ota_png.py (needs the klayout module)
+# ota_png: the ota's layout drawing, docs/ota_layout.png (generated here), in the kit's KLayout colours
 import os
 import klayout.lay as lay
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tgate: transmission gate A-B, EN = 1 closes it; own inverter makes EN_B. Params WN, WP (um).} -400 -500 0 0 0.3 0.3 {}
+T {tgate: transmission gate A-B, EN = 1 closes it; own inverter makes EN_B} -400 -500 0 0 0.3 0.3 {}
 T {LVT devices: nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35 (its minimum): at mid-rail the standard nfet has} -400 -460 0 0 0.25 0.25 {}
 T {3.4x the Ron*W of the LVT one (13.5 vs 4.0 kOhm*um at 0.9 V, tt); the sensor switches sit at VCM and at REF.} -400 -435 0 0 0.25 0.25 {}
 T {Ron at tt with WN = WP = 1 um: 1.18 k (0.5 V), 3.20 k (0.9 V), 6.89 k (1.3 V) Ohm*um -> scale by 1/W.} -400 -410 0 0 0.25 0.25 {}
