@@ -16,13 +16,15 @@ end
 * the codes: 0 to 31 for the sweep, then 32, which stands for the chosen one
 set codes = ( 32 )
 if sweep
+  set swept
   set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 )
   option klu
 end
 foreach c $codes
   let code = $c
   if code = 32
-    if sweep
+    * a variable, not a vector: the sweep's plots hide the vectors of the plot before them
+    if $?swept
       * KLU breaks .noise: back to sparse for the deck's own analyses
       option sparse
       * the code nearest 1 MHz (measure/pick_code.py, by filtermeas's definitions) comes back as a
