@@ -442,7 +442,7 @@ end
 if step_min_pct <= 0
   let monotonic = 0
 end
-* tracking against the integrators' mean, at codes 0 and 31
+* tracking against the integrators' mean, at codes 0 and 31: the bridges' and the replica's tracking of the filter
 let tr = 100*((r_c1/tl)/(intsum/tl) - 1)
 let track_c0_c1 = tr[0]
 let track_c31_c1 = tr[31]
