@@ -114,7 +114,7 @@ project needs: it supplies the corners and models to every bench, extracts and c
 | `measure/` | Python measurements run as the benches' post scripts |
 | `tests/` | pytest of the measurements on data with known answers; planted faults |
 | `signoff/` | `ladder.toml` (benches, cells, own rows, faults), the locked `ladder.limits.toml`, `crossings.toml`, `ota.toml`, `pending` |
-| `docs/` | `review.md` (each review finding, what answers it, its state), `failures.md` (design failures, causes, fixes), `crossings.md`, `mismatch.md`, `datasheet.md`, plots |
+| `docs/` | `review.md` (each review finding, what answers it, its state), `failures.md` (design failures, causes, fixes), `crossings.md`, `mismatch.md`, `design-notes.md` (the ladder's synthesis and sizing), `datasheet.md`, plots (`plots.py`) |
 
 ## Wire loads
 

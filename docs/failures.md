@@ -315,3 +315,10 @@ models; the benches named are the project's.
 - **Fix:** to_spice.py writes a port-to-port assign as a 0 V source between the two ports: the routed
   wire itself (tests/test_to_spice.py, test_feedthrough_is_a_wire). The clean design has none. On the
   patched copy: rtl_failures = 40, gate_failures = 45, so logic_rtl fails.
+
+## The calibration plot read the wrong columns
+- **Seen:** the first cut's calibration plot showed SENSED at 24 to 26 during a search that sensed 13.
+- **Cause:** `wrdata` writes a time column before every vector; docs/plots.py read SENSE_EN and SENSED0..3
+  as the five bits.
+- **Fix:** the bits from their own columns; the plot (sim:cal at tt) shows 12 rising to 13 at DONE, with
+  the replica's ramps and each decision of the comparator.
