@@ -322,3 +322,17 @@ models; the benches named are the project's.
   as the five bits.
 - **Fix:** the bits from their own columns; the plot (sim:cal at tt) shows 12 rising to 13 at DONE, with
   the replica's ramps and each decision of the comparator.
+
+## run3: noise and hd3 over their run-time limits
+- **Seen:** `.ci/run` on a clean clone of the commit "Datasheet as a user guide ..." (run3, 2026-12-23,
+  alone on 8 cores) ended SIGNOFF FAIL after 4531 s: 2 of 4 noise runs passed 15 minutes (tt in its .noise
+  analysis) and all 4 hd3 runs passed 20 minutes (in their 20 us transient), so those rows gave no value.
+  Every other item passed: ota SIGNOFF PASS, crossings OPEN (the listed ota_wt_rc), ladder spec 36 of 38,
+  faults 3 of 3 (the model's fault bank_bit3_squares among them).
+- **Cause (not yet isolated):** since run2 the ladder's run also simulates the sensing bench (34 runs) and
+  the model bench (4 runs, each with a transistor AC) beside noise and hd3, and the trim search in every
+  bench is the flow's routed netlist (150 cells with 23 hold-delay buffers against Yosys's 102). Each
+  sweep of noise and hd3 had finished; the slow parts were the noise analysis and the transient.
+- **Fix (not verified by a CI run):** the two benches' run-time limits raised to 30 minutes, signoff's
+  largest, in signoff/ladder.toml; no row, limit, sample or corner changed. To find: which of the two
+  causes costs the time, and a shorter hd3 record or noise sweep that keeps the figures.
