@@ -75,6 +75,15 @@ commit "Merge the real-number model ..."; `flow sim` is `signoff sim signoff/lad
 (6_final.v: 150 cells, 24 flops, 23 hold-delay buffers; die 5575 um2), not Yosys's (102 cells); the cal
 bench at tt on it (sim_F_cal) printed the same sensed code 13, best code 12, 62 clocks and edge 0.989 MHz.
 
+**run3**, `.ci/run` on a clean clone of the commit "Datasheet as a user guide ..." (the model, the flow's
+netlist and the style pass merged), alone on 8 cores, ended SIGNOFF FAIL after 4531 s on run time only:
+2 of 4 noise runs and all 4 hd3 runs passed their 15- and 20-minute limits and gave no value. Everything
+else passed there: ota SIGNOFF PASS; crossings OPEN (the listed ota_wt_rc); in the ladder 36 of 38 items,
+among them model_edge +0.052 / +0.304 / +0.438 / -0.099 % (tt / ss_cold / ss_hot / ff_hot), model_check
+0 failures, flow 0 violations, setup slack 23.25 ns, hold slack 0.107 ns, the edge at every corner
+(0.989 / 0.992 / 1.005 / 1.009 MHz) and faults 3 of 3. The two benches' run limits are now 30 minutes;
+no CI run has checked that yet (docs/failures.md).
+
 **CI time.** run2 took 3634 s (60.6 min) with three other jobs sharing the 8 cores (load about 11); the
 clean clone of the commit before it, alone on the machine, took 2460 s (41 min). Both are over the 30
 minutes aimed at. What holds it up: the ladder's spec check (3239 s of run2), whose 34 cal runs each
