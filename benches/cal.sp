@@ -1,6 +1,10 @@
 * cal: the whole circuit's calibration, the 32-code sweep, and the response at the sensed code
 .include benches/dut.inc
 .include benches/calibrate.inc
+* all 32 codes' ACs: the reference of cal_code, and the edge before calibration
+.control
+set sweep_all
+.endc
 .include benches/sweep32.inc
 .save v(vdd) v(clk) v(cal) v(done) v(xdut.sense_en) v(sensed0) v(sensed1) v(sensed2) v(sensed3)
 + v(sensed4) v(outp) v(outn) v(inp) v(inn) v(xdut.xsen.ctp) v(xdut.xsen.ctn) v(xdut.cmp) v(xdut.cmp_clk)

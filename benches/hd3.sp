@@ -1,5 +1,5 @@
 * hd3: third harmonic of the filter at its best code, 1 Vpp differential at 200 kHz
-* The code is the best of the bench's own 32-code sweep, as in the noise bench.
+* The code is the one nearest 1 MHz, found by the bench's own bisection, as in the noise bench.
 .include benches/dut.inc
 .include benches/sweep32.inc
 .save v(vdd) v(outp) v(outn)

@@ -33,14 +33,7 @@ module tb_trim_sar;
         cmp <= #2 (cmp_mode == 1) ? 1'b1 : (cmp_mode == 2) ? 1'b0 : (real'(rep) < need + 0.5);
 
     // ---- bookkeeping ----
-    int n_pass = 0, n_fail = 0;
-    task automatic check(input bit ok, input string what);
-        if (ok) n_pass++;
-        else begin
-            n_fail++;
-            $display("FAIL at %0t ns: %s", $time, what);
-        end
-    endtask
+`include "check.svh"
 
     int unsigned edges = 0;   // rising clock edges since time 0
     always @(posedge clk) edges++;

@@ -208,10 +208,14 @@ def read_columns(path):
 
 
 def run_post(main, default=None):
-    """Entry point of a post script: main(folder) on the folder given, else `default`, else $SIGNOFF_DIR.
-    A missing or unreadable record ends the script with its name and the reason, never a traceback."""
+    """Entry point of a post script: main(folder) on the folder given, else `default`, else $SIGNOFF_DIR."""
+    guarded(lambda: main(sys.argv[1] if len(sys.argv) > 1 else default or os.environ["SIGNOFF_DIR"]))
+
+
+def guarded(step):
+    """A missing or unreadable record ends the script with its name and the reason, never a traceback."""
     name = os.path.splitext(os.path.basename(sys.argv[0]))[0]
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else default or os.environ["SIGNOFF_DIR"])
+        step()
     except (OSError, ValueError, KeyError, IndexError) as e:
         sys.exit(f"{name}: {e}")

@@ -1,15 +1,20 @@
 #!/usr/bin/env python3
-"""pick_code: the code of the 32-code sweep whose edge lies nearest 1 MHz.
+"""pick_code: the next code for benches/sweep32.inc to sweep, and at the end the code it forces
 
-Run inside ngspice (benches/sweep32.inc, `shell`) in the run's folder: ngspice reads no number from a text
-file, so the code goes back as pick.raw, a one-point ASCII rawfile of the vector `best`."""
+Run inside ngspice (`shell`) in the run's folder, after each code's AC: ngspice reads no number from a
+text file, so the answer goes back as pick.raw, a one-point ASCII rawfile of `code`, `final` and `best`.
+"""
+import argparse
+import math
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import filtermeas as fm  # noqa: E402
 
 CODES = range(32)
+TARGET = 1e6
 
 
 def response(folder, code):
@@ -18,30 +23,92 @@ def response(folder, code):
     return d[0], d[1]
 
 
-def edges_and_peaks(folder):
-    """{code: edge in Hz or None} and {code: last peak in dB or None} over the 32 codes."""
+def swept(folder):
+    """The codes whose AC is on record."""
+    found = (re.fullmatch(r"sweep_(\d+)\.dat", n) for n in os.listdir(folder))
+    return sorted(int(m.group(1)) for m in found if m)
+
+
+def edges_and_peaks(folder, codes=CODES):
+    """{code: edge in Hz or None} and {code: last peak in dB or None}."""
     edges, peaks = {}, {}
-    for c in CODES:
+    for c in codes:
         f, g = response(folder, c)
         edges[c], peaks[c] = fm.edge_hz(f, g), fm.last_peak_db(f, g)
     return edges, peaks
 
 
 def choose(folder):
-    """The best code, the codes dropped by name, and the edges and last peaks."""
+    """The best of all 32 codes, the codes dropped by name, and the edges and last peaks."""
     edges, peaks = edges_and_peaks(folder)
     best, dropped = fm.best_code(edges, peaks=peaks)
     return best, dropped, edges, peaks
 
 
-def main(folder):
+def usable(edge, peak):
+    """A code that filtermeas.best_code keeps: an edge, and a last peak of -0.5 dB or more."""
+    return (edge is not None and math.isfinite(edge) and peak is not None and math.isfinite(peak)
+            and peak >= fm.PEAK_MIN_DB)
+
+
+def bisect(edges, peaks):
+    """The next code of a bisection for the 1 MHz edge, or (None, best) once it is bracketed.
+
+    The edge falls as the code rises, so the best code is one of the two codes around 1 MHz. A swept code
+    with no edge or a collapsed last peak, or edges out of order, leave the bisection to the full sweep:
+    (None, None)."""
+    if any(not usable(edges[c], peaks[c]) for c in edges):
+        return None, None
+    lo = max((c for c, e in edges.items() if e >= TARGET), default=-1)
+    hi = min((c for c, e in edges.items() if e < TARGET), default=32)
+    if lo > hi:
+        return None, None
+    if hi - lo > 1:
+        return (lo + hi) // 2, None
+    around = {c: edges[c] for c in (lo, hi) if c in edges}
+    return None, fm.best_code(around, TARGET)[0]
+
+
+def next_step(folder, mode, sensed):
+    """(code, final, best): the code to sweep next (final 0), or the code to force at the end (final 1)."""
+    if mode == "none":
+        with open(os.path.join(folder, "sweep_skipped.dat"), "w") as fh:
+            fh.write(" 0.00000000e+00  1.00000000e+00\n")
+        return sensed, 1, -1
+    done = swept(folder)
+    if mode == "search":
+        code, best = bisect(*edges_and_peaks(folder, done))
+        if code is not None:
+            return code, 0, -1
+        if best is not None:
+            print(f"pick_code: codes swept {done}; best code {best}")
+            return best if sensed is None else sensed, 1, best
+    todo = [c for c in CODES if c not in done]
+    if todo:
+        return todo[0], 0, -1
     best, dropped = choose(folder)[:2]
-    with open(os.path.join(folder, "pick.raw"), "w") as fh:
-        fh.write("Title: pick_code\nDate: -\nPlotname: pick\nFlags: real\nNo. Variables: 1\n"
-                 "No. Points: 1\nVariables:\n\t0\tbest\tvoltage\nValues:\n"
-                 f" 0\t{best}\n")
-    print(f"pick_code: best code {best}; dropped (no edge, or last peak under -0.5 dB) {dropped}")
+    print(f"pick_code: all 32 codes swept; best code {best}; dropped (no edge, or last peak under -0.5 dB) "
+          f"{dropped}")
+    return best if sensed is None else sensed, 1, best
+
+
+def main(argv, folder="."):
+    p = argparse.ArgumentParser(prog="pick_code")
+    p.add_argument("mode", choices=("all", "search", "none"),
+                   help="sweep all 32 codes, bisect for the code nearest 1 MHz, or sweep none")
+    p.add_argument("--sensed", type=int, help="the calibration's code, forced at the end in place of the best")
+    a = p.parse_args(argv)
+    if a.mode == "none" and a.sensed is None:
+        raise ValueError("no sweep and no sensed code: nothing to force")
+    raw = os.path.join(folder, "pick.raw")
+    if os.path.exists(raw):
+        os.remove(raw)
+    code, final, best = next_step(folder, a.mode, a.sensed)
+    with open(raw, "w") as fh:
+        fh.write("Title: pick_code\nDate: -\nPlotname: pick\nFlags: real\nNo. Variables: 3\n"
+                 "No. Points: 1\nVariables:\n\t0\tcode\tvoltage\n\t1\tfinal\tvoltage\n\t2\tbest\tvoltage\n"
+                 f"Values:\n 0\t{code}\n\t{final}\n\t{best}\n")
 
 
 if __name__ == "__main__":
-    fm.run_post(main, ".")
+    fm.guarded(lambda: main(sys.argv[1:]))

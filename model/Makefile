@@ -10,7 +10,7 @@ SRC      := colter_ladder_model.sv ../logic/trim_sar.sv
 .PHONY: check clean
 check:
 	@mkdir -p $(BUILD)
-	@{ $(IVERILOG) -g2012 -o $(BUILD)/tb_check.vvp $(SRC) tb_check.sv && $(VVP) -n $(BUILD)/tb_check.vvp; } \
+	@{ $(IVERILOG) -g2012 -I ../logic -o $(BUILD)/tb_check.vvp $(SRC) tb_check.sv && $(VVP) -n $(BUILD)/tb_check.vvp; } \
 	  > $(BUILD)/check.log 2>&1; \
 	n=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(BUILD)/check.log | tail -n 1); \
 	if [ -n "$$n" ]; then echo "failures = $$n"; \

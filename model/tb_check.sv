@@ -11,23 +11,8 @@ module tb_check;
     localparam real OPAMP_LO  = -4.0;   // %, the tt op-amp and switches against ideal ones: omega_t 30 to 50
     localparam real OPAMP_HI  = 0.5;    //    times the edge lowers it a little; the phase lead keeps it from peaking up
 
-    logic       clk = 1'b0, rst_n = 1'b0, cal = 1'b0, test_en = 1'b0;
-    logic [4:0] force_code = 5'd0, trim, sensed;
-    logic       done;
-    real        f_edge;
-
-    colter_ladder_model dut (.*);
-
-    always #25 clk = ~clk;
-
-    int n_fail = 0, n_pass = 0;
-    task automatic check(input bit ok, input string what);
-        if (ok) n_pass++;
-        else begin
-            n_fail++;
-            $display("FAIL at %t: %s", $realtime, what);
-        end
-    endtask
+`include "harness.svh"
+`include "check.svh"
 
     task automatic tt_figures();
         dut.rc_rho   = 1.0;
@@ -83,13 +68,21 @@ module tb_check;
         cal = 1'b0;
     endtask
 
+    // CAL raised at an RC product, left high for a number of clocks
+    task automatic raise_cal(real at_rho, int n);
+        dut.rc_rho = at_rho;
+        @(negedge clk);
+        cal = 1'b1;
+        repeat (n) @(posedge clk);
+        #1;
+    endtask
+
     real rho, e, e0, ideal;
     int c, k, clocks, best, prev;
     bit mono;
     int k_list[4] = '{0, 7, 19, 31};   // forced codes
 
     initial begin
-        $timeformat(-9, 0, " ns", 0);
         // ---- the edge over all 32 codes ----
         // ideal op-amps: the synthesis' 1 MHz at t = 1, so 0.94/(CSCALE t(code)) MHz
         tt_figures();
@@ -189,22 +182,14 @@ module tb_check;
         test_en = 1'b0;
 
         // ---- CAL held high: one search, no second ----
-        dut.rc_rho = 0.8;
-        @(negedge clk);
-        cal = 1'b1;
-        repeat (100) @(posedge clk);
-        #1;
+        raise_cal(0.8, 100);
         check(done && !dut.sense_en, $sformatf("CAL held: done %b, sense_en %b after 100 clocks", done, dut.sense_en));
         prev = sensed;
         @(negedge clk);
         cal = 1'b0;
 
         // ---- reset in the middle of a search: aborted, sensed back to 12 ----
-        dut.rc_rho = 1.3;
-        @(negedge clk);
-        cal = 1'b1;
-        repeat (30) @(posedge clk);
-        #1;
+        raise_cal(1.3, 30);
         check(dut.sense_en && !done, "mid-search: no search running 30 clocks after CAL");
         #10 rst_n = 1'b0;
         #1;

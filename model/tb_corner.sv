@@ -10,14 +10,7 @@ module tb_corner;
     parameter real TAU_SW   = 0.0;
     localparam real PI = 3.14159265358979;
 
-    logic       clk = 1'b0, rst_n = 1'b0, cal = 1'b0, test_en = 1'b0;
-    logic [4:0] force_code = 5'd0, trim, sensed;
-    logic       done;
-    real        f_edge;
-
-    colter_ladder_model dut (.*);
-
-    always #25 clk = ~clk;
+`include "harness.svh"
 
     initial begin
         dut.rc_rho   = RC_RHO;

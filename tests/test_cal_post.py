@@ -87,11 +87,61 @@ def test_sweep_band_covers_every_code(scale):
                                                                 rel=5e-4)
 
 
-def test_pick_code_writes_the_best(tmp_path):
-    """32 records of the prototype scaled so that code 13's edge lies nearest 1 MHz: pick.raw holds 13."""
-    import pick_code
+def prototype_codes(folder, best):
+    """A sweep_c.dat writer: the prototype scaled so that code `best`'s edge lies nearest 1 MHz."""
     f = sweep32_grid()
+
+    def write(c):
+        np.savetxt(folder / f"sweep_{c}.dat", np.column_stack((f, lc.gain_db(f, 1.0 + 0.021 * (best - c)))))
+    return write
+
+
+def answer(folder):
+    """code, final, best of pick.raw."""
+    return [int(v) for v in (folder / "pick.raw").read_text().split("Values:")[1].split()[1:]]
+
+
+def test_pick_code_writes_the_best(tmp_path):
+    """32 records with code 13's edge nearest 1 MHz: all 32 swept, pick.raw forces 13."""
+    import pick_code
+    write = prototype_codes(tmp_path, 13)
     for c in range(32):
-        np.savetxt(tmp_path / f"sweep_{c}.dat", np.column_stack((f, lc.gain_db(f, 1.0 + 0.021 * (13 - c)))))
-    pick_code.main(str(tmp_path))
-    assert (tmp_path / "pick.raw").read_text().split()[-1] == "13"
+        write(c)
+    pick_code.main(["all"], str(tmp_path))
+    assert answer(tmp_path) == [13, 1, 13]
+
+
+@pytest.mark.parametrize("best", [0, 1, 7, 13, 15, 16, 30, 31])
+def test_bisection_finds_the_best_of_all(tmp_path, best):
+    """The search sweeps the codes it asks for, at most 6, and ends on the code the full sweep picks."""
+    import pick_code
+    write = prototype_codes(tmp_path, best)
+    for _ in range(7):
+        pick_code.main(["search"], str(tmp_path))
+        code, final, chosen = answer(tmp_path)
+        if final:
+            break
+        write(code)
+    assert final == 1 and code == chosen == best
+    assert len(pick_code.swept(str(tmp_path))) <= 6
+
+
+def test_bisection_with_a_dropped_code_sweeps_all(tmp_path):
+    """A swept code with a collapsed last peak leaves the search to the full sweep."""
+    import pick_code
+    write = prototype_codes(tmp_path, 13)
+    np.savetxt(tmp_path / "sweep_15.dat", np.column_stack((sweep32_grid(), np.full(len(sweep32_grid()), -30.0))))
+    pick_code.main(["search"], str(tmp_path))
+    assert answer(tmp_path) == [0, 0, -1]
+
+
+def test_sensed_code_is_forced(tmp_path):
+    import pick_code
+    write = prototype_codes(tmp_path, 13)
+    for c in range(32):
+        write(c)
+    pick_code.main(["all", "--sensed", "12"], str(tmp_path))
+    assert answer(tmp_path) == [12, 1, 13]
+    pick_code.main(["none", "--sensed", "9"], str(tmp_path))
+    assert answer(tmp_path) == [9, 1, -1]
+    assert (tmp_path / "sweep_skipped.dat").exists()

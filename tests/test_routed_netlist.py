@@ -41,11 +41,3 @@ def test_logic_cells_kept_whole():
     assert "sky130_fd_sc_hd__dfrtp_1 \\q$_DFF_PN0_  (.CLK(clk),\n    .D(d)," in text
     assert "sky130_fd_sc_hd__clkdlybuf4s15_1 hold1 (.A(\\x[0] ),\n    .X(q));" in text
     assert text.rstrip().endswith("endmodule")
-
-
-if __name__ == "__main__":
-    tests = [f for name, f in sorted(globals().items()) if name.startswith("test_")]
-    for f in tests:
-        f()
-        print(f"{f.__name__}: ok")
-    print(f"{len(tests)} passed")

@@ -125,11 +125,3 @@ def test_built_netlist_against_kit():
         for pin, node in zip(cells[cell], line[1:-1]):
             if pin in to_spice.SUPPLY:
                 assert node == to_spice.SUPPLY[pin]
-
-
-if __name__ == "__main__":
-    tests = [f for name, f in sorted(globals().items()) if name.startswith("test_")]
-    for f in tests:
-        f()
-        print(f"{f.__name__}: ok")
-    print(f"{len(tests)} passed")

@@ -119,7 +119,7 @@ project needs: it supplies the corners and models to every bench, extracts and c
 | `layout/` | `ota.tcl`, the ota drawn in Magic from the kit's device generators; `ota_png.py`, its picture |
 | `logic/` | `trim_sar.sv`, its testbench, the stock flow's script (`flow.sh`, `flow/`), its figures, and the transistor netlist writer |
 | `model/` | `colter_ladder_model.sv` (real-number model of filter and sensor around `trim_sar.sv`), its self-checking bench `tb_check.sv` (`make -C model check`), `tb_corner.sv` for the model bench |
-| `benches/` | ngspice decks, one for each row's bench; `sweep32.inc`, the 32-code sweep; `block_crossings.toml` |
+| `benches/` | ngspice decks, one for each row's bench; `sweep32.inc`, the codes' ACs (all 32 in the cal bench, a bisection in noise and hd3); `block_crossings.toml` |
 | `measure/` | Python measurements run as the benches' post scripts |
 | `tests/` | pytest of the measurements on data with known answers; planted faults |
 | `signoff/` | `ladder.toml` (benches, cells, own rows, faults), the locked `ladder.limits.toml`, `crossings.toml`, `ota.toml`, `pending` |

@@ -328,11 +328,22 @@ models; the benches named are the project's.
   alone on 8 cores) ended SIGNOFF FAIL after 4531 s: 2 of 4 noise runs passed 15 minutes (tt in its .noise
   analysis) and all 4 hd3 runs passed 20 minutes (in their 20 us transient), so those rows gave no value.
   Every other item passed: ota SIGNOFF PASS, crossings OPEN (the listed ota_wt_rc), ladder spec 36 of 38,
-  faults 3 of 3 (the model's fault bank_bit3_squares among them).
-- **Cause (not yet isolated):** since run2 the ladder's run also simulates the sensing bench (34 runs) and
-  the model bench (4 runs, each with a transistor AC) beside noise and hd3, and the trim search in every
-  bench is the flow's routed netlist (150 cells with 23 hold-delay buffers against Yosys's 102). Each
-  sweep of noise and hd3 had finished; the slow parts were the noise analysis and the transient.
-- **Fix (not verified by a CI run):** the two benches' run-time limits raised to 30 minutes, signoff's
-  largest, in signoff/ladder.toml; no row, limit, sample or corner changed. To find: which of the two
-  causes costs the time, and a shorter hd3 record or noise sweep that keeps the figures.
+  faults 3 of 3 (the model's fault bank_bit3_squares among them). The run limits were raised to 30
+  minutes, signoff's largest (no row, limit, sample or corner changed); the CI of that commit's landing
+  ("README: run3's result ...") then passed in 4624 s.
+- **Cause:** the 32-code sweep. Every code's operating point now fails dynamic gmin stepping and takes true
+  gmin stepping, about 2000 Newton iterations of the whole circuit: 21 to 25 s a code at tt with the
+  machine otherwise idle (sim:noise, one run), where the first cut's took about 2 s. The circuit has grown
+  since: the extracted ota in six positions, the leaf cells' wire loads, the phase-lead strings, and the
+  routed trim search (150 cells, 3000-odd transistors, against Yosys's 102 cells). An operating point of
+  the Yosys netlist took true gmin stepping as well, so the routed netlist is not the cause alone. A noise
+  run at tt took 17 min 3 s, of which the sweep was 12 minutes.
+- **Fix:** noise and hd3 need only the code nearest 1 MHz: measure/pick_code.py bisects for it (the edge
+  falls with the code; a swept code with no edge or a collapsed last peak, or edges out of order, fall
+  back to all 32), 5 or 6 ACs in place of 32; tests/test_cal_post.py checks that it ends on the full
+  sweep's code for best codes 0 to 31. The cal bench keeps all 32 codes (its sweep is the reference of
+  cal_code, and gives the edge before calibration and the edge against code). The noise bench's operating
+  point for the runit's resistance runs with KLU. At tt (signoff sim, one or two other runs on the machine): noise 5 min 16 s
+  (best code 12 after codes 15, 7, 11, 13, 12; 178.91 uVrms, the same figure as before).
+  hd3 19 min 18 s at tt, the same way (sweep 2.5 minutes; its 20 us transient is now
+  the long part, about 16.5 minutes; -97.69 dBc). Both stay under their 30-minute run limits.
