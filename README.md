@@ -25,71 +25,73 @@ beta-multiplier whose reference device copies their input pair, so omega_t follo
 
 ## Results
 
-The specification's rows (locked) and the project's own rows. `run2` is `.ci/run` on a clean clone of the
-commit "Mismatch runs at ss_hot and ss_cold recorded ..." with an empty HOME, 8 cores, 2026-12-23: every
-configuration in `signoff/` (crossings, ota, ladder); the ladder's four locked corners (tt 1.8 V 27 °C,
-ss_cold 1.62 V -40 °C R and C low, ss_hot 1.62 V 85 °C R and C high, ff_hot 1.98 V 85 °C R and C low) and 30
-mismatch samples at tt; the ota extracted from its drawing (capacitance only) in all six positions, the
-other cells from their schematics. Its verdicts: ota SIGNOFF PASS, crossings and ladder SIGNOFF OPEN (every
-failing item listed in `signoff/pending`, at that commit the model's and the flow's rows too). Only
-`SIGNOFF PASS` from `signoff run` is a sign-off; this table is not.
+The specification's rows (locked) and the project's own rows. `run4` is `.ci/run` on a clean clone of the
+commit "Bisection for the noise and hd3 benches' code ..." with an empty HOME, alone on 8 cores, 2026-12-23:
+every configuration in `signoff/` (crossings, ota, ladder); the ladder's four locked corners (tt 1.8 V
+27 °C, ss_cold 1.62 V -40 °C R and C low, ss_hot 1.62 V 85 °C R and C high, ff_hot 1.98 V 85 °C R and C low)
+and 30 mismatch samples at tt; the ota extracted from its drawing (capacitance only) in all six positions,
+the trim search as the stock flow's routed netlist, the other cells from their schematics. Its verdicts:
+ota SIGNOFF PASS, ladder SIGNOFF PASS (38 of 38 rows, faults 3 of 3), crossings SIGNOFF OPEN (its one
+failing row listed in `signoff/pending`). Only `SIGNOFF PASS` from `signoff run` is a sign-off; this table
+is not. docs/datasheet.md carries signoff's own tables of run4.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run | state |
 |---|---|---|---|---|---|---|---|
-| edge, calibrated | 0.95 to 1.05 MHz | 0.9891 | 0.9918 | 0.9763 | 1.0093 | run2 | met |
-| edge_mismatch, 30 samples at tt | 0.95 to 1.05 MHz | 0.9867 to 1.0123 | | | | run2 | met |
-| ripple | <= 1.0 dB | 0.706 | 0.565 | 0.638 | 0.707 | run2 | met |
-| attenuation, 1.4 to 10 MHz | >= 30 dB | 43.91 | 43.74 | 44.16 | 43.77 | run2 | met; 43.77 to 44.03 over 30 samples |
-| noise, 10 kHz to 1 MHz | <= 250 uVrms | 178.9 | 142.5 | 210.6 | 187.1 | run2 | met; stretch 180 missed at ss_hot and ff_hot (gives way to power, R8) |
-| hd3, 1 Vpp, 200 kHz | <= -50 dBc | -97.7 | -97.4 | -83.3 | -97.2 | run2 | met; stretch -60 met |
-| cal_code (sensed against best) | -1 to +1 LSB | +1 (13/12) | +1 (30/29) | +1 (2/1) | -1 (25/26) | run2 | met |
-| cal_time | <= 64 clocks | 62 | 62 | 62 | 62 | run2 | met |
-| power while filtering | <= 11 mW | 6.57 mW | | | | run2 | met (7.74 mW during the search) |
-| cmp_offset, sigma of 30 | <= 4 mV | 2.24 | | | | run2 | met |
-| ota_offset, sigma of 30 | <= 2 mV | 1.30 | | | | run2 | met |
-| stability (differential PM) | >= 55 deg | 68.4 | 66.0 | 70.9 | 64.7 | run2 | met |
-| stability_cm (CM loop PM) | >= 45 deg | 56.1 | 53.9 | 60.1 | 50.3 | run2 | met |
-| startup, startup_ota | <= 20 mV | 6.6, 6.6 | 11.9, 10.7 | 13.7, 13.6 | 6.5, 6.9 | run2 | met |
-| logic_rtl, logic_gates | 0 failures | 0, 0 | | | | run2 | met |
-| model_edge | -3 to +3 % | +0.052 | +0.304 | +0.438 | -0.099 | model sims | met (one `signoff sim ... model` a corner, outside run2) |
-| flow_violations, setup, hold slack | 0; >= 0 ns | 0; 23.25 ns; 0.107 ns | | | | flow sim | met (`signoff sim ... flow`, outside run2) |
-| own: last_peak (sensed code) | >= -0.35 dB | +0.21 | -0.13 | +0.06 | +0.22 | run2 | met; +0.10 to +0.32 over 30 samples |
-| own: code_margin (code of the 1 MHz edge) | 0.5 to 30.5 | 12.48 | 29.49 | 1.15 | 25.55 | run2 | met |
-| own: ota_wt_rc | 0.81 to 0.99 | 0.900 | 0.817 | 0.947 | 0.874 | run2 | met; 1.006 at one crossing (crossings.toml): pending |
-| own: peak_spread | <= 1 dB | 0.84 | 0.57 | 0.79 | 0.76 | run2 | met |
-| own: bank ratio code 0 / 31, largest step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.348 / 2.12 | 0.697 / 1.333 / 2.40 | 0.702 / 1.364 / 2.23 | 0.697 / 1.333 / 2.40 | run2 | met, all ten bank sizes |
-| own: bank_track_replica | <= 0.2 % | 0.006 | 0.057 | 0.044 | 0.056 | run2 | met |
-| own: sensor_residue | <= 1 mV | 0.33 | 0.14 | 0.44 | 0.22 | run2 | met |
-| own: sensing_budget, sigma of 30 | <= 5.33 mV (3 sigma <= 16 mV, 2 %) | 2.72 mV (0.34 %) | | | | run2 | met; terms: op-amp 1.19, injection 0.71, comparator 2.01 mV |
-| own: vcm_idle | -2 to +2 mV | 0.000 | 0.000 | -0.000 | -0.000 | run2 | met |
-| own: search_restarts | 0 | 0 | 0 | 0 | 0 | run2 | met |
+| edge, calibrated | 0.95 to 1.05 MHz | 0.9891 | 0.9918 | 1.0046 | 1.0093 | run4 | met |
+| edge_mismatch, 30 samples at tt | 0.95 to 1.05 MHz | 0.9867 to 1.0123 | | | | run4 | met |
+| ripple | <= 1.0 dB | 0.706 | 0.565 | 0.645 | 0.707 | run4 | met |
+| attenuation, 1.4 to 10 MHz | >= 30 dB | 43.91 | 43.74 | 44.19 | 43.77 | run4 | met; 43.77 to 44.03 over 30 samples |
+| noise, 10 kHz to 1 MHz | <= 250 uVrms | 178.9 | 142.5 | 210.6 | 187.1 | run4 | met; stretch 180 missed at ss_hot and ff_hot (gives way to power, R8) |
+| hd3, 1 Vpp, 200 kHz | <= -50 dBc | -97.7 | -97.4 | -83.3 | -97.2 | run4 | met; stretch -60 met |
+| cal_code (sensed against best) | -1 to +1 LSB | +1 (13/12) | +1 (30/29) | 0 (1/1) | -1 (25/26) | run4 | met |
+| cal_time | <= 64 clocks | 62 | 62 | 62 | 62 | run4 | met |
+| power while filtering | <= 11 mW | 6.59 mW | | | | run4 | met (7.76 mW during the search) |
+| cmp_offset, sigma of 30 | <= 4 mV | 2.24 | | | | run4 | met |
+| ota_offset, sigma of 30 | <= 2 mV | 1.30 | | | | run4 | met |
+| stability (differential PM) | >= 55 deg | 68.4 | 66.0 | 70.9 | 64.7 | run4 | met |
+| stability_cm (CM loop PM) | >= 45 deg | 56.1 | 53.9 | 60.1 | 50.3 | run4 | met |
+| startup, startup_ota | <= 20 mV | 6.6, 6.6 | 11.9, 10.7 | 13.7, 13.6 | 6.5, 6.9 | run4 | met |
+| logic_rtl, logic_gates | 0 failures | 0, 0 | | | | run4 | met |
+| model_edge | -3 to +3 % | +0.052 | +0.304 | +0.438 | -0.099 | run4 | met; model check 0 failures |
+| flow_violations, setup, hold slack | 0; >= 0 ns | 0; 23.25 ns; 0.107 ns | | | | run4 | met |
+| own: last_peak (sensed code) | >= -0.35 dB | +0.21 | -0.13 | +0.08 | +0.22 | run4 | met; +0.10 to +0.32 over 30 samples |
+| own: code_margin (code of the 1 MHz edge) | 0.5 to 30.5 | 12.48 | 29.49 | 1.15 | 25.55 | run4 | met |
+| own: ota_wt_rc | 0.81 to 0.99 | 0.900 | 0.817 | 0.947 | 0.874 | run4 | met; 1.006 at one crossing (crossings.toml): pending |
+| own: peak_spread | <= 1 dB | 0.84 | 0.57 | 0.79 | 0.76 | run4 | met |
+| own: bank ratio code 0 / 31, largest step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.348 / 2.12 | 0.697 / 1.333 / 2.40 | 0.702 / 1.364 / 2.23 | 0.697 / 1.333 / 2.40 | run4 | met, all ten bank sizes |
+| own: bank_track_replica | <= 0.2 % | 0.006 | 0.057 | 0.044 | 0.056 | run4 | met |
+| own: sensor_residue | <= 1 mV | 0.33 | 0.14 | 0.44 | 0.22 | run4 | met |
+| own: sensing_budget, sigma of 30 | <= 5.33 mV (3 sigma <= 16 mV, 2 %) | 2.72 mV (0.34 %) | | | | run4 | met; terms: op-amp 1.19, injection 0.71, comparator 2.01 mV |
+| own: vcm_idle | -2 to +2 mV | 0.000 | 0.000 | -0.000 | -0.000 | run4 | met |
+| own: search_restarts | 0 | 0 | 0 | 0 | 0 | run4 | met |
 
-The edge before calibration, at the reset code 12 (run2, `edge_reset_mhz`): 1.010 MHz at tt, 1.387 MHz at
+The edge before calibration, at the reset code 12 (run4, `edge_reset_mhz`): 1.010 MHz at tt, 1.387 MHz at
 ss_cold, 0.763 MHz at ss_hot, 1.294 MHz at ff_hot. The mismatch runs of the calibration at ss_hot and
-ss_cold (`make mismatch-slow`, docs/mismatch.md): every sample's edge within 0.973 to 1.007 MHz. The
-crossings of every block's short bench (`make block-crossings`, docs/crossings.md): SIGNOFF PASS.
+ss_cold (`make mismatch-slow`, docs/mismatch.md, on an earlier commit with Yosys's netlist of the trim search):
+every sample's edge within 0.973 to 1.007 MHz. The crossings of every block's short bench (`make
+block-crossings`, docs/crossings.md): SIGNOFF PASS.
 
-`model sims` are `signoff sim signoff/ladder.toml model --corner C` (out folders sim_hm_model2_C) on the
-commit "Merge the real-number model ..."; `flow sim` is `signoff sim signoff/ladder.toml flow --corner tt`
-(sim_F_flow). Since that merge the trim search in every bench is the stock flow's routed netlist
-(6_final.v: 150 cells, 24 flops, 23 hold-delay buffers; die 5575 um2), not Yosys's (102 cells); the cal
-bench at tt on it (sim_F_cal) printed the same sensed code 13, best code 12, 62 clocks and edge 0.989 MHz.
+The trim search in every bench is the stock flow's routed netlist (6_final.v: 150 cells, 24 flops, 23
+hold-delay buffers; die 5575 um2), not Yosys's (102 cells). Against run2 (`.ci/run` on a clean
+clone of the commit "Mismatch runs at ss_hot and ss_cold recorded ...", Yosys's netlist), one figure
+moved: at ss_hot the search ends at code 1, the best code, where it ended at 2 (edge 1.0046 MHz against
+0.9763); the cause was not looked into, both are inside the row. The model's search at ss_hot ends at 2.
 
-**run3**, `.ci/run` on a clean clone of the commit "Datasheet as a user guide ..." (the model, the flow's
-netlist and the style pass merged), alone on 8 cores, ended SIGNOFF FAIL after 4531 s on run time only:
-2 of 4 noise runs and all 4 hd3 runs passed their 15- and 20-minute limits and gave no value. Everything
-else passed there: ota SIGNOFF PASS; crossings OPEN (the listed ota_wt_rc); in the ladder 36 of 38 items,
-among them model_edge +0.052 / +0.304 / +0.438 / -0.099 % (tt / ss_cold / ss_hot / ff_hot), model_check
-0 failures, flow 0 violations, setup slack 23.25 ns, hold slack 0.107 ns, the edge at every corner
-(0.989 / 0.992 / 1.005 / 1.009 MHz) and faults 3 of 3. The two benches' run limits are now 30 minutes;
-no CI run has checked that yet (docs/failures.md).
+**run3**, `.ci/run` on a clean clone of the commit "Datasheet as a user guide ...", ended SIGNOFF FAIL after
+4531 s on run time only: noise and hd3 runs passed their 15- and 20-minute limits. The cause was the
+32-code sweep in those benches; they now bisect for the code nearest 1 MHz (docs/failures.md, "run3: noise
+and hd3 over their run-time limits"). run4 checks that fix.
 
-**CI time.** run2 took 3634 s (60.6 min) with three other jobs sharing the 8 cores (load about 11); the
-clean clone of the commit before it, alone on the machine, took 2460 s (41 min). Both are over the 30
-minutes aimed at. What holds it up: the ladder's spec check (3239 s of run2), whose 34 cal runs each
-simulate the whole circuit's calibration in transistors (the cal bench's four corners and 30 mismatch
-samples; 10 to 21 minutes each when eight run side by side) and whose hd3 runs take 12 to 18 minutes each.
-No row, sample or corner is dropped (docs/failures.md, "CI time").
+**CI time.** run4 took 3718 s (62 min) alone on 8 cores, over the 30 minutes aimed at: crossings 446 s,
+the ladder's rows 3081 s, its faults 72 s, the rest (venv, pytest, the logic's tests, netlists, layout,
+the ota's configuration) about 2 minutes. Of the ladder's 51 minutes, the cal bench's 34 whole-circuit
+calibrations in transistors take the first 39 (30 mismatch samples of about 7.5 minutes each, the four
+corners 13 to 20 minutes each with their 32-code sweep, eight side by side); the hd3 runs' 20 us
+transients (13 to 14 minutes each) and the noise runs (4.5 to 5.5 minutes) start as cal ends, the other
+benches take seconds to a few minutes. Each ngspice run of the whole circuit spends about 45 s expanding
+its netlist and some 20 s in each operating point (true gmin stepping, docs/failures.md). The 30 samples
+and four corners are the locked rows' own; none is dropped. On a 2-core machine it would take about
+four times as long (an estimate; not run), past CI's 120-minute cut: it needs 8 cores.
 
 ## Commands
 
@@ -140,9 +142,9 @@ extraction replaces them.
 - `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.006 against 0.99,
   three attempts in docs/failures.md; the filter rows hold there) and the trim banks' unit size under
   10 um a side (design review R1's letter; its intent is met, docs/failures.md).
-- CI takes 41 to 61 minutes on 8 cores (above).
-- The replica reads about one LSB high against the filter at tt, ss_cold and ss_hot and one low at ff_hot
-  (cal_code +1 and -1, inside the row); in the ss_cold mismatch run 6 of 30 samples end at code 31, the
+- CI takes 62 minutes alone on 8 cores (run4, above); it needs 8 cores.
+- The replica reads about one LSB high against the filter at tt and ss_cold and one low at ff_hot, none at
+  ss_hot (cal_code +1, +1, 0, -1 in run4, inside the row); in the ss_cold mismatch run 6 of 30 samples end at code 31, the
   top of the range, with their edges still within 2.6 % (docs/mismatch.md).
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient
   fallback (the logic's flops have no DC state); the filter's path is set by TEST_EN and FORCE and does

@@ -7,14 +7,13 @@ capacitor of the filter from it. A production tester can force the code and read
 
 Every figure below is a simulation and names its run. Only `SIGNOFF PASS` from `signoff run` is a
 sign-off; this datasheet is not. The runs:
-- `run2`: `.ci/run` on a clean clone of the commit "Mismatch runs at ss_hot and ss_cold recorded ...":
-  `signoff run` of every configuration, the four locked corners and 30 mismatch samples at tt, the ota
-  extracted from its drawing (capacitance only) in all six positions, the other cells from their
-  schematics (README, "Results").
+- `run4`: `.ci/run` on a clean clone of the commit "Bisection for the noise and hd3 benches' code ...",
+  with an empty HOME, alone on 8 cores: `signoff run` of every configuration, the four locked corners and
+  30 mismatch samples at tt, the ota extracted from its drawing (capacitance only) in all six positions,
+  the other cells from their schematics, the trim search as the stock flow's routed netlist (README,
+  "Results").
 - `sch`: `signoff sim signoff/ladder.toml BENCH --schematic --samples 0` at the four corners, every cell
   from its schematic (the ota too), on the commit "Style: logic and model files open with a title ...".
-- `model` and `flow`: `signoff sim signoff/ladder.toml model|flow --corner C`, on the commits that
-  brought them (README).
 - `mm-slow`: `make mismatch-slow`, 30 samples of the calibration at ss_hot and at ss_cold
   (docs/mismatch.md).
 
@@ -49,7 +48,7 @@ sign-off; this datasheet is not. The runs:
    on only during a search (SENSE_EN), and the VCM switches open while it is off.
 
 Code c scales every capacitor of the filter by t(c) = 0.70 + c * 0.65/31 of nominal, about 2.1 % a step.
-The 1 MHz edge falls at code 12.48 at tt, 29.49 at ss_cold, 1.15 at ss_hot and 25.55 at ff_hot (run2).
+The 1 MHz edge falls at code 12.48 at tt, 29.49 at ss_cold, 1.15 at ss_hot and 25.55 at ff_hot (run4).
 
 Take care: a CAL edge that arrives in the last two clocks before DONE starts a new search right after
 DONE; CAL held high while RST_N is released counts as a rising edge.
@@ -64,31 +63,31 @@ sensed code lies within 1 LSB of the forced code whose edge is nearest 1 MHz.
 ## Characteristics
 
 2 pF load a side. Corners: tt 1.8 V 27 °C; ss_cold 1.62 V -40 °C, R and C low; ss_hot 1.62 V 85 °C, R and
-C high; ff_hot 1.98 V 85 °C, R and C low. Each cell: extracted ota (run2) / all schematic (sch).
+C high; ff_hot 1.98 V 85 °C, R and C low. Each cell: extracted ota (run4) / all schematic (sch).
 
 | parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| passband edge (-0.5 dB), calibrated | sensed code | 0.9891 / 0.9857 MHz | 0.9918 / 0.9866 | 0.9763 / 0.9994 | 1.0093 / 1.0065 | 0.95 to 1.05 MHz |
+| passband edge (-0.5 dB), calibrated | sensed code | 0.9891 / 0.9857 MHz | 0.9918 / 0.9866 | 1.0046 / 0.9994 | 1.0093 / 1.0065 | 0.95 to 1.05 MHz |
 | passband edge before calibration | reset code 12 | 1.010 / 1.007 MHz | 1.387 / 1.381 | 0.763 / 0.759 | 1.294 / 1.290 | - |
-| sensed code (best by sweep) | CAL | 13 (12) / 13 (12) | 30 (29) / 30 (29) | 2 (1) / 1 (1) | 25 (26) / 25 (25) | within +-1 LSB |
+| sensed code (best by sweep) | CAL | 13 (12) / 13 (12) | 30 (29) / 30 (29) | 1 (1) / 1 (1) | 25 (26) / 25 (25) | within +-1 LSB |
 | code of the 1 MHz edge | interpolated | 12.48 / 12.31 | 29.49 / 29.16 | 1.15 / 0.97 | 25.55 / 25.38 | 0.5 to 30.5 (own) |
 | calibration time | CAL to DONE | 62 / 62 clocks | 62 / 62 | 62 / 62 | 62 / 62 | <= 64 |
-| passband ripple | 10 kHz to the edge | 0.706 / 0.611 dB | 0.565 / 0.591 | 0.638 / 0.608 | 0.707 / 0.598 | <= 1.0 dB |
-| last ripple peak | re 10 kHz | +0.21 / +0.06 dB | -0.13 / -0.25 | +0.06 / -0.10 | +0.22 / +0.09 | >= -0.35 dB (own) |
-| least attenuation | 1.4 to 10 MHz | 43.91 / 43.86 dB | 43.74 / 43.70 | 44.16 / 44.12 | 43.77 / 43.74 | >= 30 dB |
+| passband ripple | 10 kHz to the edge | 0.706 / 0.611 dB | 0.565 / 0.591 | 0.645 / 0.608 | 0.707 / 0.598 | <= 1.0 dB |
+| last ripple peak | re 10 kHz | +0.21 / +0.06 dB | -0.13 / -0.25 | +0.08 / -0.10 | +0.22 / +0.09 | >= -0.35 dB (own) |
+| least attenuation | 1.4 to 10 MHz | 43.91 / 43.86 dB | 43.74 / 43.70 | 44.19 / 44.12 | 43.77 / 43.74 | >= 30 dB |
 | output noise, differential | 10 kHz to 1 MHz | 178.9 uVrms / - | 142.5 / - | 210.6 / - | 187.1 / - | <= 250 (stretch 180) |
 | HD3 | 1 Vpp diff., 200 kHz | -97.7 dBc / - | -97.4 / - | -83.3 / - | -97.2 / - | <= -50 (stretch -60) |
-| supply power, filtering after DONE |  | 6.57 / 6.58 mW |  |  |  | <= 11 mW (tt) |
-| supply power during a search |  | 7.74 / 7.76 mW |  |  |  | - |
+| supply power, filtering after DONE |  | 6.59 / 6.58 mW |  |  |  | <= 11 mW (tt) |
+| supply power during a search |  | 7.76 / 7.76 mW |  |  |  | - |
 
 The schematic column has no noise or HD3 figures: those `sch` runs hit their 15- and 20-minute limits at
 every corner with some twenty simulations sharing the 8 cores, and were not run again.
 
-In the mismatch run (30 samples at tt, run2): edge 0.9867 to 1.0123 MHz (limit 0.95 to 1.05), least
+In the mismatch run (30 samples at tt, run4): edge 0.9867 to 1.0123 MHz (limit 0.95 to 1.05), least
 attenuation 43.77 dB (>= 30), last ripple peak +0.10 to +0.32 dB. At ss_hot and ss_cold (mm-slow): edge
 0.973 to 1.007 and 0.975 to 0.996 MHz; 6 of the 30 ss_cold samples end at code 31, the top of the range.
 
-Matching and sensing (30 samples at tt, run2):
+Matching and sensing (30 samples at tt, run4):
 
 | parameter | value | limit |
 |---|---|---|
@@ -98,7 +97,7 @@ Matching and sensing (30 samples at tt, run2):
 | its terms, sigma: op-amp, reset injection, comparator | 1.19, 0.71, 2.01 mV | |
 | its shift with no mismatch | 1.04 % (tt), 1.46 % (ss_cold), 0.80 % (ss_hot), 0.77 % (ff_hot) | |
 
-Op-amp (ota bench: IB from the bias cell, int3's load at code 31; extracted, run2):
+Op-amp (ota bench: IB from the bias cell, int3's load at code 31; extracted, run4):
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
@@ -113,10 +112,10 @@ Op-amp (ota bench: IB from the bias cell, int3's load at code 31; extracted, run
 At one crossing of the corners (fast devices, R and C high, 85 °C, 1.98 V) omega_t R_u C_lead reads
 1.006, over its 0.99; the filter's rows hold there (docs/crossings.md, docs/failures.md).
 
-Start-up from a 0 V supply ramp (startup, startup_ota; run2): the op-amp outputs end within 6.5 to 13.7 mV
+Start-up from a 0 V supply ramp (startup, startup_ota; run4): the op-amp outputs end within 6.5 to 13.7 mV
 of VCM (limit 20 mV) at every corner.
 
-Logic (run2, flow): the trim search's testbench passes on the RTL and on the routed gates (0 failures of
+Logic (run4): the trim search's testbench passes on the RTL and on the routed gates (0 failures of
 139 checks each); through the stock OpenROAD flow at 20 MHz, slow and fast Liberty and a 5 % derate, it
 routes with 0 violations, setup slack 23.25 ns and hold slack 0.107 ns.
 
@@ -124,18 +123,95 @@ routes with 0 violations, setup slack 23.25 ns and hold slack 0.107 ns.
 
 The real-number SystemVerilog model (model/colter_ladder_model.sv) takes its RC product, the op-amp's
 A0 and loaded omega_t, the phase lead and the comparator's offset from block runs at the same corner,
-calibrates with the search's RTL, and gives the edge at the sensed code (model):
+calibrates with the search's RTL, and gives the edge at the sensed code (run4):
 
 | | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| sensed code | 13 | 30 | 2 | 25 | |
+| the model's sensed code | 13 | 30 | 2 | 25 | |
 | model edge | 0.98958 MHz | 0.99481 MHz | 0.98052 MHz | 1.00826 MHz | |
-| transistors' edge, same code | 0.98906 MHz | 0.99180 MHz | 0.97625 MHz | 1.00926 MHz | |
+| transistors' edge, forced to that code | 0.98906 MHz | 0.99180 MHz | 0.97625 MHz | 1.00926 MHz | |
 | model_edge | +0.052 % | +0.304 % | +0.438 % | -0.099 % | -3 to +3 % |
 
 Its self-checking bench (`make -C model check`, 473 checks) covers the calibration over RC from 0.70 to
 1.35 of nominal in steps of 0.005 (sensed within 1 LSB of the model's best), the edge over all 32 codes,
 and the CAL, reset and TEST_EN sequences: 0 failures.
+
+At ss_hot the model's search ends at code 2 and the transistors' at code 1 (run4): one LSB apart.
+
+## Every row (run4)
+
+The tables of `signoff run` in run4, copied unedited from build/signoff/NAME/spec/table.md of that clone:
+the specification's rows with their limits, the project's own rows, the stretch goals and the printed
+terms. Worst, least and greatest are over the corners and samples named in the row's bench. Signoff
+writes "on the schematic" where some cells of a run are simulated from their SPICE netlists with no
+layout extracted: here every cell but the ota.
+
+The filter (signoff/ladder.toml; SIGNOFF PASS, faults 3 of 3):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| passband edge (-0.5 dB from the 10 kHz gain, last crossing) after calibration; transistors, extracted op-amps | at least 0.95, at most 1.05 | 0.98907 | MHz | tt | 0.98907 | 1.0093 | met on the schematic |
+| passband edge after calibration in the mismatch run; transistors, extracted op-amps | at least 0.95, at most 1.05 | 0.98672 | MHz | tt sample 7 | 0.98672 | 1.0123 | met on the schematic |
+| passband ripple, 10 kHz to the measured edge, calibrated; transistors | at most 1 | 0.7069 | dB | ff_hot | 0.5645 | 0.7069 | met on the schematic |
+| least attenuation from 1.4 to 10 MHz below the 10 kHz gain, calibrated; transistors | at least 30 | 43.736 | dB | ss_cold | 43.736 | 44.188 | met on the schematic |
+| least attenuation from 1.4 to 10 MHz in the mismatch run, calibrated; transistors | at least 30 | 43.771 | dB | tt sample 7 | 43.771 | 44.03 | met on the schematic |
+| differential output noise integrated from 10 kHz to 1 MHz, calibrated; transistors | at most 250 | 210.56 | uVrms | ss_hot | 142.52 | 210.56 | met on the schematic |
+| third harmonic at 1 Vpp differential and 200 kHz, calibrated; transistors | at most -50 | -83.33 | dBc | ss_hot | -97.69 | -83.33 | met on the schematic |
+| sensed code against the forced code whose passband edge lies nearest 1 MHz; whole circuit on transistors | at least -1, at most 1 | 1 | LSB | tt | -1 | 1 | met on the schematic |
+| clocks from the calibrate request to the final code; whole circuit on transistors | at most 64 | 62 | clocks | tt | 62 | 62 | met on the schematic |
+| supply power while filtering, after calibration, from a transient; transistors | at most 11 | 6.5906 | mW | tt | 6.5906 | 6.5906 | met on the schematic |
+| real-number model's passband edge against the transistors', at the same forced code | at least -3, at most 3 | 0.438 | % | ss_hot | -0.099 | 0.438 | met on the schematic |
+| StrongARM comparator input offset, sigma over the mismatch run | at most 4 | 2.2354 | mV | tt, sigma of 30 samples | 2.2354 | 2.2354 | met on the schematic |
+| replica op-amp input-referred offset, sigma over the mismatch run (bounds its input pair's share) | at most 2 | 1.2992 | mV | tt, sigma of 30 samples | 1.2992 | 1.2992 | met on the schematic |
+| passband edge after calibration at the typical corner; whole circuit on transistors, extracted op-amps | at least 0.95, at most 1.05 | 0.98907 | MHz | tt | 0.98907 | 0.98907 | met on the schematic |
+| phase margin of the op-amp's differential loop, unity feedback, with its heaviest load in the ladder (int3's), bias from the bias cell | at least 55 | 64.68 | deg | ff_hot | 64.68 | 70.903 | met on the schematic |
+| phase margin of the op-amp's common-mode feedback loop, same load and bias | at least 45 | 50.331 | deg | ff_hot | 50.331 | 60.119 | met on the schematic |
+| supply ramped from 0 V: worst distance of the ladder's op-amp outputs from VCM at the end; bias and op-amps start | at most 20 | 13.735 | mV | ss_hot | 6.498 | 13.735 | met on the schematic |
+| two op-amps wired as int1 and int2, from a 0 V supply ramp and from every node at VDD: worst distance of their outputs from VCM at the end | at most 20 | 13.648 | mV | ss_hot | 6.582 | 13.648 | met |
+| failures of the trim search's self-checking testbench on the RTL, reset test included | at most 0 | 0 |  | tt | 0 | 0 | met |
+| failures of the same testbench on the synthesised gate netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing and DRC violations left by the stock OpenROAD flow on the trim search | at most 0 | 0 |  | tt | 0 | 0 | met |
+| worst setup slack of the routed trim search at the slow and fast corners, 5 % derate, 20 MHz | at least 0 | 23.254 | ns | tt | 23.254 | 23.254 | met |
+| worst hold slack of the routed trim search at the slow and fast corners, 5 % derate | at least 0 | 0.1074 | ns | tt | 0.1074 | 0.1074 | met |
+| third harmonic, stretch goal | at most -60 | -83.33 | dBc | ss_hot | -97.69 | -83.33 | met on the schematic (stretch) |
+| output noise, stretch goal | at most 180 | 210.56 | uVrms | ss_hot | 142.52 | 210.56 | missed on the schematic (stretch) |
+| trimbank capacitance at code 0 over CNOM, the size farthest from 0.70 of every bank in use (five integrators, four bridges, the replica with its half LSB added back; plan: 0.70; design review F5) | at least 0.69, at most 0.71 | 0.69677 |  | ff_hot | 0.69677 | 0.70228 | met on the schematic |
+| trimbank capacitance at code 31 over CNOM, the size farthest from 1.35 of every bank in use (plan: 1.35; design review F5) | at least 1.33, at most 1.37 | 1.3327 |  | ss_cold | 1.3327 | 1.3636 | met on the schematic |
+| largest step between neighbour codes, % of CNOM, over every bank size in use (plan: about 2%, 0.65/31 = 2.1%) | at most 2.6 | 2.4047 | % | ss_cold | 2.1162 | 2.4047 | met on the schematic |
+| the replica bank's C/CNOM against the mean of the five integrating banks at codes 0 and 31, its half LSB added back: the systematic part of the edge budget's 0.5 % replica-to-filter matching (design review F5) | at most 0.2 | 0.056719 | % | ss_cold | 0.0058016 | 0.056719 | met on the schematic |
+| largest minus least of the five op-amp outputs' peak gains, 10 kHz to 3 MHz, ladder and bias at the code that puts the edge near 1 MHz (design review F3: node scaling for equal peaks) | at most 1 | 0.84318 | dB | tt | 0.56534 | 0.84318 | met on the schematic |
+| replica output at the end of a reset after a full-scale trial, against a settled reset (design review R3) | at most 1 | 0.4444 | mV | ss_hot | 0.1406 | 0.4444 | met on the schematic |
+| threshold error at the comparator (replica op-amp offset, reset injection, comparator offset), sigma over the mismatch run: the architecture's sensing budget, 3 sigma <= 16 mV, 2 % of the 0.8 V ramp (review of the first cut, F4); the shift with no mismatch is the row sensing_shift | at most 5.333 | 2.7213 | mV | tt, sigma of 30 samples | 2.7213 | 2.7213 | met on the schematic |
+| the same threshold error as a share of the ramp, the RC product's error at the decision: 3 sigma <= 2 % | at most 0.6667 | 0.34017 | % | tt, sigma of 30 samples | 0.34017 | 0.34017 | met on the schematic |
+| the threshold error with no mismatch, at every corner: mostly the op-amp's lag behind the ramp (slope over omega_t) and the reset's step; the replica bank's half-LSB placement takes it up at tt | no limit | 1.0443 | % | tt | 0.76789 | 1.4595 | measured on the schematic (stretch) |
+| term of the sensing budget: the replica op-amp's offset, as the virtual grounds differ at the decision | no limit | 1.1905 | mV | tt, sigma of 30 samples | 1.1905 | 1.1905 | measured on the schematic (stretch) |
+| term of the sensing budget: the banks' step when the reset opens | no limit | 0.71079 | mV | tt, sigma of 30 samples | 0.71079 | 0.71079 | measured on the schematic (stretch) |
+| term of the sensing budget: a StrongARM's offset, read from a second one of the same cell beside the sensor | no limit | 2.0057 | mV | tt, sigma of 30 samples | 2.0057 | 2.0057 | measured on the schematic (stretch) |
+| VCM against VDD/2 with the sensor idle (SENSE_EN low, RESET high, as after DONE): the replica's leakage must not reach the unbuffered VCM (review of the first cut, F10: 13 mV at ff_hot with the switches closed) | at least -2, at most 2 | -0.00022221 | mV | ss_hot | -0.00022221 | 7.2003e-06 | met on the schematic |
+| DONE falling or SENSE_EN rising after DONE, in the two clocks that the calibration transient runs past it (review of the first cut, F6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| continuous trim code of the 1 MHz edge (interpolated between the two codes around it): half an LSB inside the range at every corner (review of the first cut, F7) | at least 0.5, at most 30.5 | 1.154 |  | ss_hot | 1.154 | 29.486 | met on the schematic |
+| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 415 fF across one 10 kOhm runit): within 10 % of its design point, 0.90 at tt, at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.81, at most 0.99 | 0.81653 |  | ss_cold | 0.81653 | 0.94731 | met on the schematic |
+| the real-number model's self-checking bench (model/tb_check.sv): the calibration over RC 0.70 to 1.35 of nominal in steps of 0.005 (sensed within 1 LSB of the model's best code), the edge at all 32 codes against the synthesis' 1 MHz/(CSCALE t(code)/0.94) with ideal op-amps (0.05 %) and with the tt op-amp (-4 to +0.5 %), reset, CAL and TEST_EN sequences | at most 0 | 0 |  | tt | 0 | 0 | met |
+| last ripple peak before the edge against the 10 kHz gain, at the sensed code (measure/filtermeas.py, last_peak_db): under -0.5 dB the peak collapses and the edge jumps to the trough before it (review of the first cut, F1) | at least -0.35 | -0.1296 | dB | ss_cold | -0.1296 | 0.2158 | met on the schematic |
+| last ripple peak at the sensed code in the mismatch run: the bias core's mismatch moves every op-amp's omega_t together (review of the first cut, F1) | at least -0.35 | 0.0971 | dB | tt sample 7 | 0.0971 | 0.3172 | met on the schematic |
+
+The crossings of the corners (signoff/crossings.toml; SIGNOFF OPEN: its first row, omega_t R_u C_lead at
+one crossing, is the listed item of `signoff/pending`):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 415 fF across one 10 kOhm runit): within 10 % of its design point, 0.90 at tt, at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.81, at most 0.99 | 1.006 |  | ff_rchi_hot_hi | 0.81653 | 1.006 | missed on the schematic |
+| phase margin of the ota's differential loop, unity feedback, int3's load, bias from the bias cell | at least 55 | 64.487 | deg | ss_rclo_hot_lo | 64.487 | 72.718 | met on the schematic |
+| phase margin of the ota's common-mode feedback loop, same load and bias | at least 45 | 50.389 | deg | ss_rclo_hot_lo | 50.389 | 60.676 | met on the schematic |
+| passband edge (-0.5 dB, last crossing) at the forced code whose edge lies nearest 1 MHz, codes with no edge or a collapsed last peak dropped; ladder and bias cell, no sensor | at least 0.95, at most 1.05 | 0.98593 | MHz | ff_rchi_hot_hi | 0.98593 | 1.0079 | met on the schematic |
+| passband ripple, 10 kHz to the edge, at that code | at most 1 | 0.7306 | dB | ff_rchi_cold_lo | 0.565 | 0.7306 | met on the schematic |
+| last ripple peak before the edge against the 10 kHz gain, at that code (review of the first cut, F1) | at least -0.35 | -0.1178 | dB | ss_rclo_cold_lo | -0.1178 | 0.2317 | met on the schematic |
+
+The drawn ota (signoff/ota.toml; SIGNOFF PASS: DRC in both decks, LVS, extraction, faults 1 of 1):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the difference loop, extracted ota alone, ideal 10 uA IB, int3's load (18.2 pF and 15 kOhm to VCM a side); the bar of the locked row stability | at least 55 | 61.12 | deg | ff_hot | 61.12 | 66.396 | met |
 
 ## Curves
 
@@ -149,11 +225,10 @@ and the CAL, reset and TEST_EN sequences: 0 failures.
 
 ![the ota's layout](ota_layout.png)
 
-The response, code and noise plots are drawn by `docs/plots.py` from run2's folders; the calibration
-transient from a tt run of the cal bench that records the replica (`signoff sim signoff/ladder.toml cal
---corner tt --samples 0`, on the commit "Style: ..." with the replica's record added to benches/cal.sp);
+The response, code, noise and calibration plots are drawn by `docs/plots.py` from run4's folders
+(`python3 docs/plots.py build/signoff/ladder/spec run4` in that clone);
 the layout by `layout/ota_png.py` from build/layout/ota.gds (`make layout`). The ota measures 18827 um2
-(ota.toml, run2); DRC clean in Magic's and KLayout's decks, LVS matched (run2).
+(ota.toml, run4); DRC clean in Magic's and KLayout's decks, LVS matched (run4).
 
 ## Design notes
 
