@@ -348,4 +348,4 @@ models; the benches named are the project's.
   hd3 19 min 18 s at tt, the same way (sweep 2.5 minutes; its 20 us transient is now
   the long part, about 16.5 minutes; -97.69 dBc). Both stay under their 30-minute run limits.
   run4 (`.ci/run` on a clean clone of the fix's commit, alone on 8 cores) passed in 3718 s: noise runs 4.5
-  to 5.5 minutes, hd3 runs 13 to 14 minutes, every figure as before (README, "CI time").
+  to 5.5 minutes, hd3 runs 13 to 14 minutes, their figures as in run2 (README, "CI time").
