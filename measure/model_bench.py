@@ -67,7 +67,8 @@ def run_model(folder, rc_rho, a0_db, ft_hz, tau_lead_s, vos_v, tau_sw_s):
     vvp = os.path.join(folder, "tb_corner.vvp")
     params = {"RC_RHO": rc_rho, "A0_DB": a0_db, "FT_HZ": ft_hz, "TAU_LEAD": tau_lead_s, "VOS_CMP": vos_v,
               "TAU_SW": tau_sw_s}
-    cmd = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", vvp] + [f"-Ptb_corner.{k}={v:.9e}" for k, v in params.items()] + [
+    cmd = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", vvp] + [
+        f"-Ptb_corner.{k}={v:.9e}" for k, v in params.items()] + [
         os.path.join(ROOT, "model", "colter_ladder_model.sv"),
         os.path.join(ROOT, "logic", "trim_sar.sv"),
         os.path.join(ROOT, "model", "tb_corner.sv")]

@@ -129,7 +129,6 @@ def test_bisection_finds_the_best_of_all(tmp_path, best):
 def test_bisection_with_a_dropped_code_sweeps_all(tmp_path):
     """A swept code with a collapsed last peak leaves the search to the full sweep."""
     import pick_code
-    write = prototype_codes(tmp_path, 13)
     np.savetxt(tmp_path / "sweep_15.dat", np.column_stack((sweep32_grid(), np.full(len(sweep32_grid()), -30.0))))
     pick_code.main(["search"], str(tmp_path))
     assert answer(tmp_path) == [0, 0, -1]

@@ -56,7 +56,7 @@ is not. docs/datasheet.md carries signoff's own tables of run4.
 | flow_violations, setup, hold slack | 0; >= 0 ns | 0; 23.25 ns; 0.107 ns | | | | run4 | met |
 | own: last_peak (sensed code) | >= -0.35 dB | +0.21 | -0.13 | +0.08 | +0.22 | run4 | met; +0.10 to +0.32 over 30 samples |
 | own: code_margin (code of the 1 MHz edge) | 0.5 to 30.5 | 12.48 | 29.49 | 1.15 | 25.55 | run4 | met |
-| own: ota_wt_rc | 0.81 to 0.99 | 0.900 | 0.817 | 0.947 | 0.874 | run4 | met; 1.006 at one crossing (crossings.toml): pending |
+| own: ota_wt_rc | 0.81 to 0.99 | 0.900 | 0.817 | 0.947 | 0.874 | run4 | met; 1.006 at one crossing (crossings.toml, run4): pending |
 | own: peak_spread | <= 1 dB | 0.84 | 0.57 | 0.79 | 0.76 | run4 | met |
 | own: bank ratio code 0 / 31, largest step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.348 / 2.12 | 0.697 / 1.333 / 2.40 | 0.702 / 1.364 / 2.23 | 0.697 / 1.333 / 2.40 | run4 | met, all ten bank sizes |
 | own: bank_track_replica | <= 0.2 % | 0.006 | 0.057 | 0.044 | 0.056 | run4 | met |
@@ -139,7 +139,7 @@ extraction replaces them.
 
 ## Known limits
 
-- `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.006 against 0.99,
+- `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.006 against 0.99 in run4,
   three attempts in docs/failures.md; the filter rows hold there) and the trim banks' unit size under
   10 um a side (design review R1's letter; its intent is met, docs/failures.md).
 - CI takes 62 minutes alone on 8 cores (run4, above); it needs 8 cores.

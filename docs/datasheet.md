@@ -38,7 +38,7 @@ sign-off; this datasheet is not. The runs:
 
 1. Power up with RST_N low, the clock running and REFP/REFN applied. The filter starts at the reset code
    12 (its edge 0.76 to 1.39 MHz over the corners, below).
-2. Release RST_N, then raise CAL. The search takes 62 clocks from CAL's rising edge to DONE's (3.1 us at
+2. Release RST_N, then raise CAL. The search takes 62 clocks (run4) from CAL's rising edge to DONE's (3.1 us at
    20 MHz): 2 synchroniser clocks, 1 to start, 15 for the first bit (6 reset clocks while the replica's
    op-amp wakes up, 8 integrating, 1 deciding) and 11 for each later bit.
 3. For each bit the replica integrator (R_rep = 12 units of 10 kOhm a side and its own trim bank at the
@@ -110,7 +110,7 @@ Op-amp (ota bench: IB from the bias cell, int3's load at code 31; extracted, run
 | tail VDS | 0.354 V | 0.220 V | 0.293 V | 0.469 V | |
 
 At one crossing of the corners (fast devices, R and C high, 85 °C, 1.98 V) omega_t R_u C_lead reads
-1.006, over its 0.99; the filter's rows hold there (docs/crossings.md, docs/failures.md).
+1.006 (run4), over its 0.99; the filter's rows hold there (docs/crossings.md, docs/failures.md).
 
 Start-up from a 0 V supply ramp (startup, startup_ota; run4): the op-amp outputs end within 6.5 to 13.7 mV
 of VCM (limit 20 mV) at every corner.
