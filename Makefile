@@ -41,7 +41,7 @@ benches: netlists logic layout
 	  test $$? -le 1 || exit 1; done
 
 # 30 mismatch samples of the calibration at the slow corners, where the trim range is nearest its ends
-# (review of the first cut, F7): outside CI, about an hour on 8 cores; docs/mismatch.md keeps them
+# (review of the first cut, F7): outside CI, about an hour on 8 cores; doc/mismatch.md keeps them
 mismatch-slow: netlists logic layout
 	@for c in ss_hot ss_cold; do echo "== cal, 30 samples at $$c"; \
 	  signoff sim $(CONFIG) cal --corner $$c --samples 30 --out build/mismatch_$$c \
@@ -50,7 +50,7 @@ mismatch-slow: netlists logic layout
 	  --run "$$(date -u +%F), on the commit \"$$(git log -1 --format=%s | cut -c1-80)\"$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
 
 # each block's short bench at the crossings of benches/block_crossings.toml (issue 6, 3i): outside CI, two
-# runs side by side; docs/crossings.md keeps the table. A missed row ends the target non-zero after the table.
+# runs side by side; doc/crossings.md keeps the table. A missed row ends the target non-zero after the table.
 BXOUT := build/sim_D_block_crossings
 block-crossings: netlists layout
 	@start=$$(date +%s); signoff run -j 2 --out $(BXOUT) benches/block_crossings.toml | tee $(BXOUT).log; \

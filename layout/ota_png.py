@@ -1,4 +1,4 @@
-# ota_png: the ota's layout drawing, docs/ota_layout.png (generated here), in the kit's KLayout colours
+# ota_png: the ota's layout drawing, doc/ota_layout.png (generated here), in the kit's KLayout colours
 import os
 import klayout.lay as lay
 
@@ -12,4 +12,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
 # 1200 x 420 px: about 40 kB
-view.save_image("docs/ota_layout.png", 1200, 420)
+view.save_image("doc/ota_layout.png", 1200, 420)

@@ -1,4 +1,4 @@
-"""mismatch_table: docs/mismatch.md from the runs of `make mismatch-slow`."""
+"""mismatch_table: doc/mismatch.md from the runs of `make mismatch-slow`."""
 import argparse
 import re
 import sys
@@ -34,7 +34,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("corners", nargs="+")
     ap.add_argument("--build", default="build")
-    ap.add_argument("-o", "--out", default="docs/mismatch.md")
+    ap.add_argument("-o", "--out", default="doc/mismatch.md")
     ap.add_argument("--run", default="", help="which netlists and when, for the page")
     a = ap.parse_args()
 

@@ -15,7 +15,7 @@ sign-off; this datasheet is not. The runs:
 - `sch`: `signoff sim signoff/ladder.toml BENCH --schematic --samples 0` at the four corners, every cell
   from its schematic (the ota too), on the commit "Style: logic and model files open with a title ...".
 - `mm-slow`: `make mismatch-slow`, 30 samples of the calibration at ss_hot and at ss_cold
-  (docs/mismatch.md).
+  (doc/mismatch.md).
 
 ## Pins
 
@@ -110,7 +110,7 @@ Op-amp (ota bench: IB from the bias cell, int3's load at code 31; extracted, run
 | tail VDS | 0.354 V | 0.220 V | 0.293 V | 0.469 V | |
 
 At one crossing of the corners (fast devices, R and C high, 85 °C, 1.98 V) omega_t R_u C_lead reads
-1.006 (run4), over its 0.99; the filter's rows hold there (docs/crossings.md, docs/failures.md).
+1.006 (run4), over its 0.99; the filter's rows hold there (doc/crossings.md, doc/failures.md).
 
 Start-up from a 0 V supply ramp (startup, startup_ota; run4): the op-amp outputs end within 6.5 to 13.7 mV
 of VCM (limit 20 mV) at every corner.
@@ -225,13 +225,13 @@ The drawn ota (signoff/ota.toml; SIGNOFF PASS: DRC in both decks, LVS, extractio
 
 ![the ota's layout](ota_layout.png)
 
-The response, code, noise and calibration plots are drawn by `docs/plots.py` from run4's folders
-(`python3 docs/plots.py build/signoff/ladder/spec run4` in that clone);
+The response, code, noise and calibration plots are drawn by `doc/plots.py` from run4's folders
+(`python3 doc/plots.py build/signoff/ladder/spec run4` in that clone);
 the layout by `layout/ota_png.py` from build/layout/ota.gds (`make layout`). The ota measures 18827 um2
 (ota.toml, run4); DRC clean in Magic's and KLayout's decks, LVS matched (run4).
 
 ## Design notes
 
-The synthesis of the ladder, its node scaling and component values are in docs/design-notes.md; the
-failures met and their fixes in docs/failures.md; the review findings and what answers each in
-docs/review.md.
+The synthesis of the ladder, its node scaling and component values are in doc/design-notes.md; the
+failures met and their fixes in doc/failures.md; the review findings and what answers each in
+doc/review.md.
