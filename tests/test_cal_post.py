@@ -1,5 +1,6 @@
-"""pytest of measure/cal_post.py on records whose answer is known: a synthetic clock, CAL, DONE and SENSED
-record laid out as ngspice's wrdata writes it, and the coarse sweep that the cal bench uses for its edges."""
+"""pytest of measure/cal_post.py on records whose answer is known (tests/cases/): a synthetic clock, CAL, DONE
+and SENSED record laid out as ngspice's wrdata writes it, and the coarse sweep that the cal bench uses for its
+edges."""
 import os
 import sys
 
@@ -7,92 +8,78 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
-sys.path.insert(0, os.path.dirname(__file__))
 import cal_post  # noqa: E402
 import filtermeas as fm  # noqa: E402
-import lc_prototype as lc  # noqa: E402
 
-VDD = 1.8
-T_CAL = 100e-9          # CAL rises half a period from the clock edges (25 ns + k * 50 ns)
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 N_CLOCKS = 62           # DONE rises on the 62nd rising edge after CAL
 
 
-def record(tmp_path, sensed=11, reset_code=12, restart=False):
-    """Write cal_tran.dat: time and value pairs of clk cal done sense_en sensed0..4, 0.1 ns grid; with
-    restart, a second search starts on the clock edge after DONE."""
-    t = np.arange(0, 3.275e-6, 0.1e-9)
-    phase = np.mod(t - 25e-9, 50e-9)
-    clk = np.where((t >= 25e-9) & (phase < 25e-9), VDD, 0.0)
-    cal = np.where(t >= T_CAL, VDD, 0.0)
-    t_done = 25e-9 + 50e-9 * (np.ceil((T_CAL - 25e-9) / 50e-9) + N_CLOCKS - 1)
-    t_start = 25e-9 + 50e-9 * (np.ceil((T_CAL - 25e-9) / 50e-9) + 2)
-    done = np.where(t >= t_done + 0.3e-9, VDD, 0.0)
-    sense_en = np.where((t >= t_start + 0.3e-9) & (t < t_done + 0.3e-9), VDD, 0.0)
-    if restart:
-        again = t >= t_done + 50e-9 + 0.3e-9
-        done = np.where(again, 0.0, done)
-        sense_en = np.where(again, VDD, sense_en)
-    code = np.where(t >= t_done + 0.3e-9, sensed, reset_code)
-    bits = [np.where((code >> k) & 1, VDD, 0.0) for k in range(5)]
-    cols = []
-    for v in [clk, cal, done, sense_en] + bits:
-        cols += [t, v]
-    np.savetxt(tmp_path / "cal_tran.dat", np.column_stack(cols))
-    return tmp_path / "cal_tran.dat"
+def case(name):
+    return os.path.join(CASES, name)
 
 
-def test_clocks_and_codes(tmp_path):
-    r = cal_post.transient(str(record(tmp_path)))
+def test_clocks_and_codes():
+    r = cal_post.transient(case("cal_tran.dat"))
     assert r["cal_clocks"] == N_CLOCKS
     assert r["sensed_code"] == 11
     assert r["reset_code"] == 12
     assert r["search_restarts"] == 0
 
 
-def test_search_starting_again_after_done_is_counted(tmp_path):
-    r = cal_post.transient(str(record(tmp_path, restart=True)))
+def test_search_starting_again_after_done_is_counted():
+    r = cal_post.transient(case("cal_tran_restart.dat"))
     assert r["search_restarts"] == 2    # DONE falls and SENSE_EN rises
 
 
-def test_no_done_is_an_error(tmp_path):
-    path = record(tmp_path)
-    d = np.loadtxt(path)
-    d[:, 5] = 0.0                      # DONE never rises
-    np.savetxt(path, d)
+def test_no_done_is_an_error():
     with pytest.raises(ValueError):
-        cal_post.transient(str(path))
+        cal_post.transient(case("cal_tran_no_done.dat"))
 
 
-def sweep32_grid():
-    """The grid of benches/sweep32.inc: ac dec 100 10k 2.5meg."""
-    n = int(round(np.log10(2.5e6 / 1e4) * 100)) + 1
-    return np.logspace(4, np.log10(2.5e6), n)
+def test_garbled_record_is_an_error():
+    with pytest.raises(ValueError, match="unparsed line"):
+        cal_post.transient(case("cal_tran_garbled.dat"))
+
+
+def test_truncated_record_is_an_error():
+    with pytest.raises(ValueError):
+        cal_post.transient(case("cal_tran_truncated.dat"))
+
+
+# the prototype on the grid of benches/sweep32.inc (ac dec 100 10k 2.5meg), rows 31 to 271 of the case,
+# with 31 grid steps more on each side: shifting the rows by d scales the response by 10^(d*step)
+SWEEP32 = np.loadtxt(case("sweep32_prototype.dat"), unpack=True)
+GRID = SWEEP32[0][31:272]
+
+
+def scaled(d):
+    """The prototype's gain on the sweep's grid, its frequencies multiplied by 10^(d*step)."""
+    return SWEEP32[1][31 - d:272 - d]
 
 
 def test_coarse_sweep_edge_matches_fine():
     """The 32-code sweep's edge of the LC prototype lies within 0.05 % of the fine sweep's, far inside
     the 2.1 % between neighbour codes."""
-    f = sweep32_grid()
-    coarse = fm.edge_hz(f, lc.gain_db(f))
-    assert coarse == pytest.approx(0.99977e6, rel=5e-4)
+    assert fm.edge_hz(GRID, scaled(0)) == pytest.approx(0.99977e6, rel=5e-4)
 
 
-@pytest.mark.parametrize("scale", [0.52, 0.75, 1.0, 1.4, 1.95])
-def test_sweep_band_covers_every_code(scale):
+@pytest.mark.parametrize("shift", [-28, -12, 0, 15, 29])
+def test_sweep_band_covers_every_code(shift):
     """From the lowest edge (ss_hot, code 31: about 0.53 MHz) to the highest (ss_cold, code 0: about
-    1.9 MHz), the band reaches each one's -20 dB point and gives the fine sweep's edge."""
-    f = sweep32_grid()
-    fine = lc.sweep(1e3, 20e6, 2000)
-    assert fm.edge_hz(f, lc.gain_db(f, scale)) == pytest.approx(fm.edge_hz(fine, lc.gain_db(fine, scale)),
-                                                                rel=5e-4)
+    1.9 MHz), the band reaches each one's -20 dB point and gives the edge of the prototype's own equations,
+    the limit of a fine sweep."""
+    with open(case("lc_prototype_edge.txt")) as fh:
+        edge = float(fh.read().split("edge_hz = ")[1])
+    scale = GRID[1] / GRID[0]
+    assert fm.edge_hz(GRID, scaled(shift)) == pytest.approx(edge * scale ** shift, rel=5e-4)
 
 
 def prototype_codes(folder, best):
-    """A sweep_c.dat writer: the prototype scaled so that code `best`'s edge lies nearest 1 MHz."""
-    f = sweep32_grid()
-
+    """A sweep_c.dat writer: the prototype scaled so that code `best`'s edge lies nearest 1 MHz, one grid
+    step (2.3 %) a code."""
     def write(c):
-        np.savetxt(folder / f"sweep_{c}.dat", np.column_stack((f, lc.gain_db(f, 1.0 + 0.021 * (best - c)))))
+        np.savetxt(folder / f"sweep_{c}.dat", np.column_stack((GRID, scaled(best - c))))
     return write
 
 
@@ -129,7 +116,7 @@ def test_bisection_finds_the_best_of_all(tmp_path, best):
 def test_bisection_with_a_dropped_code_sweeps_all(tmp_path):
     """A swept code with a collapsed last peak leaves the search to the full sweep."""
     import pick_code
-    np.savetxt(tmp_path / "sweep_15.dat", np.column_stack((sweep32_grid(), np.full(len(sweep32_grid()), -30.0))))
+    np.savetxt(tmp_path / "sweep_15.dat", np.loadtxt(case("sweep32_below_stop.dat")))
     pick_code.main(["search"], str(tmp_path))
     assert answer(tmp_path) == [0, 0, -1]
 

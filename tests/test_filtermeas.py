@@ -7,15 +7,19 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "measure"))
-sys.path.insert(0, os.path.dirname(__file__))
 import filtermeas as fm  # noqa: E402
-import lc_prototype as lc  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+
+
+def case(name):
+    """The columns of a record in tests/cases/."""
+    return np.loadtxt(os.path.join(CASES, name), unpack=True)
 
 
 @pytest.fixture(scope="module")
 def proto():
-    f = lc.sweep()
-    return f, lc.gain_db(f)
+    return case("lc_prototype.dat")
 
 
 def test_prototype_edge(proto):
@@ -49,17 +53,15 @@ def test_ripple_troughs_are_not_the_edge(proto):
 
 def test_scaled_to_1p5_mhz_is_defined():
     # R5: an edge above the 1.33 MHz stop-band corner must still be found
-    f = lc.sweep()
-    g = lc.gain_db(f, scale=1.5)
+    f, g = case("lc_prototype_at_1.5mhz.dat")
     assert fm.edge_hz(f, g) == pytest.approx(1.5 * 0.99977e6, rel=5e-4)
 
 
 def test_no_crossing_is_undefined():
-    f = lc.sweep()
-    flat = np.zeros_like(f)                      # never drops: no stop band, no edge
+    f, flat = case("flat_response.dat")          # never drops: no stop band, no edge
     assert fm.edge_hz(f, flat) is None
     assert fm.ripple_db(f, flat, None) is None
-    rising = 30 * np.log10(1 + f / 1e6)          # a high-pass-like code: rises, never falls
+    f, rising = case("rising_response.dat")      # a high-pass-like code: rises, never falls
     assert fm.edge_hz(f, rising) is None
 
 
@@ -72,25 +74,21 @@ def test_undefined_code_is_dropped_by_name():
 
 
 def test_hd3_of_known_sine():
-    f0 = 200e3
-    t = np.arange(0, 25e-6, 5e-9)
-    a3 = 10 ** (-57.0 / 20)
-    v = 0.5 * np.sin(2 * np.pi * f0 * t) + 0.5 * a3 * np.sin(2 * np.pi * 3 * f0 * t + 0.3) + 0.01
-    assert fm.harmonic_dbc(t, v, f0, periods=4) == pytest.approx(-57.0, abs=0.05)
+    t, v = case("sine_200khz_hd3_minus57.dat")
+    assert fm.harmonic_dbc(t, v, 200e3, periods=4) == pytest.approx(-57.0, abs=0.05)
 
 
 def test_flat_noise_integral():
-    f = np.logspace(3, 8, 501)
-    d = np.full_like(f, 100e-9)                  # 100 nV/sqrt(Hz) from 10 kHz to 1 MHz: 99.5 uVrms
+    f, d = case("noise_flat_100nv.dat")          # 100 nV/sqrt(Hz) from 10 kHz to 1 MHz: 99.5 uVrms
     assert fm.integrated_noise(f, d) == pytest.approx(100e-9 * math.sqrt(990e3), rel=1e-6)
 
 
 def test_sweep_must_cover_the_bands():
-    f = np.logspace(5, 7, 101)
+    f, gain, density = case("sweep_100khz_to_10mhz.dat")
     with pytest.raises(ValueError):
-        fm.attenuation_db(f, np.zeros_like(f))
+        fm.attenuation_db(f, gain)
     with pytest.raises(ValueError):
-        fm.integrated_noise(f, np.ones_like(f))
+        fm.integrated_noise(f, density)
 
 
 def test_prototype_last_peak(proto):
@@ -102,32 +100,26 @@ def test_prototype_last_peak(proto):
 
 def test_last_peak_does_not_depend_on_the_grid():
     # 100 points a decade, the grid shifted by eighths of a step: the fit reads the same peak
+    grids = case("lc_prototype_shifted_grids.dat")
     for k in range(8):
-        f = np.concatenate(([1e4], np.logspace(5.5 + k / 800, 6.5, 101)))
-        assert fm.last_peak_db(f, lc.gain_db(f)) == pytest.approx(0.0, abs=0.01)
-
-
-def drooped(f, droop_db, scale=1.0):
-    """The prototype scaled in frequency, with a droop of droop_db at its last peak (0.98 MHz): the last peak
-    falls to about 0.86 times droop_db, as an excess phase lead makes it."""
-    return lc.gain_db(f, scale) + droop_db * (f / scale / 0.98e6) ** 8
+        f, g = grids[2 * k], grids[2 * k + 1]
+        assert fm.last_peak_db(f, g) == pytest.approx(0.0, abs=0.01)
 
 
 def test_collapsed_last_peak():
     # the last peak under -0.5 dB: the edge moves to the trough before it, and the peak is still read
-    f = lc.sweep()
-    s = fm.summary(f, drooped(f, -0.75))
+    s = fm.summary(*case("lc_prototype_collapsed_peak.dat"))
     assert s["edge_hz"] == pytest.approx(0.80e6, rel=0.01)
     assert s["last_peak_db"] == pytest.approx(-0.647, abs=0.005)
     assert s["last_peak_db"] < fm.PEAK_MIN_DB
 
 
 def test_collapsed_code_is_dropped_by_name():
-    f = lc.sweep()
+    f, *gains = case("four_codes_one_collapsed.dat")
     edges, peaks = {}, {}
     # code 1: scaled up 23 %, last peak collapsed, its edge folded back to 0.984 MHz; code 2: 0.963 MHz
-    for c, (scale, droop) in enumerate([(1.06, 0.0), (1.23, -0.75), (0.97, -0.2), (0.93, 0.0)]):
-        s = fm.summary(f, drooped(f, droop, scale))
+    for c, g in enumerate(gains):
+        s = fm.summary(f, g)
         edges[c], peaks[c] = s["edge_hz"], s["last_peak_db"]
     edges[4], peaks[4] = None, None
     # code 1 has the edge nearest 1 MHz by the grid of edges alone, but its last peak has collapsed
@@ -138,22 +130,18 @@ def test_collapsed_code_is_dropped_by_name():
 
 
 def test_no_edge_no_last_peak():
-    f = lc.sweep()
-    assert fm.last_peak_db(f, np.zeros_like(f)) is None
+    assert fm.last_peak_db(*case("flat_response.dat")) is None
 
 
 def test_sweep_post_on_prototype_codes(tmp_path, capsys):
     # the sweep bench's records (measure/sweep_post.py): 32 codes of the prototype, the edge scaled as 1/t(c)
     # about 1 MHz at code 12.5, and code 12 with a collapsed last peak: it is dropped and 13 is chosen
     import sweep_post
-    lo = np.logspace(4, math.log10(3e5), 16)
-    hi = np.logspace(math.log10(3e5), math.log10(3e6), 201)
     t = lambda c: 0.70 + c * 0.65 / 31
-    for c in range(32):
-        scale = t(12.5) / t(c)
-        droop = -0.75 if c == 12 else 0.0
-        for name, f in (("lo", lo), ("hi", hi)):
-            np.savetxt(tmp_path / f"sweep_{name}_{c}.dat", np.column_stack((f, drooped(f, droop, scale))))
+    for name in ("lo", "hi"):
+        f, *gains = case(f"trim_law_codes_{name}.dat")
+        for c, g in enumerate(gains):
+            np.savetxt(tmp_path / f"sweep_{name}_{c}.dat", np.column_stack((f, g)))
     sweep_post.main(str(tmp_path))
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert int(out["best_code"]) == 13

@@ -1,18 +1,20 @@
-"""Mismatch table on made-up sample logs."""
+"""Mismatch table on made-up sample logs (tests/cases/)."""
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 
 
-def write_samples(build, corner, edges):
+def write_samples(build, corner, edges_case):
+    """One post.log a sample: the case's figures with each edge of the run."""
+    figures = (CASES / "mismatch_sample_post.log").read_text()
+    edges = [line for line in (CASES / edges_case).read_text().splitlines() if not line.startswith("#")]
     for n, e in enumerate(edges, 1):
         d = build / f"mismatch_{corner}" / "spec" / "cal" / f"{corner}_sample_{n}"
         d.mkdir(parents=True)
-        (d / "post.log").write_text(
-            f"edge_mhz = {e}\nripple_db = 0.62\natten_db = 44.0\nlast_peak_db = 0.05\n"
-            "cal_clocks = 62\nsensed_code = 2\nreset_code = 12\nsearch_restarts = 0\n")
+        (d / "post.log").write_text(f"edge_mhz = {e}\n" + figures)
 
 
 def run(tmp_path):
@@ -23,20 +25,20 @@ def run(tmp_path):
 
 
 def test_all_samples_inside(tmp_path):
-    write_samples(tmp_path, "ss_hot", [0.97 + 0.001 * i for i in range(30)])
+    write_samples(tmp_path, "ss_hot", "mismatch_edges_inside.txt")
     code, text = run(tmp_path)
     assert code == 0
     assert "Edge 0.9700 to 0.9990 MHz" in text and "0 of 30" in text
 
 
 def test_a_sample_outside_fails(tmp_path):
-    write_samples(tmp_path, "ss_hot", [0.97] * 29 + [0.94])
+    write_samples(tmp_path, "ss_hot", "mismatch_edges_one_outside.txt")
     code, text = run(tmp_path)
     assert code == 1
     assert "| 30 | 0.94 |" in text and "1 of 30" in text
 
 
 def test_missing_samples_fail(tmp_path):
-    write_samples(tmp_path, "ss_hot", [0.97] * 29)
+    write_samples(tmp_path, "ss_hot", "mismatch_edges_29_samples.txt")
     code, text = run(tmp_path)
     assert code != 0 and "29 samples found" in text

@@ -9,13 +9,8 @@ import model_bench as mb  # noqa: E402
 
 
 def test_figures_of_ngspice_and_model_logs():
-    log = ("Doing analysis at TEMP = 27.000000\n"
-           "a0_db               =  5.826293e+01\n"
-           "a0_db = 5.826293e+01\n"
-           "tau_lead_ns = 4.154131e+00\n"
-           "Error: RHS \"x\" invalid\n"
-           "model_code = 13\n"
-           "model_edge_hz = 9.912500e+05\n")
+    with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "model_bench_figures.log")) as fh:
+        log = fh.read()
     f = mb.figures(log)
     assert f["a0_db"] == pytest.approx(58.26293)
     assert f["tau_lead_ns"] == pytest.approx(4.154131)

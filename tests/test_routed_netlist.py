@@ -1,7 +1,4 @@
-"""Tests of logic/routed_netlist.py: the flow's physical cells dropped, every logic cell kept.
-
-Runs under pytest, or alone: `python3 tests/test_routed_netlist.py`.
-"""
+"""Tests of logic/routed_netlist.py: the flow's physical cells dropped, every logic cell kept."""
 import os
 import sys
 
@@ -9,23 +6,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "logic"))
 import routed_netlist  # noqa: E402
 
-NETLIST = """module trim_sar (clk, d, q);
- input clk;
- input d;
- output q;
- wire \\x[0] ;
- sky130_fd_sc_hd__tapvpwrvgnd_1 TAP_1 ();
- sky130_fd_sc_hd__fill_8 FILLER_0_1 ();
- sky130_fd_sc_hd__decap_4 FILLER_0_2 ();
- sky130_fd_sc_hd__diode_2 ANTENNA_1 (.DIODE(d));
- sky130_fd_sc_hd__dfrtp_1 \\q$_DFF_PN0_  (.CLK(clk),
-    .D(d),
-    .RESET_B(clk),
-    .Q(\\x[0] ));
- sky130_fd_sc_hd__clkdlybuf4s15_1 hold1 (.A(\\x[0] ),
-    .X(q));
-endmodule
-"""
+with open(os.path.join(ROOT, "tests", "cases", "routed_netlist_physical_cells.v")) as fh:
+    NETLIST = fh.read()
 
 
 def test_physical_cells_dropped():

@@ -1,28 +1,21 @@
 """Tests of logic/to_spice.py: gate netlist to the kit's cell subcircuits, pins mapped by name.
 
-Runs under pytest, or alone: `python3 tests/test_to_spice.py`. Uses a small cell file written here
-(same form as the kit's: pins in the .subckt line, continuation lines) and, when it has been built,
-the real build/logic/trim_sar.v against the kit's cell SPICE.
+Uses a small cell file of tests/cases/ (same form as the kit's: pins in the .subckt line, continuation
+lines) and, when it has been built, the real build/logic/trim_sar.v against the kit's cell SPICE.
 """
 import os
 import re
 import sys
 import tempfile
 
+import pytest
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "logic"))
 import to_spice  # noqa: E402
 
-# two cells whose SPICE pin order differs from any port order a netlist would use
-CELLS = """* test cells
-.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
-.ends
-.subckt sky130_fd_sc_hd__mux2_1 A0 A1 S VGND VNB
-+ VPB VPWR X
-.ends
-.subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X
-.ends
-"""
+# cells whose SPICE pin order differs from any port order a netlist would use
+CELLS = os.path.join(ROOT, "tests", "cases", "cells_pin_order.spice")
 
 HEADER = """module trim_sar(clk, rst_n, cal, test_en, force_code, cmp, trim, sensed, rep, reset, cmp_clk,
   sense_en, done);
@@ -39,12 +32,10 @@ def netlist(body, header=HEADER):
 
 def convert(body, header=HEADER):
     with tempfile.TemporaryDirectory() as d:
-        cells, v = os.path.join(d, "cells.spice"), os.path.join(d, "n.v")
-        with open(cells, "w") as f:
-            f.write(CELLS)
+        v = os.path.join(d, "n.v")
         with open(v, "w") as f:
             f.write(netlist(body, header))
-        return to_spice.to_spice(to_spice.read_netlist(v), to_spice.read_cell_ports(cells))
+        return to_spice.to_spice(to_spice.read_netlist(v), to_spice.read_cell_ports(CELLS))
 
 
 def refused(body, words, header=HEADER):
@@ -112,8 +103,7 @@ def test_built_netlist_against_kit():
     kit = os.path.join(os.environ.get("PDK_ROOT", ""),
                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     if not (os.path.isfile(v) and os.path.isfile(kit)):
-        print("skipped: build/logic/trim_sar.v or the kit's cell SPICE is missing")
-        return
+        pytest.skip("build/logic/trim_sar.v or the kit's cell SPICE is missing")
     cells = to_spice.read_cell_ports(kit)
     ports, insts, assigns = to_spice.read_netlist(v)
     text = to_spice.to_spice((ports, insts, assigns), cells)
