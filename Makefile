@@ -49,8 +49,8 @@ mismatch-slow: netlists logic layout
 	$(PYTHON) measure/mismatch_table.py ss_hot ss_cold \
 	  --run "$$(date -u +%F), on the commit \"$$(git log -1 --format=%s | cut -c1-80)\"$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
 
-# each block's short bench at the crossings of benches/block_crossings.toml (issue 6, 3i): outside CI, two
-# runs side by side; doc/crossings.md keeps the table. A missed row ends the target non-zero after the table.
+# each block's short bench at the crossings of benches/block_crossings.toml: outside CI, two runs side by
+# side; doc/crossings.md keeps the table. A missed row ends the target non-zero after the table.
 BXOUT := build/sim_D_block_crossings
 block-crossings: netlists layout
 	@start=$$(date +%s); signoff run -j 2 --out $(BXOUT) benches/block_crossings.toml | tee $(BXOUT).log; \

@@ -1,7 +1,7 @@
 # Crossings of the blocks
 
-Each block's short bench once at the crossings below, outside CI (issue 6, item 3i), with the project's
-locked and own rows for that bench at their limits.
+Each block's short bench once at the crossings below, outside CI, with the project's locked and own rows
+for that bench at their limits.
 
 **Run:** `make block-crossings` (`signoff run -j 2 --out build/sim_D_block_crossings
 benches/block_crossings.toml`), 2026-12-23, 402 s wall time, two runs side by side, one thread each;

@@ -281,7 +281,8 @@ models; the benches named are the project's.
   at ff_hot (doc/failures.md, "The search's decisions moved"); with the replica's sensing spread (sigma
   0.34 % of RC, sensing bench) a sample at ss_cold lands on 31.
 - **Fix:** none yet: at code 31 the edge is 0.975 MHz or more, inside the row. Margin, not a row: a
-  re-centring of the replica against the filter across corners would take it up (next issue).
+  re-centring of the replica against the filter across corners would take it up, as the review of the
+  landed specification asks (G2).
 
 ## The model's sensor two codes below the model's best code
 - **Seen:** the model's self-checking bench (model/tb_check.sv) found the sensed code 2 below the model's
