@@ -140,8 +140,7 @@ extraction replaces them.
 ## Known limits
 
 - `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.006 against 0.99 in run4,
-  three attempts in doc/failures.md; the filter rows hold there) and the trim banks' unit size under
-  10 um a side (design review R1's letter; its intent is met, doc/failures.md).
+  three attempts in doc/failures.md; the filter rows hold there).
 - CI takes 62 minutes alone on 8 cores (run4, above); it needs 8 cores.
 - The replica reads about one LSB high against the filter at tt and ss_cold and one low at ff_hot, none at
   ss_hot (cal_code +1, +1, 0, -1 in run4, inside the row); in the ss_cold mismatch run 6 of 30 samples end at code 31, the

@@ -256,7 +256,7 @@ models; the benches named are the project's.
   inside the +-1 LSB of cal_code. The mismatch spread is the row `sensing_budget` (sigma 2.72 mV at tt,
   3 sigma 8.2 mV against 16 mV: 30 samples, sim:sensing with --samples 30).
 
-## Trim-bank units under 10 um a side (design review R1, pending `bank_unit_size`)
+## Trim-bank units under 10 um a side (design review R1)
 - **Seen:** R1 asks units of at least 10 um a side in the integrating and replica banks. Bits 0 and 1 of
   the banks under about 10 pF are smaller: the first cut built every bit of LSB cells down to 2.3 um; the
   second cut builds each part as the fewest exact squares, whose bits 0 and 1 are 5.6 to 14.3 um (C4's
@@ -270,7 +270,8 @@ models; the benches named are the project's.
   part's size), the bank rows hold for all ten sizes at every corner (ratio_c31 1.333 to 1.364, steps up
   to 2.40 %, replica within 0.06 %), and the trim range covers every corner with margin (code of the 1 MHz
   edge 1.15 to 29.49, crossings 0.51 to 30.38; the mismatch runs at ss_hot and ss_cold, doc/mismatch.md).
-  The letter stays open as a listed item, not a row of the specification.
+  R1's letter was withdrawn at the review of the landed specification, and the bank rows that show its
+  intent stay.
 
 ## The search reaches code 31 in the ss_cold mismatch run (review of the first cut, F7)
 - **Seen:** `make mismatch-slow` (doc/mismatch.md): every sample holds the edge within 5 % at ss_hot
