@@ -33,7 +33,7 @@ and 30 mismatch samples at tt; the ota extracted from its drawing (capacitance o
 the trim search as the stock flow's routed netlist, the other cells from their schematics. Its verdicts:
 ota SIGNOFF PASS, ladder SIGNOFF PASS (38 of 38 rows, faults 3 of 3), crossings SIGNOFF OPEN (its one
 failing row listed in `signoff/pending`). Only `SIGNOFF PASS` from `signoff run` is a sign-off; this table
-is not. doc/datasheet.md carries signoff's own tables of run4.
+is not. The [datasheet](doc/datasheet.md) carries signoff's own tables of run4.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run | state |
 |---|---|---|---|---|---|---|---|
@@ -67,9 +67,9 @@ is not. doc/datasheet.md carries signoff's own tables of run4.
 
 The edge before calibration, at the reset code 12 (run4, `edge_reset_mhz`): 1.010 MHz at tt, 1.387 MHz at
 ss_cold, 0.763 MHz at ss_hot, 1.294 MHz at ff_hot. The mismatch runs of the calibration at ss_hot and
-ss_cold (`make mismatch-slow`, doc/mismatch.md, on an earlier commit with Yosys's netlist of the trim search):
+ss_cold (`make mismatch-slow`, [Calibration in the mismatch run at the slow corners](doc/mismatch.md), on an earlier commit with Yosys's netlist of the trim search):
 every sample's edge within 0.973 to 1.007 MHz. The crossings of every block's short bench (`make
-block-crossings`, doc/crossings.md): SIGNOFF PASS.
+block-crossings`, [Crossings of the blocks](doc/crossings.md)): SIGNOFF PASS.
 
 The trim search in every bench is the stock flow's routed netlist (6_final.v: 150 cells, 24 flops, 23
 hold-delay buffers; die 5575 um2), not Yosys's (102 cells). Against run2 (`.ci/run` on a clean
@@ -79,7 +79,7 @@ moved: at ss_hot the search ends at code 1, the best code, where it ended at 2 (
 
 **run3**, `.ci/run` on a clean clone of the commit "Datasheet as a user guide ...", ended SIGNOFF FAIL after
 4531 s on run time only: noise and hd3 runs passed their 15- and 20-minute limits. The cause was the
-32-code sweep in those benches; they now bisect for the code nearest 1 MHz (doc/failures.md, "run3: noise
+32-code sweep in those benches; they now bisect for the code nearest 1 MHz ([Design failures](doc/failures.md), "run3: noise
 and hd3 over their run-time limits"). run4 checks that fix.
 
 **CI time.** run4 took 3718 s (62 min) alone on 8 cores, over the 30 minutes aimed at: crossings 446 s,
@@ -89,7 +89,7 @@ calibrations in transistors take the first 39 (30 mismatch samples of about 7.5 
 corners 13 to 20 minutes each with their 32-code sweep, eight side by side); the hd3 runs' 20 us
 transients (13 to 14 minutes each) and the noise runs (4.5 to 5.5 minutes) start as cal ends, the other
 benches take seconds to a few minutes. Each ngspice run of the whole circuit spends about 45 s expanding
-its netlist and some 20 s in each operating point (true gmin stepping, doc/failures.md). The 30 samples
+its netlist and some 20 s in each operating point (true gmin stepping, [Design failures](doc/failures.md)). The 30 samples
 and four corners are the locked rows' own; none is dropped. On a 2-core machine it would take about
 four times as long (an estimate; not run), past CI's 120-minute cut: it needs 8 cores.
 
@@ -103,7 +103,8 @@ four times as long (an estimate; not run), past CI's 120-minute cut: it needs 8 
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
 CI (`.ci/run`) installs what it needs and runs `make test`, then prints `signoff/pending`.
 Outside CI: `make layout` (build/layout/ota.gds), `make block-crossings` (each block's short bench at the
-crossings of doc/crossings.md), `make mismatch-slow` (30 samples of the calibration at ss_hot and ss_cold, doc/mismatch.md).
+crossings of [Crossings of the blocks](doc/crossings.md)), `make mismatch-slow` (30 samples of the calibration at ss_hot and
+ss_cold, [Calibration in the mismatch run at the slow corners](doc/mismatch.md)).
 
 ## Tools
 
@@ -123,9 +124,9 @@ project needs: it supplies the corners and models to every bench, extracts and c
 | `model/` | `colter_ladder_model.sv` (real-number model of filter and sensor around `trim_sar.sv`), its self-checking bench `tb_check.sv` (`make -C model check`), `tb_corner.sv` for the model bench |
 | `benches/` | ngspice decks, one for each row's bench; `sweep32.inc`, the codes' ACs (all 32 in the cal bench, a bisection in noise and hd3); `block_crossings.toml` |
 | `measure/` | Python measurements run as the benches' post scripts |
-| `tests/` | pytest of the measurements on data with known answers; planted faults |
+| `tests/` | pytest of the measurements on records with known answers (`cases/`, written by `cases/make_cases.py`); planted faults |
 | `signoff/` | `ladder.toml` (benches, cells, own rows, faults), the locked `ladder.limits.toml`, `crossings.toml`, `ota.toml`, `pending` |
-| `doc/` | `review.md` (each review finding, what answers it, its state), `failures.md` (design failures, causes, fixes), `crossings.md`, `mismatch.md`, `design-notes.md` (the ladder's synthesis and sizing), `datasheet.md`, plots (`plots.py`) |
+| `doc/` | `design_review.rst` (each design-review finding, its severity, fix, covering test or run and state), `failures.md` (design failures, causes, fixes), `crossings.md`, `mismatch.md`, `design-notes.md` (the ladder's synthesis and sizing), `datasheet.md`, plots (`plots.py`) |
 
 ## Wire loads
 
@@ -140,11 +141,16 @@ extraction replaces them.
 ## Known limits
 
 - `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.006 against 0.99 in run4,
-  three attempts in doc/failures.md; the filter rows hold there).
+  three attempts in [Design failures](doc/failures.md); the filter rows hold there).
+- The [Design review](doc/design_review.rst) lists every review finding with its fix, the test or run
+  that covers it and its state. Open there: the trim search's dependence on the clock edge in simulation
+  (G1), the replica's offset from the filter (G2) and the CI time (G3). The findings answered by the
+  2 MHz mode (G5, M1 to M5) wait for that mode, which is not built yet.
 - CI takes 62 minutes alone on 8 cores (run4, above); it needs 8 cores.
 - The replica reads about one LSB high against the filter at tt and ss_cold and one low at ff_hot, none at
   ss_hot (cal_code +1, +1, 0, -1 in run4, inside the row); in the ss_cold mismatch run 6 of 30 samples end at code 31, the
-  top of the range, with their edges still within 2.6 % (doc/mismatch.md).
+  top of the range, with their edges still within 2.6 % ([Calibration in the mismatch run at the slow
+  corners](doc/mismatch.md)).
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient
   fallback (the logic's flops have no DC state); the filter's path is set by TEST_EN and FORCE and does
   not depend on them.

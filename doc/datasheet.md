@@ -15,7 +15,7 @@ sign-off; this datasheet is not. The runs:
 - `sch`: `signoff sim signoff/ladder.toml BENCH --schematic --samples 0` at the four corners, every cell
   from its schematic (the ota too), on the commit "Style: logic and model files open with a title ...".
 - `mm-slow`: `make mismatch-slow`, 30 samples of the calibration at ss_hot and at ss_cold
-  (doc/mismatch.md).
+  ([Calibration in the mismatch run at the slow corners](mismatch.md)).
 
 ## Pins
 
@@ -110,7 +110,8 @@ Op-amp (ota bench: IB from the bias cell, int3's load at code 31; extracted, run
 | tail VDS | 0.354 V | 0.220 V | 0.293 V | 0.469 V | |
 
 At one crossing of the corners (fast devices, R and C high, 85 °C, 1.98 V) omega_t R_u C_lead reads
-1.006 (run4), over its 0.99; the filter's rows hold there (doc/crossings.md, doc/failures.md).
+1.006 (run4), over its 0.99. The filter's rows hold there ([Crossings of the blocks](crossings.md),
+[Design failures of colter-ladder](failures.md)).
 
 Start-up from a 0 V supply ramp (startup, startup_ota; run4): the op-amp outputs end within 6.5 to 13.7 mV
 of VCM (limit 20 mV) at every corner.
@@ -232,6 +233,6 @@ the layout by `layout/ota_png.py` from build/layout/ota.gds (`make layout`). The
 
 ## Design notes
 
-The synthesis of the ladder, its node scaling and component values are in doc/design-notes.md; the
-failures met and their fixes in doc/failures.md; the review findings and what answers each in
-doc/review.md.
+The synthesis of the ladder, its node scaling and component values are in [Design notes](design-notes.md).
+The failures met and their fixes are in [Design failures of colter-ladder](failures.md), and every
+design-review finding with the test or run that covers it is in the [Design review](design_review.rst).

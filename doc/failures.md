@@ -269,17 +269,18 @@ models; the benches named are the project's.
 - **What R1 asked it for is met:** the edge term is alike across banks (exact squares, perimeter in each
   part's size), the bank rows hold for all ten sizes at every corner (ratio_c31 1.333 to 1.364, steps up
   to 2.40 %, replica within 0.06 %), and the trim range covers every corner with margin (code of the 1 MHz
-  edge 1.15 to 29.49, crossings 0.51 to 30.38; the mismatch runs at ss_hot and ss_cold, doc/mismatch.md).
+  edge 1.15 to 29.49, crossings 0.51 to 30.38; the mismatch runs at ss_hot and ss_cold, in "Calibration in
+  the mismatch run at the slow corners").
   R1's letter was withdrawn at the review of the landed specification, and the bank rows that show its
   intent stay.
 
 ## The search reaches code 31 in the ss_cold mismatch run (review of the first cut, F7)
-- **Seen:** `make mismatch-slow` (doc/mismatch.md): every sample holds the edge within 5 % at ss_hot
+- **Seen:** `make mismatch-slow` ("Calibration in the mismatch run at the slow corners"): every sample holds the edge within 5 % at ss_hot
   (0.973 to 1.007 MHz, codes 1 and 2) and at ss_cold (0.975 to 0.996 MHz), but 6 of the 30 ss_cold samples
   end at code 31, the top of the range; the nominal ss_cold search ends at 30 with its best code 29
   (1 MHz at code 29.49).
 - **Cause:** the replica reads about one LSB high against the filter at tt, ss_hot and ss_cold and one low
-  at ff_hot (doc/failures.md, "The search's decisions moved"); with the replica's sensing spread (sigma
+  at ff_hot (above, "The search's decisions moved"); with the replica's sensing spread (sigma
   0.34 % of RC, sensing bench) a sample at ss_cold lands on 31.
 - **Fix:** none yet: at code 31 the edge is 0.975 MHz or more, inside the row. Margin, not a row: a
   re-centring of the replica against the filter across corners would take it up, as the review of the
