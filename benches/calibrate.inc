@@ -4,7 +4,7 @@
 set num_threads=1
 * reset released at 50 ns, CAL at 100 ns, DONE at about 3.175 us (62 clocks): the transient ends two clocks
 * after DONE, where a search that restarts has already raised SENSE_EN again (cal_post: search_restarts).
-* The largest step stays 1 ns: 2.5 ns moved the code and 5 ns lost the CAL edge (tool notes, doc/failures.md).
+* The largest step stays 1 ns: 2.5 ns moved the code and 5 ns lost the CAL edge (tool notes; design failures).
 tran 0.2n 3.275u 0 1n
 let vh = v(vdd)[0] / 2
 let vddnow = 2*vh

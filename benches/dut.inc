@@ -23,7 +23,7 @@ VREFN REFN 0 {vdd/2-0.4}
 
 * clock, reset, CAL: clock edges at 25 ns + k 50 ns; RST_N and CAL change half a period away from them, so
 * no time step lands near an asynchronous edge. The clock's edges stay 0.2 ns: with 1 ns the logic's flops
-* raced (the phase counter skipped states, differently at each time step: docs/failures.md)
+* raced (the phase counter skipped states, differently at each time step; design failures)
 VCLK CLK 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
 VRST RST_N 0 pwl(0 0 50n 0 51n {vdd})
 VCAL CAL 0 pwl(0 0 100n 0 101n {vdd})

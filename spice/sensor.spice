@@ -23,7 +23,8 @@ XR12 m11 B VSS runit
 
 * control: RESET and CMP_CLK buffered (RESETI, RESETB, CKI). Straight from the logic's minimum flops, their
 * slow edges into the switches' and comparator's gates moved the search's decisions by about 7 mV at the
-* fast and slow corners (code errors -2 and +2, docs/failures.md).
+* fast and slow corners (code errors -2 and +2; design failures, "The search's decisions moved at the fast
+* and slow corners").
 XB1P RB0 RESET VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15
 XB1N RB0 RESET VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XB2P RESETI RB0 VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15
@@ -46,6 +47,9 @@ XVN VCMSW NVCM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 
 * the replica op-amp: INP = B (N side), INN = A (P side); IB5 flows only while a search runs
 XO VDD VSS B A OP ON VCM IB5 ota
+* unbiased while idle, its first-stage outputs sit near VDD: nodesets there let the operating point
+* converge by Newton (as the ladder's op-amps)
+.nodeset v(xo.d1)={vdd-0.02} v(xo.d2)={vdd-0.02}
 
 * R_rep, from the switched inputs RIP/RIN to the virtual grounds
 XRP RIP A VSS rrep

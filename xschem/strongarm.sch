@@ -143,7 +143,7 @@ C {lab_pin.sym} 1580 800 0 0 {name=l90 sig_type=std_logic lab=LQ}
 C {lab_pin.sym} 1620 830 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 800 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {--- output: equal inverters on LQ and OUTB, so the latch's two nodes carry the same load whatever OUT drives (with} 900 1000 0 0 0.25 0.25 {}
-T {OUT on the latch, its wire to the logic made the latch keep its last state: 7 mV of hysteresis in the whole circuit, docs/failures.md)} 900 1025 0 0 0.25 0.25 {}
+T {OUT on the latch, its wire to the logic made the latch keep its last state: 7 mV of hysteresis in the whole circuit; design failures)} 900 1025 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1150 0 0 {name=IQP model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
 C {lab_pin.sym} 920 1120 0 0 {name=lIQ1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 1150 0 0 {name=lIQ2 sig_type=std_logic lab=LQ}

@@ -11,7 +11,7 @@ T {Sizes follow CNOM by expression. cap_mim_m3_1 at tt: C = 2 fF/um^2 (W-0.025)^
 T {  of C has W = (sqrt(0.5776 + 8 C/1fF) - 0.76)/4 + 0.025 um. Each part (the fixed FIX*CNOM and bit k, 2^k LSB) is the fewest} -400 -575 0 0 0.25 0.25 {}
 T {  equal squares of at most 1.8 pF (30 um a side, the generator's limit), but bit 4 is two squares of bit 3's size: the} -400 -550 0 0 0.25 0.25 {}
 T {  perimeter term, whose share the cap corners move (0.03 to 0.35 fF/um), stays small in every bank at every code (review} -400 -525 0 0 0.25 0.25 {}
-T {  R1, F5), and the 15-16 step keeps bits 3 and 4 alike (one square for bit 4 gave a 2.7 % step at cap low, docs/failures.md).} -400 -500 0 0 0.25 0.25 {}
+T {  R1, F5), and the 15-16 step keeps bits 3 and 4 alike (one square for bit 4 gave a 2.7 % step at cap low; design failures).} -400 -500 0 0 0.25 0.25 {}
 T {Switches: LVT transmission gates (nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35, Wn = Wp) scaled with the bit:} -400 -465 0 0 0.25 0.25 {}
 T {  W = max(0.42, 8 um/pF * C_bit): Ron*C_bit 0.3 to 0.6 ns at tt (LVT: 3.4x less Ron*W than the standard nfet at} -400 -440 0 0 0.25 0.25 {}
 T {  mid-rail), but 2.3 to 5 ns at ss_cold, where the gate drive at mid-rail is least (bank bench, tau_sw_ns per size).} -400 -415 0 0 0.25 0.25 {}
