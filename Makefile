@@ -8,7 +8,7 @@ BENCHES := logic flow model_check ota bank peaks cmp sensor sensing startup star
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic layout benches mismatch-slow block-crossings table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -49,6 +49,14 @@ mismatch-slow: netlists logic layout
 	$(PYTHON) measure/mismatch_table.py ss_hot ss_cold \
 	  --run "$$(date -u +%F), on the commit \"$$(git log -1 --format=%s | cut -c1-80)\"$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
 
+# the cal bench at two crossings of MOS against passive corners near the trim range's ends: outside CI,
+# two runs side by side; doc/crossings.md keeps the table
+CXOUT := build/sim_D_cal_crossings
+cal-crossings: netlists logic layout
+	@start=$$(date +%s); signoff run -j 2 --out $(CXOUT) benches/cal_crossings.toml | tee $(CXOUT).log; \
+	  status=$${PIPESTATUS[0]}; echo "wall time: $$(( $$(date +%s) - start )) s"; \
+	  cat $(CXOUT)/spec/table.md; exit $$status
+
 # each block's short bench at the crossings of benches/block_crossings.toml: outside CI, two runs side by
 # side; doc/crossings.md keeps the table. A missed row ends the target non-zero after the table.
 BXOUT := build/sim_D_block_crossings
@@ -62,7 +70,7 @@ table:
 
 test: pytest logic-test signoff
 
-pytest:
+pytest: logic
 	$(PYTHON) -m pytest -q tests
 
 logic-test:

@@ -8,15 +8,17 @@ set sweep_all
 .include benches/sweep32.inc
 .save v(vdd) v(clk) v(cal) v(done) v(xdut.sense_en) v(sensed0) v(sensed1) v(sensed2) v(sensed3)
 + v(sensed4) v(outp) v(outn) v(inp) v(inn) v(xdut.xsen.ctp) v(xdut.xsen.ctn) v(xdut.cmp) v(xdut.cmp_clk)
++ v(xdut.rep0) v(xdut.rep1) v(xdut.rep2) v(xdut.rep3) v(xdut.rep4)
 .control
 * the transient's digital record, for measure/cal_post.py
 setplot tran1
 linearize v(clk) v(cal) v(done) v(xdut.sense_en) v(sensed0) v(sensed1) v(sensed2) v(sensed3) v(sensed4)
 wrdata cal_tran.dat v(clk) v(cal) v(done) v(xdut.sense_en) v(sensed0) v(sensed1) v(sensed2) v(sensed3) v(sensed4)
 
-* the replica's output and the comparator's decisions, for the datasheet's calibration plot
+* the replica's output, the comparator's decisions and the trial code: the replica's crossing code
+* (cal_post: code_rep) and the datasheet's calibration plot
 setplot tran1
-wrdata cal_replica.dat v(xdut.xsen.ctp)-v(xdut.xsen.ctn) v(xdut.cmp) v(xdut.cmp_clk)
+wrdata cal_replica.dat v(xdut.xsen.ctp)-v(xdut.xsen.ctn) v(xdut.cmp) v(xdut.cmp_clk) v(xdut.rep0) v(xdut.rep1) v(xdut.rep2) v(xdut.rep3) v(xdut.rep4)
 
 * the sensed code (forced by sweep32.inc) in full, for edge, ripple and attenuation
 ac dec 200 10k 20meg

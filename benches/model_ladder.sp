@@ -5,6 +5,7 @@
 .option num_threads=1
 VDD VDD 0 {vdd}
 XBIAS VDD 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+.include spice/bias_start.inc
 EICM ICM 0 VCM 0 1
 VIP INP ICM dc 0 ac 0.5
 VIN INN ICM dc 0 ac -0.5

@@ -5,6 +5,7 @@
 VDD VDD 0 {vdd}
 * EN5 low: IB5 (the replica's) off, as after calibration
 XBIAS VDD 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+.include spice/bias_start.inc
 * differential input about VCM: 0.5 V AC a side (1 V differential)
 EICM ICM 0 VCM 0 1
 VIP INP ICM dc 0 ac 0.5

@@ -10,6 +10,7 @@ import filtermeas as fm  # noqa: E402
 import pick_code  # noqa: E402
 
 CODES = pick_code.CODES
+REP_HALF_LSB = 0.5     # the replica bank's FIX, 0.70 - 0.65/62, against the filter's 0.70
 
 
 def rising(t, v, th, after=-1.0):
@@ -53,7 +54,45 @@ def transient(path):
     # change SENSED only 62 clocks later)
     restarts = len(falling(t, done, th, after=done_up[0])) + len(rising(t, sense_en, th, after=done_up[0]))
     return {"cal_clocks": len(edges), "sensed_code": sensed, "reset_code": reset_code,
-            "search_restarts": restarts, "done_us": done_up[0] * 1e6}
+            "search_restarts": restarts, "done_us": done_up[0] * 1e6, "t_cal": cal_up[0], "t_done": done_up[0]}
+
+
+def decisions(path, t_from, t_to):
+    """Each decision of the search between t_from and t_to: the trial code REP and the replica's output
+    CTP-CTN where CMP_CLK rises. Columns as cal.sp writes them: time and value of the replica, CMP,
+    CMP_CLK and REP0..REP4."""
+    d = fm.read_columns(path)
+    if len(d) != 16:
+        raise ValueError(f"{path}: {len(d)} columns, not the 16 of replica, CMP, CMP_CLK and REP0..REP4")
+    t, ramp, clk = d[0], d[1], d[5]
+    reps = [d[7 + 2 * k] for k in range(5)]
+    th = 0.5 * clk.max()
+    out = []
+    for tc in rising(t, clk, th):
+        if t_from < tc <= t_to:
+            # the trial code was applied clocks before; read it just ahead of the decision
+            out.append((code_at(reps, t, tc - 1e-9, th), float(np.interp(tc, t, ramp))))
+    return out
+
+
+def crossing_code(trials):
+    """The trial code at which the replica's output crosses zero at the decision: linear between the last
+    trial that read above zero and the last that read below, which bracket it closest in a binary search."""
+    above = [c for c in trials if c[1] > 0]
+    below = [c for c in trials if c[1] <= 0]
+    if not above or not below:
+        raise ValueError("no two trials bracket zero: the replica crosses outside the trial codes")
+    (ca, va), (cb, vb) = above[-1], below[-1]
+    if ca == cb:
+        raise ValueError(f"code {ca} read both above and below zero")
+    return ca + va / (va - vb) * (cb - ca)
+
+
+def code_from_edge(code, edge_hz):
+    """Continuous code of a 1 MHz edge from one code's edge, by the trim law t(c) = 0.70 + c*0.65/31 that
+    scales every capacitor, the edge going as 1/t."""
+    t = (0.70 + code * 0.65 / 31) * edge_hz / 1e6
+    return (t - 0.70) * 31 / 0.65
 
 
 def sweep_figures(folder, tr):
@@ -76,8 +115,10 @@ def sweep_figures(folder, tr):
     cs = sorted(c for c in CODES if edges[c] and c not in dropped)
     for a, b in zip(cs[:-1], cs[1:]):
         if b == a + 1 and edges[a] >= 1e6 > edges[b]:
-            print(f"code_1mhz = {a + (edges[a] - 1e6) / (edges[a] - edges[b]):.3f}")
-            break
+            code_1mhz = a + (edges[a] - 1e6) / (edges[a] - edges[b])
+            print(f"code_1mhz = {code_1mhz:.3f}")
+            return code_1mhz
+    return None
 
 
 def main(folder):
@@ -101,8 +142,35 @@ def main(folder):
         if fm.read_columns(skipped)[1][0] != 1:
             raise ValueError("sweep_skipped.dat does not hold the mismatch flag")
         print("note: mismatch sample: no 32-code sweep (cal_code is judged at the corners)")
+        code_1mhz = code_from_edge(s, at["edge_hz"])
+        print(f"note: code_1mhz {code_1mhz:.3f} from the sensed code's edge by the trim law")
     else:
-        sweep_figures(folder, tr)
+        code_1mhz = sweep_figures(folder, tr)
+    replica_figures(folder, tr, code_1mhz)
+
+
+def replica_figures(folder, tr, code_1mhz):
+    """code_rep, the replica's crossing in the filter's codes, and its offset from the 1 MHz code."""
+    trials = decisions(os.path.join(folder, "cal_replica.dat"), tr["t_cal"], tr["t_done"])
+    for k, (c, v) in enumerate(trials):
+        print(f"note: trial {k + 1} code {c:2d}, replica at the decision {v * 1e3:+.2f} mV")
+    if len(trials) != 5:
+        raise ValueError(f"{len(trials)} decisions between CAL and DONE, not 5")
+    try:
+        x = crossing_code(trials)
+    except ValueError:
+        # a search that keeps or drops every bit ends at the range's end, where no crossing lies inside
+        if tr["sensed_code"] in (0, 31):
+            print(f"note: the search ended at code {tr['sensed_code']}: no trials bracket the replica's "
+                  "crossing, code_rep undefined")
+            return
+        raise
+    # the replica's bank sits half an LSB below the filter's (spice/sensor.spice, FIX)
+    code_rep = x - REP_HALF_LSB
+    print(f"code_rep = {code_rep:.3f}")
+    if code_1mhz is None:
+        raise ValueError("no code of the 1 MHz edge to set code_rep against")
+    print(f"code_offset_lsb = {code_rep - code_1mhz:+.3f}")
 
 
 if __name__ == "__main__":

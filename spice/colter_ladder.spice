@@ -10,6 +10,7 @@
 
 * bias: IB0..IB4 to the filter's op-amps, IB5 to the replica's, on only while a search runs
 XBIAS VDD VSS SENSE_EN IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+.include bias_start.inc
 
 * the filter, on the applied code TRIM
 XLAD VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 ladder CSCALE={CSCALE}

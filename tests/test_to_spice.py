@@ -98,12 +98,13 @@ def test_refusals():
 
 
 def test_built_netlist_against_kit():
-    """The real synthesis result, when built: each instance has one node per kit pin, named by pin."""
+    """The real synthesis result (`make logic`, which `make pytest` runs first): each instance has one node
+    per kit pin, named by pin."""
     v = os.path.join(ROOT, "build", "logic", "trim_sar.v")
     kit = os.path.join(os.environ.get("PDK_ROOT", ""),
                        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    if not (os.path.isfile(v) and os.path.isfile(kit)):
-        pytest.skip("build/logic/trim_sar.v or the kit's cell SPICE is missing")
+    assert os.path.isfile(v), "build/logic/trim_sar.v is missing: run make logic"
+    assert os.path.isfile(kit), "the kit's cell SPICE is missing under PDK_ROOT"
     cells = to_spice.read_cell_ports(kit)
     ports, insts, assigns = to_spice.read_netlist(v)
     text = to_spice.to_spice((ports, insts, assigns), cells)

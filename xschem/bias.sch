@@ -461,7 +461,3 @@ device="wire load"}
 C {lab_pin.sym} 2200 -530 0 0 {name=lw25a sig_type=std_logic lab=V7}
 C {lab_pin.sym} 2200 -470 0 0 {name=lw25b sig_type=std_logic lab=VSS}
 T {CW*: wire load of each net inside the cell, 200 um (20fF) by the ladder's rule of 0.1 fF/um (spice/ladder.spice), the cell's half perimeter as the length} 2200 -1200 0 0 0.25 0.25 {}
-T {Start: from the all-zero guess Newton does not find the running core in ngspice (the operating point falls back to gmin stepping,} -400 -300 0 0 0.25 0.25 {}
-T {  about 1,700 iterations with the ladder): the core, its cascode bias and the mirrors' midpoints O0..O5 get nodesets near their tt values.} -400 -275 0 0 0.25 0.25 {}
-C {devices/code_shown.sym} -400 -240 0 0 {name=START only_toplevel=false value=".nodeset v(VBN)=0.5 v(VBP)=\{vdd-0.94\} v(VBPC)=\{vdd-1.28\}
-.nodeset v(O0)=\{vdd-0.66\} v(O1)=\{vdd-0.66\} v(O2)=\{vdd-0.66\} v(O3)=\{vdd-0.66\} v(O4)=\{vdd-0.66\} v(O5)=\{vdd-0.66\}"}

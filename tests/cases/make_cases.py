@@ -201,6 +201,35 @@ def time_records(out):
     cut = lines[-1].split()
     text(os.path.join(out, "cal_tran_truncated.dat"), "\n".join(lines[:-1] + [" ".join(cut[:7])]) + "\n")
 
+    # write searches whose last trial reads above and below the crossing, and one that brackets none
+    for name, crossing, trials in (("replica_crossing_13.3.dat", 13.3, (16, 8, 12, 14, 13)),
+                                   ("replica_crossing_12.7.dat", 12.7, (16, 8, 12, 14, 13)),
+                                   ("replica_every_trial_above.dat", 40.0, (16, 24, 28, 30, 31))):
+        text(os.path.join(out, name), "\n".join(wrdata_lines(replica_record(crossing, trials))) + "\n")
+
+
+def replica_record(crossing, trials):
+    """The cal bench's replica record as wrdata writes it: time and value pairs of CTP-CTN, CMP, CMP_CLK and
+    REP0..4, on a 10 ns grid. A decision every 600 ns from 500 ns, CMP_CLK crossing half the supply there;
+    the trial code on REP from 300 ns before to 100 ns after; CTP-CTN at the decision 16 mV a code above
+    the crossing, ramping 2 mV/ns."""
+    vdd = 1.8
+    t = np.arange(0, 3.3e-6, 10e-9)
+    ramp, cmp, clk = np.zeros_like(t), np.zeros_like(t), np.zeros_like(t)
+    rep = np.zeros((5, len(t)))
+    for k, code in enumerate(trials):
+        tk = 500e-9 + 600e-9 * k
+        near = (t > tk - 300e-9) & (t < tk + 100e-9)
+        ramp = np.where(near, 0.016 * (crossing - code) + 2e6 * (t - tk), ramp)
+        clk = np.where(near, np.clip((t - tk) / 10e-9 + 0.5, 0, 1) * vdd, clk)
+        cmp = np.where(near & (t > tk), vdd * (crossing > code), cmp)
+        for b in range(5):
+            rep[b] = np.where(near, vdd * ((code >> b) & 1), rep[b])
+    cols = []
+    for v in [ramp, cmp, clk] + list(rep):
+        cols += [t, v]
+    return cols
+
 
 def log_records(out):
     # write one sample's post log and the edges of three mismatch runs
