@@ -1,5 +1,8 @@
 * dut: the whole circuit on its bench (cal, noise, hd3, power)
 .include spice/colter_ladder.spice
+* Newton from the start values takes 65 to 131 iterations over the 32 codes at tt; ngspice's limit of 100
+* sent four codes to gmin stepping
+.option itl1=400
 .include benches/code.inc
 .param code=0 ten=0
 

@@ -11,6 +11,8 @@ VIBX IBX 0 0.7
 VMEAS VDD VDDO 0
 VIBM IB0 IBD 0
 XDUT VDDO 0 INP INN OUTP OUTN VCM IBD ota
+* first-stage outputs near their tt value: Newton then finds the op-amp without gmin stepping
+.nodeset v(xdut.d1)={vdd-0.66} v(xdut.d2)={vdd-0.66}
 * feedback for the operating point: OUTP -> INN and OUTN -> INP through 1 GOhm (a unity-gain follower, no
 * DC current into the gates, so OUTP-OUTN = A/(1+A) * Vos); the inputs driven through 1 F: the loop is open above
 * 1 nHz (a 1 MH inductor in place of the 1 GOhm gave an ill-conditioned matrix above 1 MHz at some
