@@ -8,7 +8,7 @@ BENCHES := logic flow model_check ota bank peaks cmp sensor sensing startup star
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings clock-edges table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -64,6 +64,17 @@ block-crossings: netlists layout
 	@start=$$(date +%s); signoff run -j 2 --out $(BXOUT) benches/block_crossings.toml | tee $(BXOUT).log; \
 	  status=$${PIPESTATUS[0]}; echo "wall time: $$(( $$(date +%s) - start )) s"; \
 	  cat $(BXOUT)/spec/table.md; exit $$status
+
+# the whole circuit's calibration with 0.2 and 2 ns clock edges at tt and ss_cold, and the trim search alone
+# with 2 ns edges on a 0.1 ns step at every corner: outside CI, about 45 minutes with two runs side by side;
+# doc/clock-edges.md keeps the record, and a count or code that differs ends the target non-zero
+CEOUT := build/sim_D_clock_edges
+clock-edges: netlists logic layout
+	@start=$$(date +%s); begin=$$(date -u +%F\ %H:%M); signoff run -j 2 --out $(CEOUT) benches/clock_edges.toml \
+	  | tee $(CEOUT).log; status=$${PIPESTATUS[0]}; wall=$$(( $$(date +%s) - start )); echo "wall time: $$wall s"; \
+	  $(PYTHON) measure/clock_edges_record.py $(CEOUT) --run "$$begin UTC, $$wall s wall time, two runs side by \
+	side, on the commit \"$$(git log -1 --format=%s | cut -c1-80)\" ($$(git log -1 --format=%h))$$(git diff \
+	--quiet HEAD || echo ' with uncommitted changes'); $$(tail -n 1 $(CEOUT).log)" || status=1; exit $$status
 
 table:
 	$(PYTHON) measure/table.py $(CONFIG)

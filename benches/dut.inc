@@ -25,11 +25,16 @@ VREFP REFP 0 {vdd/2+0.4}
 VREFN REFN 0 {vdd/2-0.4}
 
 * clock, reset, CAL: clock edges at 25 ns + k 50 ns; RST_N and CAL change half a period away from them, so
-* no time step lands near an asynchronous edge. The clock's edges stay 0.2 ns: with 1 ns the logic's flops
-* raced (the phase counter skipped states, differently at each time step; design failures)
-VCLK CLK 0 pulse(0 {vdd} 25n 0.2n 0.2n 24.8n 50n)
+* no time step lands near an asynchronous edge. clock_edge is the rise and fall time (0.2 to 2 ns accepted).
+.param clock_edge=0.2n
+VCLK CLK 0 pulse(0 {vdd} 25n {clock_edge} {clock_edge} {25n-clock_edge} 50n)
 VRST RST_N 0 pwl(0 0 50n 0 51n {vdd})
 VCAL CAL 0 pwl(0 0 100n 0 101n {vdd})
+
+* Break the time step where the clock crosses half the supply, as the corners of a 0.2 ns edge do, because
+* the clock tree and the flops switch there. Across a slower edge the step had grown to 0.8 ns, and the step
+* control took the tree's and the flops' transitions in one step (design failures, G1). Nothing loads brk.
+VBRK brk 0 pulse(0 1 {25n+clock_edge/2-0.1n} 0.2n 0.2n {25n-0.2n} 50n)
 
 * test mode: TEST_EN = ten, FORCE = code
 VTE TEST_EN 0 {vdd*ten}

@@ -243,6 +243,17 @@ def log_records(out):
     for name, note, edges in runs:
         text(os.path.join(out, name), f"# {TITLE}: edge_mhz of {note}\n" + "".join(f"{e:.3f}\n" for e in edges))
 
+    # write the search's post logs of make clock-edges: right counts, G1's miscount, and one cut short
+    for name, note, clocks, code in (("search_post_62_clocks_code_13.log", "the whole circuit at tt", 62, 13),
+                                     ("search_post_62_clocks_code_30.log", "the whole circuit at ss_cold", 62, 30),
+                                     ("search_post_62_clocks_code_31.log", "the search alone", 62, 31),
+                                     ("search_post_28_clocks_code_16.log", "the whole circuit, G1's miscount",
+                                      28, 16)):
+        text(os.path.join(out, name), f"# {TITLE}: search_post's figures of {note}\n"
+             f"search_clocks = {clocks}\nsearch_code = {code}\nsearch_restarts = 0\n")
+    text(os.path.join(out, "search_post_no_code.log"),
+         f"# {TITLE}: search_post's figures with the code missing\nsearch_clocks = 62\nsearch_restarts = 0\n")
+
     # mix ngspice's and the model's figures with lines that are no figures
     text(os.path.join(out, "model_bench_figures.log"),
          f"# {TITLE}: ngspice's and the model's figures among other lines\n"
