@@ -66,7 +66,7 @@ block-crossings: netlists layout
 	  cat $(BXOUT)/spec/table.md; exit $$status
 
 # the whole circuit's calibration with 0.2 and 2 ns clock edges at tt and ss_cold, and the trim search alone
-# with 2 ns edges on a 0.1 ns step at every corner: outside CI, about 45 minutes with two runs side by side;
+# with 2 ns edges on a 0.1 ns step at every corner: outside CI, about 26 minutes with two runs side by side;
 # doc/clock-edges.md keeps the record, and a count or code that differs ends the target non-zero
 CEOUT := build/sim_D_clock_edges
 clock-edges: netlists logic layout

@@ -241,12 +241,15 @@ Items that are measured and not met stand in ``signoff/pending``.
        With 1 ns edges DONE never rose at tt, and with 2 ns edges the search ended at code 16 where the
        best code is 12.
      - serious
-     - Find what makes the step control miss the flops' internal transitions, set the benches so that
-       the search's count and code do not depend on the clock edge from 0.2 to 2 ns, and state the
-       accepted clock edge in the datasheet.
-     - Planned: the ``cal`` bench with 2 ns clock edges at tt and ss_cold, and the trim search alone at a
-       fine step with 2 ns edges at every corner
-     - Open.
+     - The step control, not the logic: across a slow edge the step grew to 0.8 ns and one step took the
+       clock tree's and the flops' transitions at once. A source that nothing loads (VBRK in
+       ``benches/dut.inc``) puts the breakpoints of a 0.2 ns edge where the clock crosses mid-supply, so
+       the step restarts small there whatever the edge. With 0.2 ns edges they fall on the clock's own,
+       and the cal bench costs nothing more. The datasheet accepts 0.2 to 2 ns.
+     - ``make clock-edges``: the whole circuit's calibration with 0.2 and 2 ns edges at tt and ss_cold,
+       and the trim search alone on a 0.1 ns step with 2 ns edges at every corner
+       (``doc/clock-edges.md``); the ``cal`` bench at tt
+     - Met (clock-edges). 62 clocks in every run, codes 13 and 30 at both edges, the search alone code 31.
    * - G2
      - cal_code reads +1, +1, 0 and -1 at the four corners while the 1 MHz codes lie near rounding
        boundaries, so the row says little about how far the replica sits from the filter. The spread is
@@ -335,6 +338,10 @@ run4
    and 30 mismatch samples at tt, the ota extracted in all six positions and the trim search as the
    stock flow's routed netlist. ota and ladder SIGNOFF PASS, crossings SIGNOFF OPEN on ``ota_wt_rc``
    ("colter-ladder", section "Results").
+
+clock-edges
+   ``make clock-edges`` on the commit "Clock edges from 0.2 to 2 ns ..." (its documents not yet
+   committed), two runs side by side: SIGNOFF PASS, 1545 s (Calibration with slow clock edges).
 
 ``make mismatch-slow``
    30 mismatch samples of the calibration at ss_hot and at ss_cold, outside CI, on an earlier commit with

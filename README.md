@@ -104,7 +104,8 @@ four times as long (an estimate; not run), past CI's 120-minute cut: it needs 8 
 CI (`.ci/run`) installs what it needs and runs `make test`, then prints `signoff/pending`.
 Outside CI: `make layout` (build/layout/ota.gds), `make block-crossings` (each block's short bench at the
 crossings of [Crossings of the blocks](doc/crossings.md)), `make mismatch-slow` (30 samples of the calibration at ss_hot and
-ss_cold, [Calibration in the mismatch run at the slow corners](doc/mismatch.md)).
+ss_cold, [Calibration in the mismatch run at the slow corners](doc/mismatch.md)), `make clock-edges` (the
+calibration with 0.2 and 2 ns clock edges, [Calibration with slow clock edges](doc/clock-edges.md)).
 
 ## Tools
 
@@ -143,8 +144,8 @@ extraction replaces them.
 - `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.006 against 0.99 in run4,
   three attempts in [Design failures](doc/failures.md); the filter rows hold there).
 - The [Design review](doc/design_review.rst) lists every review finding with its fix, the test or run
-  that covers it and its state. Open there: the trim search's dependence on the clock edge in simulation
-  (G1), the replica's offset from the filter (G2) and the CI time (G3). The findings answered by the
+  that covers it and its state. Open there: the replica's offset from the filter (G2) and the CI time
+  (G3). The benches' clock edge (G1) is closed by `make clock-edges`. The findings answered by the
   2 MHz mode (G5, M1 to M5) wait for that mode, which is not built yet.
 - CI takes 62 minutes alone on 8 cores (run4, above); it needs 8 cores.
 - The replica reads about one LSB high against the filter at tt and ss_cold and one low at ff_hot, none at

@@ -16,6 +16,9 @@ sign-off; this datasheet is not. The runs:
   from its schematic (the ota too), on the commit "Style: logic and model files open with a title ...".
 - `mm-slow`: `make mismatch-slow`, 30 samples of the calibration at ss_hot and at ss_cold
   ([Calibration in the mismatch run at the slow corners](mismatch.md)).
+- `clock-edges`: `make clock-edges` on the commit "Clock edges from 0.2 to 2 ns ...", the cal bench's
+  transient with 0.2 and 2 ns clock edges at tt and ss_cold and the trim search alone at every corner
+  ([Calibration with slow clock edges](clock-edges.md)).
 
 ## Pins
 
@@ -26,7 +29,7 @@ sign-off; this datasheet is not. The runs:
 | OUTP, OUTN | out | filtered output, 0 dB passband gain, into 2 pF a side |
 | VCM | out | VDD/2 for the driving stage: high impedance (60 kOhm), 9.9 pF on chip |
 | REFP, REFN | in | the sensor's reference: REFP - REFN = 0.8 V about VCM |
-| CLK | in | 20 MHz clock |
+| CLK | in | 20 MHz clock, rise and fall times 0.2 to 2 ns (0 to 100 %) |
 | RST_N | in | asynchronous reset, active low: SENSED = 12 (the reset code), DONE = 0 |
 | CAL | in | a rising edge starts a search (two synchroniser flops); ignored while one runs |
 | TEST_EN, FORCE0..4 | in | test mode: TEST_EN = 1 applies FORCE to the filter |
@@ -119,6 +122,12 @@ of VCM (limit 20 mV) at every corner.
 Logic (run4): the trim search's testbench passes on the RTL and on the routed gates (0 failures of
 139 checks each); through the stock OpenROAD flow at 20 MHz, slow and fast Liberty and a 5 % derate, it
 routes with 0 violations, setup slack 23.25 ns and hold slack 0.107 ns.
+
+The clock's rise and fall times may be anything from 0.2 to 2 ns (0 to 100 %, so at most 1.2 ns from 20 to
+80 %, inside the 1.5 ns max_transition of the kit's sky130_fd_sc_hd Liberty). The whole circuit calibrates
+to the same code in 62 clocks with 0.2 and 2 ns edges at tt and ss_cold (13 and 30), and the trim search
+alone on transistors counts the RTL's 62 clocks with 2 ns edges at every corner (clock-edges,
+[Calibration with slow clock edges](clock-edges.md)).
 
 ## The model's agreement
 

@@ -123,13 +123,13 @@ models; the benches named are the project's.
   in 62 clocks with a 1 ns largest step, but with 0.5 ns no DONE at all: the phase counter skipped states
   and CMP_CLK stayed high for 9 clocks. The trim search alone on transistors (scratch deck, ideal CMP)
   skipped from phase 11 to 14 with 1 ns steps and counted right with 0.5 and 0.25 ns.
-- **Cause:** a hold race in the gate netlist: with a slow clock edge the flops' internal clock phases
-  overlap longer than clock-to-Q plus the next state's logic, so a flop can take the new state of its
-  neighbours; which way it falls depended on the time step.
-- **Fix:** the bench clock keeps 0.2 ns edges (a buffered on-chip clock is faster still); RST_N and CAL,
-  which the logic synchronises, keep 1 ns edges half a period from the clock's. With 0.2 ns edges the
-  logic alone counts right at 1 and 0.5 ns, and the cal bench gives code 11 in 62 clocks at tt with 1 and
-  0.5 ns largest steps, and code 29 in 62 clocks at ss_cold.
+- **Cause, as first read:** a hold race in the gate netlist. That reading was wrong: the logic counts
+  right on a fine time step with slow edges, and the transient's step control was at fault ("Clock edges
+  over 0.2 ns: the time step jumped over the logic's transitions", below).
+- **Fix at the time:** the bench clock kept 0.2 ns edges; RST_N and CAL, which the logic synchronises,
+  keep 1 ns edges half a period from the clock's. With 0.2 ns edges the logic alone counted right at 1 and
+  0.5 ns, and the cal bench gave code 11 in 62 clocks at tt with 1 and 0.5 ns largest steps, and code 29
+  in 62 clocks at ss_cold.
 
 ## HD3 record: the filter's ringing sat in a short record
 - **Seen:** the old record (sine from t = 0, 20 us settling, 4 periods) gave -98.89 dBc at tt. A 20 us
@@ -352,3 +352,37 @@ models; the benches named are the project's.
   the long part, about 16.5 minutes; -97.69 dBc). Both stay under their 30-minute run limits.
   run4 (`.ci/run` on a clean clone of the fix's commit, alone on 8 cores) passed in 3718 s: noise runs 4.5
   to 5.5 minutes, hd3 runs 13 to 14 minutes, their figures as in run2 (README, "CI time").
+
+## Clock edges over 0.2 ns: the time step jumped over the logic's transitions (design review G1)
+- **Seen:** with 2 ns clock edges the whole circuit's calibration at tt ended after 28 clocks at code 16
+  (best 12), and with 1 ns edges DONE never rose. The trim search alone on transistors (comparator tied
+  high, 2 ns edges) counted 49 clocks to code 25 on the cal bench's 1 ns largest step, and the RTL's 62
+  clocks to code 31 on a 0.1 ns step. These and the figures below come from scratch copies of the cal
+  bench's transient and of benches/search_edge.sp on the circuit of commit 8454cf0, at tt unless named.
+- **Cause:** the step control, not the logic. A linear ramp has no truncation error, so across a 2 ns
+  edge the step doubled from 0.1 to 0.8 ns, and the one step from 0.7 to 1.5 ns into the edge held the
+  clock's crossing of mid-supply, the clock tree's switching and every flop's. ngspice estimates the error
+  after a step from the points around it, which showed no transition, so the step stood at trtol 7. The
+  flops' internal nodes carry little charge: 0.9 to 3.4 fF (dfrtp_1 with the clock low, Im(Y)/omega at
+  1 GHz; the kit's cell netlists give no drain or source areas), 1.6 to 6 fC against ngspice's chgtol of
+  10 fC. In the solution at the step's end some flops had taken their neighbours' new state: in the whole
+  circuit the first decision moved the search from bit 4 to bit 0, and the search alone went from phase 14
+  to 5 where the RTL goes to 4. A 0.2 ns edge works because its own corners are breakpoints: ngspice
+  restarts the step at 20 ps on the ramp and at 16 ps after it, just before the logic switches, and the
+  step control holds it at 16 to 110 ps through the flops' transitions.
+- **Attempts** (2 ns edges unless named):
+  - `trtol=1` (from 7): the search alone counted right (62 clocks, code 31) on 8627 time points against
+    4231, with 20 to 40 ps steps through the transitions. The cal bench with 0.2 ns edges (`signoff sim`,
+    side by side with the same bench at trtol 7) kept 62 clocks and code 13 but took 8 min 57 s to the end
+    of its transient against 5 min 29 s, 63 % more, so it was rejected for CI time. The whole circuit with
+    2 ns edges was not run at trtol 1.
+  - `chgtol=1e-16` (from 1e-14): the search alone skipped and repeated phases, then stalled at phase 9
+    with SENSE_EN high and never raised DONE. Steps of 0.35 ns still crossed the middle of the edge.
+  - The breakpoints of a 0.2 ns edge placed where the clock crosses mid-supply: kept.
+- **Fix:** a source that nothing loads (VBRK in benches/dut.inc) puts the breakpoints of a 0.2 ns edge at
+  the clock's mid-supply crossing on both edges, so the step restarts small where the logic switches,
+  whatever the edge. With the benches' 0.2 ns edges its breakpoints fall on the clock's own: 5904 against
+  5902 time points and 325.9 against 326.1 s of transient, the same 62 clocks and code 13. With 1 and 2 ns
+  edges the whole circuit gives 62 clocks and code 13 (6801 and 6165 points), and the search alone gives
+  62 clocks and code 31 with 0.5, 1, 1.5 and 2 ns edges at each of the four corners (5884 to 6754 points).
+  The other benches that include dut.inc keep 0.2 ns edges, where VBRK's breakpoints fall on the clock's.
