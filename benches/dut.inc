@@ -1,8 +1,8 @@
 * dut: the whole circuit on its bench (cal, noise, hd3, power)
 .include spice/colter_ladder.spice
-* Newton from the start values takes 65 to 131 iterations over the 32 codes at tt; ngspice's limit of 100
-* sent four codes to gmin stepping
-.option itl1=400
+* Newton from the start values takes 65 to 131 iterations over the 32 codes at tt and up to about 480 at
+* ss_cold (code 29); ngspice's limit of 100 sent four codes at tt to gmin stepping, 400 two at ss_cold
+.option itl1=1000
 .include benches/code.inc
 .param code=0 ten=0
 
@@ -38,7 +38,7 @@ VF1 FORCE1 0 {vdd*bit(code,1)}
 VF2 FORCE2 0 {vdd*bit(code,2)}
 VF3 FORCE3 0 {vdd*bit(code,3)}
 VF4 FORCE4 0 {vdd*bit(code,4)}
-* 1 in a mismatch sample (signoff's MC_MM_SWITCH), read by sweep32.inc
+* 1 in a mismatch sample (signoff's MC_MM_SWITCH), read below and by sweep32.inc
 VMM mm 0 {MC_MM_SWITCH}
 
 * loads: 2 pF a side to VSS (architecture, top cell)
@@ -48,3 +48,29 @@ CLN OUTN 0 2p
 XDUT VDD VSS INP INN OUTP OUTN VCM REFP REFN CLK RST_N CAL TEST_EN
 + FORCE0 FORCE1 FORCE2 FORCE3 FORCE4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 + SENSED0 SENSED1 SENSED2 SENSED3 SENSED4 DONE colter_ladder
+
+* start values from this corner's own operating point, and the deck reloaded with them: the nodesets' tt
+* values leave the other corners' operating points to gmin stepping (30 to 60 s each). A mismatch sample
+* runs at tt, where the nodesets already hold, and is not reloaded (an operating point and a reset, some
+* 15 s).
+.control
+if @vmm[dc] < 0.5
+  option klu
+  foreach node vbn vbnc vbp vbpc n1 n2 sr o0
+    save v(xdut.xbias.$node)
+  end
+  save v(xdut.xlad.xo1.d1) v(xdut.xsen.xo.d1)
+  op
+  foreach node vbn vbnc vbp vbpc n1 n2 sr
+    let start = v(xdut.xbias.$node)
+    alterparam colter_ladder ns_$node = $&start
+  end
+  let start = v(xdut.xbias.o0)
+  alterparam colter_ladder ns_o = $&start
+  let start = v(xdut.xlad.xo1.d1)
+  alterparam ns_d = $&start
+  let start = v(xdut.xsen.xo.d1)
+  alterparam ns_ds = $&start
+  reset
+end
+.endc

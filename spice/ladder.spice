@@ -117,6 +117,9 @@ XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sq
 * CSCALE 0.9536: the slow corners' 1 MHz edges equally far inside the trim range (review F7; R1, R6).
 * CL 415 fF across one runit: R_u*CL = 1/omega_t of the ota (R7), 0.90 at tt; set by the last ripple peak
 * over the corners and crossings (design notes, "Phase lead").
+* ns_d: start value of the op-amps' first-stage outputs (below), a parameter so that a bench can set it
+* from its own corner's operating point
+.param ns_d={vdd-0.66}
 .subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 CSCALE=0.9536 CL=415f
 * every capacitor, bridges too, is a bank on T (a code scales the response in frequency): CNOM =
 * C/0.94*CSCALE, and code c gives C*t(c)/0.94*CSCALE, t(c) = 0.70 + c*0.65/31.
@@ -221,9 +224,9 @@ XB53P Y3N A5 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={2.1135p*k0}   $ +s b4 (1/k3) 
 XB53N Y3P B5 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={2.1135p*k0}
 * start: the op-amps' first-stage outputs D1/D2 have their common mode only through the CMFB loop and
 * stage 2, so from an all-zero guess Newton fails and the operating point falls back to gmin stepping
-* (about 1,700 iterations with the bias cell). Nodesets near their tt value let Newton converge directly.
-.nodeset v(xo1.d1)={vdd-0.66} v(xo1.d2)={vdd-0.66} v(xo2.d1)={vdd-0.66} v(xo2.d2)={vdd-0.66}
-.nodeset v(xo3.d1)={vdd-0.66} v(xo3.d2)={vdd-0.66} v(xo4.d1)={vdd-0.66} v(xo4.d2)={vdd-0.66}
-.nodeset v(xo5.d1)={vdd-0.66} v(xo5.d2)={vdd-0.66}
+* (about 1,700 iterations with the bias cell). Nodesets near their value let Newton converge directly.
+.nodeset v(xo1.d1)={ns_d} v(xo1.d2)={ns_d} v(xo2.d1)={ns_d} v(xo2.d2)={ns_d}
+.nodeset v(xo3.d1)={ns_d} v(xo3.d2)={ns_d} v(xo4.d1)={ns_d} v(xo4.d2)={ns_d}
+.nodeset v(xo5.d1)={ns_d} v(xo5.d2)={ns_d}
 * int5's outputs are the filter's outputs
 .ends ladder

@@ -19,6 +19,8 @@ XR12 m11 B VSS runit
 
 * CNOM_REP: set at tt with the ladder's CSCALE so that the replica crosses zero after 400 ns half an LSB
 * above the code whose filter edge is 1 MHz (design review R6)
+* ns_ds: start value of the idle replica op-amp's first-stage outputs
+.param ns_ds={vdd-0.02}
 .subckt sensor VDD VSS REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP SENSE_EN CNOM_REP=3.4597p
 
 * control: RESET and CMP_CLK buffered (RESETI, RESETB, CKI). Straight from the logic's minimum flops, their
@@ -49,7 +51,7 @@ XVN VCMSW NVCM VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XO VDD VSS B A OP ON VCM IB5 ota
 * unbiased while idle, its first-stage outputs sit near VDD: nodesets there let the operating point
 * converge by Newton (as the ladder's op-amps)
-.nodeset v(xo.d1)={vdd-0.02} v(xo.d2)={vdd-0.02}
+.nodeset v(xo.d1)={ns_ds} v(xo.d2)={ns_ds}
 
 * R_rep, from the switched inputs RIP/RIN to the virtual grounds
 XRP RIP A VSS rrep
