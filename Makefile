@@ -23,11 +23,18 @@ logic:
 
 # the ota drawn by layout/ota.tcl in Magic; signoff/ota.toml judges it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/ota.gds
+layout: build/layout/ota.gds build/layout/ota_merged.spice
 build/layout/ota.gds: layout/ota.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout: see build/layout/ota.log"; exit 1; }
+
+# Magic's extraction with its parallel fingers merged (184 devices into 43), which the filter's
+# configurations simulate: a whole-circuit transient takes a quarter less time
+build/layout/ota_merged.spice: build/layout/ota.gds layout/merge_fingers.py
+	signoff extract signoff/ota.toml ota >build/layout/ota_extract.log 2>&1 \
+	  || { cat build/layout/ota_extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice $@
 
 # every bench once at tt, as sign-off runs it (flow reads the run of the stock flow that `logic` made);
 # the table is printed from the runs' figures. The benches

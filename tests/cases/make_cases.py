@@ -287,6 +287,21 @@ def netlist_records(out):
          ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n"
          ".ends\n")
 
+    # extract four fingers of one device (one with drain and source swapped), an end finger with
+    # other junction areas, a resistor and two capacitors, as Magic writes them
+    text(os.path.join(out, "extracted_fingers.spice"),
+         f"* {TITLE}: an extracted cell with parallel fingers\n"
+         ".subckt pair VDD VSS INP OUTP\n"
+         "X0 OUTP INP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5\n"
+         "X1 VSS INP OUTP VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5\n"
+         "X2 OUTP vb VDD sky130_fd_pr__res_high_po_0p35 l=20\n"
+         "X3 OUTP INP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5\n"
+         "X4 OUTP INP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.5\n"
+         "X5 OUTP INP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5\n"
+         "Cw0 OUTP VSS 1.2e-15\n"
+         "Cw1 INP OUTP 3e-17\n"
+         ".ends\n")
+
 
 def main(out=HERE):
     os.makedirs(out, exist_ok=True)
