@@ -2,13 +2,22 @@
 * The code is the one nearest 1 MHz, found by the bench's own bisection, as in the noise bench.
 .include benches/dut.inc
 .include benches/sweep32.inc
+
+* input amplitude a side and reltol, read by the control block; make hd3-floor sets both
+.param amplitude=0.25 tolerance=1e-4
+VAMPLITUDE amplitude 0 {amplitude}
+VTOLERANCE tolerance 0 {tolerance}
 .save v(vdd) v(outp) v(outn)
 .control
 * the sine starts with the transient: measure/hd3_post.py takes the whole periods after its settling time;
 * the clock stops (the logic only holds TEST_EN's mux)
-alter vha dc = 0.25
+let sine_amplitude = @vamplitude[dc]
+let reltol_value = @vtolerance[dc]
+set reltol_value = "$&reltol_value"
+alter vha dc = $&sine_amplitude
 alter @vclk[pulse] = [ 0 0 25n 0.2n 0.2n 24.8n 50n ]
-option reltol=1e-4
+option reltol=$reltol_value
+echo "reltol $reltol_value, amplitude $&sine_amplitude V a side"
 tran 10n 20u 0 10n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)
