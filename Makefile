@@ -66,18 +66,20 @@ block-crossings: netlists layout
 	  cat $(BXOUT)/spec/table.md; exit $$status
 
 # the hd3 bench at tt with its input at 10 mVpp and at 1 Vpp, at three reltols, two runs side by side:
-# outside CI, doc/hd3-floor.md keeps the table. A small run's missed hd3 row is expected (exit 1 of sim).
+# outside CI, doc/hd3-floor.md keeps the table and names the loosest reltol whose floor is kept
 HFOUT := build/hd3_floor
 HD3_SMALL := 0.0025
 HD3_FULL := 0.25
 HD3_TOLERANCES := 1e-4,3e-4,1e-3
 hd3-floor: netlists logic layout
-	@start=$$(date -u +%H:%M); signoff sim $(CONFIG) hd3 --corner tt --samples 0 -j 2 --out $(HFOUT) \
+	@start=$$(date -u +%H:%M); \
+	  commit="the commit \"$$(git log -1 --format=%s | cut -c1-80) ...\" ($$(git log -1 --format=%h))$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	  signoff sim $(CONFIG) hd3 --corner tt --samples 0 -j 2 --out $(HFOUT) \
 	    --at amplitude=$(HD3_SMALL),$(HD3_FULL) --at tolerance=$(HD3_TOLERANCES) | tee $(HFOUT).log; \
-	  test $${PIPESTATUS[0]} -le 1 || exit 1; \
-	  $(PYTHON) measure/hd3_floor.py $(HFOUT) --small $(HD3_SMALL) --full $(HD3_FULL) \
-	    --tolerances $(HD3_TOLERANCES) --run "$$(date -u +%F), $$start to $$(date -u +%H:%M) UTC, on the commit \
-	\"$$(git log -1 --format=%s | cut -c1-80)\" ($$(git log -1 --format=%h))$$(git diff --quiet HEAD || echo ' with uncommitted changes')"
+	  status=$${PIPESTATUS[0]}; \
+	  $(PYTHON) measure/hd3_floor.py $(HFOUT) --small $(HD3_SMALL) --full $(HD3_FULL) --tolerances $(HD3_TOLERANCES) \
+	    --run "$$(date -u +%F), $$start to $$(date -u +%H:%M) UTC, on $$commit" || status=1; \
+	  exit $$status
 
 table:
 	$(PYTHON) measure/table.py $(CONFIG)

@@ -17,7 +17,7 @@ set reltol_value = "$&reltol_value"
 alter vha dc = $&sine_amplitude
 alter @vclk[pulse] = [ 0 0 25n 0.2n 0.2n 24.8n 50n ]
 option reltol=$reltol_value
-echo "reltol $reltol_value, amplitude $&sine_amplitude V a side"
+echo "reltol $reltol, amplitude $&sine_amplitude V a side"
 tran 10n 20u 0 10n
 linearize v(outp) v(outn)
 let vout = v(outp) - v(outn)

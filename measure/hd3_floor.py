@@ -1,8 +1,8 @@
 """hd3_floor: doc/hd3-floor.md from the runs of `make hd3-floor`."""
 import argparse
 import math
-import re
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,30 +15,56 @@ STRETCH_DBC = -60.0
 MARGIN_DB = 20.0
 F_IN = 200e3
 STEP = 10e-9        # benches/hd3.sp linearizes its record on this step
+RECORD = 20e-6
 
 
-def read_run(folder):
-    """hd3_dbc, hd2_dbc and out_vpp of one run, from its post script's log, and its wall time in seconds."""
+def read_run(folder, amplitude, tolerance):
+    """hd3_dbc, hd2_dbc and out_vpp of one run, from its post script's log, and its wall time in seconds;
+    a string saying why where the run failed or cannot be read."""
     post = folder / "post.log"
-    if not post.exists():
-        raise SystemExit(f"{folder}: no post.log (the run failed or was cut)")
+    log = folder / "run.log"
+    if not log.exists() or not post.exists():
+        return "no post.log, the run failed or was cut"
+
+    # check the deck ran at the amplitude and reltol asked: it echoes both before its transient
+    echo = re.search(r"^reltol (\S+), amplitude (\S+) V a side$", log.read_text(), re.M)
+    if not echo:
+        return "the deck reported no reltol"
+    if not (math.isclose(float(echo.group(1)), tolerance, rel_tol=1e-6)
+            and math.isclose(float(echo.group(2)), amplitude, rel_tol=1e-6)):
+        return f"the deck ran at reltol {echo.group(1)} and {echo.group(2)} V, not at {tolerance:g} and {amplitude:g} V"
+
     vals = {}
     for line in post.read_text().splitlines():
         m = re.match(r"^(\w+) = (\S+)$", line)
         if m:
-            vals[m.group(1)] = float(m.group(2))
+            try:
+                vals[m.group(1)] = float(m.group(2))
+            except ValueError:
+                return f"unreadable {m.group(1)} in post.log"
     missing = [name for name in ("hd3_dbc", "hd2_dbc", "out_vpp") if name not in vals]
     if missing:
-        raise SystemExit(f"{post}: no {', '.join(missing)}")
+        return f"no {', '.join(missing)} in post.log"
 
-    # from the deck's start (signoff writes run.log.cmd first) to the post script's log
-    start = (folder / "run.log.cmd").stat().st_mtime
-    vals["seconds"] = post.stat().st_mtime - start
+    # time from the deck's start (signoff writes run.log.cmd first) to the post script's log
+    vals["seconds"] = post.stat().st_mtime - (folder / "run.log.cmd").stat().st_mtime
     return vals
 
 
 def folder_of(base, corner, amplitude, tolerance):
     return Path(base, "spec", "hd3", f"{corner}_amplitude_{amplitude:g}_tolerance_{tolerance:g}")
+
+
+def loosest_kept(floors):
+    """The largest reltol whose floor lies at least MARGIN_DB under the stretch goal, else None."""
+    kept = [tolerance for tolerance, floor in floors.items() if floor <= STRETCH_DBC - MARGIN_DB]
+    return max(kept) if kept else None
+
+
+def fft_floor_dbc():
+    """HD3 of an ideal sine on the record's grid, read as measure/hd3_post.py reads the bench."""
+    t = np.arange(0, RECORD + STEP / 2, STEP)
+    return fm.harmonic_dbc(t, np.sin(2 * math.pi * F_IN * t), F_IN, n=3, periods=1)
 
 
 def minutes(seconds):
@@ -60,48 +86,62 @@ def main():
     ap.add_argument("--run", default="", help="which commit and when, for the page")
     a = ap.parse_args()
 
-    # read every run first: a missing one ends the script before the page is written
+    # read every run; a failed one stays in the table as a failure and is never kept
     rows = []
     for tolerance in a.tolerances:
-        print(f"hd3_floor: reading reltol {tolerance:g}", flush=True)
-        small = read_run(folder_of(a.folder, a.corner, a.small, tolerance))
-        full = read_run(folder_of(a.folder, a.corner, a.full, tolerance))
-        floor = small["hd3_dbc"] + 20 * math.log10(small["out_vpp"] / full["out_vpp"])
-        rows.append((tolerance, floor, small, full))
+        print(f"hd3_floor: reading the runs at reltol {tolerance:g}", flush=True)
+        small = read_run(folder_of(a.folder, a.corner, a.small, tolerance), a.small, tolerance)
+        full = read_run(folder_of(a.folder, a.corner, a.full, tolerance), a.full, tolerance)
+        for label, run in (("small", small), ("full", full)):
+            if isinstance(run, str):
+                print(f"hd3_floor: reltol {tolerance:g}, {label} input: FAILED ({run})", flush=True)
+        rows.append((tolerance, small, full))
 
+    failed = [tolerance for tolerance, small, full in rows if isinstance(small, str) or isinstance(full, str)]
+    floors = {tolerance: small["hd3_dbc"] for tolerance, small, full in rows if tolerance not in failed}
+    chosen = loosest_kept(floors)
+    bar = STRETCH_DBC - MARGIN_DB
     ratio_db = 20 * math.log10(a.full / a.small)
+    small_mvpp = f"{4e3 * a.small:g} mVpp"
+    full_vpp = f"{4 * a.full:g} Vpp"
 
-    # the FFT's own floor: an ideal sine on the record's grid, resampled as measure/hd3_post.py does
-    t = np.arange(0, 20e-6 + STEP / 2, STEP)
-    fft_floor = fm.harmonic_dbc(t, np.sin(2 * math.pi * F_IN * t), F_IN, n=3, periods=1)
-
-    lines = ["# FFT floor of the hd3 bench", "",
+    lines = ["# Floor of the hd3 measurement", "",
              "Generated by measure/hd3_floor.py from the runs of `make hd3-floor`; do not edit by hand.", ""]
     if a.run:
-        lines += [f"Run: {a.run}", ""]
-    lines += [f"The hd3 bench was run at {a.corner} with its input at {4e3 * a.small:g} mVpp differential and at the row's",
-              f"{4 * a.full:g} Vpp, at each reltol. The small input is {ratio_db:.0f} dB down, so the filter's own third",
-              f"harmonic falls {2 * ratio_db:.0f} dB against its fundamental and what is read at 3 f0 is the",
-              "simulation's floor. The floor is given against the 1 Vpp run's fundamental: the small run's HD3",
-              "less the ratio of the two runs' output swings, because the error of the transient does not",
-              "shrink with the signal. The FFT alone, on an ideal sine sampled as the record is, reads",
-              f"{fft_floor:.0f} dBc. Wall times are from the runs' own files, two runs side by side.", "",
-              "| reltol | input | HD3 | HD2 | output swing | floor, re 1 Vpp | wall time |",
-              "|---|---|---|---|---|---|---|"]
-    for tolerance, floor, small, full in rows:
-        for label, run, floor_text in ((f"{4e3 * a.small:g} mVpp", small, f"{floor:.1f} dBc"),
-                                       (f"{4 * a.full:g} Vpp", full, "-")):
-            lines.append(f"| {tolerance:g} | {label} | {run['hd3_dbc']:.2f} dBc | {run['hd2_dbc']:.2f} dBc "
-                         f"| {run['out_vpp'] * 1e3:.2f} mVpp | {floor_text} | {minutes(run['seconds'])} |")
+        lines += [f"Run: `make hd3-floor`, {a.run}.", ""]
+    lines += [
+        f"The hd3 bench was run at {a.corner} with its input at {small_mvpp} differential and at the row's {full_vpp},",
+        "at each reltol, with the record as the bench keeps it (20 us with a 10 ns largest step, the last whole",
+        f"period after 15 us analysed). The small input is {ratio_db:.0f} dB down, so the filter's own third",
+        f"harmonic falls about {2 * ratio_db:.0f} dB against its fundamental, and what the bench reads at 3 f0 is the",
+        "floor of the transient and the FFT together. The floor is taken in dBc of the small run's own",
+        "fundamental. An error that does not shrink with the signal would sit a further",
+        f"{ratio_db:.0f} dB under the {full_vpp} fundamental, so this reading is the pessimistic one. The FFT alone,",
+        f"on an ideal sine sampled on the record's grid, reads {fft_floor_dbc():.0f} dBc.", "",
+        f"| reltol | floor (HD3 at {small_mvpp}) | HD3 at {full_vpp} | run time, {small_mvpp} "
+        f"| run time, {full_vpp} | floor at or below {bar:g} dBc |",
+        "|---|---|---|---|---|---|"]
+    for tolerance, small, full in rows:
+        cells = [f"{tolerance:g}"]
+        for run, figure in ((small, "hd3_dbc"), (full, "hd3_dbc")):
+            cells.append(f"failed: {run}" if isinstance(run, str) else f"{run[figure]:.2f} dBc")
+        for run in (small, full):
+            cells.append("-" if isinstance(run, str) else minutes(run["seconds"]))
+        if tolerance in failed:
+            cells.append("failed")
+        else:
+            cells.append("yes" if floors[tolerance] <= bar else "no")
+        lines.append("| " + " | ".join(cells) + " |")
 
-    bar = STRETCH_DBC - MARGIN_DB
-    kept = [tolerance for tolerance, floor, _, _ in rows if floor <= bar]
-    chosen = max(kept) if kept else None
-    lines += ["", f"A reltol is kept where its floor is at most {bar:g} dBc, {MARGIN_DB:g} dB under the stretch goal of",
-              f"{STRETCH_DBC:g} dBc. " + (f"The loosest kept is {chosen:g}." if chosen else "None is kept."), ""]
+    lines += ["",
+              f"A reltol is kept where its floor is at or below {bar:g} dBc, {MARGIN_DB:g} dB under the stretch goal of "
+              f"{STRETCH_DBC:g} dBc, and both of its runs were read.",
+              (f"The loosest kept is {chosen:g}." if chosen else "None is kept."),
+              "Run times are from the deck's start to its post script's output, two runs side by side.", ""]
     Path(a.out).write_text("\n".join(lines))
-    print(f"hd3_floor: wrote {a.out}; loosest reltol kept: {chosen if chosen else 'none'}")
-    sys.exit(0 if chosen else 1)
+    print(f"hd3_floor: wrote {a.out}; loosest reltol kept: {f'{chosen:g}' if chosen else 'none'}"
+          + (f"; failed: {', '.join(f'{t:g}' for t in failed)}" if failed else ""))
+    sys.exit(0 if chosen and not failed else 1)
 
 
 if __name__ == "__main__":

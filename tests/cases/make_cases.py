@@ -243,6 +243,20 @@ def log_records(out):
     for name, note, edges in runs:
         text(os.path.join(out, name), f"# {TITLE}: edge_mhz of {note}\n" + "".join(f"{e:.3f}\n" for e in edges))
 
+    # list the hd3 bench's runs at two inputs and three reltols: amplitude, reltol, hd3_dbc, hd2_dbc, out_vpp
+    # ("cut": the run left no post.log)
+    floors = (("hd3_floor_runs_kept.txt", "floors under -80 dBc up to 3e-4", (-121.1, -110.4, -75.2), False),
+              ("hd3_floor_runs_none_kept.txt", "every floor over -80 dBc", (-79.5, -70.0, -65.3), False),
+              ("hd3_floor_runs_loosest_cut.txt", "every floor under -80 dBc, the 1 Vpp run at 1e-3 cut",
+               (-121.1, -110.4, -85.0), True))
+    for name, note, small_hd3, cut in floors:
+        rows = []
+        for tolerance, floor in zip(("1e-4", "3e-4", "1e-3"), small_hd3):
+            rows.append(f"0.0025 {tolerance} {floor} -127.3 0.0096\n")
+            full = "cut" if cut and tolerance == "1e-3" else "-97.7 -103.2 0.9612"
+            rows.append(f"0.25 {tolerance} {full}\n")
+        text(os.path.join(out, name), f"# {TITLE}: hd3 runs at tt, {note}\n" + "".join(rows))
+
     # mix ngspice's and the model's figures with lines that are no figures
     text(os.path.join(out, "model_bench_figures.log"),
          f"# {TITLE}: ngspice's and the model's figures among other lines\n"
