@@ -4,7 +4,8 @@
 .include benches/sweep32.inc
 
 * input amplitude a side and reltol, read by the control block; make hd3-floor sets both
-.param amplitude=0.25 tolerance=1e-4
+* reltol 1e-3 is kept because the floor at 10 mVpp reads -121 dBc at 1e-4, 3e-4 and 1e-3 (doc/hd3-floor.md)
+.param amplitude=0.25 tolerance=1e-3
 VAMPLITUDE amplitude 0 {amplitude}
 VTOLERANCE tolerance 0 {tolerance}
 .save v(vdd) v(outp) v(outn)
