@@ -14,6 +14,10 @@ sign-off; this datasheet is not. The runs:
   "Results").
 - `sch`: `signoff sim signoff/ladder.toml BENCH --schematic --samples 0` at the four corners, every cell
   from its schematic (the ota too), on the commit "Style: logic and model files open with a title ...".
+- `sch2`: the noise and hd3 rows of the schematic column, run on 2026-12-24 on the commit "hd3 bench:
+  reltol 1e-3 by default, the loosest whose floor stays under -80 dBc" (6877971), two runs side by side:
+  `signoff sim signoff/ladder.toml BENCH --corner C --samples 0 -j 1 --out build/sch_BENCH_C --schematic`
+  for the noise and hd3 benches at each of the four corners.
 - `mm-slow`: `make mismatch-slow`, 30 samples of the calibration at ss_hot and at ss_cold
   ([Calibration in the mismatch run at the slow corners](mismatch.md)).
 
@@ -75,13 +79,16 @@ C high; ff_hot 1.98 V 85 °C, R and C low. Each cell: extracted ota (run4) / all
 | passband ripple | 10 kHz to the edge | 0.706 / 0.611 dB | 0.565 / 0.591 | 0.645 / 0.608 | 0.707 / 0.598 | <= 1.0 dB |
 | last ripple peak | re 10 kHz | +0.21 / +0.06 dB | -0.13 / -0.25 | +0.08 / -0.10 | +0.22 / +0.09 | >= -0.35 dB (own) |
 | least attenuation | 1.4 to 10 MHz | 43.91 / 43.86 dB | 43.74 / 43.70 | 44.19 / 44.12 | 43.77 / 43.74 | >= 30 dB |
-| output noise, differential | 10 kHz to 1 MHz | 178.9 uVrms / - | 142.5 / - | 210.6 / - | 187.1 / - | <= 250 (stretch 180) |
-| HD3 | 1 Vpp diff., 200 kHz | -97.7 dBc / - | -97.4 / - | -83.3 / - | -97.2 / - | <= -50 (stretch -60) |
+| output noise, differential | 10 kHz to 1 MHz | 178.9 uVrms / 178.0 | 142.5 / 141.8 | 210.6 / 209.1 | 187.1 / 183.5 | <= 250 (stretch 180) |
+| HD3 | 1 Vpp diff., 200 kHz | -97.7 dBc / -98.0 | -97.4 / -97.6 | -83.3 / -83.3 | -97.2 / -97.3 | <= -50 (stretch -60) |
 | supply power, filtering after DONE |  | 6.59 / 6.58 mW |  |  |  | <= 11 mW (tt) |
 | supply power during a search |  | 7.76 / 7.76 mW |  |  |  | - |
 
-The schematic column has no noise or HD3 figures: those `sch` runs hit their 15- and 20-minute limits at
-every corner with some twenty simulations sharing the 8 cores, and were not run again.
+The schematic column's noise and HD3 figures are from `sch2`. In `sch` those runs hit their 15- and
+20-minute limits at every corner with some twenty simulations sharing the 8 cores. Run two at a time in
+`sch2`, the noise runs took 41 s to 5 min 26 s and the hd3 runs 6 min 44 s to 10 min 34 s. Note that run4
+read HD3 at reltol 1e-4 and `sch2` at the bench's present 1e-3. At tt the extracted ota gives -97.69 dBc
+at both ([Floor of the hd3 measurement](hd3-floor.md)).
 
 In the mismatch run (30 samples at tt, run4): edge 0.9867 to 1.0123 MHz (limit 0.95 to 1.05), least
 attenuation 43.77 dB (>= 30), last ripple peak +0.10 to +0.32 dB. At ss_hot and ss_cold (mm-slow): edge

@@ -352,3 +352,17 @@ models; the benches named are the project's.
   the long part, about 16.5 minutes; -97.69 dBc). Both stay under their 30-minute run limits.
   run4 (`.ci/run` on a clean clone of the fix's commit, alone on 8 cores) passed in 3718 s: noise runs 4.5
   to 5.5 minutes, hd3 runs 13 to 14 minutes, their figures as in run2 (README, "CI time").
+
+## hd3 no faster at a looser reltol
+- **Seen:** in `make hd3-floor` (2026-12-24, the commit c7edbc9, two runs side by side) every run took 9 min
+  21 s to 11 min 23 s, whatever its reltol. The hd3 bench at its new default of 1e-3 (`signoff sim
+  signoff/ladder.toml hd3 --corner tt --samples 0 -j 1 --out build/hd3_tt`, commit 6877971) took 10 min 31 s
+  and read -97.69 dBc, as at 1e-4.
+- **Cause:** the transient's step is not set by the truncation error. The record has 11,456 points at
+  reltol 1e-4 and 11,430 at 1e-3. The deck stops the clock by giving its pulse two 0 V levels, but the
+  source still places a breakpoint at each of its edges, four every 50 ns. A scratch deck of such a source
+  and an RC (`tran 10n 20u 0 10n`) takes 11,416 points, against 2,008 with the source at dc 0 or with the
+  pulse's delay set past the record.
+- **Fix:** open. Reltol 1e-3 is kept because its floor is -121 dBc ([Floor of the hd3
+  measurement](hd3-floor.md)). Delaying the stopped clock's pulse past 20 us could cut the transient's
+  points by a factor of up to five, and needs an hd3 run at every corner to confirm its figures.
