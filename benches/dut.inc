@@ -1,8 +1,9 @@
 * dut: the whole circuit on its bench (cal, noise, hd3, power)
 .include spice/colter_ladder.spice
-* Newton from the start values takes 65 to 131 iterations over the 32 codes at tt and up to about 480 at
-* ss_cold (code 29); ngspice's limit of 100 sent four codes at tt to gmin stepping, 400 two at ss_cold
-.option itl1=1000
+* Newton from the start values takes 65 to 131 iterations over the 32 codes at tt; ngspice's limit of 100
+* sent four codes to gmin stepping. An operating point that fails spends the whole limit before gmin
+* stepping, as most do at ss_cold (design failures), so the limit stays at 400.
+.option itl1=400
 .include benches/code.inc
 .param code=0 ten=0
 

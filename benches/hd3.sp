@@ -11,12 +11,13 @@ VTOLERANCE tolerance 0 {tolerance}
 .save v(vdd) v(outp) v(outn)
 .control
 * the sine starts with the transient: measure/hd3_post.py takes the whole periods after its settling time;
-* the clock stops (the logic only holds TEST_EN's mux)
+* the clock stops (the logic only holds TEST_EN's mux). Its first edge goes to 1 s: a pulse between two
+* 0 V levels still set a breakpoint at each edge, 11,400 time points against the 2,000 of the 10 ns step.
 let sine_amplitude = @vamplitude[dc]
 let reltol_value = @vtolerance[dc]
 set reltol_value = "$&reltol_value"
 alter vha dc = $&sine_amplitude
-alter @vclk[pulse] = [ 0 0 25n 0.2n 0.2n 24.8n 50n ]
+alter @vclk[pulse] = [ 0 0 1 0.2n 0.2n 24.8n 50n ]
 option reltol=$reltol_value
 echo "reltol $reltol, amplitude $&sine_amplitude V a side"
 tran 10n 20u 0 10n

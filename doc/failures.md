@@ -363,6 +363,74 @@ models; the benches named are the project's.
   source still places a breakpoint at each of its edges, four every 50 ns. A scratch deck of such a source
   and an RC (`tran 10n 20u 0 10n`) takes 11,416 points, against 2,008 with the source at dc 0 or with the
   pulse's delay set past the record.
-- **Fix:** open. Reltol 1e-3 is kept because its floor is -121 dBc ([Floor of the hd3
-  measurement](hd3-floor.md)). Delaying the stopped clock's pulse past 20 us could cut the transient's
-  points by a factor of up to five, and needs an hd3 run at every corner to confirm its figures.
+- **Fix:** reltol 1e-3 is kept because its floor is -121 dBc ([Floor of the hd3
+  measurement](hd3-floor.md)). The stopped clock's first edge now lies at 1 s, past the record: the hd3
+  bench at tt took 1 min 22 s (signoff sim, two other runs beside it) and read -97.74 dBc against -97.69.
+  Its figures at the other corners are in the README's run.
+
+## Operating points by gmin stepping (design review G3)
+- **Seen:** run4's whole-circuit operating points each took true gmin stepping, about 2,000 Newton
+  iterations and 20 s, 34 of them in each cal corner run. The bias cell alone needed dynamic gmin stepping,
+  an ota with the bias cell true gmin stepping; without ngspice's compatibility mode `hsa` both converged
+  by Newton.
+- **Cause:** from an all-zero guess Newton does not find the beta-multiplier core running, the ladder
+  op-amps' first-stage outputs get their common mode only through the CMFB loop and stage 2, and the idle
+  replica op-amp's first stage sits near VDD. The compatibility mode's parameter handling leaves these
+  outside Newton's reach.
+- **Fix:** nodesets on the bias core and its mirrors (spice/bias_start.inc, beside XBIAS, since a cell
+  netlist keeps devices only), on D1/D2 of the five ladder op-amps and on the idle replica op-amp. A
+  nodeset on O5, the replica's mirror at VDD, sent the circuit back to gmin stepping and was left out.
+  Newton needs 65 to 131 iterations at tt, so the limit itl1 is 400 (100 sent four codes at tt to gmin
+  stepping; 1000 let one code at ss_cold converge in 477, but every operating point that still fails
+  spends the whole limit first, and the cal bench at ss_cold took 25 min 5 s). The tt values left
+  ss_cold's and ff_hot's operating points to gmin stepping, so each whole-circuit bench (benches/dut.inc) reads its own corner's values of the
+  core, the mirrors and the first stages from a first operating point and reloads the deck with them; at
+  ss_hot the core's other nodes (VBNC, N1, N2, SR) needed values too. At tt no operating point of any
+  bench needs gmin stepping (cal, noise, hd3, ota, peaks, sensing, sensor, startup, startup_ota, bank,
+  cmp: signoff sim at tt, 2026-12-24), and the cal bench at tt took 4 min 51 s against 12 to 21 minutes.
+- **Still open (other corners):** the first operating point of each run at ss_cold (true gmin stepping)
+  and ff_hot (dynamic), about 30 to 60 s each. In the cal bench at ss_cold every AC after the
+  calibration's transient fell back to true gmin stepping (a reset after the transient changed nothing),
+  as did 18 of 33 at ss_hot, although the noise bench's five ACs at ss_cold (codes 15 to 30) converged
+  by Newton. The cause was not found. The noise bench's .noise at ff_hot fails every stepping on the sparse solver (KLU breaks .noise) and takes ngspice's
+  transient operating point, as it did in run4.
+
+## Thirteen whole-circuit runs side by side
+- **Seen:** with thirteen ngspice runs of the whole circuit on the machine, the kernel's out-of-memory
+  killer ended some of them.
+- **Cause:** each run holds about 2.2 GB; the machine has 24 GiB and no swap.
+- **Fix:** at most eight whole-circuit runs at once, as `signoff run` on 8 cores starts them.
+
+## Merged fingers that were one finger each
+- **Seen:** the ota's extraction with its parallel fingers merged (layout/merge_fingers.py) first wrote
+  `mult=N` on each device; signoff's match refused it (XMNB W=4 against 8 in the schematic), and a cal
+  transient with it still ended at a plausible code.
+- **Cause:** the kit's `mult` enters only its mismatch formula (sigma over sqrt(l*w*mult)); the device
+  inside the kit's subcircuit is not multiplied. The sensed code hardly depends on the op-amps' sizes.
+- **Fix:** `m=N` multiplies the instance, and `mult=N` gives it the spread of N fingers' mean. The ota
+  bench at tt reads the same figures as on Magic's own extraction (phase margin 68.407 deg, omega_t*R*C
+  0.89975 against 0.89988); the cal transient at tt takes 241 s against 352 s with the same replica
+  voltage at each decision (scratch decks from the cal bench's run, one beside the other).
+
+## The sensed code at tt sits on a comparator decision
+- **Seen:** the cal bench at tt ended at code 13 (run4, and with the merged ota) and at 12 (the same deck
+  on Magic's extraction, and at half the largest step); DONE after 62 clocks in every run.
+- **Cause:** the replica's crossing lies at trial code 12.97, so the last trial (13) puts -0.53 mV on
+  the comparator's input (-0.62 mV at half the step); its decision there follows the time steps. The
+  1 MHz code is 12.478, so 12 and 13 are both within the row's 1 LSB.
+- **Fix:** none needed. A change is checked by code_rep (12.47 in each of these runs, 12.465 at half the
+  step) and the clock count, not by the code alone.
+
+## The replica's offset from the filter spans 1.06 LSB over the corners (design review G2)
+- **Seen:** code_offset_lsb at tt, ss_cold, ss_hot and ff_hot: -0.008, +0.682, +0.246, -0.378 (cal bench,
+  signoff sim --samples 0, 2026-12-24, on the commit with the merged ota). The row asks within +-0.5;
+  ss_cold misses by 0.18.
+- **Cause:** the offset changes with the corner, not with the code: ss_cold and ff_hot sit at codes 29.5
+  and 25.5 with opposite signs. Its spread, 1.06 LSB, is wider than the row's window, so no shift of the
+  replica (its bank's fixed part moves every corner by the same codes, R_rep or CNOM_REP by the same
+  ratio) brings all four inside: the best shift, -0.15 LSB, leaves +0.53 and -0.53.
+- **Fix:** open; the row is pending. The offsets straddle zero as they stand. The shift to the middle was
+  not made: it would put ff_hot's crossing at code 25.02, one trial decision from a sensed code two below
+  the best (cal_code, a locked row). Narrowing the spread needs the sensor's corner dependence found
+  first.
+
