@@ -252,10 +252,16 @@ Items that are measured and not met stand in ``signoff/pending``.
        boundaries, so the row says little about how far the replica sits from the filter. The spread is
        0.37 LSB or more, centred above zero.
      - moderate
-     - The ``cal`` bench prints the replica's continuous crossing code and its offset from the filter's
-       1 MHz code (``code_offset_lsb``), and the replica is centred on it.
-     - Planned: an own row on ``code_offset_lsb`` within 0.5 LSB at every corner
-     - Open.
+     - The ``cal`` bench prints the replica's continuous crossing code (``code_rep``) and its offset from
+       the filter's 1 MHz code (``code_offset_lsb``), at every corner and for every mismatch sample. The
+       offsets straddle zero but span 1.06 LSB over the corners, wider than the row's window, so no
+       centring of the replica meets it; the shift to the middle was not made, since it would put
+       ff_hot's search one decision from a cal_code of -2.
+     - Own row ``code_offset`` at every corner, ``code_offset_mismatch`` (printed) over the samples,
+       ``make cal-crossings``; tests/test_code_rep.py (known answers, both orders, no bracketing pair)
+     - Pending. -0.008, +0.682, +0.246 and -0.378 LSB at tt, ss_cold, ss_hot and ff_hot (cal bench,
+       signoff sim, 2026-12-24); ss_cold misses by 0.18 LSB (design failures, "The replica's offset from
+       the filter spans 1.06 LSB over the corners").
    * - G3
      - CI took 61.7 minutes alone on 8 cores against the specification's 30. Every ``cal`` corner run
        solves 34 operating points by true gmin stepping, and hd3 runs at reltol 1e-4.
@@ -266,7 +272,7 @@ Items that are measured and not met stand in ``signoff/pending``.
      - Open.
    * - G4
      - The review table was not where the specification names it, the tests' inputs were built in code,
-       three files named an issue, and one bench spelled out 70 instances.
+       three files cited a tracker entry, and one bench spelled out 70 instances.
      - minor
      - This table. The tests read their records from ``tests/cases/``, written by
        ``tests/cases/make_cases.py``. The files say what they are. The ``bank`` bench places one

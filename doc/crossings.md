@@ -135,3 +135,22 @@ None: every row is met at every corner, and no block stopped working.
   the 0.1 mV that the cmp bench's 0.2 mV ramp step resolves.
 - Banks: their figures follow the cap corner; the four corners with R and C low agree within 0.0003 in
   ratio and 0.01 point in step.
+
+## Calibration crossings
+
+The cal bench (the whole circuit's calibration and its 32-code sweep) at the two crossings where the trim
+range is nearest an end and the replica's offset from the filter is largest.
+
+**Run:** `make cal-crossings` (`signoff run -j 2 --out build/sim_D_cal_crossings benches/cal_crossings.toml`),
+2026-12-24, 456 s wall time, two runs side by side, on the commit "The filter's configurations simulate the
+ota from Magic's extraction with parallel fingers merged ..." with Newton's limit at 1000 (uncommitted).
+
+| corner | edge (MHz) | ripple (dB) | attenuation (dB) | last peak (dB) | sensed / best code | clocks | 1 MHz code | code_rep | code_offset_lsb |
+|---|---|---|---|---|---|---|---|---|---|
+| fs, 1.62 V, -40 C, R and C high | 0.97793 | 0.6747 | 44.146 | 0.1766 | 4 / 3 | 62 | 3.154 | 3.589 | +0.434 |
+| ss, 1.62 V, -40 C, R and C high | 0.98252 | 0.6395 | 44.117 | 0.0662 | 4 / 3 | 62 | 3.317 | 3.946 | +0.630 |
+
+Every locked row is met. code_offset misses at the slow crossing, as at ss_cold (+0.682): the replica's
+offset grows at -40 C (+0.43 to +0.68 LSB, against +0.25 and -0.38 at 85 C and -0.01 at tt), which is the
+spread that keeps the own row pending (design failures, "The replica's offset from the filter spans 1.06
+LSB over the corners").
