@@ -8,7 +8,7 @@ BENCHES := logic flow model_check ota bank peaks cmp sensor sensing startup star
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings clock-edges table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings clock-edges hd3-floor table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -23,11 +23,18 @@ logic:
 
 # the ota drawn by layout/ota.tcl in Magic; signoff/ota.toml judges it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/ota.gds
+layout: build/layout/ota.gds build/layout/ota_merged.spice
 build/layout/ota.gds: layout/ota.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout: see build/layout/ota.log"; exit 1; }
+
+# Magic's extraction with its parallel fingers merged (184 devices into 43), which the filter's
+# configurations simulate: a whole-circuit transient takes a quarter less time
+build/layout/ota_merged.spice: build/layout/ota.gds layout/merge_fingers.py
+	signoff extract signoff/ota.toml ota >build/layout/ota_extract.log 2>&1 \
+	  || { cat build/layout/ota_extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice $@
 
 # every bench once at tt, as sign-off runs it (flow reads the run of the stock flow that `logic` made);
 # the table is printed from the runs' figures. The benches
@@ -75,6 +82,22 @@ clock-edges: netlists logic layout
 	  $(PYTHON) measure/clock_edges_record.py $(CEOUT) --run "$$begin UTC, $$wall s wall time, two runs side by \
 	side, on the commit \"$$(git log -1 --format=%s | cut -c1-80)\" ($$(git log -1 --format=%h))$$(git diff \
 	--quiet HEAD || echo ' with uncommitted changes'); $$(tail -n 1 $(CEOUT).log)" || status=1; exit $$status
+
+# the hd3 bench at tt with its input at 10 mVpp and at 1 Vpp, at three reltols, two runs side by side:
+# outside CI, doc/hd3-floor.md keeps the table and names the loosest reltol whose floor is kept
+HFOUT := build/hd3_floor
+HD3_SMALL := 0.0025
+HD3_FULL := 0.25
+HD3_TOLERANCES := 1e-4,3e-4,1e-3
+hd3-floor: netlists logic layout
+	@start=$$(date -u +%H:%M); \
+	  commit="the commit \"$$(git log -1 --format=%s | cut -c1-80) ...\" ($$(git log -1 --format=%h))$$(git diff --quiet HEAD || echo ' with uncommitted changes')"; \
+	  signoff sim $(CONFIG) hd3 --corner tt --samples 0 -j 2 --out $(HFOUT) \
+	    --at amplitude=$(HD3_SMALL),$(HD3_FULL) --at tolerance=$(HD3_TOLERANCES) | tee $(HFOUT).log; \
+	  status=$${PIPESTATUS[0]}; \
+	  $(PYTHON) measure/hd3_floor.py $(HFOUT) --small $(HD3_SMALL) --full $(HD3_FULL) --tolerances $(HD3_TOLERANCES) \
+	    --run "$$(date -u +%F), $$start to $$(date -u +%H:%M) UTC, on $$commit" || status=1; \
+	  exit $$status
 
 table:
 	$(PYTHON) measure/table.py $(CONFIG)

@@ -254,6 +254,20 @@ def log_records(out):
     text(os.path.join(out, "search_post_no_code.log"),
          f"# {TITLE}: search_post's figures with the code missing\nsearch_clocks = 62\nsearch_restarts = 0\n")
 
+    # list the hd3 bench's runs at two inputs and three reltols: amplitude, reltol, hd3_dbc, hd2_dbc, out_vpp
+    # ("cut": the run left no post.log)
+    floors = (("hd3_floor_runs_kept.txt", "floors under -80 dBc up to 3e-4", (-121.1, -110.4, -75.2), False),
+              ("hd3_floor_runs_none_kept.txt", "every floor over -80 dBc", (-79.5, -70.0, -65.3), False),
+              ("hd3_floor_runs_loosest_cut.txt", "every floor under -80 dBc, the 1 Vpp run at 1e-3 cut",
+               (-121.1, -110.4, -85.0), True))
+    for name, note, small_hd3, cut in floors:
+        rows = []
+        for tolerance, floor in zip(("1e-4", "3e-4", "1e-3"), small_hd3):
+            rows.append(f"0.0025 {tolerance} {floor} -127.3 0.0096\n")
+            full = "cut" if cut and tolerance == "1e-3" else "-97.7 -103.2 0.9612"
+            rows.append(f"0.25 {tolerance} {full}\n")
+        text(os.path.join(out, name), f"# {TITLE}: hd3 runs at tt, {note}\n" + "".join(rows))
+
     # mix ngspice's and the model's figures with lines that are no figures
     text(os.path.join(out, "model_bench_figures.log"),
          f"# {TITLE}: ngspice's and the model's figures among other lines\n"
@@ -296,6 +310,21 @@ def netlist_records(out):
          "+ VPB VPWR X\n"
          ".ends\n"
          ".subckt sky130_fd_sc_hd__buf_1 A VGND VNB VPB VPWR X\n"
+         ".ends\n")
+
+    # extract four fingers of one device (one with drain and source swapped), an end finger with
+    # other junction areas, a resistor and two capacitors, as Magic writes them
+    text(os.path.join(out, "extracted_fingers.spice"),
+         f"* {TITLE}: an extracted cell with parallel fingers\n"
+         ".subckt pair VDD VSS INP OUTP\n"
+         "X0 OUTP INP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5\n"
+         "X1 VSS INP OUTP VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5\n"
+         "X2 OUTP vb VDD sky130_fd_pr__res_high_po_0p35 l=20\n"
+         "X3 OUTP INP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5\n"
+         "X4 OUTP INP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.5\n"
+         "X5 OUTP INP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.5\n"
+         "Cw0 OUTP VSS 1.2e-15\n"
+         "Cw1 INP OUTP 3e-17\n"
          ".ends\n")
 
 
