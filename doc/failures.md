@@ -468,3 +468,6 @@ models; the benches named are the project's.
   62 clocks and code 31 with 0.5, 1, 1.5 and 2 ns edges at each of the four corners (5884 to 6754 points).
   The power bench keeps 0.2 ns edges, where VBRK's breakpoints fall on the clock's, and the hd3 bench
   moves VBRK's first edge past its record as it does the stopped clock's.
+  On the circuit with the merged ota the cal bench at tt (`signoff sim signoff/ladder.toml cal --corner
+  tt --samples 0`) still gives 62 clocks and code 13 (code_rep 12.470), and the hd3 bench at tt
+  reads -97.74 dBc in 1 min 5 s, its figure before VBRK.
