@@ -347,7 +347,10 @@ run4
 
 clock-edges
    ``make clock-edges`` on the commit "Clock edges from 0.2 to 2 ns ..." (its documents not yet
-   committed), two runs side by side: SIGNOFF PASS, 1545 s (Calibration with slow clock edges).
+   committed), two runs side by side: SIGNOFF PASS, 1545 s (Calibration with slow clock edges). Its
+   whole-circuit runs were repeated on the merge that brought the merged ota (``make clock-edges``,
+   ended by another job before the search alone ran): 62 clocks and codes 13 and 30 at both edges again.
+   The search alone's deck and netlist did not change.
 
 ``make mismatch-slow``
    30 mismatch samples of the calibration at ss_hot and at ss_cold, outside CI, on an earlier commit with

@@ -471,3 +471,5 @@ models; the benches named are the project's.
   On the circuit with the merged ota the cal bench at tt (`signoff sim signoff/ladder.toml cal --corner
   tt --samples 0`) still gives 62 clocks and code 13 (code_rep 12.470), and the hd3 bench at tt
   reads -97.74 dBc in 1 min 5 s, its figure before VBRK.
+  `make clock-edges` repeated on that circuit gave 62 clocks and codes 13 (tt) and 30 (ss_cold) at 0.2
+  and 2 ns edges before another job ended it; the search alone's deck and netlist had not changed.
