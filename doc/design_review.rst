@@ -269,10 +269,16 @@ Items that are measured and not met stand in ``signoff/pending``.
      - CI took 61.7 minutes alone on 8 cores against the specification's 30. Every ``cal`` corner run
        solves 34 operating points by true gmin stepping, and hd3 runs at reltol 1e-4.
      - moderate
-     - Operating points that converge by Newton, and hd3's tolerance set by its measured floor, for 40
-       minutes or less.
-     - Planned: the time of a clean-clone CI run alone on 8 cores
-     - Open.
+     - Operating points by Newton: nodesets on the bias core, the op-amps' first stages and the idle
+       replica op-amp, read from each corner's own first operating point. hd3 at reltol 1e-3 (its floor
+       -121 dBc at every reltol tried) with its stopped clock's edges past the record. The ota simulated
+       from Magic's extraction with parallel fingers merged (184 devices into 43), a third off every
+       whole-circuit transient.
+     - The time of run5, a clean-clone ``.ci/run`` on 8 cores; the logs of every bench at tt (no gmin
+       stepping); the cal bench's code, clocks and code_rep at tt, ss_cold and at half the largest step
+     - Met for 40 minutes: 2136 s in run5. Open for the specification's aim of 30: the cal bench's 30
+       samples are two thirds of the time, and ss_cold's ACs still take true gmin stepping (design
+       failures, "Operating points by gmin stepping").
    * - G4
      - The review table was not where the specification names it, the tests' inputs were built in code,
        three files cited a tracker entry, and one bench spelled out 70 instances.
@@ -282,7 +288,7 @@ Items that are measured and not met stand in ``signoff/pending``.
        subcircuit of seven banks once per size.
      - ``tests/test_cases.py`` (the generator writes exactly the committed cases); ``python -m pytest -q
        tests``; the ``bank`` bench at tt and ss_cold before and after its subcircuit
-     - Done. 56 tests pass. The bank bench's 79 printed figures and 4 rows are identical before and after
+     - Done. 81 tests pass (run5). The bank bench's 79 printed figures and 4 rows are identical before and after
        at tt and ss_cold (``signoff sim signoff/ladder.toml bank``).
    * - G5
      - The model computes the filter at s = j*omega only, so the long records that the specification
@@ -348,6 +354,12 @@ run4
 clock-edges
    ``make clock-edges`` on the commit "Clock edges from 0.2 to 2 ns ..." (its documents not yet
    committed), two runs side by side: SIGNOFF PASS, 1545 s (Calibration with slow clock edges).
+
+run5
+   ``.ci/run`` on a clean clone of the commit "ota fault: its build draws the GDS alone ..." with an empty
+   HOME on 8 cores, 2026-12-24, two runs of another job beside it for its first 13 minutes: 2136 s, rc 0.
+   ota SIGNOFF PASS, ladder SIGNOFF OPEN on ``code_offset`` (38 of 39 rows, faults 3 of 3), crossings
+   SIGNOFF OPEN on ``ota_wt_rc``.
 
 ``make mismatch-slow``
    30 mismatch samples of the calibration at ss_hot and at ss_cold, outside CI, on an earlier commit with

@@ -25,47 +25,51 @@ beta-multiplier whose reference device copies their input pair, so omega_t follo
 
 ## Results
 
-The specification's rows (locked) and the project's own rows. `run4` is `.ci/run` on a clean clone of the
-commit "Bisection for the noise and hd3 benches' code ..." with an empty HOME, alone on 8 cores, 2026-12-23:
+The specification's rows (locked) and the project's own rows. `run5` is `.ci/run` on a clean clone of the
+commit "ota fault: its build draws the GDS alone ..." (e53be13) with an empty HOME on 8 cores, 2026-12-24:
 every configuration in `signoff/` (crossings, ota, ladder); the ladder's four locked corners (tt 1.8 V
 27 °C, ss_cold 1.62 V -40 °C R and C low, ss_hot 1.62 V 85 °C R and C high, ff_hot 1.98 V 85 °C R and C low)
-and 30 mismatch samples at tt; the ota extracted from its drawing (capacitance only) in all six positions,
-the trim search as the stock flow's routed netlist, the other cells from their schematics. Its verdicts:
-ota SIGNOFF PASS, ladder SIGNOFF PASS (38 of 38 rows, faults 3 of 3), crossings SIGNOFF OPEN (its one
-failing row listed in `signoff/pending`). Only `SIGNOFF PASS` from `signoff run` is a sign-off; this table
-is not. The [datasheet](doc/datasheet.md) carries signoff's own tables of run4.
+and 30 mismatch samples at tt; the ota extracted from its drawing (capacitance only, parallel fingers
+merged) in all six positions, the trim search as the stock flow's routed netlist, the other cells from
+their schematics. Its verdicts: ota SIGNOFF PASS, ladder SIGNOFF OPEN (38 of 39 rows, faults 3 of 3; the
+missed own row code_offset is listed in `signoff/pending`), crossings SIGNOFF OPEN (its one failing row
+listed there). Only `SIGNOFF PASS` from `signoff run` is a sign-off; this table is not. The
+[datasheet](doc/datasheet.md) carries signoff's own tables of run5. Every nominal figure at the four
+corners equals run4's (the commit "Bisection for the noise and hd3 benches' code ...", 2026-12-23) to the
+digits shown but HD3 and the model's edge at ss_cold; the mismatch samples draw anew.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | run | state |
 |---|---|---|---|---|---|---|---|
-| edge, calibrated | 0.95 to 1.05 MHz | 0.9891 | 0.9918 | 1.0046 | 1.0093 | run4 | met |
-| edge_mismatch, 30 samples at tt | 0.95 to 1.05 MHz | 0.9867 to 1.0123 | | | | run4 | met |
-| ripple | <= 1.0 dB | 0.706 | 0.565 | 0.645 | 0.707 | run4 | met |
-| attenuation, 1.4 to 10 MHz | >= 30 dB | 43.91 | 43.74 | 44.19 | 43.77 | run4 | met; 43.77 to 44.03 over 30 samples |
-| noise, 10 kHz to 1 MHz | <= 250 uVrms | 178.9 | 142.5 | 210.6 | 187.1 | run4 | met; stretch 180 missed at ss_hot and ff_hot (gives way to power, R8) |
-| hd3, 1 Vpp, 200 kHz | <= -50 dBc | -97.7 | -97.4 | -83.3 | -97.2 | run4 | met; stretch -60 met |
-| cal_code (sensed against best) | -1 to +1 LSB | +1 (13/12) | +1 (30/29) | 0 (1/1) | -1 (25/26) | run4 | met |
-| cal_time | <= 64 clocks | 62 | 62 | 62 | 62 | run4 | met |
-| power while filtering | <= 11 mW | 6.59 mW | | | | run4 | met (7.76 mW during the search) |
-| cmp_offset, sigma of 30 | <= 4 mV | 2.24 | | | | run4 | met |
-| ota_offset, sigma of 30 | <= 2 mV | 1.30 | | | | run4 | met |
-| stability (differential PM) | >= 55 deg | 68.4 | 66.0 | 70.9 | 64.7 | run4 | met |
-| stability_cm (CM loop PM) | >= 45 deg | 56.1 | 53.9 | 60.1 | 50.3 | run4 | met |
-| startup, startup_ota | <= 20 mV | 6.6, 6.6 | 11.9, 10.7 | 13.7, 13.6 | 6.5, 6.9 | run4 | met |
-| logic_rtl, logic_gates | 0 failures | 0, 0 | | | | run4 | met |
-| model_edge | -3 to +3 % | +0.052 | +0.304 | +0.438 | -0.099 | run4 | met; model check 0 failures |
-| flow_violations, setup, hold slack | 0; >= 0 ns | 0; 23.25 ns; 0.107 ns | | | | run4 | met |
-| own: last_peak (sensed code) | >= -0.35 dB | +0.21 | -0.13 | +0.08 | +0.22 | run4 | met; +0.10 to +0.32 over 30 samples |
-| own: code_margin (code of the 1 MHz edge) | 0.5 to 30.5 | 12.48 | 29.49 | 1.15 | 25.55 | run4 | met |
-| own: ota_wt_rc | 0.81 to 0.99 | 0.900 | 0.817 | 0.947 | 0.874 | run4 | met; 1.006 at one crossing (crossings.toml, run4): pending |
-| own: peak_spread | <= 1 dB | 0.84 | 0.57 | 0.79 | 0.76 | run4 | met |
-| own: bank ratio code 0 / 31, largest step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.348 / 2.12 | 0.697 / 1.333 / 2.40 | 0.702 / 1.364 / 2.23 | 0.697 / 1.333 / 2.40 | run4 | met, all ten bank sizes |
-| own: bank_track_replica | <= 0.2 % | 0.006 | 0.057 | 0.044 | 0.056 | run4 | met |
-| own: sensor_residue | <= 1 mV | 0.33 | 0.14 | 0.44 | 0.22 | run4 | met |
-| own: sensing_budget, sigma of 30 | <= 5.33 mV (3 sigma <= 16 mV, 2 %) | 2.72 mV (0.34 %) | | | | run4 | met; terms: op-amp 1.19, injection 0.71, comparator 2.01 mV |
-| own: vcm_idle | -2 to +2 mV | 0.000 | 0.000 | -0.000 | -0.000 | run4 | met |
-| own: search_restarts | 0 | 0 | 0 | 0 | 0 | run4 | met |
+| edge, calibrated | 0.95 to 1.05 MHz | 0.9891 | 0.9918 | 1.0046 | 1.0093 | run5 | met |
+| edge_mismatch, 30 samples at tt | 0.95 to 1.05 MHz | 0.9881 to 1.0107 | | | | run5 | met |
+| ripple | <= 1.0 dB | 0.706 | 0.565 | 0.645 | 0.707 | run5 | met |
+| attenuation, 1.4 to 10 MHz | >= 30 dB | 43.91 | 43.74 | 44.19 | 43.77 | run5 | met; 43.79 to 44.02 over 30 samples |
+| noise, 10 kHz to 1 MHz | <= 250 uVrms | 178.9 | 142.5 | 210.6 | 187.1 | run5 | met; stretch 180 missed at ss_hot and ff_hot (gives way to power, R8) |
+| hd3, 1 Vpp, 200 kHz | <= -50 dBc | -97.7 | -97.5 | -83.4 | -97.2 | run5 | met; stretch -60 met |
+| cal_code (sensed against best) | -1 to +1 LSB | +1 (13/12) | +1 (30/29) | 0 (1/1) | -1 (25/26) | run5 | met |
+| cal_time | <= 64 clocks | 62 | 62 | 62 | 62 | run5 | met |
+| power while filtering | <= 11 mW | 6.59 mW | | | | run5 | met (7.76 mW during the search) |
+| cmp_offset, sigma of 30 | <= 4 mV | 2.24 | | | | run5 | met |
+| ota_offset, sigma of 30 | <= 2 mV | 1.14 | | | | run5 | met |
+| stability (differential PM) | >= 55 deg | 68.4 | 66.0 | 70.9 | 64.7 | run5 | met |
+| stability_cm (CM loop PM) | >= 45 deg | 56.1 | 53.9 | 60.1 | 50.3 | run5 | met |
+| startup, startup_ota | <= 20 mV | 6.6, 6.6 | 11.9, 10.7 | 13.7, 13.6 | 6.5, 6.9 | run5 | met |
+| logic_rtl, logic_gates | 0 failures | 0, 0 | | | | run5 | met |
+| model_edge | -3 to +3 % | +0.052 | +0.302 | +0.438 | -0.099 | run5 | met; model check 0 failures |
+| flow_violations, setup, hold slack | 0; >= 0 ns | 0; 23.25 ns; 0.107 ns | | | | run5 | met |
+| own: last_peak (sensed code) | >= -0.35 dB | +0.21 | -0.13 | +0.08 | +0.22 | run5 | met; +0.14 to +0.34 over 30 samples |
+| own: code_margin (code of the 1 MHz edge) | 0.5 to 30.5 | 12.48 | 29.49 | 1.15 | 25.55 | run5 | met |
+| own: code_offset (replica's crossing against the 1 MHz code) | -0.5 to +0.5 LSB | -0.008 | +0.682 | +0.246 | -0.378 | run5 | missed at ss_cold: pending; -0.18 to +0.17 over 30 samples |
+| own: ota_wt_rc | 0.81 to 0.99 | 0.900 | 0.817 | 0.947 | 0.874 | run5 | met; 1.006 at one crossing (crossings.toml, run5): pending |
+| own: peak_spread | <= 1 dB | 0.84 | 0.57 | 0.79 | 0.76 | run5 | met |
+| own: bank ratio code 0 / 31, largest step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.348 / 2.12 | 0.697 / 1.333 / 2.40 | 0.702 / 1.364 / 2.23 | 0.697 / 1.333 / 2.40 | run5 | met, all ten bank sizes |
+| own: bank_track_replica | <= 0.2 % | 0.006 | 0.057 | 0.044 | 0.056 | run5 | met |
+| own: sensor_residue | <= 1 mV | 0.33 | 0.14 | 0.44 | 0.22 | run5 | met |
+| own: sensing_budget, sigma of 30 | <= 5.33 mV (3 sigma <= 16 mV, 2 %) | 2.93 mV (0.37 %) | | | | run5 | met; terms: op-amp 1.71, injection 0.55, comparator 1.71 mV |
+| own: vcm_idle | -2 to +2 mV | 0.000 | 0.000 | -0.000 | -0.000 | run5 | met |
+| own: search_restarts | 0 | 0 | 0 | 0 | 0 | run5 | met |
 
-The edge before calibration, at the reset code 12 (run4, `edge_reset_mhz`): 1.010 MHz at tt, 1.387 MHz at
+The edge before calibration, at the reset code 12 (run5, `edge_reset_mhz`): 1.010 MHz at tt, 1.387 MHz at
 ss_cold, 0.763 MHz at ss_hot, 1.294 MHz at ff_hot. The mismatch runs of the calibration at ss_hot and
 ss_cold (`make mismatch-slow`, [Calibration in the mismatch run at the slow corners](doc/mismatch.md), on an earlier commit with Yosys's netlist of the trim search):
 every sample's edge within 0.973 to 1.007 MHz. The crossings of every block's short bench (`make
@@ -82,16 +86,25 @@ moved: at ss_hot the search ends at code 1, the best code, where it ended at 2 (
 32-code sweep in those benches; they now bisect for the code nearest 1 MHz ([Design failures](doc/failures.md), "run3: noise
 and hd3 over their run-time limits"). run4 checks that fix.
 
-**CI time.** run4 took 3718 s (62 min) alone on 8 cores, over the 30 minutes aimed at: crossings 446 s,
-the ladder's rows 3081 s, its faults 72 s, the rest (venv, pytest, the logic's tests, netlists, layout,
-the ota's configuration) about 2 minutes. Of the ladder's 51 minutes, the cal bench's 34 whole-circuit
-calibrations in transistors take the first 39 (30 mismatch samples of about 7.5 minutes each, the four
-corners 13 to 20 minutes each with their 32-code sweep, eight side by side); the hd3 runs' 20 us
-transients (13 to 14 minutes each) and the noise runs (4.5 to 5.5 minutes) start as cal ends, the other
-benches take seconds to a few minutes. Each ngspice run of the whole circuit spends about 45 s expanding
-its netlist and some 20 s in each operating point (true gmin stepping, [Design failures](doc/failures.md)). The 30 samples
-and four corners are the locked rows' own; none is dropped. On a 2-core machine it would take about
-four times as long (an estimate; not run), past CI's 120-minute cut: it needs 8 cores.
+**CI time.** run5 took 2136 s (35.6 min) on 8 cores, against 3718 s for run4 and the specification's aim
+of 30 minutes: crossings about 2 minutes, the ota's configuration under one, the ladder's rows 1849 s and
+its faults 77 s, the rest (venv, pytest, the logic's tests, netlists, layout) about a minute and a half.
+Two runs of another job (`make clock-edges`) shared the cores for run5's first 13 minutes, so alone it
+takes no longer. The three slowest benches, by the core time of their runs:
+
+| bench | runs | time a run | core time |
+|---|---|---|---|
+| cal | 4 corners, 30 mismatch samples | tt 6.6, ff_hot 6.8, ss_hot 12.2, ss_cold 19.6 min; samples 4.9 to 6.0 min | 203 min |
+| hd3 | 4 corners | 1.5 to 3.7 min | 9.4 min |
+| noise | 4 corners | 0.7 to 3.3 min | 8.6 min |
+
+The cal bench holds CI above 30 minutes. Its 30 samples' calibration transients (3.275 us of the whole
+circuit on transistors, about 2,650 MOSFETs with the merged ota, 1,836 of them the routed trim search)
+are two thirds of the ladder's core time, and ss_cold's corner run, the longest single run, still
+solves every AC's operating point by true gmin stepping after the transient ([Design
+failures](doc/failures.md), "Operating points by gmin stepping"). At tt no operating point of any bench
+needs gmin stepping, and the cal bench's 33 ACs take under two minutes. On a 2-core machine CI would take
+about four times as long (an estimate; not run), past CI's 120-minute cut: it needs 8 cores.
 
 ## Commands
 
@@ -141,20 +154,24 @@ extraction replaces them.
 
 ## Known limits
 
-- `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.006 against 0.99 in run4,
-  three attempts in [Design failures](doc/failures.md); the filter rows hold there).
+- `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.006 against 0.99 in run5,
+  three attempts in [Design failures](doc/failures.md); the filter rows hold there), and the replica's
+  offset from the filter at ss_cold (code_offset +0.682 against +-0.5 LSB in run5; the four corners span
+  1.06 LSB, so no centring meets it; cal_code is met).
 - The [Design review](doc/design_review.rst) lists every review finding with its fix, the test or run
-  that covers it and its state. Open there: the replica's offset from the filter (G2) and the CI time
-  (G3). The benches' clock edge (G1) is closed by `make clock-edges`. The findings answered by the
+  that covers it and its state. Open there: the replica's offset from the filter (G2, pending) and the CI
+  time's aim of 30 minutes (G3: 35.6 minutes in run5). The benches' clock edge (G1) is closed by `make
+  clock-edges`. The findings answered by the
   2 MHz mode (G5, M1 to M5) wait for that mode, which is not built yet.
-- CI takes 62 minutes alone on 8 cores (run4, above); it needs 8 cores.
+- CI takes 36 minutes on 8 cores (run5, above); it needs 8 cores.
 - The replica reads about one LSB high against the filter at tt and ss_cold and one low at ff_hot, none at
-  ss_hot (cal_code +1, +1, 0, -1 in run4, inside the row); in the ss_cold mismatch run 6 of 30 samples end at code 31, the
+  ss_hot (cal_code +1, +1, 0, -1 in run5, inside the row); in the ss_cold mismatch run 6 of 30 samples end at code 31, the
   top of the range, with their edges still within 2.6 % ([Calibration in the mismatch run at the slow
   corners](doc/mismatch.md)).
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient
-  fallback (the logic's flops have no DC state); the filter's path is set by TEST_EN and FORCE and does
-  not depend on them.
+  fallback: .noise at ff_hot, on the sparse solver (KLU breaks .noise), where every gmin and source
+  stepping fails though the same point converges by Newton on KLU ([Design failures](doc/failures.md),
+  "Operating points by gmin stepping").
 - The real-number model (model/) gives the filter as its AC response only (the integrators' equations at
   s = j*omega), not as a waveform in time; its sensor has no op-amp terms and no reset injection, and its
   trim law is t(code) exactly, carried from the RC product measured at code 12. Its op-amp is one pole (A0,

@@ -411,6 +411,11 @@ models; the benches named are the project's.
   bench at tt reads the same figures as on Magic's own extraction (phase margin 68.407 deg, omega_t*R*C
   0.89975 against 0.89988); the cal transient at tt takes 241 s against 352 s with the same replica
   voltage at each decision (scratch decks from the cal bench's run, one beside the other).
+- **Note:** the mismatch samples draw anew with the merged devices, so their figures moved in run5 against
+  run4: the replica op-amp's offset sigma 1.30 to 1.14 mV, the sensing budget's op-amp term 1.19 to 1.71 mV
+  (the budget 2.72 to 2.93 mV, within its 5.33), the mismatch edges 0.9867-1.0123 to 0.9881-1.0107 MHz. The
+  op-amp term's change is larger than two sets of 30 samples usually give (about 2.4 times the spread of
+  their ratio); it was not looked into further.
 
 ## The sensed code at tt sits on a comparator decision
 - **Seen:** the cal bench at tt ended at code 13 (run4, and with the merged ota) and at 12 (the same deck
@@ -468,3 +473,12 @@ models; the benches named are the project's.
   62 clocks and code 31 with 0.5, 1, 1.5 and 2 ns edges at each of the four corners (5884 to 6754 points).
   The power bench keeps 0.2 ns edges, where VBRK's breakpoints fall on the clock's, and the hd3 bench
   moves VBRK's first edge past its record as it does the stopped clock's.
+
+## The ota's planted fault no longer built
+- **Seen:** a clean-clone `.ci/run` on the commit "Merge branch 'main' into clock ..." (2026-12-24, stopped
+  after the ota's configuration) ended the ota's fault miller_wrong_output as an error: its build failed,
+  which is no catch.
+- **Cause:** the fault's build ran `make layout`, which now also writes the merged extraction through
+  `signoff extract`; that match refused the planted wiring before LVS could.
+- **Fix:** the fault's build draws the GDS alone (`make build/layout/ota.gds`), which is what
+  signoff/ota.toml judges; LVS catches the fault again (`signoff run signoff/ota.toml --only faults`).
