@@ -61,7 +61,9 @@ def scaled(d):
 def test_coarse_sweep_edge_matches_fine():
     """The 32-code sweep's edge of the LC prototype lies within 0.05 % of the fine sweep's, far inside
     the 2.1 % between neighbour codes."""
-    assert fm.edge_hz(GRID, scaled(0)) == pytest.approx(0.99977e6, rel=5e-4)
+    with open(case("lc_prototype_edge.txt")) as fh:
+        edge = float(fh.read().split("edge_hz = ")[1])
+    assert fm.edge_hz(GRID, scaled(0)) == pytest.approx(edge, rel=5e-4)
 
 
 @pytest.mark.parametrize("shift", [-28, -12, 0, 15, 29])

@@ -12,6 +12,12 @@ import filtermeas as fm  # noqa: E402
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
+def exact_edge_hz():
+    """The LC prototype's edge solved on its own equations with no grid (tests/cases/make_cases.py)."""
+    with open(os.path.join(CASES, "lc_prototype_edge.txt")) as fh:
+        return float(fh.read().split("edge_hz = ")[1])
+
+
 def case(name):
     """The columns of a record in tests/cases/."""
     return np.loadtxt(os.path.join(CASES, name), unpack=True)
@@ -24,7 +30,8 @@ def proto():
 
 def test_prototype_edge(proto):
     f, g = proto
-    assert fm.edge_hz(f, g) == pytest.approx(0.99977e6, abs=300)
+    # the cubic through the grid's four points lands within 1 Hz of the exact edge at 400 points a decade
+    assert fm.edge_hz(f, g) == pytest.approx(exact_edge_hz(), abs=1)
 
 
 def test_prototype_ripple(proto):
@@ -54,7 +61,7 @@ def test_ripple_troughs_are_not_the_edge(proto):
 def test_scaled_to_1p5_mhz_is_defined():
     # R5: an edge above the 1.33 MHz stop-band corner must still be found
     f, g = case("lc_prototype_at_1.5mhz.dat")
-    assert fm.edge_hz(f, g) == pytest.approx(1.5 * 0.99977e6, rel=5e-4)
+    assert fm.edge_hz(f, g) == pytest.approx(1.5 * exact_edge_hz(), rel=5e-5)
 
 
 def test_no_crossing_is_undefined():

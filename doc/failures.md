@@ -482,3 +482,16 @@ models; the benches named are the project's.
   `signoff extract`; that match refused the planted wiring before LVS could.
 - **Fix:** the fault's build draws the GDS alone (`make build/layout/ota.gds`), which is what
   signoff/ota.toml judges; LVS catches the fault again (`signoff run signoff/ota.toml --only faults`).
+
+## The bank bench and two tests on stale values
+- **Seen:** the bank bench built its ten banks at CSCALE 0.9711 and the replica's at 3.534 pF, while the
+  ladder has used CSCALE 0.9536 and the replica 3.4597 pF (3.628 pF*CSCALE) since the review of the first
+  cut (F7). Two tests held the LC prototype's edge to 0.99977 MHz within 300 Hz and 0.05 %, where its
+  equations give 1.000042 MHz.
+- **Cause:** both values were left from before the change; the ratios that the bank rows judge hardly move
+  with size, and the tests' tolerances were wide enough to pass.
+- **Fix:** the bank bench's sizes from the ladder's (CNOM = C/0.94*CSCALE); every bank row still met at
+  every corner (`signoff sim signoff/ladder.toml bank`, 2026-12-24: ratio at code 0 0.6967 to 0.7023, at
+  code 31 1.3326 to 1.3637, largest step 2.407 %, tracking 0.058 %). The tests read the edge solved without
+  a grid (tests/cases/lc_prototype_edge.txt): the measurement lands within 1 Hz of it on the prototype's
+  grid, and within 0.005 % scaled to 1.5 MHz.
