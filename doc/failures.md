@@ -411,6 +411,11 @@ models; the benches named are the project's.
   bench at tt reads the same figures as on Magic's own extraction (phase margin 68.407 deg, omega_t*R*C
   0.89975 against 0.89988); the cal transient at tt takes 241 s against 352 s with the same replica
   voltage at each decision (scratch decks from the cal bench's run, one beside the other).
+- **Note:** the mismatch samples draw anew with the merged devices, so their figures moved in run5 against
+  run4: the replica op-amp's offset sigma 1.30 to 1.14 mV, the sensing budget's op-amp term 1.19 to 1.71 mV
+  (the budget 2.72 to 2.93 mV, within its 5.33), the mismatch edges 0.9867-1.0123 to 0.9881-1.0107 MHz. The
+  op-amp term's change is larger than two sets of 30 samples usually give (about 2.4 times the spread of
+  their ratio); it was not looked into further.
 
 ## The sensed code at tt sits on a comparator decision
 - **Seen:** the cal bench at tt ended at code 13 (run4, and with the merged ota) and at 12 (the same deck
@@ -473,3 +478,25 @@ models; the benches named are the project's.
   reads -97.74 dBc in 1 min 5 s, its figure before VBRK.
   `make clock-edges` repeated on that circuit gave 62 clocks and codes 13 (tt) and 30 (ss_cold) at 0.2
   and 2 ns edges before another job ended it; the search alone's deck and netlist had not changed.
+
+## The ota's planted fault no longer built
+- **Seen:** a clean-clone `.ci/run` on the commit "Merge branch 'main' into clock ..." (2026-12-24, stopped
+  after the ota's configuration) ended the ota's fault miller_wrong_output as an error: its build failed,
+  which is no catch.
+- **Cause:** the fault's build ran `make layout`, which now also writes the merged extraction through
+  `signoff extract`; that match refused the planted wiring before LVS could.
+- **Fix:** the fault's build draws the GDS alone (`make build/layout/ota.gds`), which is what
+  signoff/ota.toml judges; LVS catches the fault again (`signoff run signoff/ota.toml --only faults`).
+
+## The bank bench and two tests on stale values
+- **Seen:** the bank bench built its ten banks at CSCALE 0.9711 and the replica's at 3.534 pF, while the
+  ladder has used CSCALE 0.9536 and the replica 3.4597 pF (3.628 pF*CSCALE) since the review of the first
+  cut (F7). Two tests held the LC prototype's edge to 0.99977 MHz within 300 Hz and 0.05 %, where its
+  equations give 1.000042 MHz.
+- **Cause:** both values were left from before the change; the ratios that the bank rows judge hardly move
+  with size, and the tests' tolerances were wide enough to pass.
+- **Fix:** the bank bench's sizes from the ladder's (CNOM = C/0.94*CSCALE); every bank row still met at
+  every corner (`signoff sim signoff/ladder.toml bank`, 2026-12-24: ratio at code 0 0.6967 to 0.7023, at
+  code 31 1.3326 to 1.3637, largest step 2.407 %, tracking 0.058 %). The tests read the edge solved without
+  a grid (tests/cases/lc_prototype_edge.txt): the measurement lands within 1 Hz of it on the prototype's
+  grid, and within 0.005 % scaled to 1.5 MHz.
