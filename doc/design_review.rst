@@ -276,7 +276,7 @@ Items that are measured and not met stand in ``signoff/pending``.
        whole-circuit transient.
      - The time of run5, a clean-clone ``.ci/run`` on 8 cores; the logs of every bench at tt (no gmin
        stepping); the cal bench's code, clocks and code_rep at tt, ss_cold and at half the largest step
-     - Met for 40 minutes: 2136 s in run5. Open for the specification's aim of 30: the cal bench's 30
+     - Met for 40 minutes: 2136 s in run5, 2154 s in run6 alone on the machine. Open for the specification's aim of 30: the cal bench's 30
        samples are two thirds of the time, and ss_cold's ACs still take true gmin stepping (design
        failures, "Operating points by gmin stepping").
    * - G4
@@ -363,6 +363,10 @@ run5
    HOME on 8 cores, 2026-12-24, two runs of another job beside it for its first 13 minutes: 2136 s, rc 0.
    ota SIGNOFF PASS, ladder SIGNOFF OPEN on ``code_offset`` (38 of 39 rows, faults 3 of 3), crossings
    SIGNOFF OPEN on ``ota_wt_rc``.
+
+run6
+   The same on a clean clone of the commit "Bank bench at the ladder's CSCALE 0.9536 ..." alone on the
+   machine: 2154 s, rc 0, the same verdicts.
 
 ``make mismatch-slow``
    30 mismatch samples of the calibration at ss_hot and at ss_cold, outside CI, on an earlier commit with

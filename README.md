@@ -90,7 +90,9 @@ and hd3 over their run-time limits"). run4 checks that fix.
 of 30 minutes: crossings about 2 minutes, the ota's configuration under one, the ladder's rows 1849 s and
 its faults 77 s, the rest (venv, pytest, the logic's tests, netlists, layout) about a minute and a half.
 Two runs of another job (`make clock-edges`) shared the cores for run5's first 13 minutes, so alone it
-takes no longer. The three slowest benches, by the core time of their runs:
+takes no longer. run6, the same on a clean clone of the commit "Bank bench at the ladder's CSCALE 0.9536
+..." (0d74c5e) alone on the machine, passed in 2154 s (35.9 min) with the same verdicts: ladder 1868 s,
+its faults 78 s, crossings 117 s. The three slowest benches, by the core time of their runs:
 
 | bench | runs | time a run | core time |
 |---|---|---|---|
