@@ -1,8 +1,10 @@
 """clock_edges_record: doc/clock-edges.md from the run of `make clock-edges`."""
 import argparse
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import filtermeas as fm  # noqa: E402
 
 CLOCKS = 62                  # CAL to DONE in the RTL
 SEARCH_CODE = 31             # the search alone, comparator tied high
@@ -16,14 +18,7 @@ def figures(post_log):
     """The search's clocks, code and restarts from one run's post log."""
     if not post_log.exists():
         raise ValueError(f"{post_log}: missing")
-    vals = {}
-    for line in post_log.read_text().splitlines():
-        m = re.match(r"^(\w+) = (\S+)$", line)
-        if m and m.group(1) in FIGURES:
-            vals[m.group(1)] = float(m.group(2))
-    missing = [f for f in FIGURES if f not in vals]
-    if missing:
-        raise ValueError(f"{post_log}: no {', '.join(missing)}")
+    vals = fm.read_figures(post_log, FIGURES)
     return [int(vals[f]) for f in FIGURES]
 
 

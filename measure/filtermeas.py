@@ -13,6 +13,7 @@ Gain is (OUTP-OUTN)/(INP-INN) in dB; the reference is the gain at 10 kHz.
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -188,6 +189,19 @@ def harmonic_dbc(t, v, f0, n=3, periods=None):
     if fund <= 0:
         raise ValueError("no fundamental")
     return 20 * math.log10(max(harm, 1e-30) / fund)
+
+
+def read_figures(path, names):
+    """The figures printed as "name = number" in a log, for each of names; ValueError where one is missing."""
+    vals = {}
+    for line in open(path).read().splitlines():
+        m = re.match(r"^(\w+) = (\S+)$", line)
+        if m and m.group(1) in names:
+            vals[m.group(1)] = float(m.group(2))
+    missing = [n for n in names if n not in vals]
+    if missing:
+        raise ValueError(f"{path}: no {', '.join(missing)}")
+    return vals
 
 
 def read_columns(path):

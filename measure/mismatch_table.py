@@ -1,8 +1,10 @@
 """mismatch_table: doc/mismatch.md from the runs of `make mismatch-slow`."""
 import argparse
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import filtermeas as fm  # noqa: E402
 
 FIGURES = ["edge_mhz", "ripple_db", "atten_db", "last_peak_db", "sensed_code", "cal_clocks", "search_restarts"]
 LIMITS = {"edge_mhz": (0.95, 1.05), "ripple_db": (None, 1.0), "atten_db": (30, None),
@@ -11,14 +13,10 @@ LIMITS = {"edge_mhz": (0.95, 1.05), "ripple_db": (None, 1.0), "atten_db": (30, N
 
 def read_sample(post_log):
     """The cal bench's figures of one sample, from its post script's log."""
-    vals = {}
-    for line in post_log.read_text().splitlines():
-        m = re.match(r"^(\w+) = (\S+)$", line)
-        if m and m.group(1) in FIGURES:
-            vals[m.group(1)] = float(m.group(2))
-    missing = [f for f in FIGURES if f not in vals]
-    if missing:
-        raise SystemExit(f"{post_log}: no {', '.join(missing)}")
+    try:
+        vals = fm.read_figures(post_log, FIGURES)
+    except ValueError as err:
+        raise SystemExit(str(err))
     return vals
 
 
