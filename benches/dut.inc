@@ -5,7 +5,7 @@
 * stepping, as most do at ss_cold (design failures), so the limit stays at 400.
 .option itl1=400
 .include benches/code.inc
-.param code=0 ten=0
+.param code=0 ten=0 bw2=0
 
 * supply
 VDD VDD 0 {vdd}
@@ -44,6 +44,8 @@ VF1 FORCE1 0 {vdd*bit(code,1)}
 VF2 FORCE2 0 {vdd*bit(code,2)}
 VF3 FORCE3 0 {vdd*bit(code,3)}
 VF4 FORCE4 0 {vdd*bit(code,4)}
+* cut-off: BW2 = bw2 (0: 1 MHz, 1: 2 MHz)
+VBW BW2 0 {vdd*bw2}
 * 1 in a mismatch sample (signoff's MC_MM_SWITCH), read below and by sweep32.inc
 VMM mm 0 {MC_MM_SWITCH}
 
@@ -53,7 +55,7 @@ CLN OUTN 0 2p
 
 XDUT VDD VSS INP INN OUTP OUTN VCM REFP REFN CLK RST_N CAL TEST_EN
 + FORCE0 FORCE1 FORCE2 FORCE3 FORCE4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ SENSED0 SENSED1 SENSED2 SENSED3 SENSED4 DONE colter_ladder
++ SENSED0 SENSED1 SENSED2 SENSED3 SENSED4 DONE BW2 colter_ladder
 
 * start values from this corner's own operating point, and the deck reloaded with them: the nodesets' tt
 * values leave the other corners' operating points to gmin stepping (30 to 60 s each). A mismatch sample

@@ -11,7 +11,7 @@
 .option num_threads=1
 .param cload=15.9p
 VDD VDD 0 {vdd}
-XBIAS VDD 0 VDD IB0 IBX IBX IBX IBX IBX VCM bias
+XBIAS VDD 0 VDD 0 IB0 IBX IBX IBX IBX IBX VCM bias
 .include spice/bias_start.inc
 VIBX IBX 0 0.7
 XDUT VDD 0 INP INN OUTP OUTN VCM IB0 ota

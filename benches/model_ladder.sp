@@ -4,7 +4,7 @@
 .include spice/ladder.spice
 .option num_threads=1
 VDD VDD 0 {vdd}
-XBIAS VDD 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+XBIAS VDD 0 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
 .include spice/bias_start.inc
 EICM ICM 0 VCM 0 1
 VIP INP ICM dc 0 ac 0.5
@@ -14,7 +14,7 @@ VT1 T1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VT2 T2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VT3 T3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VT4 T4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 ladder
+XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 0 ladder
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 .save v(outp) v(outn)

@@ -4,7 +4,7 @@
 .param cload=15.9p
 VDD VDD 0 {vdd}
 VBM VDD VDDB 0
-XBIAS VDDB 0 VDD IB0 IBX IBX IBX IBX IBX VCM bias
+XBIAS VDDB 0 VDD 0 IB0 IBX IBX IBX IBX IBX VCM bias
 .include spice/bias_start.inc
 * the other five bias outputs into one dummy node near an ota's IB level
 VIBX IBX 0 0.7

@@ -19,7 +19,7 @@ VR2 R2 0 {vdd*bit(code,2)}
 VR3 R3 0 {vdd*bit(code,3)}
 VR4 R4 0 {vdd*bit(code,4)}
 
-XBIAS VDD 0 EN5 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+XBIAS VDD 0 EN5 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
 .include spice/bias_start.inc
 XS VDD 0 REFP REFN VCM IB5 R0 R1 R2 R3 R4 RESET CMP_CLK CMP EN5 sensor
 

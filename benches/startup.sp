@@ -4,12 +4,12 @@
 .include spice/ladder.spice
 * all nodes at 0 V (uic), VDD to {vdd} in 10 us
 VDD VDD 0 pwl(0 0 10u {vdd})
-XBIAS VDD 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+XBIAS VDD 0 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
 * the inputs follow VCM, as a driving stage would
 EIP INP 0 VCM 0 1
 EIN INN 0 VCM 0 1
 * code 12 (the reset code): T2 and T3 high
-XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 0 0 VDD VDD 0 ladder
+XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 0 0 VDD VDD 0 0 ladder
 CLP OUTP 0 2p
 CLN OUTN 0 2p
 .save v(vcm) v(xlad.y1p) v(xlad.y1n) v(xlad.y2p) v(xlad.y2n) v(xlad.y3p) v(xlad.y3n) v(xlad.y4p)

@@ -4,7 +4,7 @@
 .option klu
 VDD VDD 0 {vdd}
 * EN5 low: IB5 (the replica's) off, as after calibration
-XBIAS VDD 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+XBIAS VDD 0 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
 .include spice/bias_start.inc
 * differential input about VCM: 0.5 V AC a side (1 V differential)
 EICM ICM 0 VCM 0 1
@@ -15,7 +15,7 @@ VT1 T1 0 0
 VT2 T2 0 0
 VT3 T3 0 0
 VT4 T4 0 0
-XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 ladder
+XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 0 ladder
 * outputs loaded with 2 pF each to VSS (architecture, top cell)
 CLP OUTP 0 2p
 CLN OUTN 0 2p

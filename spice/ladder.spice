@@ -120,7 +120,7 @@ XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sq
 * ns_d: start value of the op-amps' first-stage outputs (below), a parameter so that a bench can set it
 * from its own corner's operating point
 .param ns_d={vdd-0.66}
-.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 CSCALE=0.9536 CL=415f
+.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 BW2 CSCALE=0.9536 CL=415f
 * every capacitor, bridges too, is a bank on T (a code scales the response in frequency): CNOM =
 * C/0.94*CSCALE, and code c gives C*t(c)/0.94*CSCALE, t(c) = 0.70 + c*0.65/31.
 * wire loads (review F8): 0.1 fF/um, 200 um (cwi) for a net inside one integrator, 500 um (cwo) between

@@ -25,6 +25,7 @@ T {  15 mV; with MS3 to VBN the cascoded core stayed off at ss_cold (VBNC 0.29 V
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=EN5}
+C {ipin.sym} -400 -525 0 0 {name=p11 lab=BW2}
 C {opin.sym} -400 -510 0 0 {name=p4 lab=IB0}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=IB1}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=IB2}
