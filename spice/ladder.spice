@@ -111,6 +111,106 @@ CJ11 m11 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead12
 
+* rtwinN: the 2 MHz mode's twin of an N-unit string, the same units in parallel with it, closed by BW2 at the
+* virtual-ground end B (no signal swing there). Gate WN = WP = 225/N um: Ron 141 ohm at ss_cold at VCM for
+* N = 3 (35 at tt), 0.94 % of the string's 2 MHz resistance N*R_u/2, the same share for every N, so the mode's
+* coefficients keep their ratios (design review M3). No lead MIM of its own (CL2 = 0): the mode's lead R_u*CL/2 halves with the op-amps'
+* doubled omega_t (M1, M2).
+.subckt rtwin3 A B EN VDD VSS WG={225/3} CJ=20f
+XR1 A m1 VSS runit
+XR2 m1 m2 VSS runit
+XR3 m2 G VSS runit
+CJ1 m1 VSS {CJ}
+CJ2 m2 VSS {CJ}
+XG G B EN VDD VSS tgate WN={WG} WP={WG}
+.ends rtwin3
+.subckt rtwin4 A B EN VDD VSS WG={225/4} CJ=20f
+XR1 A m1 VSS runit
+XR2 m1 m2 VSS runit
+XR3 m2 m3 VSS runit
+XR4 m3 G VSS runit
+CJ1 m1 VSS {CJ}
+CJ2 m2 VSS {CJ}
+CJ3 m3 VSS {CJ}
+XG G B EN VDD VSS tgate WN={WG} WP={WG}
+.ends rtwin4
+.subckt rtwin6 A B EN VDD VSS WG={225/6} CJ=20f
+XR1 A m1 VSS runit
+XR2 m1 m2 VSS runit
+XR3 m2 m3 VSS runit
+XR4 m3 m4 VSS runit
+XR5 m4 m5 VSS runit
+XR6 m5 G VSS runit
+CJ1 m1 VSS {CJ}
+CJ2 m2 VSS {CJ}
+CJ3 m3 VSS {CJ}
+CJ4 m4 VSS {CJ}
+CJ5 m5 VSS {CJ}
+XG G B EN VDD VSS tgate WN={WG} WP={WG}
+.ends rtwin6
+.subckt rtwin7 A B EN VDD VSS WG={225/7} CJ=20f
+XR1 A m1 VSS runit
+XR2 m1 m2 VSS runit
+XR3 m2 m3 VSS runit
+XR4 m3 m4 VSS runit
+XR5 m4 m5 VSS runit
+XR6 m5 m6 VSS runit
+XR7 m6 G VSS runit
+CJ1 m1 VSS {CJ}
+CJ2 m2 VSS {CJ}
+CJ3 m3 VSS {CJ}
+CJ4 m4 VSS {CJ}
+CJ5 m5 VSS {CJ}
+CJ6 m6 VSS {CJ}
+XG G B EN VDD VSS tgate WN={WG} WP={WG}
+.ends rtwin7
+.subckt rtwin9 A B EN VDD VSS WG={225/9} CJ=20f
+XR1 A m1 VSS runit
+XR2 m1 m2 VSS runit
+XR3 m2 m3 VSS runit
+XR4 m3 m4 VSS runit
+XR5 m4 m5 VSS runit
+XR6 m5 m6 VSS runit
+XR7 m6 m7 VSS runit
+XR8 m7 m8 VSS runit
+XR9 m8 G VSS runit
+CJ1 m1 VSS {CJ}
+CJ2 m2 VSS {CJ}
+CJ3 m3 VSS {CJ}
+CJ4 m4 VSS {CJ}
+CJ5 m5 VSS {CJ}
+CJ6 m6 VSS {CJ}
+CJ7 m7 VSS {CJ}
+CJ8 m8 VSS {CJ}
+XG G B EN VDD VSS tgate WN={WG} WP={WG}
+.ends rtwin9
+.subckt rtwin12 A B EN VDD VSS WG={225/12} CJ=20f
+XR1 A m1 VSS runit
+XR2 m1 m2 VSS runit
+XR3 m2 m3 VSS runit
+XR4 m3 m4 VSS runit
+XR5 m4 m5 VSS runit
+XR6 m5 m6 VSS runit
+XR7 m6 m7 VSS runit
+XR8 m7 m8 VSS runit
+XR9 m8 m9 VSS runit
+XR10 m9 m10 VSS runit
+XR11 m10 m11 VSS runit
+XR12 m11 G VSS runit
+CJ1 m1 VSS {CJ}
+CJ2 m2 VSS {CJ}
+CJ3 m3 VSS {CJ}
+CJ4 m4 VSS {CJ}
+CJ5 m5 VSS {CJ}
+CJ6 m6 VSS {CJ}
+CJ7 m7 VSS {CJ}
+CJ8 m8 VSS {CJ}
+CJ9 m9 VSS {CJ}
+CJ10 m10 VSS {CJ}
+CJ11 m11 VSS {CJ}
+XG G B EN VDD VSS tgate WN={WG} WP={WG}
+.ends rtwin12
+
 * Fully differential wiring: integrator i has op-amp XOi, outputs YiP/YiN, virtual grounds Ai (op-amp INN,
 * capacitor to YiP) and Bi (op-amp INP, capacitor to YiN). A term +c*z into integrator i comes from z's
 * negative side into Ai and its positive side into Bi; a term -c*z the other way round.
