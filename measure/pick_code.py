@@ -15,17 +15,18 @@ import filtermeas as fm  # noqa: E402
 
 CODES = range(32)
 TARGET = 1e6
+PREFIX = "sweep_"
 
 
 def response(folder, code):
     """Frequencies and gain (dB) of one code."""
-    d = fm.read_columns(os.path.join(folder, f"sweep_{code}.dat"))
+    d = fm.read_columns(os.path.join(folder, f"{PREFIX}{code}.dat"))
     return d[0], d[1]
 
 
 def swept(folder):
     """The codes whose AC is on record."""
-    found = (re.fullmatch(r"sweep_(\d+)\.dat", n) for n in os.listdir(folder))
+    found = (re.fullmatch(re.escape(PREFIX) + r"(\d+)\.dat", n) for n in os.listdir(folder))
     return sorted(int(m.group(1)) for m in found if m)
 
 
@@ -41,7 +42,7 @@ def edges_and_peaks(folder, codes=CODES):
 def choose(folder):
     """The best of all 32 codes, the codes dropped by name, and the edges and last peaks."""
     edges, peaks = edges_and_peaks(folder)
-    best, dropped = fm.best_code(edges, peaks=peaks)
+    best, dropped = fm.best_code(edges, TARGET, peaks=peaks)
     return best, dropped, edges, peaks
 
 
@@ -52,9 +53,9 @@ def usable(edge, peak):
 
 
 def bisect(edges, peaks):
-    """The next code of a bisection for the 1 MHz edge, or (None, best) once it is bracketed.
+    """The next code of a bisection for the target edge, or (None, best) once it is bracketed.
 
-    The edge falls as the code rises, so the best code is one of the two codes around 1 MHz. A swept code
+    The edge falls as the code rises, so the best code is one of the two codes around the target. A swept code
     with no edge or a collapsed last peak, or edges out of order, leave the bisection to the full sweep:
     (None, None)."""
     if any(not usable(edges[c], peaks[c]) for c in edges):
@@ -97,7 +98,11 @@ def main(argv, folder="."):
     p.add_argument("mode", choices=("all", "search", "none"),
                    help="sweep all 32 codes, bisect for the code nearest 1 MHz, or sweep none")
     p.add_argument("--sensed", type=int, help="the calibration's code, forced at the end in place of the best")
+    p.add_argument("--target", type=float, default=1e6, help="the edge sought, Hz (2e6 in the 2 MHz mode)")
+    p.add_argument("--prefix", default="sweep_", help="the AC records' names, PREFIX<code>.dat")
     a = p.parse_args(argv)
+    global TARGET, PREFIX
+    TARGET, PREFIX = a.target, a.prefix
     if a.mode == "none" and a.sensed is None:
         raise ValueError("no sweep and no sensed code: nothing to force")
     raw = os.path.join(folder, "pick.raw")
