@@ -27,19 +27,19 @@ X31 TOP B31 VDD VDD VDD VDD VDD VDD 0 trimbank CNOM={CNOM} FIX={FIX}
 VB31 B31 0 {vdd/2}
 .ends
 
-* integrators int1 to int5, CNOM = C/0.94*CSCALE at the ladder's CSCALE 0.9536
-Xc1 TOP VDD LO bank_size CNOM=4.0430p FIX=0.7000000
-Xc2 TOP VDD LO bank_size CNOM=9.8518p FIX=0.7000000
-Xc3 TOP VDD LO bank_size CNOM=8.8969p FIX=0.7000000
-Xc4 TOP VDD LO bank_size CNOM=3.0703p FIX=0.7000000
-Xc5 TOP VDD LO bank_size CNOM=3.4101p FIX=0.7000000
+* integrators int1 to int5, CNOM = C/0.94*CSCALE at the ladder's CSCALE 0.9569
+Xc1 TOP VDD LO bank_size CNOM=4.0570p FIX=0.7000000
+Xc2 TOP VDD LO bank_size CNOM=9.8859p FIX=0.7000000
+Xc3 TOP VDD LO bank_size CNOM=8.9277p FIX=0.7000000
+Xc4 TOP VDD LO bank_size CNOM=3.0809p FIX=0.7000000
+Xc5 TOP VDD LO bank_size CNOM=3.4219p FIX=0.7000000
 * bridges: V3 into int1, V1 into int3, V5 into int3, V3 into int5
-Xb13 TOP VDD LO bank_size CNOM=0.5538p FIX=0.7000000
-Xb31 TOP VDD LO bank_size CNOM=0.7384p FIX=0.7000000
-Xb35 TOP VDD LO bank_size CNOM=1.2507p FIX=0.7000000
-Xb53 TOP VDD LO bank_size CNOM=2.1441p FIX=0.7000000
-* replica at CNOM_REP 3.4597 pF (3.628 pF*CSCALE), its FIX 0.70 - 0.65/62
-Xrep TOP VDD LO bank_size CNOM=3.4597p FIX=0.6895161
+Xb13 TOP VDD LO bank_size CNOM=0.5557p FIX=0.7000000
+Xb31 TOP VDD LO bank_size CNOM=0.7410p FIX=0.7000000
+Xb35 TOP VDD LO bank_size CNOM=1.2550p FIX=0.7000000
+Xb53 TOP VDD LO bank_size CNOM=2.1515p FIX=0.7000000
+* replica at CNOM_REP 3.4717 pF (3.628 pF*CSCALE), its FIX 0.70 - 0.65/62
+Xrep TOP VDD LO bank_size CNOM=3.4717p FIX=0.6895161
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-* cal: the whole circuit's calibration, the 32-code sweep, and the response at the sensed code
+* cal: the whole circuit's calibration, the 32-code sweep, and the response at the sensed code in both modes
 .include benches/dut.inc
 .include benches/calibrate.inc
 * all 32 codes' ACs: the reference of cal_code, and the edge before calibration
@@ -23,6 +23,35 @@ wrdata cal_replica.dat v(xdut.xsen.ctp)-v(xdut.xsen.ctn) v(xdut.cmp) v(xdut.cmp_
 * the sensed code (forced by sweep32.inc) in full, for edge, ripple and attenuation
 ac dec 200 10k 20meg
 wrdata cal_ac_sensed.dat vdb(outp,outn)
+
+* the 2 MHz mode at the same code: BW2 high
+alter vbw dc = $vdd_v
+ac dec 200 10k 20meg
+wrdata cal_ac_sensed2.dat vdb(outp,outn)
+
+* this mode's best code by the bench's own bisection (cal_code2); a mismatch sample runs none
+let mmflag = @vmm[dc]
+if mmflag < 0.5
+  option klu
+  set final = 0
+  repeat 33
+    shell python3 $ROOT/measure/pick_code.py search --target 2e6 --prefix sweep2_ --sensed $sensed_code
+    load pick.raw
+    set code = "$&code"
+    set final = "$&final"
+    set best2_code = "$&best"
+    foreach k 0 1 2 3 4
+      let fb = $vdd_v*bit($code, $k)
+      alter vf$k dc = $&fb
+    end
+    if $final > 0.5
+      break
+    end
+    ac dec 100 10k 5meg
+    wrdata sweep2_{$code}.dat vdb(outp,outn)
+  end
+  echo "sweep2: best code $best2_code"
+end
 quit
 .endc
 .end

@@ -10,6 +10,8 @@ import filtermeas as fm  # noqa: E402
 import pick_code  # noqa: E402
 
 CODES = pick_code.CODES
+PREFIX_2MHZ = "sweep2_"
+TARGET_2MHZ = 2e6
 REP_HALF_LSB = 0.5     # the replica bank's FIX, 0.70 - 0.65/62, against the filter's 0.70
 
 
@@ -147,6 +149,37 @@ def main(folder):
     else:
         code_1mhz = sweep_figures(folder, tr)
     replica_figures(folder, tr, code_1mhz)
+    mode2_figures(folder, s, sample=os.path.exists(skipped))
+
+
+def mode2_figures(folder, sensed, sample):
+    """The 2 MHz mode (BW2 high) at the sensed code, and at the corners its best code by bisection."""
+    d = fm.read_columns(os.path.join(folder, "cal_ac_sensed2.dat"))
+    at = fm.summary(d[0], d[1], fm.ATT_BAND_2MHZ)
+    if at["edge_hz"] is None:
+        raise ValueError(f"the sensed code {sensed} has no edge in the 2 MHz mode")
+    print(f"edge2_mhz = {at['edge_hz'] / 1e6:.5f}")
+    print(f"ripple2_db = {at['ripple_db']:.4f}")
+    print(f"atten2_db = {at['atten_db']:.3f}")
+    print(f"last_peak2_db = {at['last_peak_db']:.4f}")
+    if sample:
+        return
+    codes = pick_code.swept(folder, PREFIX_2MHZ)
+    if not codes:
+        raise ValueError("no AC of the 2 MHz mode's bisection on record")
+    edges, peaks = pick_code.edges_and_peaks(folder, codes, PREFIX_2MHZ)
+    for c in codes:
+        print(f"note: 2 MHz mode, code {c:2d} edge " + (f"{edges[c] / 1e6:.4f} MHz" if edges[c] else "undefined"))
+    nxt, best = pick_code.bisect(edges, peaks, TARGET_2MHZ)
+    if best is None:
+        if len(codes) < len(CODES):
+            raise ValueError(f"the 2 MHz mode's bisection stopped short: codes {codes}, next {nxt}")
+        best = pick_code.choose(folder, PREFIX_2MHZ, TARGET_2MHZ)[0]
+    print(f"best2_code = {best}")
+    print(f"code_error2_lsb = {sensed - best}")
+    for a, b in zip(codes[:-1], codes[1:]):
+        if b == a + 1 and edges[a] and edges[b] and edges[a] >= TARGET_2MHZ > edges[b]:
+            print(f"code_2mhz = {a + (edges[a] - TARGET_2MHZ) / (edges[a] - edges[b]):.3f}")
 
 
 def replica_figures(folder, tr, code_1mhz):

@@ -22,6 +22,7 @@ F_REF = 10e3
 EDGE_DB = -0.5
 STOP_DB = -20.0
 ATT_BAND = (1.4e6, 10e6)
+ATT_BAND_2MHZ = (2.8e6, 20e6)
 NOISE_BAND = (10e3, 1e6)
 
 
@@ -79,12 +80,12 @@ def ripple_db(f, gain_db, edge):
     return float(vals.max() - vals.min())
 
 
-def attenuation_db(f, gain_db):
+def attenuation_db(f, gain_db, band=ATT_BAND):
     f = np.asarray(f, float)
     g = np.asarray(gain_db, float)
-    lo, hi = ATT_BAND
+    lo, hi = band
     if f[0] > lo or f[-1] < hi * 0.9999:
-        raise ValueError("sweep does not cover 1.4 to 10 MHz")
+        raise ValueError(f"sweep does not cover {lo / 1e6:g} to {hi / 1e6:g} MHz")
     inside = (f > lo) & (f < hi)
     vals = np.concatenate(([_interp_log(f, g, lo), _interp_log(f, g, hi)], g[inside]))
     return float(reference_db(f, gain_db) - vals.max())
@@ -129,11 +130,11 @@ def last_peak_db(f, gain_db):
     return float(max(g[i], np.polyval(coef, xs).max()))
 
 
-def summary(f, gain_db):
+def summary(f, gain_db, att_band=ATT_BAND):
     """edge (Hz or None), ripple (dB or None), last peak (dB or None), attenuation (dB) of one response."""
     e = edge_hz(f, gain_db)
     return {"edge_hz": e, "ripple_db": ripple_db(f, gain_db, e), "last_peak_db": last_peak_db(f, gain_db),
-            "atten_db": attenuation_db(f, gain_db)}
+            "atten_db": attenuation_db(f, gain_db, att_band)}
 
 
 PEAK_MIN_DB = EDGE_DB

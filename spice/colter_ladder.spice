@@ -6,7 +6,7 @@
 * t0 (design review R1, R6)
 .subckt colter_ladder VDD VSS INP INN OUTP OUTN VCM REFP REFN CLK RST_N CAL TEST_EN
 + FORCE0 FORCE1 FORCE2 FORCE3 FORCE4 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
-+ SENSED0 SENSED1 SENSED2 SENSED3 SENSED4 DONE BW2 CSCALE=0.9536
++ SENSED0 SENSED1 SENSED2 SENSED3 SENSED4 DONE BW2 CSCALE=0.9569
 
 * bias: IB0..IB4 to the filter's op-amps, IB5 to the replica's, on only while a search runs
 XBIAS VDD VSS SENSE_EN BW2 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias

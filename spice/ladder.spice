@@ -6,11 +6,11 @@
 * R_u*(CJ+CP)*(N^2-1)/6, so the MIM is CL/N + (CJ+CP)*(N^2-1)/(6N): tau = R_u*CL net for any N. W and L:
 * the square MIM of that C at tt (2 fF/um^2, 0.19 fF/um, 0.025 um edge loss).
 * rlead1 is one unit with no joint: the ota bench measures tau = R_u*CL on it.
-.subckt rlead1 A B VSS CL=415f
+.subckt rlead1 A B VSS CL=480f
 XR1 A B VSS runit
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*CL)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*CL)-0.76)/4+0.025} MF=1 m=1
 .ends rlead1
-.subckt rlead3 A B VSS CL=415f CJ=20f CP=6.6f
+.subckt rlead3 A B VSS CL=480f CJ=20f CP=6.6f
 .param cm={CL/3+(CJ+CP)*8/18}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -19,7 +19,7 @@ CJ1 m1 VSS {CJ}
 CJ2 m2 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead3
-.subckt rlead4 A B VSS CL=415f CJ=20f CP=6.6f
+.subckt rlead4 A B VSS CL=480f CJ=20f CP=6.6f
 .param cm={CL/4+(CJ+CP)*15/24}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -30,7 +30,7 @@ CJ2 m2 VSS {CJ}
 CJ3 m3 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead4
-.subckt rlead6 A B VSS CL=415f CJ=20f CP=6.6f
+.subckt rlead6 A B VSS CL=480f CJ=20f CP=6.6f
 .param cm={CL/6+(CJ+CP)*35/36}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -45,7 +45,7 @@ CJ4 m4 VSS {CJ}
 CJ5 m5 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead6
-.subckt rlead7 A B VSS CL=415f CJ=20f CP=6.6f
+.subckt rlead7 A B VSS CL=480f CJ=20f CP=6.6f
 .param cm={CL/7+(CJ+CP)*48/42}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -62,7 +62,7 @@ CJ5 m5 VSS {CJ}
 CJ6 m6 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead7
-.subckt rlead9 A B VSS CL=415f CJ=20f CP=6.6f
+.subckt rlead9 A B VSS CL=480f CJ=20f CP=6.6f
 .param cm={CL/9+(CJ+CP)*80/54}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -83,7 +83,7 @@ CJ7 m7 VSS {CJ}
 CJ8 m8 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead9
-.subckt rlead12 A B VSS CL=415f CJ=20f CP=6.6f
+.subckt rlead12 A B VSS CL=480f CJ=20f CP=6.6f
 .param cm={CL/12+(CJ+CP)*143/72}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -114,17 +114,22 @@ XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sq
 * rtwinN: the 2 MHz mode's twin of an N-unit string, the same units in parallel with it, closed by BW2 at the
 * virtual-ground end B (no signal swing there). Gate WN = WP = 225/N um: Ron 141 ohm at ss_cold at VCM for
 * N = 3 (35 at tt), 0.94 % of the string's 2 MHz resistance N*R_u/2, the same share for every N, so the mode's
-* coefficients keep their ratios (design review M3). No lead MIM of its own (CL2 = 0): the mode's lead R_u*CL/2 halves with the op-amps'
-* doubled omega_t (M1, M2).
-.subckt rtwin3 A B EN VDD VSS WG={225/3} CJ=20f
+* coefficients keep their ratios (design review M3). Its MIM across the units takes only the joints' delay, as in
+* rleadN, with no lead of its own (CL2 = 0): the mode's lead R_u*CL/2 halves with the op-amps' doubled omega_t
+* (M1, M2). Without it the 12-unit twin lagged 6.3 ns and the last peak rose to +2.8 dB. Closed, Ron holds G at
+* the virtual ground, so the gate's own capacitance there adds no delay.
+.subckt rtwin3 A B EN VDD VSS WG={225/3} CL2=0 CJ=20f CP=6.6f
+.param cm={CL2/3+(CJ+CP)*8/18}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
 XR3 m2 G VSS runit
 CJ1 m1 VSS {CJ}
 CJ2 m2 VSS {CJ}
+XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 XG G B EN VDD VSS tgate WN={WG} WP={WG}
 .ends rtwin3
-.subckt rtwin4 A B EN VDD VSS WG={225/4} CJ=20f
+.subckt rtwin4 A B EN VDD VSS WG={225/4} CL2=0 CJ=20f CP=6.6f
+.param cm={CL2/4+(CJ+CP)*15/24}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
 XR3 m2 m3 VSS runit
@@ -132,9 +137,11 @@ XR4 m3 G VSS runit
 CJ1 m1 VSS {CJ}
 CJ2 m2 VSS {CJ}
 CJ3 m3 VSS {CJ}
+XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 XG G B EN VDD VSS tgate WN={WG} WP={WG}
 .ends rtwin4
-.subckt rtwin6 A B EN VDD VSS WG={225/6} CJ=20f
+.subckt rtwin6 A B EN VDD VSS WG={225/6} CL2=0 CJ=20f CP=6.6f
+.param cm={CL2/6+(CJ+CP)*35/36}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
 XR3 m2 m3 VSS runit
@@ -146,9 +153,11 @@ CJ2 m2 VSS {CJ}
 CJ3 m3 VSS {CJ}
 CJ4 m4 VSS {CJ}
 CJ5 m5 VSS {CJ}
+XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 XG G B EN VDD VSS tgate WN={WG} WP={WG}
 .ends rtwin6
-.subckt rtwin7 A B EN VDD VSS WG={225/7} CJ=20f
+.subckt rtwin7 A B EN VDD VSS WG={225/7} CL2=0 CJ=20f CP=6.6f
+.param cm={CL2/7+(CJ+CP)*48/42}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
 XR3 m2 m3 VSS runit
@@ -162,9 +171,11 @@ CJ3 m3 VSS {CJ}
 CJ4 m4 VSS {CJ}
 CJ5 m5 VSS {CJ}
 CJ6 m6 VSS {CJ}
+XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 XG G B EN VDD VSS tgate WN={WG} WP={WG}
 .ends rtwin7
-.subckt rtwin9 A B EN VDD VSS WG={225/9} CJ=20f
+.subckt rtwin9 A B EN VDD VSS WG={225/9} CL2=0 CJ=20f CP=6.6f
+.param cm={CL2/9+(CJ+CP)*80/54}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
 XR3 m2 m3 VSS runit
@@ -182,9 +193,11 @@ CJ5 m5 VSS {CJ}
 CJ6 m6 VSS {CJ}
 CJ7 m7 VSS {CJ}
 CJ8 m8 VSS {CJ}
+XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 XG G B EN VDD VSS tgate WN={WG} WP={WG}
 .ends rtwin9
-.subckt rtwin12 A B EN VDD VSS WG={225/12} CJ=20f
+.subckt rtwin12 A B EN VDD VSS WG={225/12} CL2=0 CJ=20f CP=6.6f
+.param cm={CL2/12+(CJ+CP)*143/72}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
 XR3 m2 m3 VSS runit
@@ -208,19 +221,22 @@ CJ8 m8 VSS {CJ}
 CJ9 m9 VSS {CJ}
 CJ10 m10 VSS {CJ}
 CJ11 m11 VSS {CJ}
+XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 XG G B EN VDD VSS tgate WN={WG} WP={WG}
 .ends rtwin12
 
+* Every string XRxx has its twin XTxx (rtwinN) beside it, closed by BW2 for the 2 MHz edge.
 * Fully differential wiring: integrator i has op-amp XOi, outputs YiP/YiN, virtual grounds Ai (op-amp INN,
 * capacitor to YiP) and Bi (op-amp INP, capacitor to YiN). A term +c*z into integrator i comes from z's
 * negative side into Ai and its positive side into Bi; a term -c*z the other way round.
-* CSCALE 0.9536: the slow corners' 1 MHz edges equally far inside the trim range (review F7; R1, R6).
-* CL 415 fF across one runit: R_u*CL = 1/omega_t of the ota (R7), 0.90 at tt; set by the last ripple peak
-* over the corners and crossings (design notes, "Phase lead").
+* CSCALE 0.9569: the slow corners' 1 MHz edges equally far inside the trim range (review F7; R1, R6).
+* CL 480 fF across one runit: R_u*CL = 1/omega_t of the ota (R7), 1.04 at tt; set by the last ripple peak
+* over the corners and crossings (design notes, "Phase lead"). It was 415 fF while the banks' slow bit
+* switches (0.4 to 1.5 ns) added lead of their own; sized for the 2 MHz mode they add almost none.
 * ns_d: start value of the op-amps' first-stage outputs (below), a parameter so that a bench can set it
 * from its own corner's operating point
 .param ns_d={vdd-0.66}
-.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 BW2 CSCALE=0.9536 CL=415f
+.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 BW2 CSCALE=0.9569 CL=480f CL2=0
 * every capacitor, bridges too, is a bank on T (a code scales the response in frequency): CNOM =
 * C/0.94*CSCALE, and code c gives C*t(c)/0.94*CSCALE, t(c) = 0.70 + c*0.65/31.
 * wire loads (review F8): 0.1 fF/um, 200 um (cwi) for a net inside one integrator, 500 um (cwo) between
@@ -251,6 +267,7 @@ CWT1 T1 VSS {cwo}
 CWT2 T2 VSS {cwo}
 CWT3 T3 VSS {cwo}
 CWT4 T4 VSS {cwo}
+CWBW BW2 VSS {cwo}
 
 * ---- int1: tau1 s y1 = (7/6) Vin - y1 - (7/4) y2 + s b2 y3 ----
 * C1 = tau1/(7 R_u) = 3.9853 pF at t = 1
@@ -260,11 +277,17 @@ CWB1 B1 VSS {cwi}
 XC1P Y1P A1 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={3.9853p*k0}
 XC1N Y1N B1 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={3.9853p*k0}
 XRI1P INN A1 VSS rlead6 CL={CL} CJ={cwi}   $ 2k1 = 7/6: 6 units
+XTI1P INN A1 BW2 VDD VSS rtwin6 CL2={CL2} CJ={cwi}
 XRI1N INP B1 VSS rlead6 CL={CL} CJ={cwi}
+XTI1N INP B1 BW2 VDD VSS rtwin6 CL2={CL2} CJ={cwi}
 XR11P Y1P A1 VSS rlead7 CL={CL} CJ={cwi}   $ -y1: 7 units (the source termination)
+XT11P Y1P A1 BW2 VDD VSS rtwin7 CL2={CL2} CJ={cwi}
 XR11N Y1N B1 VSS rlead7 CL={CL} CJ={cwi}
+XT11N Y1N B1 BW2 VDD VSS rtwin7 CL2={CL2} CJ={cwi}
 XR12P Y2P A1 VSS rlead4 CL={CL} CJ={cwi}   $ -(k1/k2) y2 = -(7/4) y2: 4 units
+XT12P Y2P A1 BW2 VDD VSS rtwin4 CL2={CL2} CJ={cwi}
 XR12N Y2N B1 VSS rlead4 CL={CL} CJ={cwi}
+XT12N Y2N B1 BW2 VDD VSS rtwin4 CL2={CL2} CJ={cwi}
 XB13P Y3N A1 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={0.5459p*k0}   $ +s b2 (k1/k3) y3 = +s b2 y3
 XB13N Y3P B1 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={0.5459p*k0}
 
@@ -276,9 +299,13 @@ CWB2 B2 VSS {cwi}
 XC2P Y2P A2 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={9.7113p*k0}
 XC2N Y2N B2 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={9.7113p*k0}
 XR21P Y1N A2 VSS rlead3 CL={CL} CJ={cwi}   $ +y1: 3 units
+XT21P Y1N A2 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 XR21N Y1P B2 VSS rlead3 CL={CL} CJ={cwi}
+XT21N Y1P B2 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 XR23P Y3P A2 VSS rlead3 CL={CL} CJ={cwi}   $ -y3: 3 units
+XT23P Y3P A2 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 XR23N Y3N B2 VSS rlead3 CL={CL} CJ={cwi}
+XT23N Y3N B2 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 
 * ---- int3: tau3 s y3 = (7/4) y2 - (7/4) y4 + s b2 y1 + s b4 (7/12) y5 ----
 * its output drives 21 kOhm and 11.4 pF (the first cut's 15 kOhm, 13.1 pF)
@@ -289,9 +316,13 @@ CWB3 B3 VSS {cwi}
 XC3P Y3P A3 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={8.7700p*k0}
 XC3N Y3N B3 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={8.7700p*k0}
 XR32P Y2N A3 VSS rlead3 CL={CL} CJ={cwi}   $ +y2: 3 units
+XT32P Y2N A3 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 XR32N Y2P B3 VSS rlead3 CL={CL} CJ={cwi}
+XT32N Y2P B3 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 XR34P Y4P A3 VSS rlead3 CL={CL} CJ={cwi}   $ -y4: 3 units
+XT34P Y4P A3 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 XR34N Y4N B3 VSS rlead3 CL={CL} CJ={cwi}
+XT34N Y4N B3 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 XB31P Y1N A3 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={0.7278p*k0}   $ +s b2 (k3/k1) y1 = +s b2 y1
 XB31N Y1P B3 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={0.7278p*k0}
 XB35P OUTN A3 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={1.2329p*k0}   $ +s b4 k3 y5
@@ -305,9 +336,13 @@ CWB4 B4 VSS {cwi}
 XC4P Y4P A4 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={3.0265p*k0}
 XC4N Y4N B4 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={3.0265p*k0}
 XR43P Y3N A4 VSS rlead7 CL={CL} CJ={cwi}   $ +(k4/k3) y3: 7 units
+XT43P Y3N A4 BW2 VDD VSS rtwin7 CL2={CL2} CJ={cwi}
 XR43N Y3P B4 VSS rlead7 CL={CL} CJ={cwi}
+XT43N Y3P B4 BW2 VDD VSS rtwin7 CL2={CL2} CJ={cwi}
 XR45P OUTP A4 VSS rlead12 CL={CL} CJ={cwi}   $ -k4 y5: 12 units
+XT45P OUTP A4 BW2 VDD VSS rtwin12 CL2={CL2} CJ={cwi}
 XR45N OUTN B4 VSS rlead12 CL={CL} CJ={cwi}
+XT45N OUTN B4 BW2 VDD VSS rtwin12 CL2={CL2} CJ={cwi}
 
 * ---- int5: tau5 s y5 = 3 y4 - y5 + s b4 (12/7) y3 ----
 * C5 = tau5/(9 R_u) = 3.3615 pF at t = 1
@@ -317,9 +352,13 @@ CWB5 B5 VSS {cwi}
 XC5P OUTP A5 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={3.3615p*k0}
 XC5N OUTN B5 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={3.3615p*k0}
 XR54P Y4N A5 VSS rlead3 CL={CL} CJ={cwi}   $ +(1/k4) y4: 3 units
+XT54P Y4N A5 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 XR54N Y4P B5 VSS rlead3 CL={CL} CJ={cwi}
+XT54N Y4P B5 BW2 VDD VSS rtwin3 CL2={CL2} CJ={cwi}
 XR55P OUTP A5 VSS rlead9 CL={CL} CJ={cwi}  $ -y5: 9 units (the load termination)
+XT55P OUTP A5 BW2 VDD VSS rtwin9 CL2={CL2} CJ={cwi}
 XR55N OUTN B5 VSS rlead9 CL={CL} CJ={cwi}
+XT55N OUTN B5 BW2 VDD VSS rtwin9 CL2={CL2} CJ={cwi}
 XB53P Y3N A5 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={2.1135p*k0}   $ +s b4 (1/k3) y3
 XB53N Y3P B5 T0 T1 T2 T3 T4 VDD VSS trimbank CNOM={2.1135p*k0}
 * start: the op-amps' first-stage outputs D1/D2 have their common mode only through the CMFB loop and

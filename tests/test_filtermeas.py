@@ -149,6 +149,7 @@ def test_sweep_post_on_prototype_codes(tmp_path, capsys):
         f, *gains = case(f"trim_law_codes_{name}.dat")
         for c, g in enumerate(gains):
             np.savetxt(tmp_path / f"sweep_{name}_{c}.dat", np.column_stack((f, g)))
+    (tmp_path / "sweep_target.txt").write_text("1.000000e+06\n")
     sweep_post.main(str(tmp_path))
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert int(out["best_code"]) == 13
@@ -157,3 +158,13 @@ def test_sweep_post_on_prototype_codes(tmp_path, capsys):
     assert float(out["ripple_db"]) == pytest.approx(0.5, abs=0.01)
     # 1 MHz lies between the kept codes 13 and 14 only if 12 is dropped: 11 and 13 are not neighbours
     assert "code_1mhz" not in out
+
+
+def test_sweep_post_needs_its_target(tmp_path):
+    # a sweep folder without the deck's record of its mode is not read as the 1 MHz mode
+    import sweep_post
+    with pytest.raises(OSError):
+        sweep_post.target_hz(str(tmp_path))
+    (tmp_path / "sweep_target.txt").write_text("1.5e6\n")
+    with pytest.raises(ValueError):
+        sweep_post.target_hz(str(tmp_path))

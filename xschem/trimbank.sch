@@ -13,9 +13,10 @@ T {  equal squares of at most 1.8 pF (30 um a side, the generator's limit), but 
 T {  perimeter term, whose share the cap corners move (0.03 to 0.35 fF/um), stays small in every bank at every code (review} -400 -525 0 0 0.25 0.25 {}
 T {  R1, F5), and the 15-16 step keeps bits 3 and 4 alike (one square for bit 4 gave a 2.7 % step at cap low; design failures).} -400 -500 0 0 0.25 0.25 {}
 T {Switches: LVT transmission gates (nfet_01v8_lvt L 0.15, pfet_01v8_lvt L 0.35, Wn = Wp) scaled with the bit:} -400 -465 0 0 0.25 0.25 {}
-T {  W = max(0.42, 8 um/pF * C_bit): Ron*C_bit 0.3 to 0.6 ns at tt (LVT: 3.4x less Ron*W than the standard nfet at} -400 -440 0 0 0.25 0.25 {}
-T {  mid-rail), but 2.3 to 5 ns at ss_cold, where the gate drive at mid-rail is least (bank bench, tau_sw_ns per size).} -400 -415 0 0 0.25 0.25 {}
-T {  Local inverters (min size) give Dk_B for the PMOS gate.} -400 -390 0 0 0.25 0.25 {}
+T {  W = max(6, 65 um/pF * C_bit): Ron*C_bit at most 0.21 ns at ss_cold, where the gate drive at mid-rail is least, and 0.05 ns} -400 -440 0 0 0.25 0.25 {}
+T {  at tt (bank bench, tau_sw_ns). The 2 MHz mode budgets 0.25 ns (design review M1, M3); at 8 um/pF it was 5.3 ns. Under 6 um the} -400 -420 0 0 0.25 0.25 {}
+T {  narrow devices have twice the Ron*W, so the smallest bits take 6 um.} -400 -400 0 0 0.25 0.25 {}
+T {  Local inverters (min size) give Dk_B for the PMOS gate.} -400 -380 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -400 -270 0 0 {name=p2 lab=BOT}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=D0}
@@ -33,13 +34,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=CU0 model=cap_mim_m3_1 spic
 C {lab_pin.sym} 300 -130 0 0 {name=l12 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 300 -70 0 0 {name=l13 sig_type=std_logic lab=N0}
 T {bit 0: 1 LSB, fewest squares <= 1.8 pF} 360 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN0 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*1*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MN0 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(6, 65e12*1*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 320 70 0 0 {name=l14 sig_type=std_logic lab=N0}
 C {lab_pin.sym} 280 100 0 0 {name=l15 sig_type=std_logic lab=D0}
 C {lab_pin.sym} 320 130 0 0 {name=l16 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 320 100 0 0 {name=l17 sig_type=std_logic lab=VSS}
 T {switch, width ~ bit C} 360 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=MP0 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(0.42, 8e12*1*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 250 0 0 {name=MP0 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(6, 65e12*1*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 320 280 0 0 {name=l18 sig_type=std_logic lab=N0}
 C {lab_pin.sym} 280 250 0 0 {name=l19 sig_type=std_logic lab=D0_B}
 C {lab_pin.sym} 320 220 0 0 {name=l20 sig_type=std_logic lab=BOT}
@@ -60,13 +61,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 750 -100 0 0 {name=CU1 model=cap_mim_m3_1 spic
 C {lab_pin.sym} 750 -130 0 0 {name=l30 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 750 -70 0 0 {name=l31 sig_type=std_logic lab=N1}
 T {bit 1: 2 LSB, fewest squares <= 1.8 pF} 810 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 100 0 0 {name=MN1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*2*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 100 0 0 {name=MN1 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(6, 65e12*2*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 770 70 0 0 {name=l32 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 730 100 0 0 {name=l33 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 770 130 0 0 {name=l34 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 770 100 0 0 {name=l35 sig_type=std_logic lab=VSS}
 T {switch, width ~ bit C} 810 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 250 0 0 {name=MP1 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(0.42, 8e12*2*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 250 0 0 {name=MP1 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(6, 65e12*2*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 770 280 0 0 {name=l36 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 730 250 0 0 {name=l37 sig_type=std_logic lab=D1_B}
 C {lab_pin.sym} 770 220 0 0 {name=l38 sig_type=std_logic lab=BOT}
@@ -87,13 +88,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -100 0 0 {name=CU2 model=cap_mim_m3_1 spi
 C {lab_pin.sym} 1200 -130 0 0 {name=l48 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1200 -70 0 0 {name=l49 sig_type=std_logic lab=N2}
 T {bit 2: 4 LSB, fewest squares <= 1.8 pF} 1260 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MN2 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*4*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 100 0 0 {name=MN2 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(6, 65e12*4*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 1220 70 0 0 {name=l50 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1180 100 0 0 {name=l51 sig_type=std_logic lab=D2}
 C {lab_pin.sym} 1220 130 0 0 {name=l52 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 1220 100 0 0 {name=l53 sig_type=std_logic lab=VSS}
 T {switch, width ~ bit C} 1260 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MP2 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(0.42, 8e12*4*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MP2 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(6, 65e12*4*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 1220 280 0 0 {name=l54 sig_type=std_logic lab=N2}
 C {lab_pin.sym} 1180 250 0 0 {name=l55 sig_type=std_logic lab=D2_B}
 C {lab_pin.sym} 1220 220 0 0 {name=l56 sig_type=std_logic lab=BOT}
@@ -114,13 +115,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 -100 0 0 {name=CU3 model=cap_mim_m3_1 spi
 C {lab_pin.sym} 1650 -130 0 0 {name=l66 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 1650 -70 0 0 {name=l67 sig_type=std_logic lab=N3}
 T {bit 3: 8 LSB, fewest squares <= 1.8 pF} 1710 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 100 0 0 {name=MN3 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*8*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1650 100 0 0 {name=MN3 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(6, 65e12*8*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 1670 70 0 0 {name=l68 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1630 100 0 0 {name=l69 sig_type=std_logic lab=D3}
 C {lab_pin.sym} 1670 130 0 0 {name=l70 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 1670 100 0 0 {name=l71 sig_type=std_logic lab=VSS}
 T {switch, width ~ bit C} 1710 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 250 0 0 {name=MP3 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(0.42, 8e12*8*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1650 250 0 0 {name=MP3 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(6, 65e12*8*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 1670 280 0 0 {name=l72 sig_type=std_logic lab=N3}
 C {lab_pin.sym} 1630 250 0 0 {name=l73 sig_type=std_logic lab=D3_B}
 C {lab_pin.sym} 1670 220 0 0 {name=l74 sig_type=std_logic lab=BOT}
@@ -141,13 +142,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=CU4 model=cap_mim_m3_1 spi
 C {lab_pin.sym} 2100 -130 0 0 {name=l84 sig_type=std_logic lab=TOP}
 C {lab_pin.sym} 2100 -70 0 0 {name=l85 sig_type=std_logic lab=N4}
 T {bit 4: 16 LSB, two squares of bit 3 (at least)} 2160 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=MN4 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(0.42, 8e12*16*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 100 0 0 {name=MN4 model=nfet_01v8_lvt spiceprefix=X L=0.15 W="\{max(6, 65e12*16*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 2120 70 0 0 {name=l86 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 2080 100 0 0 {name=l87 sig_type=std_logic lab=D4}
 C {lab_pin.sym} 2120 130 0 0 {name=l88 sig_type=std_logic lab=BOT}
 C {lab_pin.sym} 2120 100 0 0 {name=l89 sig_type=std_logic lab=VSS}
 T {switch, width ~ bit C} 2160 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=MP4 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(0.42, 8e12*16*CNOM*0.65/31)\}" nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 250 0 0 {name=MP4 model=pfet_01v8_lvt spiceprefix=X L=0.35 W="\{max(6, 65e12*16*CNOM*0.65/31)\}" nf=1 mult=1}
 C {lab_pin.sym} 2120 280 0 0 {name=l90 sig_type=std_logic lab=N4}
 C {lab_pin.sym} 2080 250 0 0 {name=l91 sig_type=std_logic lab=D4_B}
 C {lab_pin.sym} 2120 220 0 0 {name=l92 sig_type=std_logic lab=BOT}
