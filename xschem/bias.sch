@@ -4,24 +4,29 @@ K {}
 V {}
 S {}
 E {}
-T {bias: constant-gm (beta-multiplier) reference, start-up, cascoded PMOS mirrors IB0..IB5 (10 uA each, sourced), VCM = VDD/2} -400 -1100 0 0 0.3 0.3 {}
-T {Core: M1 (diode, cascoded by M1C) against M21..M24 (K = 4 copies) with R_b in their sources. M1 is the ota's input device} -400 -1060 0 0 0.25 0.25 {}
-T {(nfet_01v8_lvt, L 1, 5 um fingers) at the input pair's current density, so both sit at one inversion level (moderate, gm/ID ~ 20/V):} -400 -1035 0 0 0.25 0.25 {}
-T {gm*R_b of the pair is held over process and temperature (ln K / n in weak inversion, 2(1 - 1/sqrt K) in strong: at K = 4 the two} -400 -1010 0 0 0.25 0.25 {}
-T {lie within 7 %), and R_b is of the filter's unit kind, so omega_t ~ gm1/Cc follows 1/(R_u*C) (review of the first cut, F1).} -400 -985 0 0 0.25 0.25 {}
-T {The first cut's L 8 core sat in strong inversion against a moderate-inversion pair: omega_t*R_u*C_lead spread 0.68 to 1.05.} -400 -960 0 0 0.25 0.25 {}
-T {K = 4 tracks best (K = 6, 8 spread 2 % more over the crossings) at the cost of mismatch: hence the core at 21 uA, twice an output.} -400 -935 0 0 0.25 0.25 {}
-T {NMOS cascodes M1C/M2C hold M1 and M2 at VDS 0.16 to 0.28 V from VBNC: at L 1 M2's DIBL alone moved IB 15 % from 1.62 to 1.98 V.} -400 -910 0 0 0.25 0.25 {}
-T {All mirror PMOS are pfet_01v8_lvt: the standard pfet needs VSG = 1.31 V at 10 uA (W 16, L 2, ss, -40 C), no room for a cascode at 1.62 V.} -400 -885 0 0 0.25 0.25 {}
-T {Wide-swing cascodes: M6 sets VBPC so every mirror device sits at VDS ~ 0.5 V; the core PMOS are cascoded the same way (M4C to VBP).} -400 -860 0 0 0.25 0.25 {}
-T {IB5 (replica op-amp) is gated by EN5: 0 pulls its cascode gate G5 to VDD and shunts IB5 to VSS (LVT off-leakage 0.22 uA at ff 85 C).} -400 -835 0 0 0.25 0.25 {}
-T {Figures (signoff sim signoff/ladder.toml ota, and signoff/crossings.toml ota, int3's load; scratch decks for start-up and EN5):} -400 -810 0 0 0.25 0.25 {}
-T {  IB 10.47 uA tt, 11.16 ss_cold, 10.07 ss_hot, 13.69 ff_hot; 7.93 to 13.96 over the eight crossings; 1.62 to 1.98 V moves it 0.3 %.} -400 -785 0 0 0.25 0.25 {}
-T {  omega_t*R_u*C_lead with CL 420 fF: 0.945 tt, 0.870 ss_cold, 0.999 ss_hot, 0.916 ff_hot; 0.870 to 1.043 over the crossings.} -400 -760 0 0 0.25 0.25 {}
-T {  Mismatch (tt, 30 samples): IB sigma 1.74 %; omega_t*R_u*C_lead sigma 3.2 % (the ota's own tail mirror included).} -400 -735 0 0 0.25 0.25 {}
-T {  Supply power 265 uW at tt with one ota and five dummy loads (the first cut's 179 uW); VCM 0.900 V (0.810 at 1.62 V).} -400 -710 0 0 0.25 0.25 {}
-T {  Start-up: VDD ramped from 0 V in 1, 10 and 100 us (uic): IB reaches its value at the four corners and seven crossings, X under} -400 -685 0 0 0.25 0.25 {}
-T {  15 mV; with MS3 to VBN the cascoded core stayed off at ss_cold (VBNC 0.29 V, IB 15 pA). EN5 = 0: IB5 under 0.3 pA.} -400 -660 0 0 0.25 0.25 {}
+T {bias: constant-gm (beta-multiplier) reference, start-up, cascoded PMOS mirrors IB0..IB5 (10 uA each, sourced), VCM = VDD/2} -400 -1200 0 0 0.3 0.3 {}
+T {Core: M1 (diode, cascoded by M1C) against M21..M24 (K = 4 copies) with R_b in their sources. M1 is the ota's input device} -400 -1160 0 0 0.25 0.25 {}
+T {(nfet_01v8_lvt, L 1, 5 um fingers) at the input pair's current density, so both sit at one inversion level (moderate, gm/ID ~ 20/V):} -400 -1135 0 0 0.25 0.25 {}
+T {gm*R_b of the pair is held over process and temperature (ln K / n in weak inversion, 2(1 - 1/sqrt K) in strong: at K = 4 the two} -400 -1110 0 0 0.25 0.25 {}
+T {lie within 7 %), and R_b is of the filter's unit kind, so omega_t ~ gm1/Cc follows 1/(R_u*C) (review of the first cut, F1).} -400 -1085 0 0 0.25 0.25 {}
+T {The first cut's L 8 core sat in strong inversion against a moderate-inversion pair: omega_t*R_u*C_lead spread 0.68 to 1.05.} -400 -1060 0 0 0.25 0.25 {}
+T {K = 4 tracks best (K = 6, 8 spread 2 % more over the crossings) at the cost of mismatch: hence the core at 21 uA, twice an output.} -400 -1035 0 0 0.25 0.25 {}
+T {NMOS cascodes M1C/M2C hold M1 and M2 at VDS 0.16 to 0.28 V from VBNC: at L 1 M2's DIBL alone moved IB 15 % from 1.62 to 1.98 V.} -400 -1010 0 0 0.25 0.25 {}
+T {All mirror PMOS are pfet_01v8_lvt: the standard pfet needs VSG = 1.31 V at 10 uA (W 16, L 2, ss, -40 C), no room for a cascode at 1.62 V.} -400 -985 0 0 0.25 0.25 {}
+T {Wide-swing cascodes: M6 sets VBPC so every mirror device sits at VDS ~ 0.5 V; the core PMOS are cascoded the same way (M4C to VBP).} -400 -960 0 0 0.25 0.25 {}
+T {IB5 (replica op-amp) is gated by EN5: 0 pulls its cascode gate G5 to VDD and shunts IB5 to VSS (LVT off-leakage 0.22 uA at ff 85 C).} -400 -935 0 0 0.25 0.25 {}
+T {IB0..IB4 have a second leg each (MOkB/MCkB, gates GP/GC) for the 2 MHz mode: BW2 = 1 raises them 1.8 times, which doubles} -400 -910 0 0 0.25 0.25 {}
+T {the ota's omega_t under int3's load. Copies of MOk/MCk (2 times) raised it 2.12 to 2.30 times, and PM fell to 54.4 deg at ff_hot.} -400 -885 0 0 0.25 0.25 {}
+T {Figures (signoff sim signoff/ladder.toml ota, and signoff/crossings.toml ota, int3's load with its twins; scratch decks for start-up, EN5, BW2):} -400 -860 0 0 0.25 0.25 {}
+T {  IB 10.55 uA tt, 11.24 ss_cold, 10.17 ss_hot, 13.76 ff_hot; 7.99 to 14.11 over the eight crossings; 1.62 to 1.98 V moves it 0.3 %.} -400 -835 0 0 0.25 0.25 {}
+T {  BW2 = 1: IB 1.797 to 1.800 times at every corner and crossing (18.99 uA tt); 1.792 to 1.810 over 30 mismatch samples at tt.} -400 -810 0 0 0.25 0.25 {}
+T {  omega_t*R_u*C_lead with CL 415 fF: 0.899 tt, 0.815 ss_cold, 0.949 ss_hot, 0.869 ff_hot; 0.815 to 1.002 over the crossings.} -400 -785 0 0 0.25 0.25 {}
+T {  BW2 = 1, omega_t*R_u*CL/2: 0.898 tt, 0.801 ss_cold, 0.970 ss_hot, 0.827 ff_hot; 0.781 to 1.053 over the crossings.} -400 -760 0 0 0.25 0.25 {}
+T {  Mismatch (tt, 30 samples): IB sigma 1.73 %; omega_t*R_u*C_lead sigma 3.0 % (the ota's own tail mirror included).} -400 -735 0 0 0.25 0.25 {}
+T {  Supply power 267 uW at tt with one ota and five dummy loads, 343 uW with BW2 = 1 (the first cut's 179 uW); VCM 0.900 V (0.810 at 1.62 V).} -400 -710 0 0 0.25 0.25 {}
+T {  Start-up: VDD ramped from 0 V in 1, 10 and 100 us (uic), BW2 low and high: IB reaches its value at the four corners and eight crossings,} -400 -685 0 0 0.25 0.25 {}
+T {  X under 15 mV; with MS3 to VBN the cascoded core stayed off at ss_cold (VBNC 0.29 V, IB 15 pA). EN5 = 0: IB5 under 0.3 pA.} -400 -660 0 0 0.25 0.25 {}
+T {  BW2 rising at the four corners: IB dips to 0.51 to 0.63 of its value (GP's gates share their charge with VBP) and is within 1 % 1.2 us later.} -400 -635 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=EN5}
@@ -34,12 +39,12 @@ C {opin.sym} -400 -390 0 0 {name=p8 lab=IB4}
 C {opin.sym} -400 -360 0 0 {name=p9 lab=IB5}
 C {opin.sym} -400 -330 0 0 {name=p10 lab=VCM}
 T {--- core NMOS: the input pair's device (nfet_01v8_lvt L 1, 5 um fingers) at its current density, 0.42 uA/um} 0 -640 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X L=1 W=50 nf=10 mult=1}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=M1 model=nfet_01v8_lvt spiceprefix=X L=1 W=49.6 nf=10 mult=1}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 -370 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {M1: W 50 nf 10 at 21 uA = the pair's 25 uA in W 60 nf 12} 40 -420 0 0 0.2 0.2 {}
+T {M1: W 49.6 nf 10 at 21 uA (the pair's 25 uA in W 60 nf 12): 0.8 % narrower than W 50, so IB is 0.8 % higher and omega_t*R_u*C_lead stays 0.90 at tt with the twins on int3's output} 40 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -550 0 0 {name=M1C model=nfet_01v8_lvt spiceprefix=X L=0.5 W=24 nf=4 mult=1}
 C {lab_pin.sym} 20 -580 0 0 {name=l5 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -520 0 0 {name=l6 sig_type=std_logic lab=N1}
@@ -462,3 +467,174 @@ device="wire load"}
 C {lab_pin.sym} 2200 -530 0 0 {name=lw25a sig_type=std_logic lab=V7}
 C {lab_pin.sym} 2200 -470 0 0 {name=lw25b sig_type=std_logic lab=VSS}
 T {CW*: wire load of each net inside the cell, 200 um (20fF) by the ladder's rule of 0.1 fF/um (spice/ladder.spice), the cell's half perimeter as the length} 2200 -1200 0 0 0.25 0.25 {}
+T {--- BW2 legs: a second mirror and cascode on each of IB0..IB4, both gates switched (GP, GC); IB5 is not switched} 0 1650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1850 0 0 {name=MO0B model=pfet_01v8_lvt spiceprefix=X L=8 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 20 1820 0 0 {name=lb1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 1880 0 0 {name=lb2 sig_type=std_logic lab=O0B}
+C {lab_pin.sym} -20 1850 0 0 {name=lb3 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 20 1850 0 0 {name=lb4 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2000 0 0 {name=MC0B model=pfet_01v8_lvt spiceprefix=X L=0.5 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 20 1970 0 0 {name=lb5 sig_type=std_logic lab=O0B}
+C {lab_pin.sym} 20 2030 0 0 {name=lb6 sig_type=std_logic lab=IB0}
+C {lab_pin.sym} -20 2000 0 0 {name=lb7 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 20 2000 0 0 {name=lb8 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2150 0 0 {name=MS0B model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
+C {lab_pin.sym} 20 2120 0 0 {name=lb9 sig_type=std_logic lab=O0B}
+C {lab_pin.sym} 20 2180 0 0 {name=lb10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2150 0 0 {name=lb11 sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} 20 2150 0 0 {name=lb12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1850 0 0 {name=MO1B model=pfet_01v8_lvt spiceprefix=X L=8 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 320 1820 0 0 {name=lb13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 1880 0 0 {name=lb14 sig_type=std_logic lab=O1B}
+C {lab_pin.sym} 280 1850 0 0 {name=lb15 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 320 1850 0 0 {name=lb16 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 2000 0 0 {name=MC1B model=pfet_01v8_lvt spiceprefix=X L=0.5 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 320 1970 0 0 {name=lb17 sig_type=std_logic lab=O1B}
+C {lab_pin.sym} 320 2030 0 0 {name=lb18 sig_type=std_logic lab=IB1}
+C {lab_pin.sym} 280 2000 0 0 {name=lb19 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 320 2000 0 0 {name=lb20 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2150 0 0 {name=MS1B model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
+C {lab_pin.sym} 320 2120 0 0 {name=lb21 sig_type=std_logic lab=O1B}
+C {lab_pin.sym} 320 2180 0 0 {name=lb22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 2150 0 0 {name=lb23 sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} 320 2150 0 0 {name=lb24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1850 0 0 {name=MO2B model=pfet_01v8_lvt spiceprefix=X L=8 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 620 1820 0 0 {name=lb25 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1880 0 0 {name=lb26 sig_type=std_logic lab=O2B}
+C {lab_pin.sym} 580 1850 0 0 {name=lb27 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 620 1850 0 0 {name=lb28 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 2000 0 0 {name=MC2B model=pfet_01v8_lvt spiceprefix=X L=0.5 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 620 1970 0 0 {name=lb29 sig_type=std_logic lab=O2B}
+C {lab_pin.sym} 620 2030 0 0 {name=lb30 sig_type=std_logic lab=IB2}
+C {lab_pin.sym} 580 2000 0 0 {name=lb31 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 620 2000 0 0 {name=lb32 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2150 0 0 {name=MS2B model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
+C {lab_pin.sym} 620 2120 0 0 {name=lb33 sig_type=std_logic lab=O2B}
+C {lab_pin.sym} 620 2180 0 0 {name=lb34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 2150 0 0 {name=lb35 sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} 620 2150 0 0 {name=lb36 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1850 0 0 {name=MO3B model=pfet_01v8_lvt spiceprefix=X L=8 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 920 1820 0 0 {name=lb37 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 1880 0 0 {name=lb38 sig_type=std_logic lab=O3B}
+C {lab_pin.sym} 880 1850 0 0 {name=lb39 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 920 1850 0 0 {name=lb40 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 2000 0 0 {name=MC3B model=pfet_01v8_lvt spiceprefix=X L=0.5 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 920 1970 0 0 {name=lb41 sig_type=std_logic lab=O3B}
+C {lab_pin.sym} 920 2030 0 0 {name=lb42 sig_type=std_logic lab=IB3}
+C {lab_pin.sym} 880 2000 0 0 {name=lb43 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 920 2000 0 0 {name=lb44 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2150 0 0 {name=MS3B model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
+C {lab_pin.sym} 920 2120 0 0 {name=lb45 sig_type=std_logic lab=O3B}
+C {lab_pin.sym} 920 2180 0 0 {name=lb46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 2150 0 0 {name=lb47 sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} 920 2150 0 0 {name=lb48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1850 0 0 {name=MO4B model=pfet_01v8_lvt spiceprefix=X L=8 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 1220 1820 0 0 {name=lb49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 1880 0 0 {name=lb50 sig_type=std_logic lab=O4B}
+C {lab_pin.sym} 1180 1850 0 0 {name=lb51 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1220 1850 0 0 {name=lb52 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2000 0 0 {name=MC4B model=pfet_01v8_lvt spiceprefix=X L=0.5 W=12.8 nf=1 mult=1}
+C {lab_pin.sym} 1220 1970 0 0 {name=lb53 sig_type=std_logic lab=O4B}
+C {lab_pin.sym} 1220 2030 0 0 {name=lb54 sig_type=std_logic lab=IB4}
+C {lab_pin.sym} 1180 2000 0 0 {name=lb55 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 1220 2000 0 0 {name=lb56 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2150 0 0 {name=MS4B model=nfet_01v8 spiceprefix=X L=0.5 W=1 nf=1 mult=1}
+C {lab_pin.sym} 1220 2120 0 0 {name=lb57 sig_type=std_logic lab=O4B}
+C {lab_pin.sym} 1220 2180 0 0 {name=lb58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1180 2150 0 0 {name=lb59 sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} 1220 2150 0 0 {name=lb60 sig_type=std_logic lab=VSS}
+T {MOkB, MCkB: W 12.8, 0.8 of MOk, MCk at the same L, so IB rises 1.8 times and omega_t doubles (2.0 times at tt)} 40 1830 0 0 0.2 0.2 {}
+T {GP is switched too: with GC alone at VDD, MCkB leaked 0.13 uA (1 % of IB) into IBk at ff_hot} 40 1980 0 0 0.2 0.2 {}
+T {MSkB: with BW2 = 0 holds OkB low, takes MOkB's leakage, and leaves MCkB's gate 1 V above both ends; L 0.5 W 1: pA when on} 40 2130 0 0 0.2 0.2 {}
+T {--- BW2 gating (static): BW2 = 1 passes VBP to GP and VBPC to GC; BW2 = 0 pulls both to VDD and OkB to VSS} 0 2300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2500 0 0 {name=MI3 model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 20 2470 0 0 {name=lb61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 2530 0 0 {name=lb62 sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} -20 2500 0 0 {name=lb63 sig_type=std_logic lab=BW2}
+C {lab_pin.sym} 20 2500 0 0 {name=lb64 sig_type=std_logic lab=VDD}
+T {BW2 inverter, min size} 40 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2650 0 0 {name=MI4 model=nfet_01v8 spiceprefix=X L=0.15 W=0.42 nf=1 mult=1}
+C {lab_pin.sym} 20 2620 0 0 {name=lb65 sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} 20 2680 0 0 {name=lb66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 2650 0 0 {name=lb67 sig_type=std_logic lab=BW2}
+C {lab_pin.sym} 20 2650 0 0 {name=lb68 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2500 0 0 {name=MTP1 model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 320 2470 0 0 {name=lb69 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 320 2530 0 0 {name=lb70 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 280 2500 0 0 {name=lb71 sig_type=std_logic lab=BW2}
+C {lab_pin.sym} 320 2500 0 0 {name=lb72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2650 0 0 {name=MTP2 model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 320 2620 0 0 {name=lb73 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 320 2680 0 0 {name=lb74 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 280 2650 0 0 {name=lb75 sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} 320 2650 0 0 {name=lb76 sig_type=std_logic lab=VDD}
+T {MTP1/MTP2: VBP -> GP, MTC1/MTC2: VBPC -> GC (no DC current)} 340 2480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2500 0 0 {name=MTC1 model=nfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 620 2470 0 0 {name=lb77 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 620 2530 0 0 {name=lb78 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 580 2500 0 0 {name=lb79 sig_type=std_logic lab=BW2}
+C {lab_pin.sym} 620 2500 0 0 {name=lb80 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2650 0 0 {name=MTC2 model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 620 2620 0 0 {name=lb81 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 620 2680 0 0 {name=lb82 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 580 2650 0 0 {name=lb83 sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} 620 2650 0 0 {name=lb84 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2500 0 0 {name=MPP model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 920 2470 0 0 {name=lb85 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 920 2530 0 0 {name=lb86 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 880 2500 0 0 {name=lb87 sig_type=std_logic lab=BW2}
+C {lab_pin.sym} 920 2500 0 0 {name=lb88 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2500 0 0 {name=MPC model=pfet_01v8 spiceprefix=X L=0.15 W=1 nf=1 mult=1}
+C {lab_pin.sym} 1220 2470 0 0 {name=lb89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 2530 0 0 {name=lb90 sig_type=std_logic lab=GC}
+C {lab_pin.sym} 1180 2500 0 0 {name=lb91 sig_type=std_logic lab=BW2}
+C {lab_pin.sym} 1220 2500 0 0 {name=lb92 sig_type=std_logic lab=VDD}
+T {MPP, MPC: GP, GC to VDD when BW2 = 0 (MOkB, MCkB off)} 940 2480 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2350 -500 0 0 {name=CW26
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2350 -530 0 0 {name=lw26a sig_type=std_logic lab=BW2B}
+C {lab_pin.sym} 2350 -470 0 0 {name=lw26b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 -500 0 0 {name=CW27
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2500 -530 0 0 {name=lw27a sig_type=std_logic lab=GP}
+C {lab_pin.sym} 2500 -470 0 0 {name=lw27b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2650 -500 0 0 {name=CW28
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2650 -530 0 0 {name=lw28a sig_type=std_logic lab=GC}
+C {lab_pin.sym} 2650 -470 0 0 {name=lw28b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2800 -500 0 0 {name=CW29
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2800 -530 0 0 {name=lw29a sig_type=std_logic lab=O0B}
+C {lab_pin.sym} 2800 -470 0 0 {name=lw29b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2950 -500 0 0 {name=CW30
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2950 -530 0 0 {name=lw30a sig_type=std_logic lab=O1B}
+C {lab_pin.sym} 2950 -470 0 0 {name=lw30b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2200 -350 0 0 {name=CW31
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2200 -380 0 0 {name=lw31a sig_type=std_logic lab=O2B}
+C {lab_pin.sym} 2200 -320 0 0 {name=lw31b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2350 -350 0 0 {name=CW32
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2350 -380 0 0 {name=lw32a sig_type=std_logic lab=O3B}
+C {lab_pin.sym} 2350 -320 0 0 {name=lw32b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2500 -350 0 0 {name=CW33
+m=1
+value=20f
+device="wire load"}
+C {lab_pin.sym} 2500 -380 0 0 {name=lw33a sig_type=std_logic lab=O4B}
+C {lab_pin.sym} 2500 -320 0 0 {name=lw33b sig_type=std_logic lab=VSS}
