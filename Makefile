@@ -8,7 +8,7 @@ BENCHES := logic flow model_check ota bank peaks cmp sensor sensing startup star
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings clock-edges hd3-floor table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings clock-edges hd3-floor model-long table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -98,6 +98,11 @@ hd3-floor: netlists logic layout
 	  $(PYTHON) measure/hd3_floor.py $(HFOUT) --small $(HD3_SMALL) --full $(HD3_FULL) --tolerances $(HD3_TOLERANCES) \
 	    --run "$$(date -u +%F), $$start to $$(date -u +%H:%M) UTC, on $$commit" || status=1; \
 	  exit $$status
+
+# a 1 ms multitone record through the real-number model in each mode, against its own AC response: outside
+# CI, about 6 minutes with the two records side by side; doc/model-long.md keeps the result
+model-long:
+	$(MAKE) -C model long
 
 table:
 	$(PYTHON) measure/table.py $(CONFIG)

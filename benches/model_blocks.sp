@@ -3,15 +3,20 @@
 *   code `code` (set by measure/model_bench.py), both into a virtual ground held at VDD/2, both ends driven by
 *   one 100 kHz source: the current's Im/(w Re) is R_string*C(code); over 7 * 10 kOhm * C1*CSCALE/0.94 * t(code).
 * a0_db, ft_hz: the ota with the bias cell's IB0 and int3's load at code 31, as benches/ota.sp: DC gain at 10 Hz,
-*   frequency of unity differential gain (the model's omega_t / 2 pi).
+*   frequency of unity differential gain (the model's omega_t / 2 pi). a0_2_db, ft2_hz: the same with BW2 high,
+*   IB0 doubled and the load's twins closed.
 * tau_lead_ns: R_u*C_lead of the ladder's rlead1, the 45-degree point of its admittance (as benches/ota.sp).
 * tau_sw_ns: the bits' switches, Ron*C_bit: int1's bank at code 31 less the same at code 0, driven at 10 MHz with
 *   BOT held, is the bits' capacitance through their switches, Z = 1/(s C_b) + Ron, so tau = -Re(Z)/(w Im(Z)).
+* ron_twin, tau_joint_ns: rtwin3 closed against a plain string of 3 runits, both into a held virtual ground at
+*   1 MHz: Re(Z_twin)/Re(Z_string) - 1 is the gate's Ron over the units, and Im/(w Re) of the twin's Z is the
+*   lag of its two joints, R_u*(CJ+CP)*(3^2-1)/6, given as R_u*(CJ+CP).
 .include spice/ladder.spice
 .option num_threads=1
 .param cload=15.9p
 VDD VDD 0 {vdd}
-XBIAS VDD 0 VDD 0 IB0 IBX IBX IBX IBX IBX VCM bias
+VBW BW2 0 0
+XBIAS VDD 0 VDD BW2 IB0 IBX IBX IBX IBX IBX VCM bias
 .include spice/bias_start.inc
 VIBX IBX 0 0.7
 XDUT VDD 0 INP INN OUTP OUTN VCM IB0 ota
@@ -21,7 +26,7 @@ CIP INP IP 1
 CIN INN IN 1
 VIP IP VCM dc 0 ac 0.5
 VIN IN VCM dc 0 ac -0.5
-* int3's load a side: its capacitors as one MIM, 3 and 7 runits to a copy of VCM
+* int3's load a side: its capacitors as one MIM, 3 and 7 runits to a copy of VCM, and their twins, closed with BW2
 EVB VCMB 0 VCM 0 1
 XCLP OUTP 0 sky130_fd_pr__cap_mim_m3_1 W={sqrt(cload/2f)} L={sqrt(cload/2f)} MF=1 m=1
 XCLN OUTN 0 sky130_fd_pr__cap_mim_m3_1 W={sqrt(cload/2f)} L={sqrt(cload/2f)} MF=1 m=1
@@ -29,6 +34,10 @@ XL3P OUTP VCMB 0 rstr3
 XL7P OUTP VCMB 0 rstr7
 XL3N OUTN VCMB 0 rstr3
 XL7N OUTN VCMB 0 rstr7
+XT3P OUTP VCMB BW2 VDD 0 rtwin3
+XT7P OUTP VCMB BW2 VDD 0 rtwin7
+XT3N OUTN VCMB BW2 VDD 0 rtwin3
+XT7N OUTN VCMB BW2 VDD 0 rtwin7
 .subckt rstr3 A B VSS
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -50,13 +59,19 @@ VLB LB VCMB 0
 * the RC product: string and bank into the held virtual ground A (the bank's BOT, as in the ladder)
 VRY RY 0 dc {vdd/2} ac 0
 XRS RY RA 0 rstr7
-XCB RY RA D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={3.9853p*0.9536/0.94}
+XCB RY RA D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={3.9853p*0.9569/0.94}
 VRA RA 0 {vdd/2}
+* a twin, closed, and a plain string of the same units
+VTA TA 0 dc {vdd/2} ac 0
+XTW TA TB VDD VDD 0 rtwin3
+VTB TB 0 {vdd/2}
+XTS TA TS 0 rstr3
+VTS TS 0 {vdd/2}
 * the bits' switches: int1's bank at code 0 and at code 31
 VBT BT 0 dc {vdd/2} ac 0
-XB0 BT BB0 0 0 0 0 0 VDD 0 trimbank CNOM={3.9853p*0.9536/0.94}
+XB0 BT BB0 0 0 0 0 0 VDD 0 trimbank CNOM={3.9853p*0.9569/0.94}
 VBB0 BB0 0 {vdd/2}
-XB31 BT BB31 VDD VDD VDD VDD VDD VDD 0 trimbank CNOM={3.9853p*0.9536/0.94}
+XB31 BT BB31 VDD VDD VDD VDD VDD VDD 0 trimbank CNOM={3.9853p*0.9569/0.94}
 VBB31 BB31 0 {vdd/2}
 VCODE NCODE 0 {code}
 VD0 D0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -64,7 +79,7 @@ VD1 D1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VD2 D2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VD3 D3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VD4 D4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-.save v(outp) v(outn) i(vlb) i(vra) i(vbb0) i(vbb31)
+.save v(outp) v(outn) i(vlb) i(vra) i(vbb0) i(vbb31) i(vtb) i(vts)
 .control
 set num_threads=1
 op
@@ -91,7 +106,7 @@ ac lin 1 100k 100k
 let yr = i(vra)
 let rc_ns = 1e9 * abs(imag(yr) / real(yr)) / (2 * pi * 100k)
 let t_code = 0.70 + @vcode[dc] * 0.65 / 31
-let rc_rho = rc_ns * 1e-9 / (7 * 10e3 * 3.9853e-12 * 0.9536 / 0.94 * t_code)
+let rc_rho = rc_ns * 1e-9 / (7 * 10e3 * 3.9853e-12 * 0.9569 / 0.94 * t_code)
 print rc_ns rc_rho
 * the bits' switches
 alter @vry[acmag] = 0
@@ -100,5 +115,25 @@ ac lin 1 10meg 10meg
 let z = 1 / (i(vbb31) - i(vbb0))
 let tau_sw_ns = -1e9 * real(z) / (2 * pi * 10meg * imag(z))
 print tau_sw_ns
+* the twin
+alter @vbt[acmag] = 0
+alter @vta[acmag] = 1
+ac lin 1 1meg 1meg
+let zt = 1 / i(vtb)
+let zs = 1 / i(vts)
+let ron_twin = real(zt) / real(zs) - 1
+let tau_joint_ns = 1e9 * imag(zt) / (2 * pi * 1meg * real(zt)) * 6 / 8
+print ron_twin tau_joint_ns
+* the ota in the 2 MHz mode
+alter @vta[acmag] = 0
+alter @vip[acmag] = 0.5
+alter @vin[acmag] = -0.5
+let vhigh = @vdd[dc]
+alter vbw dc = $&vhigh
+ac dec 100 1 1G
+let gdb = db(v(outp) - v(outn))
+meas ac a0_2_db find gdb at=10
+meas ac ft2_hz when gdb=0
+print a0_2_db ft2_hz
 .endc
 .end

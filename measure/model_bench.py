@@ -11,6 +11,7 @@ import filtermeas as fm  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 RC_CODE = 12  # the reset code: the RC product is measured there, the model's t(code) carries it to others
+SHUNTS = ("fix", "bits", "twin")  # the virtual grounds' shunts: code 0, added at code 31, added with BW2
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -62,13 +63,12 @@ def run_deck(name, folder, header, netlist, code):
     return figures(text)
 
 
-def run_model(folder, rc_rho, a0_db, ft_hz, tau_lead_s, vos_v, tau_sw_s):
-    """The model (Icarus) with the block figures: its sensed code and its edge there."""
+def run_model(folder, figs):
+    """The model (Icarus) with the block figures {tb_corner parameter: value}: its sensed code and its edges
+    there in the 1 and 2 MHz modes."""
     vvp = os.path.join(folder, "tb_corner.vvp")
-    params = {"RC_RHO": rc_rho, "A0_DB": a0_db, "FT_HZ": ft_hz, "TAU_LEAD": tau_lead_s, "VOS_CMP": vos_v,
-              "TAU_SW": tau_sw_s}
     cmd = ["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", vvp] + [
-        f"-Ptb_corner.{k}={v:.9e}" for k, v in params.items()] + [
+        f"-Ptb_corner.{k}={v:.9e}" for k, v in figs.items()] + [
         os.path.join(ROOT, "model", "colter_ladder_model.sv"),
         os.path.join(ROOT, "logic", "trim_sar.sv"),
         os.path.join(ROOT, "model", "tb_corner.sv")]
@@ -79,8 +79,16 @@ def run_model(folder, rc_rho, a0_db, ft_hz, tau_lead_s, vos_v, tau_sw_s):
             rc = subprocess.call(["vvp", "-n", vvp], cwd=folder, stdout=fh, stderr=subprocess.STDOUT)
     if rc != 0:
         raise BenchError(f"the model's run failed (exit {rc}): {log}")
-    code, edge = need(figures(open(log).read()), ["model_code", "model_edge_hz"], "model")
-    return int(code), edge
+    code, edge, edge2 = need(figures(open(log).read()), ["model_code", "model_edge_hz", "model_edge2_hz"], "model")
+    return int(code), edge, edge2
+
+
+def transistor_edge(path, what):
+    f, g = fm.read_columns(path)[:2]
+    hz = fm.edge_hz(f, g)
+    if hz is None:
+        raise BenchError(f"the transistor filter has no edge {what}")
+    return hz
 
 
 def edge_error_pct(model_hz, transistor_hz):
@@ -93,31 +101,49 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
 
     # block runs
+    print("model_bench: block runs", file=sys.stderr)
     blk = run_deck("model_blocks", folder, header, netlist, RC_CODE)
-    a0_db, ft_hz, tau_ns, rc_rho, tsw_ns = need(blk, ["a0_db", "ft_hz", "tau_lead_ns", "rc_rho", "tau_sw_ns"],
-                                                "model_blocks")
+    (a0_db, ft_hz, tau_ns, rc_rho, tsw_ns, a0_2_db, ft2_hz, ron_twin, tjoint_ns) = need(
+        blk, ["a0_db", "ft_hz", "tau_lead_ns", "rc_rho", "tau_sw_ns", "a0_2_db", "ft2_hz", "ron_twin",
+              "tau_joint_ns"], "model_blocks")
     (vos_mv,) = need(run_deck("model_cmp", folder, header, netlist, 0), ["cmp_offset_mv"], "model_cmp")
+    vgnd = run_deck("model_vgnd", folder, header, netlist, RC_CODE)
+    shunts = {f"CVG_{part.upper()}{i}": 1e-15 * v for part in SHUNTS for i, v in enumerate(
+        need(vgnd, [f"cvg_{part}_{i}" for i in range(1, 6)], "model_vgnd"), 1)}
 
-    # the model: calibration, then its edge at the sensed code
-    code, model_hz = run_model(folder, rc_rho, a0_db, ft_hz, tau_ns * 1e-9, vos_mv * 1e-3, tsw_ns * 1e-9)
+    # the model: calibration, then its edges at the sensed code
+    print("model_bench: the model", file=sys.stderr)
+    code, model_hz, model2_hz = run_model(folder, {
+        "RC_RHO": rc_rho, "A0_DB": a0_db, "FT_HZ": ft_hz, "TAU_LEAD": tau_ns * 1e-9, "VOS_CMP": vos_mv * 1e-3,
+        "TAU_SW": tsw_ns * 1e-9, "A0_2_DB": a0_2_db, "FT2_HZ": ft2_hz, "RON_TWIN": ron_twin,
+        "TAU_JOINT": tjoint_ns * 1e-9, **shunts})
 
-    # the transistors at the same code
+    # the transistors at the same code, in both modes
+    print(f"model_bench: the transistor ladder at code {code}", file=sys.stderr)
     run_deck("model_ladder", folder, header, netlist, code)
-    f, g = fm.read_columns(os.path.join(folder, "ladder_ac.dat"))[:2]
-    tr_hz = fm.edge_hz(f, g)
-    if tr_hz is None:
-        raise BenchError(f"the transistor filter has no edge at code {code}")
+    tr_hz = transistor_edge(os.path.join(folder, "ladder_ac.dat"), f"at code {code}")
+    tr2_hz = transistor_edge(os.path.join(folder, "ladder_ac2.dat"), f"at code {code} with BW2 high")
 
     print(f"rc_rho = {rc_rho:.5f}")
     print(f"a0_db = {a0_db:.3f}")
     print(f"ft_mhz = {ft_hz / 1e6:.4f}")
+    print(f"a0_2_db = {a0_2_db:.3f}")
+    print(f"ft2_mhz = {ft2_hz / 1e6:.4f}")
     print(f"tau_lead_ns = {tau_ns:.4f}")
     print(f"tau_sw_ns = {tsw_ns:.4f}")
+    print(f"ron_twin_pct = {100 * ron_twin:.4f}")
+    print(f"tau_joint_ns = {tjoint_ns:.4f}")
     print(f"cmp_offset_mv = {vos_mv:.3f}")
+    for part in SHUNTS:
+        for i in range(1, 6):
+            print(f"cvg_{part}_{i}_ff = {1e15 * shunts[f'CVG_{part.upper()}{i}']:.1f}")
     print(f"code = {code}")
     print(f"model_edge_mhz = {model_hz / 1e6:.5f}")
     print(f"transistor_edge_mhz = {tr_hz / 1e6:.5f}")
     print(f"edge_error_pct = {edge_error_pct(model_hz, tr_hz):.3f}")
+    print(f"model_edge2_mhz = {model2_hz / 1e6:.5f}")
+    print(f"transistor_edge2_mhz = {tr2_hz / 1e6:.5f}")
+    print(f"edge2_error_pct = {edge_error_pct(model2_hz, tr2_hz):.3f}")
 
 
 if __name__ == "__main__":

@@ -16,6 +16,7 @@ def test_figures_of_ngspice_and_model_logs():
     assert f["tau_lead_ns"] == pytest.approx(4.154131)
     assert f["model_code"] == 13
     assert f["model_edge_hz"] == pytest.approx(991250.0)
+    assert f["model_edge2_hz"] == pytest.approx(1982400.0)
     assert "TEMP" not in f
 
 
@@ -37,3 +38,9 @@ def test_deck_text():
 def test_edge_error_pct():
     assert mb.edge_error_pct(1.01e6, 1.0e6) == pytest.approx(1.0)
     assert mb.edge_error_pct(0.97e6, 1.0e6) == pytest.approx(-3.0)
+
+
+def test_ladder_without_an_edge_is_an_error():
+    with pytest.raises(mb.BenchError, match="no edge"):
+        mb.transistor_edge(os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "ladder_ac2_flat.dat"),
+                           "at code 13 with BW2 high")

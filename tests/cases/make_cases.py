@@ -277,7 +277,8 @@ def log_records(out):
          "tau_lead_ns = 4.154131e+00\n"
          "Error: RHS \"x\" invalid\n"
          "model_code = 13\n"
-         "model_edge_hz = 9.912500e+05\n")
+         "model_edge_hz = 9.912500e+05\n"
+         "model_edge2_hz = 1.982400e+06\n")
 
 
 def netlist_records(out):
@@ -328,9 +329,59 @@ def netlist_records(out):
          ".ends\n")
 
 
+def long_record(h_ac=None, sign=1.0, drop_last=False, header_skip=(), garble_at=None):
+    """A record as model/tb_long.sv writes it: five tones of 20 mV on 1 kHz bins through a first-order
+    low-pass of 100 kHz, 1 ms sampled every 2 us. h_ac: the response the header gives at the tones (the
+    low-pass's own when None); sign: the output's sign against it."""
+    f = np.array([1e3, 3e3, 10e3, 50e3, 200e3])
+    amp = 0.02
+    phase = -np.pi * np.arange(5) * (np.arange(5) - 1) / 5
+    h = 1 / (1 + 1j * f / 100e3)
+    t = np.arange(500) * 2e-6
+    u = sum(amp * np.sin(2 * np.pi * fk * t + pk) for fk, pk in zip(f, phase))
+    y = sign * sum(amp * abs(hk) * np.sin(2 * np.pi * fk * t + pk + np.angle(hk)) for fk, pk, hk in zip(f, phase, h))
+    if h_ac is None:
+        h_ac = h
+    head = {"mode": "0", "code": "13", "step_ns": "0.5", "sample_ns": "2000", "edge_hz": "1.0e+05"}
+    lines = [f"# {TITLE}"] + [f"# {k} {v}" for k, v in head.items() if k not in header_skip]
+    lines += [f"# tone {fk:.1f} {amp:.9e} {hk.real:.12e} {hk.imag:.12e}" for fk, hk in zip(f, h_ac)]
+    rows = [f"{a:.9e} {b:.9e}" for a, b in zip(u, y)]
+    if drop_last:
+        rows = rows[:-1]
+    if garble_at is not None:
+        rows.insert(garble_at, "tb_long: 500 of 1060 us")
+    return "\n".join(lines + rows) + "\n"
+
+
+def model_records(out):
+    # write the model bench's ladder record with BW2 high as wrdata does (no title), flat to 6 MHz: no edge
+    f = 10e3 * 10 ** (np.arange(0, 556) / 200)
+    text(os.path.join(out, "ladder_ac2_flat.dat"), "\n".join(wrdata_lines([f, np.zeros_like(f)])) + "\n")
+
+    # write a record through a known low-pass, with the header's response exact, and the same with the
+    # output's sign swapped
+    h = 1 / (1 + 1j * np.array([1e3, 3e3, 10e3, 50e3, 200e3]) / 100e3)
+    text(os.path.join(out, "long_lowpass.dat"), long_record())
+    text(os.path.join(out, "long_lowpass_sign_swapped.dat"), long_record(sign=-1.0))
+
+    # halve the header's response at 3 kHz, inside the edge: the record reads 6 dB above it
+    text(os.path.join(out, "long_lowpass_ac_halved_3khz.dat"), long_record(h_ac=h * np.array([1, 0.5, 1, 1, 1])))
+
+    # move the header's response at 1 and 10 kHz by 0.01 and 0.03 dB, and the other way round
+    for name, a, b in (("long_lowpass_ac_off_0.01_0.03db.dat", 0.01, 0.03),
+                       ("long_lowpass_ac_off_0.03_0.01db.dat", 0.03, 0.01)):
+        scale = np.array([10 ** (-a / 20), 1, 10 ** (-b / 20), 1, 1])
+        text(os.path.join(out, name), long_record(h_ac=h * scale))
+
+    # drop the last sample (no longer whole periods), the header's edge, and garble a line
+    text(os.path.join(out, "long_lowpass_short.dat"), long_record(drop_last=True))
+    text(os.path.join(out, "long_lowpass_no_edge.dat"), long_record(header_skip=("edge_hz",)))
+    text(os.path.join(out, "long_lowpass_garbled.dat"), long_record(garble_at=250))
+
+
 def main(out=HERE):
     os.makedirs(out, exist_ok=True)
-    for step in (frequency_records, time_records, log_records, netlist_records):
+    for step in (frequency_records, time_records, log_records, netlist_records, model_records):
         print(f"make_cases: {step.__name__.replace('_', ' ')} into {out}")
         step(out)
     names = sorted(n for n in os.listdir(out) if n != "make_cases.py" and not n.startswith("__"))
