@@ -500,3 +500,36 @@ models; the benches named are the project's.
   code 31 1.3326 to 1.3637, largest step 2.407 %, tracking 0.058 %). The tests read the edge solved without
   a grid (tests/cases/lc_prototype_edge.txt): the measurement lands within 1 Hz of it on the prototype's
   grid, and within 0.005 % scaled to 1.5 MHz.
+
+## The 2 MHz mode's bias legs (design review M1, M2)
+- **Seen:** with BW2 legs that copied MOk/MCk (IB 2.00 times), the ota bench's 2 MHz mode (int3's strings
+  with their twins closed) gave a phase margin of 54.4 deg at ff_hot, and 54.9 deg at ss_rclo_cold_hi and
+  ss_rclo_hot_hi, against 55. omega_t rose 2.12 (ff_hot) to 2.30 (ss_hot) times, and omega_t*R_u*CL/2
+  spread 0.86 to 1.18 against 0.81 to 1.00 in the 1 MHz mode. The twins, which the bench now carries open
+  in the 1 MHz mode, lowered that mode's GBW by 1 % (34.48 to 34.11 MHz at tt) and omega_t*R_u*C_lead to
+  0.807 at ss_cold, under the 0.81 of the row ota_wt_rc. In the startup bench the 2 MHz mode's outputs
+  ended 30.2 mV (ss_cold) and 34.7 mV (ss_hot) from VCM, against the row startup2's 20 mV.
+- **Cause:** the loaded crossover is not gm1/Cc alone. At tt the input pair's gm rose 1.75 times with IB
+  doubled, but the crossover rose 2.25 times (34.1 to 76.6 MHz), from 70 % of gm1/Cc to 90 % of it, so
+  it outran the output pole. The open twins add their units' and joints' capacitance to int3's output,
+  about 0.23 pF a side. The output offset of the 2 MHz mode is the op-amp's own: its CMFB tail (3 IB)
+  leaves saturation at 1.8 IB and 1.62 V (VDS 0.094 V against VDSAT 0.107 V at ss_cold, 0.120 against
+  0.085 V at IB), and the output common mode settles 30 mV from VCM. The ota bench shows the same error
+  (ocm_err2_mv 30.2 at ss_cold, 34.6 at ss_hot, 63.6 at ss_rclo_hot_lo). Both starts of the startup_ota
+  deck with 18 uA ideal sources end at the same offset (24.5 mV at ss_cold, 33.6 mV at ss_hot), so no
+  op-amp latches.
+- **Attempts** (scratch copies of the ota and startup decks with the cell's sizes edited):
+  - Legs at 0.8 of MOk/MCk (W 12.8, IB 1.80 times): omega_t 2.00 times at tt (34.44 to 68.83 MHz), phase
+    margin 56.9 to 62.7 deg at the corners and 57.3 to 63.3 deg at the crossings, omega_t*R_u*CL/2 0.898
+    at tt against 0.899 in the 1 MHz mode. Kept.
+  - M1 at W 49.6 (from 50): IB 0.8 % higher, omega_t*R_u*C_lead 0.899 at tt and 0.815 at ss_cold, its
+    design point again; ff_rchi_hot_hi reads 1.002 (1.006 before the twins, pending). W 49.3 put
+    ff_rchi_cold_hi at 0.992, out of the row. Kept at 49.6.
+  - Legs at 1.6 and 1.4 times IB, to bring the CMFB tail back into saturation: the output offset at
+    ss_hot 27.6 and 21.7 mV, and omega_t*R_u*CL/2 at tt 0.78 and 0.67. The mode loses its omega_t before
+    the offset falls under 20 mV, so the legs stay at 1.8 times.
+- **Fix:** the first two attempts are in the cell. The row startup2 is still missed at ss_cold and
+  ss_hot: the bias cell cannot give the ota's CMFB tail its headroom at 1.62 V, which the ota must.
+  Figures from `signoff sim signoff/ladder.toml ota --corner C` (tt, ss_cold, ss_hot, ff_hot),
+  `signoff sim signoff/crossings.toml ota` and `signoff sim signoff/ladder.toml startup --corner
+  tt,ss_cold,ss_hot,ff_hot`, 2026-12-24, on the commit "BW2 legs on IB0..IB4 ..." (f761754).
