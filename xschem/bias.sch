@@ -20,8 +20,8 @@ T {the ota's omega_t under int3's load. Copies of MOk/MCk (2 times) raised it 2.
 T {Figures (signoff sim signoff/ladder.toml ota, and signoff/crossings.toml ota, int3's load with its twins; scratch decks for start-up, EN5, BW2):} -400 -860 0 0 0.25 0.25 {}
 T {  IB 10.55 uA tt, 11.24 ss_cold, 10.17 ss_hot, 13.76 ff_hot; 7.99 to 14.11 over the eight crossings; 1.62 to 1.98 V moves it 0.3 %.} -400 -835 0 0 0.25 0.25 {}
 T {  BW2 = 1: IB 1.797 to 1.800 times at every corner and crossing (18.99 uA tt); 1.792 to 1.810 over 30 mismatch samples at tt.} -400 -810 0 0 0.25 0.25 {}
-T {  omega_t*R_u*C_lead with CL 415 fF: 0.899 tt, 0.815 ss_cold, 0.949 ss_hot, 0.869 ff_hot; 0.815 to 1.002 over the crossings.} -400 -785 0 0 0.25 0.25 {}
-T {  BW2 = 1, omega_t*R_u*CL/2: 0.898 tt, 0.801 ss_cold, 0.970 ss_hot, 0.827 ff_hot; 0.781 to 1.053 over the crossings.} -400 -760 0 0 0.25 0.25 {}
+T {  omega_t*R_u*C_lead with CL 480 fF: 1.040 tt, 0.944 ss_cold, 1.097 ss_hot, 1.007 ff_hot; 0.944 to 1.158 over the crossings.} -400 -785 0 0 0.25 0.25 {}
+T {  BW2 = 1, omega_t*R_u*CL/2: 1.037 tt, 0.926 ss_cold, 1.119 ss_hot, 0.956 ff_hot; 0.902 to 1.215 over the crossings.} -400 -760 0 0 0.25 0.25 {}
 T {  Mismatch (tt, 30 samples): IB sigma 1.73 %; omega_t*R_u*C_lead sigma 3.0 % (the ota's own tail mirror included).} -400 -735 0 0 0.25 0.25 {}
 T {  Supply power 267 uW at tt with one ota and five dummy loads, 343 uW with BW2 = 1 (the first cut's 179 uW); VCM 0.900 V (0.810 at 1.62 V).} -400 -710 0 0 0.25 0.25 {}
 T {  Start-up: VDD ramped from 0 V in 1, 10 and 100 us (uic), BW2 low and high: IB reaches its value at the four corners and eight crossings,} -400 -685 0 0 0.25 0.25 {}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 20 -370 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -400 0 0 {name=l3 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {M1: W 49.6 nf 10 at 21 uA (the pair's 25 uA in W 60 nf 12): 0.8 % narrower than W 50, so IB is 0.8 % higher and omega_t*R_u*C_lead stays 0.90 at tt with the twins on int3's output} 40 -420 0 0 0.2 0.2 {}
+T {M1: W 49.6 nf 10 at 21 uA (the pair's 25 uA in W 60 nf 12): 0.8 % narrower than W 50, so IB is 0.8 % higher and omega_t*R_u*C_lead stays on its design point at tt with the twins on int3's output} 40 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -550 0 0 {name=M1C model=nfet_01v8_lvt spiceprefix=X L=0.5 W=24 nf=4 mult=1}
 C {lab_pin.sym} 20 -580 0 0 {name=l5 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 20 -520 0 0 {name=l6 sig_type=std_logic lab=N1}

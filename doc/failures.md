@@ -532,4 +532,8 @@ models; the benches named are the project's.
   ss_hot: the bias cell cannot give the ota's CMFB tail its headroom at 1.62 V, which the ota must.
   Figures from `signoff sim signoff/ladder.toml ota --corner C` (tt, ss_cold, ss_hot, ff_hot),
   `signoff sim signoff/crossings.toml ota` and `signoff sim signoff/ladder.toml startup --corner
-  tt,ss_cold,ss_hot,ff_hot`, 2026-12-24, on the commit "BW2 legs on IB0..IB4 ..." (f761754).
+  tt,ss_cold,ss_hot,ff_hot`, 2026-12-24, on the commit "BW2 legs on IB0..IB4 ..." (f761754), with CL
+  415 fF. With CL 480 fF and the twins' joint MIMs of main (merged as 62333dc) the same runs read
+  omega_t*R_u*C_lead 1.040 at tt (its design point 1.04) and 0.944 at ss_cold against 0.936; M1 at W 50
+  would leave ss_cold near 0.934 (0.807 scaled by 480/415). Phase margins moved by under 0.1 deg and the
+  outputs' offsets not at all.
