@@ -2,6 +2,10 @@
 .include spice/ladder.spice
 .option num_threads=1
 .param cload=15.9p
+* the ladder's lead MIMs: CL across each string, CL2 more on each twin (spice/ladder.spice)
+.param cl=480f cl2=190f
+* 1 + CL2/CL as a resistance, for .control to read (@rlr[resistance]); nothing drives it
+RLR lr 0 {1 + cl2/cl}
 VDD VDD 0 {vdd}
 VBM VDD VDDB 0
 XBIAS VDDB 0 VDD BW2 IB0 IBX IBX IBX IBX IBX VCM bias
@@ -38,10 +42,10 @@ XL7P OUTP VCMB VSSL rstring7
 XL3N OUTN VCMB VSSL rstring3
 XL7N OUTN VCMB VSSL rstring7
 * the 2 MHz mode's twins of the two strings, present in both modes and closed by BW2 only
-XT3P OUTP VCMB BW2 VDD VSSL rtwin3
-XT7P OUTP VCMB BW2 VDD VSSL rtwin7
-XT3N OUTN VCMB BW2 VDD VSSL rtwin3
-XT7N OUTN VCMB BW2 VDD VSSL rtwin7
+XT3P OUTP VCMB BW2 VDD VSSL rtwin3 CL2={cl2}
+XT7P OUTP VCMB BW2 VDD VSSL rtwin7 CL2={cl2}
+XT3N OUTN VCMB BW2 VDD VSSL rtwin3 CL2={cl2}
+XT7N OUTN VCMB BW2 VDD VSSL rtwin7 CL2={cl2}
 VSSL VSSL 0 0
 .subckt rstring3 A B VSS
 XR1 A m1 VSS runit
@@ -66,7 +70,7 @@ VF VFN 0 dc 0 ac 0
 * 45-degree point of its admittance; wt_rc within 10 % of its design point at every corner and crossing
 * (own row ota_wt_rc; review of the first cut, F1)
 VRA RA VCM dc 0 ac 1
-XRL RA RB 0 rlead1
+XRL RA RB 0 rlead1 CL={cl}
 VRB RB VCM 0
 .save v(vdd) v(outp) v(outn) v(inp) v(inn) v(vcm) v(xdut.tail) v(xdut.vcms) i(vmeas) i(vbm) i(vibm) i(vrb)
 .control
@@ -151,8 +155,7 @@ let ib_ratio2 = ib2_ua / {$op1plot}.ib_ua
 let ocm_err2_mv = ((v(outp) + v(outn))/2 - v(vcm)) * 1000
 print offset2_mv tail_vds2_v power2_uw bias2_uw ib2_ua ib_ratio2 ocm_err2_mv
 
-* -- differential loop; the mode's lead is R_u*CL/2 (the twin of the unit has no MIM), so
-* wt_rc2 = omega_t * tau/2 --
+* -- differential loop; the mode's lead is R_u*(CL+CL2)/2, so wt_rc2 = omega_t * tau*(1 + CL2/CL)/2 --
 ac dec 100 1 1G
 let g = v(outp) - v(outn)
 let gdb = db(g)
@@ -165,7 +168,7 @@ let pm2_deg = 180 + phu2
 let y = i(vrb)
 let q = abs(imag(y) / real(y))
 meas ac f45_2 when q=1
-let lead2_ns = 1e9 / (2 * pi * f45_2) / 2
+let lead2_ns = 1e9 / (2 * pi * f45_2) * @rlr[resistance] / 2
 let wt_rc2 = 2 * pi * fu2 * lead2_ns * 1e-9
 * cl_lead2_ff: the C_lead that would give wt_rc2 = 1 here
 let gy = real(y)

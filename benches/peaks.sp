@@ -1,10 +1,11 @@
-* peaks: the five op-amp outputs' peak gains of the ladder with its bias cell (design review F3)
+* peaks: the five op-amp outputs' peak gains of the ladder with its bias cell, in both modes (design review F3)
 .include spice/ladder.spice
 .include benches/code.inc
 .option num_threads=1
 VDD VDD 0 {vdd}
+VBW BW2 0 0
 * EN5 low: IB5 (the replica's) off, as after calibration
-XBIAS VDD 0 0 0 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
+XBIAS VDD 0 0 BW2 IB0 IB1 IB2 IB3 IB4 IB5 VCM bias
 .include spice/bias_start.inc
 * differential input about VCM: 0.5 V AC a side (1 V differential)
 EICM ICM 0 VCM 0 1
@@ -15,7 +16,7 @@ VT1 T1 0 0
 VT2 T2 0 0
 VT3 T3 0 0
 VT4 T4 0 0
-XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 0 ladder
+XLAD VDD 0 INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 BW2 ladder
 * outputs loaded with 2 pF each to VSS (architecture, top cell)
 CLP OUTP 0 2p
 CLN OUTN 0 2p
@@ -87,6 +88,26 @@ let peaks_code = $code_v
 let rc_ratio = $rc_v
 let r_unit_kohm = $ru_v/1e3
 print peak_v1_db peak_v2_db peak_v3_db peak_v4_db peak_v5_db peak_spread_db out_peak_db peaks_code rc_ratio r_unit_kohm
+
+* the 2 MHz mode at the same code: BW2 high, 10 kHz to 6 MHz (own row peak_spread2)
+alter vbw dc = $vdd_v
+ac dec 200 10k 6meg
+let g5 = db(v(outp)-v(outn))
+let pk5 = vecmax(g5)
+let pmax = 0
+let pmin = 0
+foreach n 1 2 3 4
+  let pk = vecmax(db(v(xlad.y{$n}p)-v(xlad.y{$n}n))) - pk5
+  if pk > pmax
+    let pmax = pk
+  end
+  if pk < pmin
+    let pmin = pk
+  end
+end
+let peak_spread2_db = pmax - pmin
+let out_peak2_db = pk5 - g5[0]
+print peak_spread2_db out_peak2_db
 quit
 .endc
 .end

@@ -114,10 +114,11 @@ XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sq
 * rtwinN: the 2 MHz mode's twin of an N-unit string, the same units in parallel with it, closed by BW2 at the
 * virtual-ground end B (no signal swing there). Gate WN = WP = 225/N um: Ron 141 ohm at ss_cold at VCM for
 * N = 3 (35 at tt), 0.94 % of the string's 2 MHz resistance N*R_u/2, the same share for every N, so the mode's
-* coefficients keep their ratios (design review M3). Its MIM across the units takes only the joints' delay, as in
-* rleadN, with no lead of its own (CL2 = 0): the mode's lead R_u*CL/2 halves with the op-amps' doubled omega_t
-* (M1, M2). Without it the 12-unit twin lagged 6.3 ns and the last peak rose to +2.8 dB. Closed, Ron holds G at
-* the virtual ground, so the gate's own capacitance there adds no delay.
+* coefficients keep their ratios (design review M3). Its MIM across the units takes the joints' delay, as in
+* rleadN, and a lead CL2 of its own: the mode's lead is R_u*(CL+CL2)/2 (M1, M2). Closed, Ron holds G at the
+* virtual ground, so the gate's own capacitance there adds no delay, but every closed gate loads the virtual
+* ground it sits on, and the op-amps' second pole counts twice at 2 MHz: CL2 = 0 left the last peak at +1.5 dB
+* at tt (the ladder sets CL2).
 .subckt rtwin3 A B EN VDD VSS WG={225/3} CL2=0 CJ=20f CP=6.6f
 .param cm={CL2/3+(CJ+CP)*8/18}
 XR1 A m1 VSS runit
@@ -233,10 +234,12 @@ XG G B EN VDD VSS tgate WN={WG} WP={WG}
 * CL 480 fF across one runit: R_u*CL = 1/omega_t of the ota (R7), 1.04 at tt; set by the last ripple peak
 * over the corners and crossings (design notes, "Phase lead"). It was 415 fF while the banks' slow bit
 * switches (0.4 to 1.5 ns) added lead of their own; sized for the 2 MHz mode they add almost none.
+* CL2 190 fF on each twin: the 2 MHz mode's last peak centred between ss_hot (lowest) and ff_hot (highest),
+* where the op-amps' omega_t rises 2.04 and 1.90 times with the bias cell's BW2 legs.
 * ns_d: start value of the op-amps' first-stage outputs (below), a parameter so that a bench can set it
 * from its own corner's operating point
 .param ns_d={vdd-0.66}
-.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 BW2 CSCALE=0.9569 CL=480f CL2=0
+.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 BW2 CSCALE=0.9569 CL=480f CL2=190f
 * every capacitor, bridges too, is a bank on T (a code scales the response in frequency): CNOM =
 * C/0.94*CSCALE, and code c gives C*t(c)/0.94*CSCALE, t(c) = 0.70 + c*0.65/31.
 * wire loads (review F8): 0.1 fF/um, 200 um (cwi) for a net inside one integrator, 500 um (cwo) between

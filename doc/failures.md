@@ -537,3 +537,37 @@ models; the benches named are the project's.
   omega_t*R_u*C_lead 1.040 at tt (its design point 1.04) and 0.944 at ss_cold against 0.936; M1 at W 50
   would leave ss_cold near 0.934 (0.807 scaled by 480/415). Phase margins moved by under 0.1 deg and the
   outputs' offsets not at all.
+
+## The banks' bit switches were part of the filter's lead (design review M1, M3)
+- **Seen:** with the bit switches resized for the 2 MHz mode (W = max(6, 65 um/pF * C_bit), Ron*C_bit at
+  most 0.21 ns at ss_cold against 5.3 ns before, bank bench), the 1 MHz mode at tt read a last peak of
+  +0.66 dB and 1.16 dB of ripple at the sensed code (the cal bench at tt, `signoff sim signoff/ladder.toml
+  cal --corner tt --samples 0`, 2026-12-24, CL 415 fF), against +0.21 dB and 0.71 dB in run5. The 1 MHz
+  code at ss_cold rose from 29.49 to about 30.4 (scratch ACs), near the row code_margin's 30.5.
+- **Cause:** a bit's switch in series with its capacitor puts a zero in the integrator's feedback, phase
+  lead of about Ron*C_bit, 0.4 ns at tt and 1.5 ns at ss_cold with the old switches. CL had been set
+  against it. Without it every integrator lags more and the last peak rises; at ss_cold, where the old
+  switches added the most, the edge rises most, and so does the 1 MHz code.
+- **Fix:** CL from 415 to 480 fF, set by the last peak over the corners (scratch ACs of the ladder at the
+  codes around each corner's 1 MHz code: CL 460, 480, 500, 520 fF; 520 put ss_hot at -0.42 dB, 480 keeps it
+  at -0.11 dB with ff_hot at +0.35 dB). omega_t*R_u*C_lead is now 1.04 at tt, and its row's design point
+  moved with it (0.936 to 1.144, the same +-10 %). CSCALE from 0.9536 to 0.9569 puts the slow corners' 1 MHz
+  codes equally far inside the range again.
+
+## Twin strings without their joints' MIM
+- **Seen:** the first twins, N runits and the gate with no MIM, gave a 2 MHz mode last peak of +2.8 dB at
+  tt (scratch AC, two bias cells in parallel standing in for the BW2 legs).
+- **Cause:** a string's joints to substrate delay its current by R_u*(CJ+CP)*(N^2-1)/6, 6.3 ns for 12 units,
+  which rleadN's MIM takes back and the twin lacked.
+- **Fix:** each twin carries the same MIM term, (CJ+CP)*(N^2-1)/(6N): +1.6 dB in the same scratch run.
+
+## The twins needed a lead of their own (design review M2)
+- **Seen:** with the bias cell's BW2 legs (omega_t 2.00 times at tt) and the twins' MIMs, the 2 MHz mode read
+  a last peak of +1.49 dB and 1.99 dB of ripple at tt (the cal bench at tt, CL2 0).
+- **Cause:** the closed gates load the virtual grounds they sit on (WN = WP = 75 um for three units), and the
+  op-amps' second pole counts twice at 2 MHz; the lead R_u*CL/2 that the plan gave this mode matches
+  omega_t alone. The ota bench's omega_t*R_u*(CL+CL2)/2 at tt is 1.44 with CL2 190 fF against 1.04 in the
+  1 MHz mode.
+- **Fix:** a lead CL2 on each twin (scratch ACs at tt: 0, 150, 200, 250 fF gave +1.49, +0.40, +0.09, -0.19
+  dB), 190 fF, set between ss_hot and ff_hot (-0.44 and +0.42 dB at 200 fF), where omega_t rises 2.04 and
+  1.90 times with the BW2 legs.
