@@ -41,10 +41,32 @@ Xb53 TOP VDD LO bank_size CNOM=2.1515p FIX=0.7000000
 * replica at CNOM_REP 3.4717 pF (3.628 pF*CSCALE), its FIX 0.70 - 0.65/62
 Xrep TOP VDD LO bank_size CNOM=3.4717p FIX=0.6895161
 
+* the 2 MHz mode's twin gate of a 3-unit string (spice/ladder.spice, rtwin3: WN = WP = 75 um) at VCM: closed,
+* 1 mV across it for its Ron; open, its capacitance on the virtual-ground side (design review M3)
+XGC GA GB VDD VDD 0 tgate WN=75 WP=75
+VGA GA 0 {vdd/2}
+VGB GB 0 {vdd/2 - 1m}
+XGO GOA GOB LO VDD 0 tgate WN=75 WP=75
+VGOA GOA 0 {vdd/2}
+VGOB GOB 0 dc {vdd/2} ac 1
+XGK GKA GKB VDD VDD 0 tgate WN=75 WP=75
+VGKA GKA 0 dc {vdd/2} ac 1
+VGKB GKB 0 dc {vdd/2} ac 1
+
 .control
 set num_threads=1
+op
+* Ron as a share of the 3-unit string's 2 MHz resistance, 3 R_u/2 = 15 kOhm
+let twin_ron_ohm = -1m / i(vga)
+let twin_ron_pct = 100 * twin_ron_ohm / 15e3
+print twin_ron_ohm twin_ron_pct
 ac lin 1 1meg 1meg
 let w = 2*pi*1e6
+* the gate's capacitance to AC ground from its virtual-ground side, open, and from both sides together,
+* closed (Ron ties them, so the whole of it hangs on the virtual ground)
+let twin_c_open_ff = abs(imag(i(vgob)))/w*1e15
+let twin_c_closed_ff = abs(imag(i(vgkb) + i(vgka)))/w*1e15
+print twin_c_open_ff twin_c_closed_ff
 
 * the 32 codes and their bits
 let code = vector(32)
