@@ -500,3 +500,74 @@ models; the benches named are the project's.
   code 31 1.3326 to 1.3637, largest step 2.407 %, tracking 0.058 %). The tests read the edge solved without
   a grid (tests/cases/lc_prototype_edge.txt): the measurement lands within 1 Hz of it on the prototype's
   grid, and within 0.005 % scaled to 1.5 MHz.
+
+## The 2 MHz mode's bias legs (design review M1, M2)
+- **Seen:** with BW2 legs that copied MOk/MCk (IB 2.00 times), the ota bench's 2 MHz mode (int3's strings
+  with their twins closed) gave a phase margin of 54.4 deg at ff_hot, and 54.9 deg at ss_rclo_cold_hi and
+  ss_rclo_hot_hi, against 55. omega_t rose 2.12 (ff_hot) to 2.30 (ss_hot) times, and omega_t*R_u*CL/2
+  spread 0.86 to 1.18 against 0.81 to 1.00 in the 1 MHz mode. The twins, which the bench now carries open
+  in the 1 MHz mode, lowered that mode's GBW by 1 % (34.48 to 34.11 MHz at tt) and omega_t*R_u*C_lead to
+  0.807 at ss_cold, under the 0.81 of the row ota_wt_rc. In the startup bench the 2 MHz mode's outputs
+  ended 30.2 mV (ss_cold) and 34.7 mV (ss_hot) from VCM, against the row startup2's 20 mV.
+- **Cause:** the loaded crossover is not gm1/Cc alone. At tt the input pair's gm rose 1.75 times with IB
+  doubled, but the crossover rose 2.25 times (34.1 to 76.6 MHz), from 70 % of gm1/Cc to 90 % of it, so
+  it outran the output pole. The open twins add their units' and joints' capacitance to int3's output,
+  about 0.23 pF a side. The output offset of the 2 MHz mode is the op-amp's own: its CMFB tail (3 IB)
+  leaves saturation at 1.8 IB and 1.62 V (VDS 0.094 V against VDSAT 0.107 V at ss_cold, 0.120 against
+  0.085 V at IB), and the output common mode settles 30 mV from VCM. The ota bench shows the same error
+  (ocm_err2_mv 30.2 at ss_cold, 34.6 at ss_hot, 63.6 at ss_rclo_hot_lo). Both starts of the startup_ota
+  deck with 18 uA ideal sources end at the same offset (24.5 mV at ss_cold, 33.6 mV at ss_hot), so no
+  op-amp latches.
+- **Attempts** (scratch copies of the ota and startup decks with the cell's sizes edited):
+  - Legs at 0.8 of MOk/MCk (W 12.8, IB 1.80 times): omega_t 2.00 times at tt (34.44 to 68.83 MHz), phase
+    margin 56.9 to 62.7 deg at the corners and 57.3 to 63.3 deg at the crossings, omega_t*R_u*CL/2 0.898
+    at tt against 0.899 in the 1 MHz mode. Kept.
+  - M1 at W 49.6 (from 50): IB 0.8 % higher, omega_t*R_u*C_lead 0.899 at tt and 0.815 at ss_cold, its
+    design point again; ff_rchi_hot_hi reads 1.002 (1.006 before the twins, pending). W 49.3 put
+    ff_rchi_cold_hi at 0.992, out of the row. Kept at 49.6.
+  - Legs at 1.6 and 1.4 times IB, to bring the CMFB tail back into saturation: the output offset at
+    ss_hot 27.6 and 21.7 mV, and omega_t*R_u*CL/2 at tt 0.78 and 0.67. The mode loses its omega_t before
+    the offset falls under 20 mV, so the legs stay at 1.8 times.
+- **Fix:** the first two attempts are in the cell. The row startup2 is still missed at ss_cold and
+  ss_hot: the bias cell cannot give the ota's CMFB tail its headroom at 1.62 V, which the ota must.
+  Figures from `signoff sim signoff/ladder.toml ota --corner C` (tt, ss_cold, ss_hot, ff_hot),
+  `signoff sim signoff/crossings.toml ota` and `signoff sim signoff/ladder.toml startup --corner
+  tt,ss_cold,ss_hot,ff_hot`, 2026-12-24, on the commit "BW2 legs on IB0..IB4 ..." (f761754), with CL
+  415 fF. With CL 480 fF and the twins' joint MIMs of main (merged as 62333dc) the same runs read
+  omega_t*R_u*C_lead 1.040 at tt (its design point 1.04) and 0.944 at ss_cold against 0.936; M1 at W 50
+  would leave ss_cold near 0.934 (0.807 scaled by 480/415). Phase margins moved by under 0.1 deg and the
+  outputs' offsets not at all.
+
+## The banks' bit switches were part of the filter's lead (design review M1, M3)
+- **Seen:** with the bit switches resized for the 2 MHz mode (W = max(6, 65 um/pF * C_bit), Ron*C_bit at
+  most 0.21 ns at ss_cold against 5.3 ns before, bank bench), the 1 MHz mode at tt read a last peak of
+  +0.66 dB and 1.16 dB of ripple at the sensed code (the cal bench at tt, `signoff sim signoff/ladder.toml
+  cal --corner tt --samples 0`, 2026-12-24, CL 415 fF), against +0.21 dB and 0.71 dB in run5. The 1 MHz
+  code at ss_cold rose from 29.49 to about 30.4 (scratch ACs), near the row code_margin's 30.5.
+- **Cause:** a bit's switch in series with its capacitor puts a zero in the integrator's feedback, phase
+  lead of about Ron*C_bit, 0.4 ns at tt and 1.5 ns at ss_cold with the old switches. CL had been set
+  against it. Without it every integrator lags more and the last peak rises; at ss_cold, where the old
+  switches added the most, the edge rises most, and so does the 1 MHz code.
+- **Fix:** CL from 415 to 480 fF, set by the last peak over the corners (scratch ACs of the ladder at the
+  codes around each corner's 1 MHz code: CL 460, 480, 500, 520 fF; 520 put ss_hot at -0.42 dB, 480 keeps it
+  at -0.11 dB with ff_hot at +0.35 dB). omega_t*R_u*C_lead is now 1.04 at tt, and its row's design point
+  moved with it (0.936 to 1.144, the same +-10 %). CSCALE from 0.9536 to 0.9569 puts the slow corners' 1 MHz
+  codes equally far inside the range again.
+
+## Twin strings without their joints' MIM
+- **Seen:** the first twins, N runits and the gate with no MIM, gave a 2 MHz mode last peak of +2.8 dB at
+  tt (scratch AC, two bias cells in parallel standing in for the BW2 legs).
+- **Cause:** a string's joints to substrate delay its current by R_u*(CJ+CP)*(N^2-1)/6, 6.3 ns for 12 units,
+  which rleadN's MIM takes back and the twin lacked.
+- **Fix:** each twin carries the same MIM term, (CJ+CP)*(N^2-1)/(6N): +1.6 dB in the same scratch run.
+
+## The twins needed a lead of their own (design review M2)
+- **Seen:** with the bias cell's BW2 legs (omega_t 2.00 times at tt) and the twins' MIMs, the 2 MHz mode read
+  a last peak of +1.49 dB and 1.99 dB of ripple at tt (the cal bench at tt, CL2 0).
+- **Cause:** the closed gates load the virtual grounds they sit on (WN = WP = 75 um for three units), and the
+  op-amps' second pole counts twice at 2 MHz; the lead R_u*CL/2 that the plan gave this mode matches
+  omega_t alone. The ota bench's omega_t*R_u*(CL+CL2)/2 at tt is 1.44 with CL2 190 fF against 1.04 in the
+  1 MHz mode.
+- **Fix:** a lead CL2 on each twin (scratch ACs at tt: 0, 150, 200, 250 fF gave +1.49, +0.40, +0.09, -0.19
+  dB), 190 fF, set between ss_hot and ff_hot (-0.44 and +0.42 dB at 200 fF), where omega_t rises 2.04 and
+  1.90 times with the BW2 legs.
