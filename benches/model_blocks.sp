@@ -2,18 +2,23 @@
 * rc_rho: R_u*C over its design value, from a string of 7 runits (int1's self term) and int1's trimbank at the
 *   code `code` (set by measure/model_bench.py), both into a virtual ground held at VDD/2, both ends driven by
 *   one 100 kHz source: the current's Im/(w Re) is R_string*C(code); over 7 * 10 kOhm * C1*CSCALE/0.94 * t(code).
-* a0_db, ft_hz: the ota with the bias cell's IB0 and int3's load at code 31, as benches/ota.sp: DC gain at 10 Hz,
-*   frequency of unity differential gain (the model's omega_t / 2 pi). a0_2_db, ft2_hz: the same with BW2 high,
-*   IB0 doubled and the load's twins closed.
-* tau_lead_ns: R_u*C_lead of the ladder's rlead1, the 45-degree point of its admittance (as benches/ota.sp).
+* a0_db, ft_hz, inv_re, inv_im: the ota with the bias cell's IB0 and int3's load at code 31, as benches/ota.sp:
+*   DC gain at 10 Hz, frequency of unity differential gain, and 1/A at the edge, 1 MHz (the model's omega_t and
+*   omega_2 come from it). a0_2_db, ft2_hz, inv2_re, inv2_im: the same with BW2 high, IB0 doubled and the
+*   load's twins closed, 1/A at 2 MHz.
+* tau_lead_ns: R_u*CL of the ladder's rlead1, the 45-degree point of its admittance (as benches/ota.sp).
+* tau_joint_ns, tau_lead2_ns: each string's and twin's time constant Im(Z)/(w Re(Z)) at 10 kHz, held at the virtual-
+*   ground end, is tau_joint*(n^2-1)/6 less its lead: rlead12 against rlead1 gives tau_joint, what the joints'
+*   delay R_u*(CJ+CP)*(n^2-1)/6 keeps of R_u*(CJ+CP) once the MIM has offset it; rtwin3 then gives R_u*CL2.
 * tau_sw_ns: the bits' switches, Ron*C_bit: int1's bank at code 31 less the same at code 0, driven at 10 MHz with
 *   BOT held, is the bits' capacitance through their switches, Z = 1/(s C_b) + Ron, so tau = -Re(Z)/(w Im(Z)).
-* ron_twin, tau_joint_ns: rtwin3 closed against a plain string of 3 runits, both into a held virtual ground at
-*   1 MHz: Re(Z_twin)/Re(Z_string) - 1 is the gate's Ron over the units, and Im/(w Re) of the twin's Z is the
-*   lag of its two joints, R_u*(CJ+CP)*(3^2-1)/6, given as R_u*(CJ+CP).
+* ron_twin: rtwin3 closed against a plain string of 3 runits, both into a held virtual ground at 10 kHz (at
+*   1 MHz its MIM's (w R C)^2 takes 0.01 % off the share): Re(Z_twin)/Re(Z_string) - 1 is the gate's Ron over the units.
 .include spice/ladder.spice
 .option num_threads=1
 .param cload=15.9p
+* the ladder's lead MIMs: CL across each string, CL2 more on each twin (spice/ladder.spice)
+.param cl=480f cl2=190f
 VDD VDD 0 {vdd}
 VBW BW2 0 0
 XBIAS VDD 0 VDD BW2 IB0 IBX IBX IBX IBX IBX VCM bias
@@ -34,10 +39,10 @@ XL3P OUTP VCMB 0 rstr3
 XL7P OUTP VCMB 0 rstr7
 XL3N OUTN VCMB 0 rstr3
 XL7N OUTN VCMB 0 rstr7
-XT3P OUTP VCMB BW2 VDD 0 rtwin3
-XT7P OUTP VCMB BW2 VDD 0 rtwin7
-XT3N OUTN VCMB BW2 VDD 0 rtwin3
-XT7N OUTN VCMB BW2 VDD 0 rtwin7
+XT3P OUTP VCMB BW2 VDD 0 rtwin3 CL2={cl2}
+XT7P OUTP VCMB BW2 VDD 0 rtwin7 CL2={cl2}
+XT3N OUTN VCMB BW2 VDD 0 rtwin3 CL2={cl2}
+XT7N OUTN VCMB BW2 VDD 0 rtwin7 CL2={cl2}
 .subckt rstr3 A B VSS
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -54,19 +59,23 @@ XR7 m6 B VSS runit
 .ends rstr7
 * the phase-lead branch alone
 VLA LA VCMB dc 0 ac 0
-XRL LA LB 0 rlead1
+XRL LA LB 0 rlead1 CL={cl}
 VLB LB VCMB 0
 * the RC product: string and bank into the held virtual ground A (the bank's BOT, as in the ladder)
 VRY RY 0 dc {vdd/2} ac 0
 XRS RY RA 0 rstr7
 XCB RY RA D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={3.9853p*0.9569/0.94}
 VRA RA 0 {vdd/2}
-* a twin, closed, and a plain string of the same units
+* a twin, closed, a plain string of the same units, and strings of 1 and 12 units
 VTA TA 0 dc {vdd/2} ac 0
-XTW TA TB VDD VDD 0 rtwin3
+XTW TA TB VDD VDD 0 rtwin3 CL2={cl2}
 VTB TB 0 {vdd/2}
 XTS TA TS 0 rstr3
 VTS TS 0 {vdd/2}
+XT1 TA T1 0 rlead1 CL={cl}
+VT1 T1 0 {vdd/2}
+XT12 TA T12 0 rlead12 CL={cl}
+VT12 T12 0 {vdd/2}
 * the bits' switches: int1's bank at code 0 and at code 31
 VBT BT 0 dc {vdd/2} ac 0
 XB0 BT BB0 0 0 0 0 0 VDD 0 trimbank CNOM={3.9853p*0.9569/0.94}
@@ -79,7 +88,7 @@ VD1 D1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VD2 D2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 VD3 D3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 VD4 D4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-.save v(outp) v(outn) i(vlb) i(vra) i(vbb0) i(vbb31) i(vtb) i(vts)
+.save v(outp) v(outn) i(vlb) i(vra) i(vbb0) i(vbb31) i(vtb) i(vts) i(vt1) i(vt12)
 .control
 set num_threads=1
 op
@@ -88,7 +97,12 @@ ac dec 100 1 1G
 let gdb = db(v(outp) - v(outn))
 meas ac a0_db find gdb at=10
 meas ac ft_hz when gdb=0
-print a0_db ft_hz
+let inv = 1 / (v(outp) - v(outn))
+let invr = real(inv)
+let invi = imag(inv)
+meas ac inv_re find invr at=1meg
+meas ac inv_im find invi at=1meg
+print a0_db ft_hz inv_re inv_im
 * the phase-lead branch
 alter @vip[acmag] = 0
 alter @vin[acmag] = 0
@@ -118,12 +132,18 @@ print tau_sw_ns
 * the twin
 alter @vbt[acmag] = 0
 alter @vta[acmag] = 1
-ac lin 1 1meg 1meg
+ac lin 1 10k 10k
 let zt = 1 / i(vtb)
 let zs = 1 / i(vts)
 let ron_twin = real(zt) / real(zs) - 1
-let tau_joint_ns = 1e9 * imag(zt) / (2 * pi * 1meg * real(zt)) * 6 / 8
-print ron_twin tau_joint_ns
+let z1 = 1 / i(vt1)
+let z12 = 1 / i(vt12)
+let tau1 = imag(z1) / (2 * pi * 10k * real(z1))
+let tau12 = imag(z12) / (2 * pi * 10k * real(z12))
+let tau3t = imag(zt) / (2 * pi * 10k * real(zt))
+let tau_joint_ns = 1e9 * (tau12 - tau1) * 6 / 143
+let tau_lead2_ns = tau_joint_ns * 8 / 6 - 1e9 * tau3t
+print ron_twin tau_joint_ns tau_lead2_ns
 * the ota in the 2 MHz mode
 alter @vta[acmag] = 0
 alter @vip[acmag] = 0.5
@@ -134,6 +154,11 @@ ac dec 100 1 1G
 let gdb = db(v(outp) - v(outn))
 meas ac a0_2_db find gdb at=10
 meas ac ft2_hz when gdb=0
-print a0_2_db ft2_hz
+let inv = 1 / (v(outp) - v(outn))
+let invr = real(inv)
+let invi = imag(inv)
+meas ac inv2_re find invr at=2meg
+meas ac inv2_im find invi at=2meg
+print a0_2_db ft2_hz inv2_re inv2_im
 .endc
 .end

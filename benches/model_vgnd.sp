@@ -7,6 +7,8 @@
 * cvg_fix_N: integrator N at code 0, BW2 low; cvg_bits_N: what code 31 adds; cvg_twin_N: what BW2 adds. fF.
 .include spice/ladder.spice
 .option num_threads=1
+* the ladder's lead MIMs: CL across each string, CL2 more on each twin (spice/ladder.spice)
+.param cl=480f cl2=190f
 VDD VDD 0 {vdd}
 VBW BW2 0 0
 VD0 D0 0 0
@@ -19,47 +21,47 @@ VG1 G1 0 dc {vdd/2} ac 1
 VH1 H1 0 dc {vdd/2} ac 0
 XB10 H1 G1 D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={3.9853p*0.9569/0.94}
 XB11 H1 G1 D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={0.5459p*0.9569/0.94}
-XR10 H1 G1 0 rlead6
-XT10 H1 G1 BW2 VDD 0 rtwin6
-XR11 H1 G1 0 rlead7
-XT11 H1 G1 BW2 VDD 0 rtwin7
-XR12 H1 G1 0 rlead4
-XT12 H1 G1 BW2 VDD 0 rtwin4
+XR10 H1 G1 0 rlead6 CL={cl}
+XT10 H1 G1 BW2 VDD 0 rtwin6 CL2={cl2}
+XR11 H1 G1 0 rlead7 CL={cl}
+XT11 H1 G1 BW2 VDD 0 rtwin7 CL2={cl2}
+XR12 H1 G1 0 rlead4 CL={cl}
+XT12 H1 G1 BW2 VDD 0 rtwin4 CL2={cl2}
 * int2: C2; 3, 3 units
 VG2 G2 0 dc {vdd/2} ac 1
 VH2 H2 0 dc {vdd/2} ac 0
 XB20 H2 G2 D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={9.7113p*0.9569/0.94}
-XR20 H2 G2 0 rlead3
-XT20 H2 G2 BW2 VDD 0 rtwin3
-XR21 H2 G2 0 rlead3
-XT21 H2 G2 BW2 VDD 0 rtwin3
+XR20 H2 G2 0 rlead3 CL={cl}
+XT20 H2 G2 BW2 VDD 0 rtwin3 CL2={cl2}
+XR21 H2 G2 0 rlead3 CL={cl}
+XT21 H2 G2 BW2 VDD 0 rtwin3 CL2={cl2}
 * int3: C3, Cb31, Cb35; 3, 3 units
 VG3 G3 0 dc {vdd/2} ac 1
 VH3 H3 0 dc {vdd/2} ac 0
 XB30 H3 G3 D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={8.7700p*0.9569/0.94}
 XB31 H3 G3 D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={0.7278p*0.9569/0.94}
 XB32 H3 G3 D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={1.2329p*0.9569/0.94}
-XR30 H3 G3 0 rlead3
-XT30 H3 G3 BW2 VDD 0 rtwin3
-XR31 H3 G3 0 rlead3
-XT31 H3 G3 BW2 VDD 0 rtwin3
+XR30 H3 G3 0 rlead3 CL={cl}
+XT30 H3 G3 BW2 VDD 0 rtwin3 CL2={cl2}
+XR31 H3 G3 0 rlead3 CL={cl}
+XT31 H3 G3 BW2 VDD 0 rtwin3 CL2={cl2}
 * int4: C4; 7, 12 units
 VG4 G4 0 dc {vdd/2} ac 1
 VH4 H4 0 dc {vdd/2} ac 0
 XB40 H4 G4 D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={3.0265p*0.9569/0.94}
-XR40 H4 G4 0 rlead7
-XT40 H4 G4 BW2 VDD 0 rtwin7
-XR41 H4 G4 0 rlead12
-XT41 H4 G4 BW2 VDD 0 rtwin12
+XR40 H4 G4 0 rlead7 CL={cl}
+XT40 H4 G4 BW2 VDD 0 rtwin7 CL2={cl2}
+XR41 H4 G4 0 rlead12 CL={cl}
+XT41 H4 G4 BW2 VDD 0 rtwin12 CL2={cl2}
 * int5: C5, Cb53; 3, 9 units
 VG5 G5 0 dc {vdd/2} ac 1
 VH5 H5 0 dc {vdd/2} ac 0
 XB50 H5 G5 D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={3.3615p*0.9569/0.94}
 XB51 H5 G5 D0 D1 D2 D3 D4 VDD 0 trimbank CNOM={2.1135p*0.9569/0.94}
-XR50 H5 G5 0 rlead3
-XT50 H5 G5 BW2 VDD 0 rtwin3
-XR51 H5 G5 0 rlead9
-XT51 H5 G5 BW2 VDD 0 rtwin9
+XR50 H5 G5 0 rlead3 CL={cl}
+XT50 H5 G5 BW2 VDD 0 rtwin3 CL2={cl2}
+XR51 H5 G5 0 rlead9 CL={cl}
+XT51 H5 G5 BW2 VDD 0 rtwin9 CL2={cl2}
 .save i(vg1) i(vh1) i(vg2) i(vh2) i(vg3) i(vh3) i(vg4) i(vh4) i(vg5) i(vh5)
 .control
 set num_threads=1

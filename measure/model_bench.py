@@ -91,6 +91,17 @@ def transistor_edge(path, what):
     return hz
 
 
+def opamp_fit(a0_db, inv_re, inv_im, f_hz):
+    """omega_t and omega_2 (rad/s) of 1/A = 1/A0 + s/omega_t + (s/omega_2)^2 that give the op-amp's measured
+    1/A = inv_re + j inv_im at f_hz, its DC gain a0_db kept."""
+    w = 2 * math.pi * f_hz
+    lag = 10 ** (-a0_db / 20) - inv_re
+    if inv_im <= 0 or lag <= 0:
+        raise BenchError(f"the op-amp's 1/A at {f_hz / 1e6:g} MHz ({inv_re:.4g} {inv_im:+.4g}j) has no lag to fit "
+                         f"against its DC gain {a0_db:.2f} dB")
+    return w / inv_im, w / math.sqrt(lag)
+
+
 def edge_error_pct(model_hz, transistor_hz):
     return 100.0 * (model_hz - transistor_hz) / transistor_hz
 
@@ -103,9 +114,11 @@ def main():
     # block runs
     print("model_bench: block runs", file=sys.stderr)
     blk = run_deck("model_blocks", folder, header, netlist, RC_CODE)
-    (a0_db, ft_hz, tau_ns, rc_rho, tsw_ns, a0_2_db, ft2_hz, ron_twin, tjoint_ns) = need(
-        blk, ["a0_db", "ft_hz", "tau_lead_ns", "rc_rho", "tau_sw_ns", "a0_2_db", "ft2_hz", "ron_twin",
-              "tau_joint_ns"], "model_blocks")
+    (a0_db, ft_hz, inv_re, inv_im, tau_ns, rc_rho, tsw_ns, a0_2_db, ft2_hz, inv2_re, inv2_im, ron_twin, tjoint_ns,
+     tau2_ns) = need(blk, ["a0_db", "ft_hz", "inv_re", "inv_im", "tau_lead_ns", "rc_rho", "tau_sw_ns", "a0_2_db",
+                           "ft2_hz", "inv2_re", "inv2_im", "ron_twin", "tau_joint_ns", "tau_lead2_ns"], "model_blocks")
+    wt, w2 = opamp_fit(a0_db, inv_re, inv_im, 1e6)
+    wt_2, w2_2 = opamp_fit(a0_2_db, inv2_re, inv2_im, 2e6)
     (vos_mv,) = need(run_deck("model_cmp", folder, header, netlist, 0), ["cmp_offset_mv"], "model_cmp")
     vgnd = run_deck("model_vgnd", folder, header, netlist, RC_CODE)
     shunts = {f"CVG_{part.upper()}{i}": 1e-15 * v for part in SHUNTS for i, v in enumerate(
@@ -114,9 +127,9 @@ def main():
     # the model: calibration, then its edges at the sensed code
     print("model_bench: the model", file=sys.stderr)
     code, model_hz, model2_hz = run_model(folder, {
-        "RC_RHO": rc_rho, "A0_DB": a0_db, "FT_HZ": ft_hz, "TAU_LEAD": tau_ns * 1e-9, "VOS_CMP": vos_mv * 1e-3,
-        "TAU_SW": tsw_ns * 1e-9, "A0_2_DB": a0_2_db, "FT2_HZ": ft2_hz, "RON_TWIN": ron_twin,
-        "TAU_JOINT": tjoint_ns * 1e-9, **shunts})
+        "RC_RHO": rc_rho, "A0_DB": a0_db, "WT": wt, "W2": w2, "TAU_LEAD": tau_ns * 1e-9, "VOS_CMP": vos_mv * 1e-3,
+        "TAU_SW": tsw_ns * 1e-9, "A0_2_DB": a0_2_db, "WT_2": wt_2, "W2_2": w2_2, "RON_TWIN": ron_twin,
+        "TAU_LEAD2": tau2_ns * 1e-9, "TAU_JOINT": tjoint_ns * 1e-9, **shunts})
 
     # the transistors at the same code, in both modes
     print(f"model_bench: the transistor ladder at code {code}", file=sys.stderr)
@@ -127,11 +140,16 @@ def main():
     print(f"rc_rho = {rc_rho:.5f}")
     print(f"a0_db = {a0_db:.3f}")
     print(f"ft_mhz = {ft_hz / 1e6:.4f}")
+    print(f"ft_edge_mhz = {wt / 2 / math.pi / 1e6:.4f}")
+    print(f"f2_mhz = {w2 / 2 / math.pi / 1e6:.4f}")
     print(f"a0_2_db = {a0_2_db:.3f}")
     print(f"ft2_mhz = {ft2_hz / 1e6:.4f}")
+    print(f"ft2_edge_mhz = {wt_2 / 2 / math.pi / 1e6:.4f}")
+    print(f"f2_2_mhz = {w2_2 / 2 / math.pi / 1e6:.4f}")
     print(f"tau_lead_ns = {tau_ns:.4f}")
     print(f"tau_sw_ns = {tsw_ns:.4f}")
     print(f"ron_twin_pct = {100 * ron_twin:.4f}")
+    print(f"tau_lead2_ns = {tau2_ns:.4f}")
     print(f"tau_joint_ns = {tjoint_ns:.4f}")
     print(f"cmp_offset_mv = {vos_mv:.3f}")
     for part in SHUNTS:

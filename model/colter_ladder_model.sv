@@ -22,13 +22,18 @@ module colter_ladder_model #(
 );
     // ---- block figures: set from the block runs at a corner (the model bench), defaults at tt ----
     real rc_rho    = 1.0;           // R_u*C over 10 kOhm * C_design, a runit string into a trimbank
-    real a0        = 821.0;         // op-amp DC gain
-    real wt        = 2.1642e8;      // op-amp omega_t, rad/s, under int3's load
+    // the op-amp under int3's load, 1/A = 1/A0 + s/omega_t + (s/omega_2)^2: its DC gain, and omega_t and
+    // omega_2 (rad/s) that give its gain at the mode's edge
+    real a0        = 821.0;
+    real wt        = 2.5096e8;
+    real w2        = 1.9157e8;
     real a0_2      = 745.0;         // the same with BW2 high: IB0..IB4 doubled, int3's twins closed
-    real wt_2      = 4.3162e8;
-    real tau_lead  = 4.805e-9;      // R_u*C_lead
+    real wt_2      = 3.9550e8;
+    real w2_2      = 4.2532e8;
+    real tau_lead  = 4.805e-9;      // R_u*CL, a string's lead
+    real tau_lead2 = 1.886e-9;      // R_u*CL2, a twin's lead
+    real tau_joint = 0.002e-9;      // R_u*(CJ + CP) of the joints less what the MIMs offset of it
     real ron_twin  = 0.00117;       // a twin gate's Ron over its string's N*R_u
-    real tau_joint = 0.009e-9;      // R_u*(CJ + CP) of a twin's joints less what its MIM offsets
     real vos_cmp   = 0.0;           // comparator's input offset, V
     real tau_sw    = 0.051e-9;      // the bits' switch Ron*C_bit, a trimbank at code 31 against code 0
     // each virtual ground's shunt to ground, a side, beyond the wire load: at code 0, what the closed bits'
@@ -62,14 +67,14 @@ module colter_ladder_model #(
 
     // ---- the two forms the ladder is stamped into: the admittances at s = j*w_ over the op-amps'
     // outputs (M y = b, complex as pairs of reals, index 5*i + j), and the state equations in time
-    // (E dx/dt = A x + B u + F du/dt over the op-amps' outputs y_i, the virtual grounds e_i and the
-    // voltages w on the nine banks' bits, u = inp - inn) ----
+    // (E dx/dt = A x + B u + F du/dt over the op-amps' outputs y_i and their slopes q_i = (dy_i/dt)/omega_2,
+    // the virtual grounds e_i and the voltages w on the nine banks' bits, u = inp - inn) ----
     bit  in_time;
     int  code_, mode_;
     real w_;
     real mr[0:24], mi[0:24], br[0:4], bi[0:4], nr[0:4], ni[0:4];
     real yb_r, yb_i;
-    localparam int Y0 = 0, E0 = 5, W0 = 10, NX = 19;
+    localparam int Y0 = 0, Q0 = 5, E0 = 10, W0 = 15, NX = 24;
     real ee[0:NX*NX-1], aa[0:NX*NX-1], bb[0:NX-1], ff[0:NX-1];
 
     // ---- the ladder ----
@@ -86,11 +91,13 @@ module colter_ladder_model #(
     // times 0.70 fixed and b = code*0.65/31 in bits behind switches of time constant tau_sw. Only the RC
     // products set the response, so R_u stays at its design value and rc_rho, the measured R_u*C over its
     // design value, scales the capacitors. Every string carries the phase-lead MIM, Y = (1 + s tau_lead)/(n R_u)
-    // for any n (the ladder's rlead cells). With BW2 high each string has a twin of the same units in
-    // parallel, closed by a gate at the virtual ground, whose MIM only offsets its joints' delay:
-    // Y = (1 - s tau_joint (n^2 - 1)/6)/(n R_u (1 + ron_twin)).
-    // The op-amp is one pole, 1/A = 1/A0 + s/omega_t, with this mode's figures. Each virtual ground has its
-    // shunt to ground: the wire load, and the strings', switches' and twin gates' capacitance there.
+    // for any n (the ladder's rlead cells), less what is left of its joints' delay, s tau_joint (n^2 - 1)/6.
+    // With BW2 high each string has a twin of the same units in parallel, closed by a gate at the virtual
+    // ground, with a lead of its own: Y = (1 + s tau_lead2 - s tau_joint (n^2 - 1)/6)/(n R_u (1 + ron_twin)).
+    // The op-amp is 1/A = 1/A0 + s/omega_t + (s/omega_2)^2 with this mode's figures: two poles, set by its DC
+    // gain and its gain at the edge, where a single pole at its unity-gain frequency leaves out about 2 degrees
+    // of lag at tt. Each virtual ground has its shunt to ground: the wire load, and the strings', switches' and
+    // twin gates' capacitance there.
     function automatic void ladder();
         real k;
         k = CSCALE / 0.94 * rc_rho;
@@ -122,13 +129,13 @@ module colter_ladder_model #(
     function automatic void string_(input int i, input int j, input real sg, input int n);
         real g, lag;
         g = 1.0 / (n * RU);
-        if (in_time) couple(i, j, -sg, g * tau_lead, g);
-        else branch(i, j, sg, g, w_ * g * tau_lead);
+        lag = tau_joint * (n * n - 1) / 6.0;
+        if (in_time) couple(i, j, -sg, g * (tau_lead - lag), g);
+        else branch(i, j, sg, g, w_ * g * (tau_lead - lag));
         if (mode_) begin
             g = g / (1.0 + ron_twin);
-            lag = tau_joint * (n * n - 1) / 6.0;
-            if (in_time) couple(i, j, -sg, -g * lag, g);
-            else branch(i, j, sg, g, -w_ * g * lag);
+            if (in_time) couple(i, j, -sg, g * (tau_lead2 - lag), g);
+            else branch(i, j, sg, g, w_ * g * (tau_lead2 - lag));
         end
     endfunction
 
@@ -182,7 +189,7 @@ module colter_ladder_model #(
     // integrator i's own bank and op-amp on the diagonal
     function automatic void close_row(input int i, input real c);
         real invr, invi, dr, di;
-        invr = 1.0 / (mode_ ? a0_2 : a0);
+        invr = 1.0 / (mode_ ? a0_2 : a0) - (w_ / (mode_ ? w2_2 : w2)) ** 2;
         invi = w_ / (mode_ ? wt_2 : wt);
         bank(c);
         dr = nr[i] + yb_r;
@@ -311,11 +318,18 @@ module colter_ladder_model #(
         ee[NX*(E0+i)+W0+w] -= c;
     endfunction
 
-    // op-amp i: (1/omega_t) dy_i/dt = -e_i - y_i/A0
+    // op-amp i: (1/omega_2) dy_i/dt = q_i, (1/omega_2) dq_i/dt = -e_i - y_i/A0 - (omega_2/omega_t) q_i
     function automatic void opamp(input int i);
-        ee[NX*(Y0+i)+Y0+i] += 1.0 / (mode_ ? wt_2 : wt);
-        aa[NX*(Y0+i)+Y0+i] -= 1.0 / (mode_ ? a0_2 : a0);
-        aa[NX*(Y0+i)+E0+i] -= 1.0;
+        real a, t, r;
+        a = mode_ ? a0_2 : a0;
+        t = mode_ ? wt_2 : wt;
+        r = mode_ ? w2_2 : w2;
+        ee[NX*(Y0+i)+Y0+i] += 1.0 / r;
+        aa[NX*(Y0+i)+Q0+i] += 1.0;
+        ee[NX*(Q0+i)+Q0+i] += 1.0 / r;
+        aa[NX*(Q0+i)+E0+i] -= 1.0;
+        aa[NX*(Q0+i)+Y0+i] -= 1.0 / a;
+        aa[NX*(Q0+i)+Q0+i] -= r / t;
     endfunction
 
     // the trapezoidal step h: (2E/h - A) x' = (2E/h + A) x + B (u' + u) + (2F/h)(u' - u), solved once for
@@ -381,7 +395,7 @@ module colter_ladder_model #(
 
     // phi again after the code, the mode or any figure changes
     bit rebuild = 1;
-    always @(trim, bw2, rc_rho, a0, wt, a0_2, wt_2, tau_lead, ron_twin, tau_joint, tau_sw,
+    always @(trim, bw2, rc_rho, a0, wt, w2, a0_2, wt_2, w2_2, tau_lead, tau_lead2, tau_joint, ron_twin, tau_sw,
              cvg_fix[0], cvg_fix[1], cvg_fix[2], cvg_fix[3], cvg_fix[4],
              cvg_bits[0], cvg_bits[1], cvg_bits[2], cvg_bits[3], cvg_bits[4],
              cvg_twin[0], cvg_twin[1], cvg_twin[2], cvg_twin[3], cvg_twin[4])
@@ -393,7 +407,8 @@ module colter_ladder_model #(
                phi[r+5] * x[5] + phi[r+6] * x[6] + phi[r+7] * x[7] + phi[r+8] * x[8] + phi[r+9] * x[9] +
                phi[r+10] * x[10] + phi[r+11] * x[11] + phi[r+12] * x[12] + phi[r+13] * x[13] +
                phi[r+14] * x[14] + phi[r+15] * x[15] + phi[r+16] * x[16] + phi[r+17] * x[17] +
-               phi[r+18] * x[18];
+               phi[r+18] * x[18] + phi[r+19] * x[19] + phi[r+20] * x[20] + phi[r+21] * x[21] +
+               phi[r+22] * x[22] + phi[r+23] * x[23];
     endfunction
 
     function automatic void advance(input real u, input int code, input int mode);

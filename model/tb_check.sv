@@ -166,7 +166,9 @@ module tb_check;
         tt_figures();
         dut.a0 = 1.0e12;
         dut.wt = 1.0e18;
+        dut.w2 = 1.0e18;
         dut.tau_lead = 0.0;
+        dut.tau_joint = 0.0;
         dut.tau_sw = 0.0;
         for (c = 0; c < 32; c++) begin
             ideal = 1.0e6 * 0.94 / (CSCALE * t_code(c));
@@ -187,8 +189,9 @@ module tb_check;
         dut.rc_rho = 1.0;
         dut.a0_2 = 1.0e12;
         dut.wt_2 = 1.0e18;
+        dut.w2_2 = 1.0e18;
         dut.ron_twin = 0.0;
-        dut.tau_joint = 0.0;
+        dut.tau_lead2 = 0.0;
         for (c = 0; c < 32; c++) begin
             ideal = 2.0e6 * 0.94 / (CSCALE * t_code(c));
             e = dut.edge_of(c, 1);

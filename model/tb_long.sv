@@ -3,7 +3,7 @@
 
 module tb_long;
     parameter int  MODE      = 0;           // BW2
-    parameter int  CODE      = 13;
+    parameter int  CODE      = 12;           // the model's sensed code at tt
     parameter int  TONES     = 36;          // 10 kHz to 20 MHz, evenly spread on a log scale, on 1 kHz bins
     parameter real SETTLE_US = 60.0;
     parameter real RECORD_US = 1000.0;      // whole periods of every tone

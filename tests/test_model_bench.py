@@ -1,4 +1,5 @@
-"""Model bench: figures read from a log, the deck made runnable, the edge error."""
+"""Model bench: figures read from a log, the deck made runnable, the op-amp's fit, the edge error."""
+import math
 import os
 import sys
 
@@ -44,3 +45,21 @@ def test_ladder_without_an_edge_is_an_error():
     with pytest.raises(mb.BenchError, match="no edge"):
         mb.transistor_edge(os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "ladder_ac2_flat.dat"),
                            "at code 13 with BW2 high")
+
+
+def test_opamp_fit_returns_the_two_poles_it_was_given():
+    a0_db, wt, w2, f = 58.0, 2 * math.pi * 40e6, 2 * math.pi * 30e6, 1e6
+    w = 2 * math.pi * f
+    inv = 10 ** (-a0_db / 20) - (w / w2) ** 2 + 1j * w / wt
+    got_wt, got_w2 = mb.opamp_fit(a0_db, inv.real, inv.imag, f)
+    assert got_wt == pytest.approx(wt, rel=1e-9)
+    assert got_w2 == pytest.approx(w2, rel=1e-9)
+    # the same gain at 2 MHz: the fit's frequency is not a factor of 2 off
+    assert mb.opamp_fit(a0_db, inv.real, inv.imag, 2 * f)[0] == pytest.approx(2 * wt, rel=1e-9)
+
+
+def test_opamp_fit_without_lag_is_an_error():
+    with pytest.raises(mb.BenchError, match="no lag"):
+        mb.opamp_fit(58.0, 10 ** (-58.0 / 20) + 1e-4, 0.03, 1e6)
+    with pytest.raises(mb.BenchError, match="no lag"):
+        mb.opamp_fit(58.0, 0.0, -0.03, 1e6)

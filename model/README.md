@@ -5,7 +5,8 @@ trim search is logic/trim_sar.sv itself. The sensor is the replica's ideal ramp 
 offset. The filter is spice/ladder.spice's leapfrog in the circuit's own terms: five integrators with their
 banks at the applied code, their strings and twins, their virtual grounds' shunts and one-pole op-amps. It
 is written twice from one netlist function: as admittances at s = jw for the edge (`f_edge`), and as state
-equations stepped in time for the outputs. The model is linear and has no noise, offset, swing limit or
+equations stepped in time for the outputs. The op-amp is 1/A = 1/A0 + s/omega_t + (s/omega_2)^2, fitted to
+its DC gain and its gain at the mode's edge. The model is linear and has no noise, offset, swing limit or
 common-mode path.
 
 ## Ports
@@ -33,11 +34,12 @@ tt figures. A change of any figure, of the code or of bw2 takes effect at the ne
 | figure | meaning |
 |---|---|
 | rc_rho | R_u*C over its design value, a 7-unit string into int1's bank at code 12 |
-| a0, wt | the op-amp's DC gain and omega_t (rad/s) under int3's load at code 31 |
-| a0_2, wt_2 | the same with BW2 high (IB0..IB4 doubled, the load's twins closed) |
-| tau_lead | R_u*C_lead of rlead1 |
+| a0, wt, w2 | the op-amp under int3's load at code 31: its DC gain, and omega_t and omega_2 (rad/s) from its 1/A at 1 MHz |
+| a0_2, wt_2, w2_2 | the same with BW2 high (IB0..IB4 doubled, the load's twins closed), 1/A at 2 MHz |
+| tau_lead | R_u*CL of rlead1, a string's lead |
+| tau_lead2 | R_u*CL2, a twin's lead, from rtwin3 |
+| tau_joint | R_u*(CJ + CP) of the joints less what the MIMs offset of it, from rlead12 against rlead1; an n-unit string lags by tau_joint*(n^2 - 1)/6 |
 | ron_twin | a twin gate's Ron over its string's n*R_u, from rtwin3 against 3 plain units |
-| tau_joint | R_u*(CJ + CP) of a twin's joints less what its MIM offsets; an n-unit twin lags by tau_joint*(n^2 - 1)/6 |
 | tau_sw | Ron*C_bit of the banks' bit switches, int1's bank at code 31 against code 0 |
 | cvg_fix[5], cvg_bits[5], cvg_twin[5] | each virtual ground's shunt to ground (F, a side) at code 0, what code 31 adds (in proportion to the code between), what BW2 adds |
 | vos_cmp | the comparator's input offset, V |
