@@ -8,7 +8,7 @@ BENCHES := logic flow model_check ota bank peaks cmp sensor sensing startup star
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings clock-edges hd3-floor table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout benches codes mismatch-slow cal-crossings block-crossings clock-edges hd3-floor table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -98,6 +98,11 @@ hd3-floor: netlists logic layout
 	  $(PYTHON) measure/hd3_floor.py $(HFOUT) --small $(HD3_SMALL) --full $(HD3_FULL) --tolerances $(HD3_TOLERANCES) \
 	    --run "$$(date -u +%F), $$start to $$(date -u +%H:%M) UTC, on $$commit" || status=1; \
 	  exit $$status
+
+# the ladder over the 32 codes at the four corners in both modes, for the datasheet's curves of the edge
+# against the code (doc/plots.py): outside CI, about 5 minutes with two runs side by side
+codes: netlists layout
+	signoff sim benches/codes.toml sweep --at bw2=0,1 -j 2 --out build/codes
 
 table:
 	$(PYTHON) measure/table.py $(CONFIG)

@@ -53,6 +53,7 @@ def main(folder):
     s = at[best]
     print(f"best_code = {best}")
     print(f"edge_mhz = {s['edge_hz'] / 1e6:.5f}")
+    print(f"edge_err_pct = {100 * (s['edge_hz'] - target) / target:.3f}")
     print(f"ripple_db = {s['ripple_db']:.4f}")
     print(f"last_peak_db = {s['last_peak_db']:.4f}")
     # continuous code of the target edge, between the two kept neighbour codes around it

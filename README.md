@@ -12,6 +12,10 @@ differential two-stage Miller op-amps with resistive common-mode feedback, drawn
 extracted in all six positions, and phase-lead MIMs across the input resistors. The op-amps' bias is a
 beta-multiplier whose reference device copies their input pair, so omega_t follows 1/(R*C).
 
+Pin BW2 selects a second, 2 MHz edge under the same calibration and code: every resistor string gets a
+twin of the same units in parallel, closed at its virtual-ground end by a transmission gate, and the bias
+cell raises the five filter op-amps' currents so that their omega_t doubles with the edge.
+
 ```
  INP/INN ──► [ int1 ]─►[ int2 ]─►[ int3 ]─►[ int4 ]─►[ int5 ]──► OUTP/OUTN
  (CM=VCM)     ▲ ◄──────── leapfrog feedback, bridging capacitors ──────────┘
@@ -21,6 +25,7 @@ beta-multiplier whose reference device copies their input pair, so omega_t follo
  CLK,RST_N,CAL ─► [ trim_sar (SystemVerilog → sky130_fd_sc_hd) ] ◄┘──► SENSED[4:0], DONE
  TEST_EN,FORCE ─►        TRIM = TEST_EN ? FORCE : SENSED
  VDD,VSS ──────► [ bias: beta-multiplier, start-up, cascoded mirrors ] ─► IB to 6 otas; VCM = VDD/2
+ BW2 ──────────► 2 MHz edge: every string's twin closed, IB0..IB4 raised 1.8 times (omega_t doubled)
 ```
 
 ## Results
