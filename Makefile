@@ -105,7 +105,7 @@ codes: netlists layout
 	signoff sim benches/codes.toml sweep --at bw2=0,1 -j 2 --out build/codes
 
 # a 1 ms multitone record through the real-number model in each mode, against its own AC response: outside
-# CI, about 6 minutes with the two records side by side; doc/model-long.md keeps the result
+# CI, about 9 minutes with the two records side by side; doc/model-long.md keeps the result
 model-long:
 	$(MAKE) -C model long
 

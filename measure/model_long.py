@@ -136,7 +136,7 @@ def document(records, results, run, command):
         "The model is linear and noiseless, so the largest bin off the tones shows only what is left of the "
         "settling and the arithmetic.",
         "",
-        f"Run: {run}, `{command}`.",
+        f"Run: {run}, `{command}`. This page is written by measure/model_long.py from the run's records.",
         "",
         "## Results",
         "",

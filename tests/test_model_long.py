@@ -68,7 +68,7 @@ def test_main_writes_the_document_and_fails_on_a_miss(tmp_path):
     assert ml.main([case("long_lowpass.dat"), "--doc", str(doc), "--run", "a run"]) == 0
     text = doc.read_text()
     assert text.startswith("# Long record through the real-number model")
-    assert "Run: a run, `make model-long`." in text
+    assert "Run: a run, `make model-long`. This page is written by measure/model_long.py" in text
     assert "| 1 MHz | 13 |" in text and "| met |" in text
     assert ml.main([case("long_lowpass_ac_halved_3khz.dat"), "--doc", str(doc)]) == 1
     assert "| missed |" in doc.read_text()

@@ -571,3 +571,42 @@ models; the benches named are the project's.
 - **Fix:** a lead CL2 on each twin (scratch ACs at tt: 0, 150, 200, 250 fF gave +1.49, +0.40, +0.09, -0.19
   dB), 190 fF, set between ss_hot and ff_hot (-0.44 and +0.42 dB at 200 fF), where omega_t rises 2.04 and
   1.90 times with the BW2 legs.
+
+## The model's edge with the 2 MHz mode's switches and twin gates
+- **Seen:** on the circuit with the twins wired and the bits' switches sized for the 2 MHz mode (65 um/pF),
+  the model bench at tt put the model's edge 0.97 % under the transistors' at code 12 (0.99650 against
+  1.00625 MHz), and 2.37 % under in the 2 MHz mode (1.99270 against 2.04103 MHz), with the model's wire
+  load of 20 fF as each virtual ground's only shunt (`signoff sim signoff/ladder.toml model --corner tt
+  --samples 0`, 2026-12-24, before the fix).
+- **Cause:** the wider switches, the twin gates and the strings themselves hang 0.4 to 3.4 pF a side on each
+  virtual ground at tt: 0.4 to 0.7 pF at code 0, up to 2.7 pF more from the closed switches' channels at
+  code 31, and 0.5 to 0.8 pF more from the closed twin gates. A shunt there takes loop gain from each
+  op-amp, and 1 pF a side raises the model's edge by about 1.6 % at 1 MHz.
+- **Fix:** benches/model_vgnd.sp measures each integrator's shunt at code 0, code 31 and with BW2 high at the
+  corner, and the model takes them (cvg_fix, cvg_bits, cvg_twin). At tt the errors became +0.68 % and
+  -0.07 %.
+
+## The model's 2 MHz edge 19 % low at ss_hot
+- **Seen:** with the twins' CL2 of 190 fF merged, the model bench at ss_hot gave the model's 2 MHz edge at
+  1.51871 MHz against the transistors' 1.88205 MHz (-19.3 %), the 1 MHz edge +0.69 % (run of 2026-12-24
+  before the fix).
+- **Cause:** the model's last ripple peak in the 2 MHz mode stood 0.6 dB under the transistors' and fell
+  below -0.5 dB, so the edge is the falling crossing before it. The op-amp was one pole at its unity-gain
+  frequency, which leaves out the lag it has in the band: at tt its phase is -89.7 degrees at 1 MHz against
+  -87.6 for the single pole, in the 2 MHz mode -89.2 at 2 MHz against -87.4. Fitted to the op-amp's gain
+  at the edge (below), the model's ripple came within 0.018 dB of the transistors' in the 1 MHz mode and
+  0.035 dB in the 2 MHz mode at tt (scratch AC of the model's equations with model_blocks' op-amp).
+- **Fix:** the model's op-amp is 1/A = 1/A0 + s/omega_t + (s/omega_2)^2, its DC gain kept and omega_t and
+  omega_2 fitted to its 1/A at the mode's edge (1 MHz, 2 MHz), which benches/model_blocks.sp now prints. The
+  time form steps each op-amp's slope as a state of its own. The model bench at the four corners, on the
+  commit "Merge branch 'main' into model" (716b559), 2026-12-24: model_edge +0.344 % tt, +0.350 % ss_cold,
+  +0.292 % ss_hot, +0.424 % ff_hot; model_edge2 +0.602 %, +0.710 %, +0.316 %, +0.656 %. At every corner the
+  model stays 0.3 to 0.7 % above the transistors; the op-amp is fitted under int3's load alone, and the
+  other integrators' lighter loads are not modelled.
+
+## The model's self-check read a sensed code of 1 as outside 1 LSB of 0
+- **Seen:** after CSCALE moved to 0.9569, tb_check failed at RC 1.35 of nominal: "sensed 1, the model's best
+  code 0".
+- **Cause:** the check compared the 5-bit unsigned SENSED with best - 1 = -1, which the mixed comparison took
+  as unsigned; no case had reached a best code of 0 before.
+- **Fix:** the checks compare int'(sensed); 551 checks pass.
