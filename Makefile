@@ -4,11 +4,12 @@ SHELL   := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := ota runit trimbank tgate strongarm bias
 NETS    := $(CELLS:%=build/xschem/%.spice)
-BENCHES := logic flow model_check ota bank peaks cmp sensor sensing startup startup_ota model cal noise hd3 power
+BENCHES := logic flow model_check ota bank peaks cmp sensor sensing startup startup_ota model cal noise hd3 power \
+	   noise2 hd3_2 mode_change
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings clock-edges hd3-floor table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout benches mismatch-slow cal-crossings block-crossings clock-edges hd3-floor modes2-corners table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -40,7 +41,7 @@ build/layout/ota_merged.spice: build/layout/ota.gds layout/merge_fingers.py
 # the table is printed from the runs' figures. The benches
 # that calibrate the whole circuit run without their 30 mismatch samples here (--samples 0); the
 # comparator's and op-amp's run theirs (seconds each), for the sigma rows. `signoff run` runs them all.
-LONG    := cal noise hd3 power
+LONG    := cal noise hd3 power noise2 hd3_2 mode_change
 benches: netlists logic layout
 	@for b in $(BENCHES); do echo "== $$b"; \
 	  signoff sim $(CONFIG) $$b --corner tt \
@@ -98,6 +99,16 @@ hd3-floor: netlists logic layout
 	  $(PYTHON) measure/hd3_floor.py $(HFOUT) --small $(HD3_SMALL) --full $(HD3_FULL) --tolerances $(HD3_TOLERANCES) \
 	    --run "$$(date -u +%F), $$start to $$(date -u +%H:%M) UTC, on $$commit" || status=1; \
 	  exit $$status
+
+# the 2 MHz mode's noise2 and hd3_2 benches at every corner: outside CI, two runs side by side;
+# doc/modes2-corners.md keeps the table, and a missed row ends the target non-zero after it
+M2OUT := build/sim_D_modes2_corners
+modes2-corners: netlists logic layout
+	@start=$$(date +%s); begin=$$(date -u +%F\ %H:%M); signoff run -j 2 --out $(M2OUT) benches/modes2_corners.toml \
+	  | tee $(M2OUT).log; status=$${PIPESTATUS[0]}; wall=$$(( $$(date +%s) - start )); echo "wall time: $$wall s"; \
+	  $(PYTHON) measure/modes2_record.py $(M2OUT) --run "$$begin UTC, $$wall s wall time, two runs side by side, \
+	on the commit \"$$(git log -1 --format=%s | cut -c1-80)\" ($$(git log -1 --format=%h))$$(git diff \
+	--quiet HEAD || echo ' with uncommitted changes'); $$(tail -n 1 $(M2OUT).log)" || status=1; exit $$status
 
 table:
 	$(PYTHON) measure/table.py $(CONFIG)

@@ -11,13 +11,14 @@
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* input: 0.5 V AC a side about VCM for .ac; in series, the hd3 bench's 200 kHz sine of v(hamp) a side,
-* raised over its first period (raised cosine) so that it hardly excites the filter's high-Q poles, whose
-* ringing would sit in the record
+* input: 0.5 V AC a side about VCM for .ac; in series, the hd3 benches' sine of v(hamp) a side at
+* frequency (200 kHz, 400 kHz in hd3_2), raised over its first period (raised cosine) so that it hardly
+* excites the filter's high-Q poles, whose ringing would sit in the record
+.param frequency=200k
 EICM icm 0 VCM 0 1
 VHA hamp 0 0
-BIP ipd icm V = v(hamp) * sin(1.2566371e6*time) * (time < 5u ? 0.5 - 0.5*cos(6.2831853e5*time) : 1)
-BIN ind icm V = -v(hamp) * sin(1.2566371e6*time) * (time < 5u ? 0.5 - 0.5*cos(6.2831853e5*time) : 1)
+BIP ipd icm V = v(hamp) * sin({2*pi*frequency}*time) * (time < {1/frequency} ? 0.5 - 0.5*cos({pi*frequency}*time) : 1)
+BIN ind icm V = -v(hamp) * sin({2*pi*frequency}*time) * (time < {1/frequency} ? 0.5 - 0.5*cos({pi*frequency}*time) : 1)
 VIP INP ipd dc 0 ac 0.5
 VIN INN ind dc 0 ac -0.5
 
@@ -44,8 +45,8 @@ VF1 FORCE1 0 {vdd*bit(code,1)}
 VF2 FORCE2 0 {vdd*bit(code,2)}
 VF3 FORCE3 0 {vdd*bit(code,3)}
 VF4 FORCE4 0 {vdd*bit(code,4)}
-* cut-off: BW2 = bw2 (0: 1 MHz, 1: 2 MHz)
-VBW BW2 0 {vdd*bw2}
+* cut-off: BW2 = bw2 (0: 1 MHz, 1: 2 MHz); the mode_change bench gives it a time course (pwl)
+VBW BW2 0 dc {vdd*bw2} pwl(0 {vdd*bw2})
 * 1 in a mismatch sample (signoff's MC_MM_SWITCH), read below and by sweep32.inc
 VMM mm 0 {MC_MM_SWITCH}
 

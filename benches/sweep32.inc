@@ -2,7 +2,8 @@
 * measure/pick_code.py names each code and the last: all 32 where the deck sets sweep_all (the cal bench,
 * whose sweep is the reference of cal_code), else a bisection for the code nearest 1 MHz (noise, hd3). A
 * calibrated mismatch sample sweeps none: its one figure, the best code of cal_code, is judged at the
-* corners only.
+* corners only. A deck with .param bw2=1 (BW2 high) bisects for the code nearest 2 MHz instead, on its
+* own records sweep2_<code>.dat.
 .control
 let vddnow = @vdd[dc]
 set vdd_v = "$&vddnow"
@@ -19,6 +20,16 @@ if $?sensed_code
     set ask = "none"
   end
   set ask = "$ask --sensed $sensed_code"
+end
+
+* the 2 MHz mode: its target, records and AC range
+let bw2_level = @vbw[dc]
+set ac_stop = "2.5meg"
+set record = "sweep_"
+if bw2_level > 0.5*vddnow
+  set ac_stop = "5meg"
+  set record = "sweep2_"
+  set ask = "$ask --target 2e6 --prefix sweep2_"
 end
 
 * each step: the code pick_code names is forced; the last one ends the loop, the others get their AC.
@@ -38,11 +49,11 @@ repeat 33
   if $final > 0.5
     break
   end
-  * from the 10 kHz reference to past every code's -20 dB point (2.5 MHz), 100 points a decade: one
-  * analysis, since each one's operating point (gmin stepping, 6 to 25 s at tt) costs more than its
-  * points; tests/test_cal_post.py holds its edges to a fine sweep's
-  ac dec 100 10k 2.5meg
-  wrdata sweep_{$code}.dat vdb(outp,outn)
+  * from the 10 kHz reference to past every code's -20 dB point (2.5 MHz, 5 MHz in the 2 MHz mode), 100
+  * points a decade: one analysis, since each one's operating point (gmin stepping, 6 to 25 s at tt)
+  * costs more than its points; tests/test_cal_post.py holds its edges to a fine sweep's
+  ac dec 100 10k $ac_stop
+  wrdata {$record}{$code}.dat vdb(outp,outn)
 end
 * KLU breaks .noise: back to sparse for the deck's own analyses
 option sparse

@@ -201,11 +201,44 @@ def time_records(out):
     cut = lines[-1].split()
     text(os.path.join(out, "cal_tran_truncated.dat"), "\n".join(lines[:-1] + [" ".join(cut[:7])]) + "\n")
 
+    # write BW2 changes after DONE that pass, restart the search, change SENSED, leave the common mode
+    # 25 mV off, and come before DONE
+    for name, kwargs in (("mode_change_tran.dat", {}), ("mode_change_tran_restart.dat", {"restart": True}),
+                         ("mode_change_tran_sensed_flip.dat", {"sensed_flip": True}),
+                         ("mode_change_tran_cm_25mv.dat", {"cm_after_rise": 25e-3}),
+                         ("mode_change_tran_before_done.dat", {"t_up": 3.0e-6})):
+        text(os.path.join(out, name), "\n".join(wrdata_lines(mode_change_record(**kwargs))) + "\n")
+
     # write searches whose last trial reads above and below the crossing, and one that brackets none
     for name, crossing, trials in (("replica_crossing_13.3.dat", 13.3, (16, 8, 12, 14, 13)),
                                    ("replica_crossing_12.7.dat", 12.7, (16, 8, 12, 14, 13)),
                                    ("replica_every_trial_above.dat", 40.0, (16, 24, 28, 30, 31))):
         text(os.path.join(out, name), "\n".join(wrdata_lines(replica_record(crossing, trials))) + "\n")
+
+
+def mode_change_record(t_up=3.3e-6, restart=False, sensed_flip=False, cm_after_rise=2e-3):
+    """The mode_change bench's record as wrdata writes it: time and value pairs of BW2, DONE, SENSE_EN,
+    SENSED0..4 (code 13) and the outputs' common mode less VCM, on a 50 ns grid to 13.45 us. DONE rises at
+    3.175 us; BW2 is high from t_up to 8.4 us. The common mode steps by 30 mV at each change of BW2 and
+    decays to cm_after_rise (after the rise) or 1 mV (after the fall) with a 0.5 us time constant."""
+    vdd, t_done, t_down, code = 1.8, 3.175e-6, 8.4e-6, 13
+    t = np.round(np.arange(0, 13.45e-6 + 25e-9, 50e-9), 12)
+    bw2 = np.where((t >= t_up) & (t < t_down), vdd, 0.0)
+    done = np.where(t >= t_done, vdd, 0.0)
+    sense_en = np.where((t >= 0.225e-6) & (t < t_done), vdd, 0.0)
+    if restart:
+        again = t >= t_up + 1e-6
+        done = np.where(again, 0.0, done)
+        sense_en = np.where(again, vdd, sense_en)
+    bits = [np.where(t >= t_done, vdd * ((code >> k) & 1), 0.0) for k in range(5)]
+    if sensed_flip:
+        bits[1] = np.where(t >= t_up + 2e-6, vdd, bits[1])
+    rise = np.where(t >= t_up, cm_after_rise + 30e-3 * np.exp(-(t - t_up) / 0.5e-6), 0.0)
+    cm = np.where(t >= t_down, 1e-3 + 30e-3 * np.exp(-(t - t_down) / 0.5e-6), rise)
+    cols = []
+    for v in [bw2, done, sense_en] + bits + [cm]:
+        cols += [t, v]
+    return cols
 
 
 def replica_record(crossing, trials):

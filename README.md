@@ -120,7 +120,9 @@ CI (`.ci/run`) installs what it needs and runs `make test`, then prints `signoff
 Outside CI: `make layout` (build/layout/ota.gds), `make block-crossings` (each block's short bench at the
 crossings of [Crossings of the blocks](doc/crossings.md)), `make mismatch-slow` (30 samples of the calibration at ss_hot and
 ss_cold, [Calibration in the mismatch run at the slow corners](doc/mismatch.md)), `make clock-edges` (the
-calibration with 0.2 and 2 ns clock edges, [Calibration with slow clock edges](doc/clock-edges.md)).
+calibration with 0.2 and 2 ns clock edges, [Calibration with slow clock edges](doc/clock-edges.md)),
+`make modes2-corners` (the 2 MHz mode's noise2 and hd3_2 benches at every corner,
+[The 2 MHz mode at every corner](doc/modes2-corners.md)).
 
 ## Tools
 
