@@ -45,8 +45,8 @@ VF1 FORCE1 0 {vdd*bit(code,1)}
 VF2 FORCE2 0 {vdd*bit(code,2)}
 VF3 FORCE3 0 {vdd*bit(code,3)}
 VF4 FORCE4 0 {vdd*bit(code,4)}
-* cut-off: BW2 = bw2 (0: 1 MHz, 1: 2 MHz); the mode_change bench gives it a time course (pwl)
-VBW BW2 0 dc {vdd*bw2} pwl(0 {vdd*bw2})
+* cut-off: BW2 = bw2 (0: 1 MHz, 1: 2 MHz)
+VBW BW2 0 {vdd*bw2}
 * 1 in a mismatch sample (signoff's MC_MM_SWITCH), read below and by sweep32.inc
 VMM mm 0 {MC_MM_SWITCH}
 
