@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import filtermeas as fm  # noqa: E402
 
 F_IN = 400e3
-SETTLE = 7.5e-6     # the hd3 bench's 15 us at twice the frequency
+SETTLE = 10e-6      # benches/hd3_2.sp: its last period reads within 0.1 dB of a settled record's
 PERIODS = 1
 
 
