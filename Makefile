@@ -106,7 +106,7 @@ M2OUT := build/sim_D_modes2_corners
 modes2-corners: netlists logic layout
 	@start=$$(date +%s); begin=$$(date -u +%F\ %H:%M); signoff run -j 2 --out $(M2OUT) benches/modes2_corners.toml \
 	  | tee $(M2OUT).log; status=$${PIPESTATUS[0]}; wall=$$(( $$(date +%s) - start )); echo "wall time: $$wall s"; \
-	  $(PYTHON) measure/modes2_record.py $(M2OUT) --run "$$begin UTC, $$wall s wall time, two runs side by side, \
+	  $(PYTHON) measure/modes2_record.py $(M2OUT) --log $(M2OUT).log --run "$$begin UTC, $$wall s wall time, two runs side by side, \
 	on the commit \"$$(git log -1 --format=%s | cut -c1-80)\" ($$(git log -1 --format=%h))$$(git diff \
 	--quiet HEAD || echo ' with uncommitted changes'); $$(tail -n 1 $(M2OUT).log)" || status=1; exit $$status
 

@@ -44,6 +44,7 @@ def main():
     ap.add_argument("folder", help="the run's --out folder")
     ap.add_argument("-o", "--out", default="doc/modes2-corners.md")
     ap.add_argument("--run", default="", help="when, on which commit, how long and the verdict, for the page")
+    ap.add_argument("--log", help="signoff's log of the run, whose notes the page keeps")
     a = ap.parse_args()
 
     # read every run: one missing or unparsed ends the script with no page
@@ -51,6 +52,8 @@ def main():
     try:
         rows = [corner_row(a.folder, corner) for corner in CORNERS]
         table = Path(a.folder, "spec", "table.md").read_text().strip()
+        notes = [line.strip()[len("note: "):] for line in Path(a.log).read_text().splitlines()
+                 if line.strip().startswith("note: ")] if a.log else []
     except (OSError, ValueError) as e:
         sys.exit(f"modes2_record: {e}")
 
@@ -69,6 +72,8 @@ def main():
               "|---|---|---|---|---|---|---|"]
     lines += rows
     lines += ["", "The rows as signoff judged them:", "", table, ""]
+    if notes:
+        lines += ["Notes of the run:", ""] + [f"- {note}" for note in notes] + [""]
     Path(a.out).write_text("\n".join(lines))
     print(f"modes2_record: wrote {a.out}")
 
