@@ -50,18 +50,20 @@ frequency: CNOM = C/0.94 * CSCALE, and code c gives C * t(c)/0.94 * CSCALE with 
 ## CSCALE
 
 CSCALE scales every capacitor of the filter and of the replica alike, set once at the typical corner
-(design review R1, R6) so that tt needs t0 ~ 0.94, between codes 11 and 12. Its value 0.9536, with the
+(design review R1, R6) so that tt needs t0 ~ 0.94, between codes 11 and 12. Its value 0.9569, with the
 replica's bank, puts the 1 MHz edge of the slow, hot corner and of the slow, cold one equally far inside
-the trim range (review F7). The replica's bank is 3.628 pF per unit of CSCALE: 400 ns with R_rep half an LSB above
+the trim range (review F7). It was 0.9536 until the banks' bit switches were sized for the 2 MHz mode. The replica's bank is 3.628 pF per unit of CSCALE: 400 ns with R_rep half an LSB above
 the code whose edge is 1 MHz.
 
 ## Phase lead
 
 CL is the phase-lead capacitance across one runit: tau = R_u*CL = 1/omega_t of the ota (design review
-R7). CL = 415 fF gives tau = 4.15 ns and omega_t*tau = 0.90 at tt with the tracking bias and the
+R7). CL = 480 fF gives tau = 4.8 ns and omega_t*tau = 1.04 at tt with the tracking bias and the
 extracted ota (ota bench). It is set by the last ripple peak over the corners and crossings (sweep and cal
-benches): with the schematic ota, 460 fF collapsed code 0 at fast devices, 85 C, R and C high, and 386 fF
-gave 0.73 dB of ripple at tt; with the extracted ota, 400 fF gave 0.82 dB at tt.
+benches). It was 415 fF (omega_t*tau = 0.90) while the banks' bit switches, at 8 um per pF of their bit,
+added lead of their own (Ron*C_bit 0.4 ns at tt, 1.5 ns at ss_cold); sized for the 2 MHz mode (0.21 ns at
+ss_cold) they add almost none, and CL took their place: 520 fF put the last peak at ss_hot at -0.42 dB,
+480 fF leaves -0.11 dB there and +0.35 dB at ff_hot.
 
 A string of n runits has joints, each loaded by a wire load CJ and by the units' own poly-to-substrate
 capacitance CP = 6.6 fF at tt (kit model: 0.106 fF/um^2 over w 1.41 by L + 2.08, half at each end of a
@@ -69,6 +71,22 @@ unit). The joints delay the current into the virtual ground by R_u*(CJ+CP)*(n^2-
 the string's MIM is CL/n + (CJ+CP)*(n^2-1)/(6n), which keeps tau = R_u*CL net for any n. The MIM's side
 comes from C = 2 fF/um^2 area plus 0.19 fF/um perimeter at tt with a 0.025 um edge loss:
 W = (sqrt(0.5776 + 8*C/1f) - 0.76)/4 + 0.025.
+
+## The 2 MHz mode
+
+BW2 = 1 halves every resistance: each string XRxx has a twin XTxx (rtwinN) of the same units in parallel,
+closed at its virtual-ground end by a transmission gate, where the voltage carries no signal. The gate is
+WN = WP = 225/N um, so its Ron is the same share of every string, 0.94 % of N*R_u/2 at ss_cold at VCM
+(141 ohm for three units; 35 ohm at tt). The twin's MIM takes its joints' delay, as in rleadN, plus a lead
+CL2 = 190 fF of its own: the mode's lead is R_u*(CL+CL2)/2. CL2 is needed because the closed gates load
+the virtual grounds (about 0.45 pF for three units) and the op-amps' second pole weighs twice at 2 MHz; it
+is set between ss_hot and ff_hot, whose last peaks bound this mode.
+
+The bias cell's BW2 legs raise IB0..IB4 1.8 times (the replica's IB5 is not switched), which doubles the
+loaded omega_t at tt (34.4 to 68.8 MHz): 1.90 times at ff_hot and 2.04 at ss_hot. The capacitors and the
+code are shared by both modes, so one search serves both, and a change of BW2 leaves SENSED, DONE and the
+search alone. The banks' bit switches do not scale with the mode and are sized for it: W = max(6, 65 um/pF
+* C_bit), Ron*C_bit at most 0.21 ns at ss_cold.
 
 ## Wire loads
 
