@@ -36,20 +36,23 @@ def save(fig, name):
     plt.close(fig)
 
 
-def response(root, run):
+def response(root, run, mode=1):
+    """The calibrated response at the four corners in the 1 MHz mode (response.png) or the 2 MHz mode
+    (response2.png)."""
+    record, name = ("cal_ac_sensed.dat", "response.png") if mode == 1 else ("cal_ac_sensed2.dat", "response2.png")
     fig, (a, b) = plt.subplots(1, 2, figsize=(8, 3.2))
     for c in CORNERS:
-        f, g = fm.read_columns(os.path.join(run_dir(root, "cal", c), "cal_ac_sensed.dat"))[:2]
+        f, g = fm.read_columns(os.path.join(run_dir(root, "cal", c), record))[:2]
         g = g - fm.reference_db(f, g)
         a.semilogx(f, g, lw=0.9, label=c)
-        m = f <= 1.3e6
+        m = f <= 1.3e6 * mode
         b.plot(f[m] / 1e6, g[m], lw=0.9, label=c)
     a.set_ylim(-70, 5)
     a.axhline(-30, ls=":", c="gray")
-    a.axvspan(1.4e6, 10e6, color="0.9")
+    a.axvspan(1.4e6 * mode, 10e6 * mode, color="0.9")
     a.set_xlabel("frequency (Hz)")
     a.set_ylabel("gain (dB, re 10 kHz)")
-    a.set_title(f"calibrated response at the sensed code ({run})", fontsize=9)
+    a.set_title(f"BW2 = {mode - 1}: calibrated response at the sensed code ({run})", fontsize=9)
     b.axhline(-0.5, ls=":", c="gray")
     b.set_ylim(-1.5, 0.5)
     b.set_xlabel("frequency (MHz)")
@@ -57,31 +60,7 @@ def response(root, run):
     b.legend(fontsize=7)
     for ax in (a, b):
         ax.grid(True, which="both", lw=0.3)
-    save(fig, "response.png")
-
-
-def response2(root, run):
-    fig, (a, b) = plt.subplots(1, 2, figsize=(8, 3.2))
-    for c in CORNERS:
-        f, g = fm.read_columns(os.path.join(run_dir(root, "cal", c), "cal_ac_sensed2.dat"))[:2]
-        g = g - fm.reference_db(f, g)
-        a.semilogx(f, g, lw=0.9, label=c)
-        m = f <= 2.6e6
-        b.plot(f[m] / 1e6, g[m], lw=0.9, label=c)
-    a.set_ylim(-70, 5)
-    a.axhline(-30, ls=":", c="gray")
-    a.axvspan(2.8e6, 20e6, color="0.9")
-    a.set_xlabel("frequency (Hz)")
-    a.set_ylabel("gain (dB, re 10 kHz)")
-    a.set_title(f"BW2 = 1: response at the sensed code ({run})", fontsize=9)
-    b.axhline(-0.5, ls=":", c="gray")
-    b.set_ylim(-1.5, 0.5)
-    b.set_xlabel("frequency (MHz)")
-    b.set_title("passband", fontsize=9)
-    b.legend(fontsize=7)
-    for ax in (a, b):
-        ax.grid(True, which="both", lw=0.3)
-    save(fig, "response2.png")
+    save(fig, name)
 
 
 def codes2(root, run):
@@ -172,7 +151,7 @@ if __name__ == "__main__":
     root, run = sys.argv[1], sys.argv[2]
     cal_root, cal_run = (sys.argv[3], sys.argv[4]) if len(sys.argv) > 4 else (root, run)
     response(root, run)
-    response2(root, run)
+    response(root, run, mode=2)
     codes(root, run)
     codes_root = os.path.join(os.path.dirname(OUT), "build", "codes", "spec")
     codes2(codes_root, "make codes")

@@ -123,17 +123,24 @@ def sweep_figures(folder, tr):
     return None
 
 
+def response_figures(folder, record, sensed, suffix="", att_band=fm.ATT_BAND):
+    """Edge, ripple, attenuation and last peak of the sensed code's AC record, printed with the mode's
+    suffix ("" or "2")."""
+    d = fm.read_columns(os.path.join(folder, record))
+    at = fm.summary(d[0], d[1], att_band)
+    if at["edge_hz"] is None:
+        raise ValueError(f"the sensed code {sensed} has no edge" + (" in the 2 MHz mode" if suffix else ""))
+    print(f"edge{suffix}_mhz = {at['edge_hz'] / 1e6:.5f}")
+    print(f"ripple{suffix}_db = {at['ripple_db']:.4f}")
+    print(f"atten{suffix}_db = {at['atten_db']:.3f}")
+    print(f"last_peak{suffix}_db = {at['last_peak_db']:.4f}")
+    return at
+
+
 def main(folder):
     tr = transient(os.path.join(folder, "cal_tran.dat"))
     s = tr["sensed_code"]
-    d = fm.read_columns(os.path.join(folder, "cal_ac_sensed.dat"))
-    at = fm.summary(d[0], d[1])
-    if at["edge_hz"] is None:
-        raise ValueError(f"the sensed code {s} has no edge")
-    print(f"edge_mhz = {at['edge_hz'] / 1e6:.5f}")
-    print(f"ripple_db = {at['ripple_db']:.4f}")
-    print(f"atten_db = {at['atten_db']:.3f}")
-    print(f"last_peak_db = {at['last_peak_db']:.4f}")
+    at = response_figures(folder, "cal_ac_sensed.dat", s)
     print(f"cal_clocks = {tr['cal_clocks']}")
     print(f"sensed_code = {s}")
     print(f"reset_code = {tr['reset_code']}")
@@ -154,14 +161,7 @@ def main(folder):
 
 def mode2_figures(folder, sensed, sample):
     """The 2 MHz mode (BW2 high) at the sensed code, and at the corners its best code by bisection."""
-    d = fm.read_columns(os.path.join(folder, "cal_ac_sensed2.dat"))
-    at = fm.summary(d[0], d[1], fm.ATT_BAND_2MHZ)
-    if at["edge_hz"] is None:
-        raise ValueError(f"the sensed code {sensed} has no edge in the 2 MHz mode")
-    print(f"edge2_mhz = {at['edge_hz'] / 1e6:.5f}")
-    print(f"ripple2_db = {at['ripple_db']:.4f}")
-    print(f"atten2_db = {at['atten_db']:.3f}")
-    print(f"last_peak2_db = {at['last_peak_db']:.4f}")
+    response_figures(folder, "cal_ac_sensed2.dat", sensed, "2", fm.ATT_BAND_2MHZ)
     if sample:
         return
     codes = pick_code.swept(folder, PREFIX_2MHZ)

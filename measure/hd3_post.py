@@ -13,14 +13,19 @@ SETTLE = 15e-6      # the input's raised-cosine start (benches/dut.inc) lets the
 PERIODS = 1
 
 
-def main(folder):
-    t, v = fm.read_columns(os.path.join(folder, "hd3_tran.dat"))[:2]
-    if t[-1] < SETTLE + PERIODS / F_IN * 0.999:
+def report(folder, record, f_in, settle, periods=PERIODS):
+    """HD3, HD2 and the output's swing over the record's last periods."""
+    t, v = fm.read_columns(os.path.join(folder, record))[:2]
+    if t[-1] < settle + periods / f_in * 0.999:
         raise ValueError("transient shorter than the settling time plus the analysed periods")
-    print(f"hd3_dbc = {fm.harmonic_dbc(t, v, F_IN, n=3, periods=PERIODS):.2f}")
-    print(f"hd2_dbc = {fm.harmonic_dbc(t, v, F_IN, n=2, periods=PERIODS):.2f}")
-    last = v[t >= t[-1] - PERIODS / F_IN]
+    print(f"hd3_dbc = {fm.harmonic_dbc(t, v, f_in, n=3, periods=periods):.2f}")
+    print(f"hd2_dbc = {fm.harmonic_dbc(t, v, f_in, n=2, periods=periods):.2f}")
+    last = v[t >= t[-1] - periods / f_in]
     print(f"out_vpp = {np.ptp(last):.4f}")
+
+
+def main(folder):
+    report(folder, "hd3_tran.dat", F_IN, SETTLE)
 
 
 if __name__ == "__main__":
