@@ -5,11 +5,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS   := ota runit trimbank tgate strongarm bias
 NETS    := $(CELLS:%=build/xschem/%.spice)
 BENCHES := logic flow model_check ota bank peaks cmp sensor sensing startup startup_ota model cal noise hd3 power \
-	   noise2 hd3_2 mode_change
+	   noise2 hd3_2
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic layout benches codes mismatch-slow cal-crossings block-crossings clock-edges hd3-floor modes2-corners model-long table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout benches codes mismatch-slow cal-crossings block-crossings clock-edges hd3-floor modes2-corners mode-change model-long table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -41,7 +41,7 @@ build/layout/ota_merged.spice: build/layout/ota.gds layout/merge_fingers.py
 # the table is printed from the runs' figures. The benches
 # that calibrate the whole circuit run without their 30 mismatch samples here (--samples 0); the
 # comparator's and op-amp's run theirs (seconds each), for the sigma rows. `signoff run` runs them all.
-LONG    := cal noise hd3 power noise2 hd3_2 mode_change
+LONG    := cal noise hd3 power noise2 hd3_2
 benches: netlists logic layout
 	@for b in $(BENCHES); do echo "== $$b"; \
 	  signoff sim $(CONFIG) $$b --corner tt \
@@ -119,6 +119,12 @@ modes2-corners: netlists logic layout
 # CI, about 9 minutes with the two records side by side; doc/model-long.md keeps the result
 model-long:
 	$(MAKE) -C model long
+
+# BW2 raised and lowered again while filtering after calibration, at tt (benches/mode_change.toml): outside
+# CI, about 18 minutes; the power bench in CI raises it only
+mode-change: netlists logic layout
+	signoff run --out build/sim_D_mode_change benches/mode_change.toml | tee build/sim_D_mode_change.log; \
+	  exit $${PIPESTATUS[0]}
 
 table:
 	$(PYTHON) measure/table.py $(CONFIG)

@@ -295,51 +295,68 @@ Items that are measured and not met stand in ``signoff/pending``.
        gives to the model have no model to run on, and a receiver's verification team cannot place it in a
        testbench.
      - moderate
-     - Real input and output ports and integrators stepped in time, checked against the model's own AC.
-       The 2 MHz mode answers it.
-     - Planned with the 2 MHz mode: the model's response in time checked against its own AC
-     - Not built yet. Answered by the 2 MHz mode.
+     - Real differential input and output ports, and the five integrators' state equations stepped by the
+       trapezoidal rule at 0.5 ns from the same admittances as the AC form, BW2 included. The op-amp is
+       1/A = 1/A0 + s/omega_t + (s/omega_2)^2, fitted at the edge: a single pole put the 2 MHz mode's last
+       peak 0.6 dB low at ss_hot.
+     - ``model_check`` (sines at 100, 500 and 900 kHz, and at 2 MHz with BW2 high, within 0.05 dB of the
+       model's own AC; a step in each mode; BW2 raised mid-record); ``make model-long`` (36 tones for 1 ms
+       in each mode against the AC, Long record through the real-number model)
+     - Done. model_check 0 failures (run7); the long record within 0.00002 dB inside the edge and -93.6
+       dB of the AC at every tone (``make model-long``).
    * - M1
      - The 2 MHz edge lands low, out of the calibration's reach. The lead cancels the op-amp's phase lag
        but not its gain loss, and the bank switches' Ron*C weighs twice. At ss_cold the edge at the
        sensed code is 1.892 MHz, 3 LSB off.
      - serious
-     - The op-amps scale with the mode (omega_t doubled by a BW2 bias leg, the twins without lead MIM),
-       and the bank switches are budgeted at ss_cold (tau_sw of 0.25 ns or less).
-     - The ``cal`` bench's edge and code error of the 2 MHz mode at every corner
-     - Not built yet. Answered by the 2 MHz mode.
+     - The op-amps scale with the mode: the bias cell's BW2 legs raise IB0..IB4 1.8 times, which doubles
+       the loaded omega_t at tt (1.90 times at ff_hot, 2.04 at ss_hot). The bank switches were widened to
+       W = max(6, 65 um/pF C_bit), Ron*C_bit at most 0.21 ns at ss_cold (5.3 ns before). Without their lead
+       the 1 MHz mode needed CL 480 fF (from 415) and CSCALE 0.9569 (design failures, "The banks' bit
+       switches were part of the filter's lead").
+     - ``cal`` bench rows ``edge2`` and ``cal_code2`` at every corner; ``bank_tau_sw``
+     - Done. edge2 1.9906, 1.9838, 1.9345 and 2.0090 MHz and cal_code2 0, +1, +1 and 0 at tt, ss_cold,
+       ss_hot and ff_hot (run7); bank_tau_sw 0.21 ns at ss_cold.
    * - M2
      - With the op-amps unchanged every phase deviation doubles at 2 MHz, and the last peak would span
        0.90 dB in a 0.85 dB window.
      - serious
-     - As M1, so the spread stays the 1 MHz mode's. The last peak of this mode is judged in the mismatch
-       run too.
-     - The 2 MHz mode's last-peak rows at every corner and over the mismatch samples
-     - Not built yet. Answered by the 2 MHz mode.
+     - As M1. The op-amps' second pole and the closed gates' load on the virtual grounds do not scale, so
+       each twin carries a lead CL2 of 190 fF of its own, set between ss_hot and ff_hot.
+     - ``last_peak2``, ``ripple2`` at every corner, ``last_peak2_mismatch`` and ``ripple2_mismatch`` over
+       the 30 samples
+     - Met, at the window's edges: last peak -0.350 dB at ss_hot (limit -0.35) and ripple 0.977 dB at ff_hot
+       (limit 1.0) (run7). The corners span 0.83 dB of last peak, about the window; the op-amp's spread of
+       omega_t with the mode (1.90 to 2.04 times) sets it.
    * - M3
      - The twin gate cannot meet its Ron and its capacitance at mid-rail. Sized for 300 Ohm at tt it is
        2.1 kOhm at ss_cold, and sized at ss_cold it puts about 0.45 pF on the virtual ground and moves the
        1 MHz mode.
      - serious
-     - The gate is sized at ss_cold for a 1 % share, its capacitance is counted in each integrator's
-       lead, and the 1 MHz mode is signed off again with the gates in place.
-     - Every 1 MHz row again with the gates in place
-     - Not built yet. Answered by the 2 MHz mode.
+     - Each twin's gate is WN = WP = 225/N um, so its Ron is 0.94 % of the string's 2 MHz resistance at
+       ss_cold for every N. The 1 MHz mode was signed off again with the open gates in place.
+     - ``twin_gate_ron`` (bank bench, every corner), ``twin_gate_c_open`` and ``twin_gate_c_closed``
+       printed; every 1 MHz row
+     - Met. Ron 141 ohm at ss_cold (0.94 %), 35 ohm at tt; 84 fF open and 302 fF closed at ss_cold, 78 and
+       449 fF at tt (run7). Every locked row of the 1 MHz mode met (run7).
    * - M4
      - The 2 MHz edge budget did not add up, at 5.2 % (5.9 % with the gate's terms) against 5 %.
      - moderate
-     - The budget is the 1 MHz mode's own error plus what does not scale with the mode (bank switches,
-       twin gates, twin matching), each bounded at ss_cold.
-     - The 2 MHz mode's edge rows
-     - Not built yet. Answered by the 2 MHz mode.
+     - The budget is the 1 MHz mode's own error plus what does not scale with the mode, each bounded at
+       ss_cold: bank switches 0.21 ns (about 0.8 % of the edge at 2 MHz), twin gates 0.94 % of the
+       resistance (about 0.5 % of the edge), twin matching 0.2 %.
+     - ``edge2`` and ``edge2_mismatch``
+     - Met. The 2 MHz edges lie -3.3 to +0.5 % from 2 MHz at the corners (run7), the 1 MHz edges -0.7 to
+       +0.9 %; the largest error, ss_hot's, comes with its low last peak, not with these terms.
    * - M5
      - The CI time was under-counted. Every 2 MHz row at every corner costs about 115 CPU-minutes on a run
        already at 62 minutes.
      - moderate
      - CI keeps the ``cal`` bench's one extra AC a run and the bisection at the four corners, and noise,
-       HD3 and the mode change at tt. Every other corner is a make target with its results recorded.
-     - The CI log's time with the 2 MHz mode
-     - Not built yet. Answered by the 2 MHz mode.
+       HD3, power and the mode change at tt. noise2 and hd3_2 at every corner are ``make modes2-corners``,
+       recorded in The 2 MHz mode at every corner.
+     - The CI log's time (README)
+     - See the README's CI time (run7).
 
 Runs
 ----

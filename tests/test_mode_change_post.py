@@ -45,6 +45,14 @@ def test_common_mode_off_is_counted():
     assert abs(r["cm_up"]) > mode_change_post.CM_LIMIT
 
 
+def test_rise_alone():
+    # the power bench raises BW2 once and keeps it high to the record's end
+    r = mode_change_post.changes(case("mode_change_tran_rise_only.dat"))
+    assert r["t_down"] is None and r["cm_down"] is None
+    assert (r["done_falls"], r["searches"], r["sensed_changes"]) == (0, 0, 0)
+    assert r["cm_up"] == pytest.approx(2e-3, abs=0.5e-3)
+
+
 def test_change_before_done_is_an_error():
     with pytest.raises(ValueError, match="DONE is low"):
         mode_change_post.changes(case("mode_change_tran_before_done.dat"))
@@ -52,6 +60,7 @@ def test_change_before_done_is_an_error():
 
 @pytest.mark.parametrize("name, count", [("mode_change_tran.dat", 0), ("mode_change_tran_restart.dat", 2),
                                          ("mode_change_tran_sensed_flip.dat", 1),
-                                         ("mode_change_tran_cm_25mv.dat", 1)])
+                                         ("mode_change_tran_cm_25mv.dat", 1),
+                                         ("mode_change_tran_rise_only.dat", 0)])
 def test_failures_are_counted_once_each(name, count, tmp_path, capsys):
     assert printed_failures(name, tmp_path, capsys) == count

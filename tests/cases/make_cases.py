@@ -206,7 +206,8 @@ def time_records(out):
     for name, kwargs in (("mode_change_tran.dat", {}), ("mode_change_tran_restart.dat", {"restart": True}),
                          ("mode_change_tran_sensed_flip.dat", {"sensed_flip": True}),
                          ("mode_change_tran_cm_25mv.dat", {"cm_after_rise": 25e-3}),
-                         ("mode_change_tran_before_done.dat", {"t_up": 3.0e-6})):
+                         ("mode_change_tran_before_done.dat", {"t_up": 3.0e-6}),
+                         ("mode_change_tran_rise_only.dat", {"t_up": 3.65e-6, "t_down": 1.0, "t_end": 8.7e-6})):
         text(os.path.join(out, name), "\n".join(wrdata_lines(mode_change_record(**kwargs))) + "\n")
 
     # write searches whose last trial reads above and below the crossing, and one that brackets none
@@ -216,13 +217,15 @@ def time_records(out):
         text(os.path.join(out, name), "\n".join(wrdata_lines(replica_record(crossing, trials))) + "\n")
 
 
-def mode_change_record(t_up=3.3e-6, restart=False, sensed_flip=False, cm_after_rise=2e-3):
+def mode_change_record(t_up=3.3e-6, restart=False, sensed_flip=False, cm_after_rise=2e-3, t_down=8.4e-6,
+                       t_end=13.45e-6):
     """The mode_change bench's record as wrdata writes it: time and value pairs of BW2, DONE, SENSE_EN,
-    SENSED0..4 (code 13) and the outputs' common mode less VCM, on a 50 ns grid to 13.45 us. DONE rises at
-    3.175 us; BW2 is high from t_up to 8.4 us. The common mode steps by 30 mV at each change of BW2 and
-    decays to cm_after_rise (after the rise) or 1 mV (after the fall) with a 0.5 us time constant."""
-    vdd, t_done, t_down, code = 1.8, 3.175e-6, 8.4e-6, 13
-    t = np.round(np.arange(0, 13.45e-6 + 25e-9, 50e-9), 12)
+    SENSED0..4 (code 13) and the outputs' common mode less VCM, on a 50 ns grid to t_end. DONE rises at
+    3.175 us; BW2 is high from t_up to t_down (past t_end: the power bench's record, which only raises it).
+    The common mode steps by 30 mV at each change of BW2 and decays to cm_after_rise (after the rise) or
+    1 mV (after the fall) with a 0.5 us time constant."""
+    vdd, t_done, code = 1.8, 3.175e-6, 13
+    t = np.round(np.arange(0, t_end + 25e-9, 50e-9), 12)
     bw2 = np.where((t >= t_up) & (t < t_down), vdd, 0.0)
     done = np.where(t >= t_done, vdd, 0.0)
     sense_en = np.where((t >= 0.225e-6) & (t < t_done), vdd, 0.0)
@@ -234,7 +237,7 @@ def mode_change_record(t_up=3.3e-6, restart=False, sensed_flip=False, cm_after_r
     if sensed_flip:
         bits[1] = np.where(t >= t_up + 2e-6, vdd, bits[1])
     rise = np.where(t >= t_up, cm_after_rise + 30e-3 * np.exp(-(t - t_up) / 0.5e-6), 0.0)
-    cm = np.where(t >= t_down, 1e-3 + 30e-3 * np.exp(-(t - t_down) / 0.5e-6), rise)
+    cm = np.where(t >= t_down, 1e-3 + 30e-3 * np.exp(-np.clip(t - t_down, 0, None) / 0.5e-6), rise)
     cols = []
     for v in [bw2, done, sense_en] + bits + [cm]:
         cols += [t, v]

@@ -46,6 +46,7 @@ sign-off; this datasheet is not. The runs:
 | TRIM0..4 | out | the code applied to the filter |
 | SENSED0..4 | out | the result of the last search |
 | DONE | out | rises on the clock edge that loads SENSED; falls when a search starts |
+| BW2 | in | edge select: 0 for 1 MHz, 1 for 2 MHz; static, may change at any time, and touches neither the search nor the codes |
 
 ## Normal operation
 
@@ -72,6 +73,18 @@ With TEST_EN = 1 the filter takes FORCE0..4 at once, and SENSED and DONE keep wo
 search under TEST_EN, read SENSED, then sweep the filter over every code by FORCE to find the best code
 by measurement (the edge against code, below). The cal bench does exactly this at every corner: its
 sensed code lies within 1 LSB of the forced code whose edge is nearest 1 MHz.
+
+## The 2 MHz mode
+
+BW2 = 1 moves the edge to 2 MHz at the same code, so one search serves both modes. Every resistor string
+of the filter gets a twin of the same units in parallel, closed at its virtual-ground end by a
+transmission gate, and the bias cell raises the five filter op-amps' currents 1.8 times so that their
+omega_t doubles with the edge. The replica, its op-amp and the search do not change with BW2.
+
+BW2 may change while the filter runs or while a search runs. SENSED, DONE and TRIM keep their values, no
+search starts, and the outputs' common mode settles within about 1 us. The first microsecond after a change
+carries the filter's own transient; allow for it before taking data. The supply current rises with the
+op-amps' currents (below).
 
 ## Characteristics
 
