@@ -264,7 +264,8 @@ Items that are measured and not met stand in ``signoff/pending``.
        ``make cal-crossings``; tests/test_code_rep.py (known answers, both orders, no bracketing pair)
      - Pending. -0.008, +0.682, +0.246 and -0.378 LSB at tt, ss_cold, ss_hot and ff_hot (cal bench,
        signoff sim, 2026-12-24); ss_cold misses by 0.18 LSB (design failures, "The replica's offset from
-       the filter spans 1.06 LSB over the corners").
+       the filter spans 1.06 LSB over the corners"). With the bank switches sized for the 2 MHz mode
+       and CL 480 fF: -0.132, -0.561, +0.463 and -0.760 LSB, a span of 1.22 LSB (run8).
    * - G3
      - CI took 61.7 minutes alone on 8 cores against the specification's 30. Every ``cal`` corner run
        solves 34 operating points by true gmin stepping, and hd3 runs at reltol 1e-4.
@@ -276,9 +277,9 @@ Items that are measured and not met stand in ``signoff/pending``.
        whole-circuit transient.
      - The time of run5, a clean-clone ``.ci/run`` on 8 cores; the logs of every bench at tt (no gmin
        stepping); the cal bench's code, clocks and code_rep at tt, ss_cold and at half the largest step
-     - Met for 40 minutes: 2136 s in run5, 2154 s in run6 alone on the machine. Open for the specification's aim of 30: the cal bench's 30
-       samples are two thirds of the time, and ss_cold's ACs still take true gmin stepping (design
-       failures, "Operating points by gmin stepping").
+     - Met for 40 minutes before the 2 MHz mode: 2136 s in run5, 2154 s in run6 alone on the machine.
+       Open for the specification's aim of 30: the cal bench's 30 samples are most of the time. With the
+       2 MHz mode's rows 2996 s in run8 (M5).
    * - G4
      - The review table was not where the specification names it, the tests' inputs were built in code,
        three files cited a tracker entry, and one bench spelled out 70 instances.
@@ -302,7 +303,7 @@ Items that are measured and not met stand in ``signoff/pending``.
      - ``model_check`` (sines at 100, 500 and 900 kHz, and at 2 MHz with BW2 high, within 0.05 dB of the
        model's own AC; a step in each mode; BW2 raised mid-record); ``make model-long`` (36 tones for 1 ms
        in each mode against the AC, Long record through the real-number model)
-     - Done. model_check 0 failures (run7); the long record within 0.00002 dB inside the edge and -93.6
+     - Done. model_check 0 failures (run8); the long record within 0.00002 dB inside the edge and -93.6
        dB of the AC at every tone (``make model-long``).
    * - M1
      - The 2 MHz edge lands low, out of the calibration's reach. The lead cancels the op-amp's phase lag
@@ -316,7 +317,7 @@ Items that are measured and not met stand in ``signoff/pending``.
        switches were part of the filter's lead").
      - ``cal`` bench rows ``edge2`` and ``cal_code2`` at every corner; ``bank_tau_sw``
      - Done. edge2 1.9906, 1.9838, 1.9345 and 2.0090 MHz and cal_code2 0, +1, +1 and 0 at tt, ss_cold,
-       ss_hot and ff_hot (run7); bank_tau_sw 0.21 ns at ss_cold.
+       ss_hot and ff_hot (run8); bank_tau_sw 0.21 ns at ss_cold.
    * - M2
      - With the op-amps unchanged every phase deviation doubles at 2 MHz, and the last peak would span
        0.90 dB in a 0.85 dB window.
@@ -326,7 +327,7 @@ Items that are measured and not met stand in ``signoff/pending``.
      - ``last_peak2``, ``ripple2`` at every corner, ``last_peak2_mismatch`` and ``ripple2_mismatch`` over
        the 30 samples
      - Met, at the window's edges: last peak -0.350 dB at ss_hot (limit -0.35) and ripple 0.977 dB at ff_hot
-       (limit 1.0) (run7). The corners span 0.83 dB of last peak, about the window; the op-amp's spread of
+       (limit 1.0) (run8). The corners span 0.83 dB of last peak, about the window; the op-amp's spread of
        omega_t with the mode (1.90 to 2.04 times) sets it.
    * - M3
      - The twin gate cannot meet its Ron and its capacitance at mid-rail. Sized for 300 Ohm at tt it is
@@ -338,7 +339,7 @@ Items that are measured and not met stand in ``signoff/pending``.
      - ``twin_gate_ron`` (bank bench, every corner), ``twin_gate_c_open`` and ``twin_gate_c_closed``
        printed; every 1 MHz row
      - Met. Ron 141 ohm at ss_cold (0.94 %), 35 ohm at tt; 84 fF open and 302 fF closed at ss_cold, 78 and
-       449 fF at tt (run7). Every locked row of the 1 MHz mode met (run7).
+       449 fF at tt (run8). Every locked row of the 1 MHz mode met (run8).
    * - M4
      - The 2 MHz edge budget did not add up, at 5.2 % (5.9 % with the gate's terms) against 5 %.
      - moderate
@@ -346,7 +347,7 @@ Items that are measured and not met stand in ``signoff/pending``.
        ss_cold: bank switches 0.21 ns (about 0.8 % of the edge at 2 MHz), twin gates 0.94 % of the
        resistance (about 0.5 % of the edge), twin matching 0.2 %.
      - ``edge2`` and ``edge2_mismatch``
-     - Met. The 2 MHz edges lie -3.3 to +0.5 % from 2 MHz at the corners (run7), the 1 MHz edges -0.7 to
+     - Met. The 2 MHz edges lie -3.3 to +0.5 % from 2 MHz at the corners (run8), the 1 MHz edges -0.7 to
        +0.9 %; the largest error, ss_hot's, comes with its low last peak, not with these terms.
    * - M5
      - The CI time was under-counted. Every 2 MHz row at every corner costs about 115 CPU-minutes on a run
@@ -356,7 +357,7 @@ Items that are measured and not met stand in ``signoff/pending``.
        HD3, power and the mode change at tt. noise2 and hd3_2 at every corner are ``make modes2-corners``,
        recorded in The 2 MHz mode at every corner.
      - The CI log's time (README)
-     - See the README's CI time (run7).
+     - 2996 s (49.9 min) in run8, against 2154 s before the 2 MHz mode; the README gives the slowest benches.
 
 Runs
 ----
@@ -384,6 +385,20 @@ run5
 run6
    The same on a clean clone of the commit "Bank bench at the ladder's CSCALE 0.9536 ..." alone on the
    machine: 2154 s, rc 0, the same verdicts.
+
+run7
+   ``.ci/run`` on a clean clone of the commit "Merge branch 'main' into model" (b6c3e22), the 2 MHz mode
+   built, with an empty HOME alone on 8 cores: 3979 s, rc 0. ota SIGNOFF PASS, ladder SIGNOFF OPEN on
+   ``code_offset`` and ``startup2``, crossings SIGNOFF OPEN on ``ota_wt_rc``; faults 4 of 4.
+
+run8
+   The same on the commit "The power bench raises BW2 after DONE ..." (b4a3b50), where the power bench
+   took the mode change: 2996 s, rc 0, the same verdicts.
+
+``make codes``, ``make modes2-corners``, ``make model-long``
+   The ladder over the 32 codes in both modes at the four corners; the 2 MHz mode's noise and HD3 at the
+   four corners (The 2 MHz mode at every corner); a long record through the model (Long record through
+   the real-number model).
 
 ``make mismatch-slow``
    30 mismatch samples of the calibration at ss_hot and at ss_cold, outside CI, on an earlier commit with

@@ -30,87 +30,96 @@ cell raises the five filter op-amps' currents so that their omega_t doubles with
 
 ## Results
 
-The specification's rows (locked) and the project's own rows. `run5` is `.ci/run` on a clean clone of the
-commit "ota fault: its build draws the GDS alone ..." (e53be13) with an empty HOME on 8 cores, 2026-12-24:
-every configuration in `signoff/` (crossings, ota, ladder); the ladder's four locked corners (tt 1.8 V
-27 °C, ss_cold 1.62 V -40 °C R and C low, ss_hot 1.62 V 85 °C R and C high, ff_hot 1.98 V 85 °C R and C low)
-and 30 mismatch samples at tt; the ota extracted from its drawing (capacitance only, parallel fingers
-merged) in all six positions, the trim search as the stock flow's routed netlist, the other cells from
-their schematics. Its verdicts: ota SIGNOFF PASS, ladder SIGNOFF OPEN (38 of 39 rows, faults 3 of 3; the
-missed own row code_offset is listed in `signoff/pending`), crossings SIGNOFF OPEN (its one failing row
-listed there). Only `SIGNOFF PASS` from `signoff run` is a sign-off; this table is not. The
-[datasheet](doc/datasheet.md) carries signoff's own tables of run5. Every nominal figure at the four
-corners equals run4's (the commit "Bisection for the noise and hd3 benches' code ...", 2026-12-23) to the
-digits shown but HD3 and the model's edge at ss_cold; the mismatch samples draw anew.
+The specification's rows (locked) and the project's own rows. `run8` is `.ci/run` on a clean clone of the
+commit "The power bench raises BW2 after DONE ..." (b4a3b50) with an empty HOME, alone on 8 cores,
+2026-12-24: every configuration in `signoff/` (crossings, ota, ladder); the ladder's four locked corners
+(tt 1.8 V 27 °C, ss_cold 1.62 V -40 °C R and C low, ss_hot 1.62 V 85 °C R and C high, ff_hot 1.98 V 85 °C
+R and C low) and 30 mismatch samples at tt; the ota extracted from its drawing (capacitance only,
+parallel fingers merged) in all six positions, the trim search as the stock flow's routed netlist, the
+other cells from their schematics. `run7` is the same on the commit before the power bench took the mode
+change (b6c3e22); every figure of a bench that did not change is equal in the two runs. Verdicts: ota
+SIGNOFF PASS, ladder SIGNOFF OPEN (its missed own rows code_offset and startup2 are listed in
+`signoff/pending`; faults 4 of 4), crossings SIGNOFF OPEN (ota_wt_rc at one crossing, listed there). Only
+`SIGNOFF PASS` from `signoff run` is a sign-off; this table is not. The [datasheet](doc/datasheet.md)
+carries signoff's own tables.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | run | state |
-|---|---|---|---|---|---|---|---|
-| edge, calibrated | 0.95 to 1.05 MHz | 0.9891 | 0.9918 | 1.0046 | 1.0093 | run5 | met |
-| edge_mismatch, 30 samples at tt | 0.95 to 1.05 MHz | 0.9881 to 1.0107 | | | | run5 | met |
-| ripple | <= 1.0 dB | 0.706 | 0.565 | 0.645 | 0.707 | run5 | met |
-| attenuation, 1.4 to 10 MHz | >= 30 dB | 43.91 | 43.74 | 44.19 | 43.77 | run5 | met; 43.79 to 44.02 over 30 samples |
-| noise, 10 kHz to 1 MHz | <= 250 uVrms | 178.9 | 142.5 | 210.6 | 187.1 | run5 | met; stretch 180 missed at ss_hot and ff_hot (gives way to power, R8) |
-| hd3, 1 Vpp, 200 kHz | <= -50 dBc | -97.7 | -97.5 | -83.4 | -97.2 | run5 | met; stretch -60 met |
-| cal_code (sensed against best) | -1 to +1 LSB | +1 (13/12) | +1 (30/29) | 0 (1/1) | -1 (25/26) | run5 | met |
-| cal_time | <= 64 clocks | 62 | 62 | 62 | 62 | run5 | met |
-| power while filtering | <= 11 mW | 6.59 mW | | | | run5 | met (7.76 mW during the search) |
-| cmp_offset, sigma of 30 | <= 4 mV | 2.24 | | | | run5 | met |
-| ota_offset, sigma of 30 | <= 2 mV | 1.14 | | | | run5 | met |
-| stability (differential PM) | >= 55 deg | 68.4 | 66.0 | 70.9 | 64.7 | run5 | met |
-| stability_cm (CM loop PM) | >= 45 deg | 56.1 | 53.9 | 60.1 | 50.3 | run5 | met |
-| startup, startup_ota | <= 20 mV | 6.6, 6.6 | 11.9, 10.7 | 13.7, 13.6 | 6.5, 6.9 | run5 | met |
-| logic_rtl, logic_gates | 0 failures | 0, 0 | | | | run5 | met |
-| model_edge | -3 to +3 % | +0.052 | +0.302 | +0.438 | -0.099 | run5 | met; model check 0 failures |
-| flow_violations, setup, hold slack | 0; >= 0 ns | 0; 23.25 ns; 0.107 ns | | | | run5 | met |
-| own: last_peak (sensed code) | >= -0.35 dB | +0.21 | -0.13 | +0.08 | +0.22 | run5 | met; +0.14 to +0.34 over 30 samples |
-| own: code_margin (code of the 1 MHz edge) | 0.5 to 30.5 | 12.48 | 29.49 | 1.15 | 25.55 | run5 | met |
-| own: code_offset (replica's crossing against the 1 MHz code) | -0.5 to +0.5 LSB | -0.008 | +0.682 | +0.246 | -0.378 | run5 | missed at ss_cold: pending; -0.18 to +0.17 over 30 samples |
-| own: ota_wt_rc | 0.81 to 0.99 | 0.900 | 0.817 | 0.947 | 0.874 | run5 | met; 1.006 at one crossing (crossings.toml, run5): pending |
-| own: peak_spread | <= 1 dB | 0.84 | 0.57 | 0.79 | 0.76 | run5 | met |
-| own: bank ratio code 0 / 31, largest step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.348 / 2.12 | 0.697 / 1.333 / 2.40 | 0.702 / 1.364 / 2.23 | 0.697 / 1.333 / 2.40 | run5 | met, all ten bank sizes |
-| own: bank_track_replica | <= 0.2 % | 0.006 | 0.057 | 0.044 | 0.056 | run5 | met |
-| own: sensor_residue | <= 1 mV | 0.33 | 0.14 | 0.44 | 0.22 | run5 | met |
-| own: sensing_budget, sigma of 30 | <= 5.33 mV (3 sigma <= 16 mV, 2 %) | 2.93 mV (0.37 %) | | | | run5 | met; terms: op-amp 1.71, injection 0.55, comparator 1.71 mV |
-| own: vcm_idle | -2 to +2 mV | 0.000 | 0.000 | -0.000 | -0.000 | run5 | met |
-| own: search_restarts | 0 | 0 | 0 | 0 | 0 | run5 | met |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | state |
+|---|---|---|---|---|---|---|
+| edge, calibrated | 0.95 to 1.05 MHz | 1.0062 | 1.0031 | 0.9932 | 1.0090 | met |
+| edge_mismatch, 30 samples at tt | 0.95 to 1.05 MHz | 0.9877 to 1.0080 | | | | met |
+| ripple | <= 1.0 dB | 0.691 | 0.790 | 0.617 | 0.835 | met |
+| attenuation, 1.4 to 10 MHz | >= 30 dB | 43.87 | 43.72 | 44.07 | 43.72 | met; 43.75 to 43.96 over 30 samples |
+| noise, 10 kHz to 1 MHz | <= 250 uVrms | 180.9 | 147.7 | 211.0 | 190.9 | met; stretch 180 missed at tt, ss_hot and ff_hot (gives way to power, R8) |
+| hd3, 1 Vpp, 200 kHz | <= -50 dBc | -97.6 | -97.3 | -67.8 | -88.3 | met; stretch -60 met |
+| cal_code (sensed against best) | -1 to +1 LSB | 0 (12/12) | 0 (30/30) | 0 (1/1) | -1 (25/26) | met |
+| cal_time | <= 64 clocks | 62 | 62 | 62 | 62 | met |
+| power while filtering | <= 11 mW | 6.64 mW | | | | met (7.82 mW during the search) |
+| cmp_offset, sigma of 30 | <= 4 mV | 2.24 | | | | met |
+| ota_offset, sigma of 30 | <= 2 mV | 1.13 | | | | met |
+| stability (differential PM) | >= 55 deg | 68.4 | 66.0 | 70.9 | 64.7 | met |
+| stability_cm (CM loop PM) | >= 45 deg | 56.0 | 53.8 | 60.0 | 50.2 | met |
+| startup, startup_ota | <= 20 mV | 6.6, 6.6 | 12.0, 10.7 | 13.9, 13.6 | 6.5, 6.9 | met |
+| logic_rtl, logic_gates | 0 failures | 0, 0 | | | | met |
+| model_edge | -3 to +3 % | +0.344 | +0.350 | +0.292 | +0.424 | met; model check 0 failures |
+| flow_violations, setup, hold slack | 0; >= 0 ns | 0; 23.25 ns; 0.107 ns | | | | met |
+| own: last_peak (sensed code) | >= -0.35 dB | +0.19 | +0.29 | -0.14 | +0.34 | met; +0.09 to +0.29 over 30 samples |
+| own: code_margin (code of the 1 MHz edge) | 0.5 to 30.5 | 12.30 | 30.20 | 0.75 | 25.53 | met |
+| own: code_offset (replica's crossing against the 1 MHz code) | -0.5 to +0.5 LSB | -0.132 | -0.561 | +0.463 | -0.760 | missed at ss_cold and ff_hot: pending; -0.26 to +0.06 over 30 samples |
+| own: ota_wt_rc (design point 1.04) | 0.936 to 1.144 | 1.041 | 0.944 | 1.098 | 1.007 | met; 1.159 at one crossing (crossings.toml): pending |
+| own: peak_spread | <= 1 dB | 0.82 | 0.81 | 0.64 | 0.81 | met |
+| own: bank ratio code 0 / 31, largest step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.348 / 2.12 | 0.697 / 1.333 / 2.40 | 0.702 / 1.364 / 2.23 | 0.696 / 1.333 / 2.40 | met, all ten bank sizes |
+| own: bank_tau_sw (bit switch Ron*C) | <= 0.25 ns | 0.059 | 0.214 | 0.158 | 0.036 | met |
+| own: bank_track_replica | <= 0.2 % | 0.006 | 0.057 | 0.045 | 0.057 | met |
+| own: sensor_residue | <= 1 mV | 0.32 | 0.14 | 0.43 | 0.21 | met |
+| own: sensing_budget, sigma of 30 | <= 5.33 mV (3 sigma <= 16 mV, 2 %) | 2.45 mV (0.31 %) | | | | met; terms: op-amp 1.21, injection 0.56, comparator 2.36 mV |
+| own: vcm_idle | -2 to +2 mV | 0.000 | 0.000 | -0.000 | -0.000 | met |
+| own: search_restarts | 0 | 0 | 0 | 0 | 0 | met |
 
-The edge before calibration, at the reset code 12 (run5, `edge_reset_mhz`): 1.010 MHz at tt, 1.387 MHz at
-ss_cold, 0.763 MHz at ss_hot, 1.294 MHz at ff_hot. The mismatch runs of the calibration at ss_hot and
-ss_cold (`make mismatch-slow`, [Calibration in the mismatch run at the slow corners](doc/mismatch.md), on an earlier commit with Yosys's netlist of the trim search):
-every sample's edge within 0.973 to 1.007 MHz. The crossings of every block's short bench (`make
-block-crossings`, [Crossings of the blocks](doc/crossings.md)): SIGNOFF PASS.
+The 2 MHz mode (BW2 = 1; own rows, same runs):
 
-The trim search in every bench is the stock flow's routed netlist (6_final.v: 150 cells, 24 flops, 23
-hold-delay buffers; die 5575 um2), not Yosys's (102 cells). Against run2 (`.ci/run` on a clean
-clone of the commit "Mismatch runs at ss_hot and ss_cold recorded ...", Yosys's netlist), one figure
-moved: at ss_hot the search ends at code 1, the best code, where it ended at 2 (edge 1.0046 MHz against
-0.9763); the cause was not looked into, both are inside the row. The model's search at ss_hot ends at 2.
+| row | limit | tt | ss_cold | ss_hot | ff_hot | state |
+|---|---|---|---|---|---|---|
+| edge2, at the sensed code | 1.90 to 2.10 MHz | 1.9906 | 1.9838 | 1.9345 | 2.0090 | met; 1.954 to 1.995 over 30 samples |
+| cal_code2 (sensed against this mode's best) | -1 to +1 LSB | 0 (12/12) | +1 (30/29) | +1 (1/0) | 0 (25/25) | met |
+| ripple2 | <= 1.0 dB | 0.690 | 0.765 | 0.697 | 0.977 | met; 0.665 to 0.759 over 30 samples |
+| last_peak2 | >= -0.35 dB | +0.15 | +0.27 | -0.3499 | +0.48 | met, at its limit at ss_hot; +0.03 to +0.27 over 30 samples |
+| atten2, 2.8 to 20 MHz | >= 30 dB | 44.01 | 43.84 | 44.15 | 43.86 | met; 43.92 to 44.08 over 30 samples |
+| stability2, stability_cm2 | >= 55, >= 45 deg | 60.3, 59.5 | 58.8, 53.6 | 62.7, 61.4 | 56.9, 55.0 | met, and at the eight crossings |
+| noise2, 10 kHz to 2 MHz | <= 354 uVrms (stretch 250) | 190.2 | 152.4 | 215.7 | 198.7 | met; ss_cold to ff_hot by `make modes2-corners` |
+| hd3_2, 1 Vpp, 400 kHz | <= -50 dBc (stretch -60) | -92.0 | -93.2 | -72.6 | -88.8 | met; ss_cold to ff_hot by `make modes2-corners` |
+| power2, filtering | <= 14 mW (stretch 11) | 11.32 mW | | | | met; stretch missed |
+| mode_change | 0 failures | 0 | | | | met; common mode 9.2 mV from VCM 5 us after BW2 rises |
+| model_edge2 | -3 to +3 % | +0.602 | +0.710 | +0.316 | +0.656 | met |
+| peak_spread2 | <= 1 dB | 0.82 | 0.81 | 0.87 | 0.92 | met |
+| twin_gate_ron (of 3 R_u/2) | <= 1 % | 0.23 | 0.94 | 0.56 | 0.16 | met |
+| startup2 | <= 20 mV | 9.2 | 30.2 | 34.7 | 7.4 | missed at ss_cold and ss_hot: pending (the ota's CMFB tail) |
 
-**run3**, `.ci/run` on a clean clone of the commit "Datasheet as a user guide ...", ended SIGNOFF FAIL after
-4531 s on run time only: noise and hd3 runs passed their 15- and 20-minute limits. The cause was the
-32-code sweep in those benches; they now bisect for the code nearest 1 MHz ([Design failures](doc/failures.md), "run3: noise
-and hd3 over their run-time limits"). run4 checks that fix.
+The edge before calibration, at the reset code 12 (`edge_reset_mhz`): 1.006 MHz at tt, 1.394 MHz at
+ss_cold, 0.761 MHz at ss_hot, 1.291 MHz at ff_hot. HD3 at ss_hot moved from -83.4 dBc (run5) to -67.8 dBc
+with the wider bank switches and CL 480 fF; the cause was not looked into, and both are inside the row and
+its stretch. The mismatch runs of the calibration at ss_hot and ss_cold (`make mismatch-slow`,
+[Calibration in the mismatch run at the slow corners](doc/mismatch.md)) and the crossings of every
+block's short bench (`make block-crossings`, [Crossings of the blocks](doc/crossings.md)) were run on the
+circuit before the 2 MHz mode and not again.
 
-**CI time.** run5 took 2136 s (35.6 min) on 8 cores, against 3718 s for run4 and the specification's aim
-of 30 minutes: crossings about 2 minutes, the ota's configuration under one, the ladder's rows 1849 s and
-its faults 77 s, the rest (venv, pytest, the logic's tests, netlists, layout) about a minute and a half.
-Two runs of another job (`make clock-edges`) shared the cores for run5's first 13 minutes, so alone it
-takes no longer. run6, the same on a clean clone of the commit "Bank bench at the ladder's CSCALE 0.9536
-..." (0d74c5e) alone on the machine, passed in 2154 s (35.9 min) with the same verdicts: ladder 1868 s,
-its faults 78 s, crossings 117 s. The three slowest benches, by the core time of their runs:
+**CI time.** run8 took 2996 s (49.9 min) on 8 cores alone on the machine, against 2154 s for run6
+before the 2 MHz mode and the specification's aim of 30 minutes. run7 took 3979 s, 19 minutes of it a
+two-way mode change that started last; that transient now rides on the power bench, which raises BW2 once
+after its own calibration, and `make mode-change` keeps the two-way check outside CI. The slowest benches
+of run8, by the core time of their runs:
 
 | bench | runs | time a run | core time |
 |---|---|---|---|
-| cal | 4 corners, 30 mismatch samples | tt 6.6, ff_hot 6.8, ss_hot 12.2, ss_cold 19.6 min; samples 4.9 to 6.0 min | 203 min |
-| hd3 | 4 corners | 1.5 to 3.7 min | 9.4 min |
-| noise | 4 corners | 0.7 to 3.3 min | 8.6 min |
+| cal | 4 corners, 30 mismatch samples | tt 7.7, ss_hot 7.9, ff_hot 8.3, ss_cold 10.3 min; samples 5.8 to 7.3 min | 231 min |
+| power (with the mode change) | tt | 10.7 min | 10.7 min |
+| sensing | 4 corners, 30 samples | under half a minute | 12 min |
+| hd3 | 4 corners | 2.3 to 3.1 min | 10 min |
+| noise | 4 corners | 1.3 to 5.4 min | 10 min |
 
 The cal bench holds CI above 30 minutes. Its 30 samples' calibration transients (3.275 us of the whole
-circuit on transistors, about 2,650 MOSFETs with the merged ota, 1,836 of them the routed trim search)
-are two thirds of the ladder's core time, and ss_cold's corner run, the longest single run, still
-solves every AC's operating point by true gmin stepping after the transient ([Design
-failures](doc/failures.md), "Operating points by gmin stepping"). At tt no operating point of any bench
-needs gmin stepping, and the cal bench's 33 ACs take under two minutes. On a 2-core machine CI would take
+circuit on transistors, 1,836 MOSFETs of them the routed trim search) are most of the ladder's core time;
+each now also takes the 2 MHz mode's AC, and each corner the bisection for that mode's best code (design
+review M5). At tt no operating point of any bench needs gmin stepping. On a 2-core machine CI would take
 about four times as long (an estimate; not run), past CI's 120-minute cut: it needs 8 cores.
 
 ## Commands
@@ -127,7 +136,10 @@ crossings of [Crossings of the blocks](doc/crossings.md)), `make mismatch-slow` 
 ss_cold, [Calibration in the mismatch run at the slow corners](doc/mismatch.md)), `make clock-edges` (the
 calibration with 0.2 and 2 ns clock edges, [Calibration with slow clock edges](doc/clock-edges.md)),
 `make modes2-corners` (the 2 MHz mode's noise2 and hd3_2 benches at every corner,
-[The 2 MHz mode at every corner](doc/modes2-corners.md)).
+[The 2 MHz mode at every corner](doc/modes2-corners.md)), `make mode-change` (BW2 raised and lowered again
+while filtering, at tt), `make codes` (the ladder over the 32 codes at the four corners in both modes, for
+the datasheet's curves), `make model-long` (a long record through the model, [Long record through the
+real-number model](doc/model-long.md)).
 
 ## Tools
 
@@ -144,8 +156,8 @@ project needs: it supplies the corners and models to every bench, extracts and c
 | `spice/` | levels above: `ladder`, `sensor`, `colter_ladder` (the top) |
 | `layout/` | `ota.tcl`, the ota drawn in Magic from the kit's device generators; `ota_png.py`, its picture |
 | `logic/` | `trim_sar.sv`, its testbench, the stock flow's script (`flow.sh`, `flow/`), its figures, and the transistor netlist writer |
-| `model/` | `colter_ladder_model.sv` (real-number model of filter and sensor around `trim_sar.sv`), its self-checking bench `tb_check.sv` (`make -C model check`), `tb_corner.sv` for the model bench |
-| `benches/` | ngspice decks, one for each row's bench; `sweep32.inc`, the codes' ACs (all 32 in the cal bench, a bisection in noise and hd3); `block_crossings.toml` |
+| `model/` | `colter_ladder_model.sv` (real-number model of filter and sensor around `trim_sar.sv`, in AC and in time, both modes), its self-checking bench `tb_check.sv` (`make -C model check`), `tb_corner.sv` for the model bench, `tb_long.sv` for `make model-long` |
+| `benches/` | ngspice decks, one for each row's bench; `sweep32.inc`, the codes' ACs (all 32 in the cal bench, a bisection in noise and hd3 for either mode); the make targets' configurations (`block_crossings.toml`, `cal_crossings.toml`, `clock_edges.toml`, `modes2_corners.toml`, `mode_change.toml`, `codes.toml`) |
 | `measure/` | Python measurements run as the benches' post scripts |
 | `tests/` | pytest of the measurements on records with known answers (`cases/`, written by `cases/make_cases.py`); planted faults |
 | `signoff/` | `ladder.toml` (benches, cells, own rows, faults), the locked `ladder.limits.toml`, `crossings.toml`, `ota.toml`, `pending` |
@@ -163,28 +175,30 @@ extraction replaces them.
 
 ## Known limits
 
-- `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.006 against 0.99 in run5,
-  three attempts in [Design failures](doc/failures.md); the filter rows hold there), and the replica's
-  offset from the filter at ss_cold (code_offset +0.682 against +-0.5 LSB in run5; the four corners span
-  1.06 LSB, so no centring meets it; cal_code is met).
+- `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.159 against 1.144 in
+  run8, attempts in [Design failures](doc/failures.md); the filter rows hold there); the replica's offset
+  from the filter (code_offset -0.760 at ff_hot and -0.561 at ss_cold against +-0.5 LSB; the four corners
+  span 1.22 LSB, so no centring meets it; cal_code is met); and the 2 MHz mode's op-amp common mode after a
+  supply ramp at ss_cold and ss_hot (startup2, 30 and 35 mV against 20: the ota's CMFB tail, which only a
+  redrawn ota can fix).
+- The 2 MHz mode's last peak at ss_hot (-0.3499 dB against -0.35) and ripple at ff_hot (0.977 dB against
+  1.0) are met at their limits: the corners span the whole window. A change that moves either by a few
+  hundredths of a dB misses a row. At ss_hot the trim range ends before 2 MHz in that mode (code 0 gives
+  1.983 MHz).
 - The [Design review](doc/design_review.rst) lists every review finding with its fix, the test or run
   that covers it and its state. Open there: the replica's offset from the filter (G2, pending) and the CI
-  time's aim of 30 minutes (G3: 35.6 minutes in run5). The benches' clock edge (G1) is closed by `make
-  clock-edges`. The findings answered by the
-  2 MHz mode (G5, M1 to M5) wait for that mode, which is not built yet.
-- CI takes 36 minutes on 8 cores (run5, above); it needs 8 cores.
-- The replica reads about one LSB high against the filter at tt and ss_cold and one low at ff_hot, none at
-  ss_hot (cal_code +1, +1, 0, -1 in run5, inside the row); in the ss_cold mismatch run 6 of 30 samples end at code 31, the
-  top of the range, with their edges still within 2.6 % ([Calibration in the mismatch run at the slow
-  corners](doc/mismatch.md)).
+  time's aim of 30 minutes (G3, M5).
+- CI takes 50 minutes on 8 cores (run8, above); it needs 8 cores.
+- `make clock-edges`, `make mismatch-slow`, `make cal-crossings` and `make block-crossings` were run on the
+  circuit before the 2 MHz mode and not again; their documents say so.
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient
   fallback: .noise at ff_hot, on the sparse solver (KLU breaks .noise), where every gmin and source
   stepping fails though the same point converges by Newton on KLU ([Design failures](doc/failures.md),
   "Operating points by gmin stepping").
-- The real-number model (model/) gives the filter as its AC response only (the integrators' equations at
-  s = j*omega), not as a waveform in time; its sensor has no op-amp terms and no reset injection, and its
-  trim law is t(code) exactly, carried from the RC product measured at code 12. Its op-amp is one pole (A0,
-  omega_t under int3's code-31 load); the banks' bit switches are one time constant for every bit.
+- The real-number model (model/) has no op-amp terms and no reset injection in its sensor, and its trim
+  law is t(code) exactly, carried from the RC product measured at code 12. Its op-amp is fitted under
+  int3's code-31 load only (two poles, at the edge of each mode), so it reads 0.3 to 0.7 % high at every
+  corner; the banks' bit switches are one time constant for every bit.
 - The routed trim search is judged by the flow's own figures (`flow` bench): signoff's timing, layout
   and LVS checks of a block are not run on it (this configuration is analog), and the flow's own `make
   lvs` fails as installed. Port budgets count from the ideal clock edge; they are not re-read after the

@@ -7,28 +7,23 @@ capacitor of the filter from it. A production tester can force the code and read
 
 Every figure below is a simulation and names its run. Only `SIGNOFF PASS` from `signoff run` is a
 sign-off; this datasheet is not. The runs:
-- `run4`: `.ci/run` on a clean clone of the commit "Bisection for the noise and hd3 benches' code ...",
-  with an empty HOME, alone on 8 cores: `signoff run` of every configuration, the four locked corners and
-  30 mismatch samples at tt, the ota extracted from its drawing (capacitance only) in all six positions,
-  the other cells from their schematics, the trim search as the stock flow's routed netlist (README,
-  "Results").
-- `run5`: `.ci/run` on a clean clone of the commit "ota fault: its build draws the GDS alone ..." (e53be13),
-  with an empty HOME on 8 cores, 2026-12-24 (two runs of another job beside it for its first 13 minutes):
-  as run4, with the ota's extraction merged by parallel fingers (layout/merge_fingers.py), operating
-  points by Newton, hd3 at reltol 1e-3 with its clock stopped past the record. Every nominal figure of the
-  four corners equals run4's to the digits shown below but HD3 and the model's edge at ss_cold; the mismatch samples draw anew, since the
-  merged ota has fewer devices to draw for.
-- `sch`: `signoff sim signoff/ladder.toml BENCH --schematic --samples 0` at the four corners, every cell
-  from its schematic (the ota too), on the commit "Style: logic and model files open with a title ...".
-- `sch2`: the noise and hd3 rows of the schematic column, run on 2026-12-24 on the commit "hd3 bench:
-  reltol 1e-3 by default, the loosest whose floor stays under -80 dBc" (6877971), two runs side by side:
-  `signoff sim signoff/ladder.toml BENCH --corner C --samples 0 -j 1 --out build/sch_BENCH_C --schematic`
-  for the noise and hd3 benches at each of the four corners.
-- `mm-slow`: `make mismatch-slow`, 30 samples of the calibration at ss_hot and at ss_cold
-  ([Calibration in the mismatch run at the slow corners](mismatch.md)).
-- `clock-edges`: `make clock-edges` on the commit "Clock edges from 0.2 to 2 ns ...", the cal bench's
-  transient with 0.2 and 2 ns clock edges at tt and ss_cold and the trim search alone at every corner
-  ([Calibration with slow clock edges](clock-edges.md)).
+- `run8`: `.ci/run` on a clean clone of the commit "The power bench raises BW2 after DONE ..." (b4a3b50),
+  with an empty HOME, alone on 8 cores, 2026-12-24: `signoff run` of every configuration, the four locked
+  corners and 30 mismatch samples at tt, the ota extracted from its drawing (capacitance only, parallel
+  fingers merged) in all six positions, the other cells from their schematics, the trim search as the stock
+  flow's routed netlist (README, "Results").
+- `run7`: the same on the commit "Merge branch 'main' into model" (b6c3e22), before the power bench took the
+  mode change; every bench that did not change reads the same in both runs.
+- `make modes2-corners`: the 2 MHz mode's noise and HD3 benches at the four corners
+  ([The 2 MHz mode at every corner](modes2-corners.md)).
+- `make codes`: the ladder with its bias cell over the 32 codes at the four corners in both modes, on the
+  commit "make codes: the ladder over the 32 codes ..." (f4badf4), the same circuit as run8.
+- `mm-slow`, `clock-edges`: `make mismatch-slow` and `make clock-edges` on the circuit before the 2 MHz mode
+  ([Calibration in the mismatch run at the slow corners](mismatch.md), [Calibration with slow clock
+  edges](clock-edges.md)), not run again since.
+
+The schematic column of earlier issues of this datasheet is gone: its runs were made on the circuit before
+the bank switches were resized for the 2 MHz mode, and were not repeated.
 
 ## Pins
 
@@ -51,8 +46,8 @@ sign-off; this datasheet is not. The runs:
 ## Normal operation
 
 1. Power up with RST_N low, the clock running and REFP/REFN applied. The filter starts at the reset code
-   12 (its edge 0.76 to 1.39 MHz over the corners, below).
-2. Release RST_N, then raise CAL. The search takes 62 clocks (run5) from CAL's rising edge to DONE's (3.1 us at
+   12 (its edge 0.76 to 1.39 MHz over the corners, below), and in either mode of BW2.
+2. Release RST_N, then raise CAL. The search takes 62 clocks (run8) from CAL's rising edge to DONE's (3.1 us at
    20 MHz): 2 synchroniser clocks, 1 to start, 15 for the first bit (6 reset clocks while the replica's
    op-amp wakes up, 8 integrating, 1 deciding) and 11 for each later bit.
 3. For each bit the replica integrator (R_rep = 12 units of 10 kOhm a side and its own trim bank at the
@@ -62,7 +57,7 @@ sign-off; this datasheet is not. The runs:
    on only during a search (SENSE_EN), and the VCM switches open while it is off.
 
 Code c scales every capacitor of the filter by t(c) = 0.70 + c * 0.65/31 of nominal, about 2.1 % a step.
-The 1 MHz edge falls at code 12.48 at tt, 29.49 at ss_cold, 1.15 at ss_hot and 25.55 at ff_hot (run5).
+The 1 MHz edge falls at code 12.30 at tt, 30.20 at ss_cold, 0.75 at ss_hot and 25.53 at ff_hot (run8).
 
 Take care: a CAL edge that arrives in the last two clocks before DONE starts a new search right after
 DONE; CAL held high while RST_N is released counts as a rising edge.
@@ -89,165 +84,236 @@ op-amps' currents (below).
 ## Characteristics
 
 2 pF load a side. Corners: tt 1.8 V 27 °C; ss_cold 1.62 V -40 °C, R and C low; ss_hot 1.62 V 85 °C, R and
-C high; ff_hot 1.98 V 85 °C, R and C low. Each cell: extracted ota (run5) / all schematic (sch).
+C high; ff_hot 1.98 V 85 °C, R and C low. The ota extracted from its drawing, the other cells from their
+schematics (run8; the benches that did not change between run7 and run8 read the same in both).
 
 | parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| passband edge (-0.5 dB), calibrated | sensed code | 0.9891 / 0.9857 MHz | 0.9918 / 0.9866 | 1.0046 / 0.9994 | 1.0093 / 1.0065 | 0.95 to 1.05 MHz |
-| passband edge before calibration | reset code 12 | 1.010 / 1.007 MHz | 1.387 / 1.381 | 0.763 / 0.759 | 1.294 / 1.290 | - |
-| sensed code (best by sweep) | CAL | 13 (12) / 13 (12) | 30 (29) / 30 (29) | 1 (1) / 1 (1) | 25 (26) / 25 (25) | within +-1 LSB |
-| code of the 1 MHz edge | interpolated | 12.48 / 12.31 | 29.49 / 29.16 | 1.15 / 0.97 | 25.55 / 25.38 | 0.5 to 30.5 (own) |
-| replica's crossing code against the 1 MHz code | code_offset_lsb | -0.008 / - LSB | +0.682 / - | +0.246 / - | -0.378 / - | within +-0.5 (own; pending) |
-| calibration time | CAL to DONE | 62 / 62 clocks | 62 / 62 | 62 / 62 | 62 / 62 | <= 64 |
-| passband ripple | 10 kHz to the edge | 0.706 / 0.611 dB | 0.565 / 0.591 | 0.645 / 0.608 | 0.707 / 0.598 | <= 1.0 dB |
-| last ripple peak | re 10 kHz | +0.21 / +0.06 dB | -0.13 / -0.25 | +0.08 / -0.10 | +0.22 / +0.09 | >= -0.35 dB (own) |
-| least attenuation | 1.4 to 10 MHz | 43.91 / 43.86 dB | 43.74 / 43.70 | 44.19 / 44.12 | 43.77 / 43.74 | >= 30 dB |
-| output noise, differential | 10 kHz to 1 MHz | 178.9 uVrms / 178.0 | 142.5 / 141.8 | 210.6 / 209.1 | 187.1 / 183.5 | <= 250 (stretch 180) |
-| HD3 | 1 Vpp diff., 200 kHz | -97.7 dBc / -98.0 | -97.5 / -97.6 | -83.4 / -83.3 | -97.2 / -97.3 | <= -50 (stretch -60) |
-| supply power, filtering after DONE |  | 6.59 / 6.58 mW |  |  |  | <= 11 mW (tt) |
-| supply power during a search |  | 7.76 / 7.76 mW |  |  |  | - |
+| passband edge (-0.5 dB), calibrated | sensed code | 1.0062 MHz | 1.0031 | 0.9932 | 1.0090 | 0.95 to 1.05 MHz |
+| passband edge before calibration | reset code 12 | 1.006 MHz | 1.394 | 0.761 | 1.291 | - |
+| sensed code (best by sweep) | CAL | 12 (12) | 30 (30) | 1 (1) | 25 (26) | within +-1 LSB |
+| code of the 1 MHz edge | interpolated | 12.30 | 30.20 | 0.75 | 25.53 | 0.5 to 30.5 (own) |
+| replica's crossing code against the 1 MHz code | code_offset_lsb | -0.132 LSB | -0.561 | +0.463 | -0.760 | within +-0.5 (own; pending) |
+| calibration time | CAL to DONE | 62 clocks | 62 | 62 | 62 | <= 64 |
+| passband ripple | 10 kHz to the edge | 0.691 dB | 0.790 | 0.617 | 0.835 | <= 1.0 dB |
+| last ripple peak | re 10 kHz | +0.19 dB | +0.29 | -0.14 | +0.34 | >= -0.35 dB (own) |
+| least attenuation | 1.4 to 10 MHz | 43.87 dB | 43.72 | 44.07 | 43.72 | >= 30 dB |
+| output noise, differential | 10 kHz to 1 MHz | 180.9 uVrms | 147.7 | 211.0 | 190.9 | <= 250 (stretch 180) |
+| HD3 | 1 Vpp diff., 200 kHz | -97.6 dBc | -97.3 | -67.8 | -88.3 | <= -50 (stretch -60) |
+| supply power, filtering after DONE |  | 6.64 mW |  |  |  | <= 11 mW (tt) |
+| supply power during a search |  | 7.82 mW |  |  |  | - |
 
-The schematic column's noise and HD3 figures are from `sch2`. In `sch` those runs hit their 15- and
-20-minute limits at every corner with some twenty simulations sharing the 8 cores. Run two at a time in
-`sch2`, the noise runs took 41 s to 5 min 26 s and the hd3 runs 6 min 44 s to 10 min 34 s. Note that run4
-read HD3 at reltol 1e-4, `sch2` and run5 at the bench's present 1e-3. At tt the extracted ota gives
--97.69 dBc at both reltols ([Floor of the hd3 measurement](hd3-floor.md)); run5's -97.74 dBc also has the
-stopped clock's edges moved past the record.
+The replica's crossing code lies within 0.5 LSB of the 1 MHz code at tt and ss_hot, 0.56 LSB below it at
+ss_cold and 0.76 LSB below it at ff_hot. The sensed code still stays within 1 LSB of the best at every
+corner; at ff_hot it is one LSB under it. In the mismatch samples the offset lies within -0.26 to +0.06
+LSB of the code that the sensed code's edge gives. HD3 at ss_hot is 15 dB worse than in run5 (-83.4 dBc; `.ci/run` on the commit "ota fault: its build draws
+the GDS alone ...", e53be13) since the bank switches were widened and CL raised to 480 fF. The cause was not looked into; the row and
+its stretch are met.
 
-The replica's crossing code sits within 0.5 LSB of the 1 MHz code at tt, ss_hot and ff_hot, and 0.68 LSB
-above it at ss_cold (run5; +0.43 and +0.63 at the cold crossings of `make cal-crossings`,
-[Crossings of the blocks](crossings.md)). The sensed code stays within 1 LSB of the best at every corner,
-but at ss_cold the margin to a second LSB is 0.32 LSB. In the mismatch samples it lies within -0.18 to
-+0.17 LSB of the code that the sensed code's edge gives (run5).
+In the mismatch run (30 samples at tt): edge 0.9877 to 1.0080 MHz (limit 0.95 to 1.05), least attenuation
+43.75 dB (>= 30), last ripple peak +0.09 to +0.29 dB.
 
-In the mismatch run (30 samples at tt, run5): edge 0.9881 to 1.0107 MHz (limit 0.95 to 1.05), least
-attenuation 43.79 dB (>= 30), last ripple peak +0.14 to +0.34 dB. At ss_hot and ss_cold (mm-slow): edge
-0.973 to 1.007 and 0.975 to 0.996 MHz; 6 of the 30 ss_cold samples end at code 31, the top of the range.
-
-Matching and sensing (30 samples at tt, run5):
+Matching and sensing (30 samples at tt):
 
 | parameter | value | limit |
 |---|---|---|
 | comparator offset, sigma | 2.24 mV | <= 4 mV |
-| replica op-amp offset, sigma | 1.14 mV | <= 2 mV |
-| threshold error at the comparator, sigma | 2.93 mV (0.37 % of the ramp; 3 sigma 8.8 mV, 1.10 %) | 3 sigma <= 16 mV (2 %) |
-| its terms, sigma: op-amp, reset injection, comparator | 1.71, 0.55, 1.71 mV | |
-| its shift with no mismatch | 1.04 % (tt), 1.46 % (ss_cold), 0.80 % (ss_hot), 0.77 % (ff_hot) | |
+| replica op-amp offset, sigma | 1.13 mV | <= 2 mV |
+| threshold error at the comparator, sigma | 2.45 mV (0.31 % of the ramp; 3 sigma 7.4 mV, 0.92 %) | 3 sigma <= 16 mV (2 %) |
+| its terms, sigma: op-amp, reset injection, comparator | 1.21, 0.56, 2.36 mV | |
+| its shift with no mismatch | 0.72 % (tt), 0.93 % (ss_cold), 0.50 % (ss_hot), 0.49 % (ff_hot) | |
 
-Op-amp (ota bench: IB from the bias cell, int3's load at code 31; extracted, run5):
+Op-amp (ota bench: IB from the bias cell, int3's load at code 31 with the twins in place; extracted):
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | A0 | 58.3 dB | 58.0 dB | 58.2 dB | 56.9 dB | |
-| loaded unity-gain frequency | 34.5 MHz | 43.3 MHz | 27.5 MHz | 42.9 MHz | |
+| loaded unity-gain frequency | 34.5 MHz | 43.2 MHz | 27.6 MHz | 42.7 MHz | |
 | phase margin (stability) | 68.4 deg | 66.0 deg | 70.9 deg | 64.7 deg | >= 55 |
-| common-mode loop phase margin (stability_cm) | 56.1 deg | 53.9 deg | 60.1 deg | 50.3 deg | >= 45 |
-| omega_t R_u C_lead (design point 0.90) | 0.900 | 0.817 | 0.947 | 0.874 | 0.81 to 0.99 |
-| supply power, one op-amp | 1.25 mW | 1.08 mW | 1.08 mW | 1.92 mW | |
-| tail VDS | 0.354 V | 0.220 V | 0.293 V | 0.469 V | |
+| common-mode loop phase margin (stability_cm) | 56.0 deg | 53.8 deg | 60.0 deg | 50.2 deg | >= 45 |
+| omega_t R_u C_lead (design point 1.04) | 1.041 | 0.944 | 1.098 | 1.007 | 0.936 to 1.144 |
+| IB | 10.55 uA | 11.24 uA | 10.17 uA | 13.76 uA | |
+| supply power, one op-amp | 1.26 mW | 1.09 mW | 1.09 mW | 1.93 mW | |
+| tail VDS | 0.354 V | 0.219 V | 0.292 V | 0.469 V | |
 
-At one crossing of the corners (fast devices, R and C high, 85 °C, 1.98 V) omega_t R_u C_lead reads
-1.006 (run5), over its 0.99. The filter's rows hold there ([Crossings of the blocks](crossings.md),
-[Design failures of colter-ladder](failures.md)).
+At one crossing of the corners (fast devices, R and C high, 85 °C, 1.98 V) omega_t R_u C_lead reads 1.159,
+over its 1.144. The filter's rows hold there (the sweep bench at the crossings, run8).
 
-Start-up from a 0 V supply ramp (startup, startup_ota; run5): the op-amp outputs end within 6.5 to 13.7 mV
-of VCM (limit 20 mV) at every corner.
+Start-up from a 0 V supply ramp (startup, startup_ota): the op-amp outputs end within 6.5 to 13.9 mV of VCM
+(limit 20 mV) at every corner.
 
-Logic (run5): the trim search's testbench passes on the RTL and on the routed gates (0 failures of
-139 checks each); through the stock OpenROAD flow at 20 MHz, slow and fast Liberty and a 5 % derate, it
-routes with 0 violations, setup slack 23.25 ns and hold slack 0.107 ns.
+Logic: the trim search's testbench passes on the RTL and on the routed gates (0 failures); through the
+stock OpenROAD flow at 20 MHz, slow and fast Liberty and a 5 % derate, it routes with 0 violations, setup
+slack 23.25 ns and hold slack 0.107 ns.
 
 The clock's rise and fall times may be anything from 0.2 to 2 ns (0 to 100 %, so at most 1.2 ns from 20 to
-80 %, inside the 1.5 ns max_transition of the kit's sky130_fd_sc_hd Liberty). The whole circuit calibrates
-to the same code in 62 clocks with 0.2 and 2 ns edges at tt and ss_cold (13 and 30), and the trim search
-alone on transistors counts the RTL's 62 clocks with 2 ns edges at every corner (clock-edges,
-[Calibration with slow clock edges](clock-edges.md)).
+80 %, inside the 1.5 ns max_transition of the kit's sky130_fd_sc_hd Liberty). The whole circuit calibrated
+to the same code in 62 clocks with 0.2 and 2 ns edges at tt and ss_cold, and the trim search alone on
+transistors counted the RTL's 62 clocks with 2 ns edges at every corner (clock-edges, on the circuit before
+the 2 MHz mode, [Calibration with slow clock edges](clock-edges.md)). The 2 MHz mode changes neither the
+search nor its clock.
+
+### The 2 MHz mode
+
+BW2 = 1, the same runs. noise2 and hd3_2 run at tt in CI and at the other corners by `make modes2-corners`
+([The 2 MHz mode at every corner](modes2-corners.md)).
+
+| parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit (own) |
+|---|---|---|---|---|---|---|
+| passband edge (-0.5 dB) | the sensed code | 1.9906 MHz | 1.9838 | 1.9345 | 2.0090 | 1.90 to 2.10 MHz |
+| this mode's best code (by bisection) | | 12 | 29 | 0 | 25 | sensed within +-1 LSB |
+| passband ripple | 10 kHz to the edge | 0.690 dB | 0.765 | 0.697 | 0.977 | <= 1.0 dB |
+| last ripple peak | re 10 kHz | +0.15 dB | +0.27 | -0.35 | +0.48 | >= -0.35 dB |
+| least attenuation | 2.8 to 20 MHz | 44.01 dB | 43.84 | 44.15 | 43.86 | >= 30 dB |
+| output noise, differential | 10 kHz to 2 MHz | 190.2 uVrms | 152.4 | 215.7 | 198.7 | <= 354 (stretch 250) |
+| HD3 | 1 Vpp diff., 400 kHz | -92.0 dBc | -93.2 | -72.6 | -88.8 | <= -50 (stretch -60) |
+| supply power, filtering | | 11.32 mW | | | | <= 14 mW (stretch 11) |
+| op-amp IB (1.8 times) | ota bench | 18.99 uA | 20.22 | 18.30 | 24.78 | |
+| op-amp loaded unity-gain frequency | ota bench | 68.4 MHz | 84.5 | 56.0 | 80.8 | |
+| phase margin, differential and CM | ota bench | 60.3, 59.5 deg | 58.8, 53.6 | 62.7, 61.4 | 56.9, 55.0 | >= 55, >= 45 |
+| op-amp outputs' common mode after a supply ramp | startup bench | 9.2 mV | 30.2 | 34.7 | 7.4 | <= 20 mV (pending) |
+| twin gate Ron, of the string's 2 MHz resistance | bank bench | 0.23 % | 0.94 % | 0.56 % | 0.16 % | <= 1 % |
+| twin gate capacitance, open / closed | bank bench | 78 / 449 fF | 84 / 302 | 87 / 436 | 72 / 455 | |
+
+The last peak at ss_hot sits at the row's limit (-0.3499 dB) and the ripple at ff_hot 0.023 dB under
+its own: the corners span the whole window, because the op-amps' omega_t rises 1.90 times at ff_hot and
+2.04 times at ss_hot with the same bias legs. In the mismatch run (30 samples at tt): edge 1.954 to 1.995
+MHz, ripple 0.665 to 0.759 dB, last peak +0.03 to +0.27 dB, least attenuation 43.92 dB. At ss_hot the
+trim range ends before the 2 MHz edge: code 0 gives 1.983 MHz, the best code there.
+
+In the 2 MHz mode the op-amps' outputs settle 30 to 35 mV from VCM at ss_cold and ss_hot: the ota's CMFB
+tail leaves saturation at 1.8 times IB and 1.62 V. The filter's differential rows are met there; the
+common mode's own row (startup2) is pending.
+
+Mode change (power bench at tt): BW2 raised 0.47 us after DONE while filtering; no search starts, SENSED
+(12) and DONE keep their values, and 5 us later the outputs' common mode is 9.2 mV from VCM (limit 20).
+BW2 raised and lowered again (`make mode-change`, the mode_change bench on the commit "Merge main: CL2 190
+fF on the twins" (6f8718a), the same circuit): 0 failures, 9.2 mV after the rise and 6.6 mV after the
+fall, both changes settling within about 1 us, 6.57 mW back in the 1 MHz mode.
 
 ## The model's agreement
 
 The real-number SystemVerilog model (model/colter_ladder_model.sv) takes its RC product, the op-amp's
-A0 and loaded omega_t, the phase lead and the comparator's offset from block runs at the same corner,
-calibrates with the search's RTL, and gives the edge at the sensed code (run5):
+A0 and its gain at the edge in each mode, the phase lead, the twins' gates and lead, each virtual
+ground's shunt and the comparator's offset from block runs at the same corner, calibrates with the
+search's RTL, and gives the edge at the sensed code in both modes (run8):
 
 | | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| the model's sensed code | 13 | 30 | 2 | 25 | |
-| model edge | 0.98958 MHz | 0.99479 MHz | 0.98052 MHz | 1.00826 MHz | |
-| transistors' edge, forced to that code | 0.98906 MHz | 0.99180 MHz | 0.97625 MHz | 1.00926 MHz | |
-| model_edge | +0.052 % | +0.302 % | +0.438 % | -0.099 % | -3 to +3 % |
+| the model's sensed code | 12 | 30 | 2 | 25 | |
+| model edge, 1 MHz mode | 1.00971 MHz | 1.00662 MHz | 0.96890 MHz | 1.01323 MHz | |
+| transistors' edge, forced to that code | 1.00625 MHz | 1.00310 MHz | 0.96608 MHz | 1.00895 MHz | |
+| model_edge | +0.344 % | +0.350 % | +0.292 % | +0.424 % | -3 to +3 % |
+| model edge, 2 MHz mode | 2.00258 MHz | 1.99788 MHz | 1.88800 MHz | 2.02218 MHz | |
+| transistors' edge, forced to that code | 1.99060 MHz | 1.98380 MHz | 1.88205 MHz | 2.00900 MHz | |
+| model_edge2 | +0.602 % | +0.710 % | +0.316 % | +0.656 % | -3 to +3 % (own) |
 
-Its self-checking bench (`make -C model check`, 473 checks) covers the calibration over RC from 0.70 to
-1.35 of nominal in steps of 0.005 (sensed within 1 LSB of the model's best), the edge over all 32 codes,
-and the CAL, reset and TEST_EN sequences: 0 failures.
+The model has real-valued differential ports (inp, inn, outp, outn about 0.9 V) and steps the five
+integrators' state equations in time at 0.5 ns by the trapezoidal rule, so a receiver's testbench can
+pass a signal through it ([Long record through the real-number model](model-long.md): 36 tones for 1 ms
+in each mode, within 0.00002 dB of the model's own AC inside the edge). Its self-checking bench (`make -C
+model check`, 551 checks) covers the calibration over RC from 0.70 to 1.35 of nominal in steps of 0.005
+(sensed within 1 LSB of the model's best), the edge over all 32 codes in both modes, sines at 100, 500 and
+900 kHz and at 2 MHz in the 2 MHz mode against the model's own AC gain (0.05 dB), a step in each mode,
+BW2 raised mid-record, and the CAL, reset and TEST_EN sequences: 0 failures (run8).
 
-At ss_hot the model's search ends at code 2 and the transistors' at code 1 (run5): one LSB apart.
+At ss_hot the model's search ends at code 2 and the transistors' at code 1: one LSB apart.
 
-## Every row (run5)
+## Every row (run8)
 
-The tables of `signoff run` in run5, copied unedited from build/signoff/NAME/spec/table.md of that clone.
-The filter (signoff/ladder.toml; SIGNOFF OPEN: its one missed row, code_offset at ss_cold, is a listed item
-of `signoff/pending`):
+The tables of `signoff run` in run8, copied unedited from build/signoff/NAME/spec/table.md of that clone.
+The filter (signoff/ladder.toml; SIGNOFF OPEN: its missed rows, code_offset at ss_cold and ff_hot and
+startup2 at ss_cold and ss_hot, are listed items of `signoff/pending`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| passband edge (-0.5 dB from the 10 kHz gain, last crossing) after calibration; transistors, extracted op-amps | at least 0.95, at most 1.05 | 0.98907 | MHz | tt | 0.98907 | 1.0093 | met on the schematic |
-| passband edge after calibration in the mismatch run; transistors, extracted op-amps | at least 0.95, at most 1.05 | 0.98811 | MHz | tt sample 9 | 0.98811 | 1.0107 | met on the schematic |
-| passband ripple, 10 kHz to the measured edge, calibrated; transistors | at most 1 | 0.7069 | dB | ff_hot | 0.5645 | 0.7069 | met on the schematic |
-| least attenuation from 1.4 to 10 MHz below the 10 kHz gain, calibrated; transistors | at least 30 | 43.736 | dB | ss_cold | 43.736 | 44.188 | met on the schematic |
-| least attenuation from 1.4 to 10 MHz in the mismatch run, calibrated; transistors | at least 30 | 43.793 | dB | tt sample 27 | 43.793 | 44.02 | met on the schematic |
-| differential output noise integrated from 10 kHz to 1 MHz, calibrated; transistors | at most 250 | 210.56 | uVrms | ss_hot | 142.52 | 210.56 | met on the schematic |
-| third harmonic at 1 Vpp differential and 200 kHz, calibrated; transistors | at most -50 | -83.35 | dBc | ss_hot | -97.74 | -83.35 | met on the schematic |
-| sensed code against the forced code whose passband edge lies nearest 1 MHz; whole circuit on transistors | at least -1, at most 1 | 1 | LSB | tt | -1 | 1 | met on the schematic |
+| passband edge (-0.5 dB from the 10 kHz gain, last crossing) after calibration; transistors, extracted op-amps | at least 0.95, at most 1.05 | 1.009 | MHz | ff_hot | 0.99317 | 1.009 | met on the schematic |
+| passband edge after calibration in the mismatch run; transistors, extracted op-amps | at least 0.95, at most 1.05 | 0.98774 | MHz | tt sample 30 | 0.98774 | 1.0081 | met on the schematic |
+| passband ripple, 10 kHz to the measured edge, calibrated; transistors | at most 1 | 0.8352 | dB | ff_hot | 0.6171 | 0.8352 | met on the schematic |
+| least attenuation from 1.4 to 10 MHz below the 10 kHz gain, calibrated; transistors | at least 30 | 43.715 | dB | ss_cold | 43.715 | 44.068 | met on the schematic |
+| least attenuation from 1.4 to 10 MHz in the mismatch run, calibrated; transistors | at least 30 | 43.753 | dB | tt sample 7 | 43.753 | 43.961 | met on the schematic |
+| differential output noise integrated from 10 kHz to 1 MHz, calibrated; transistors | at most 250 | 210.96 | uVrms | ss_hot | 147.68 | 210.96 | met on the schematic |
+| third harmonic at 1 Vpp differential and 200 kHz, calibrated; transistors | at most -50 | -67.84 | dBc | ss_hot | -97.59 | -67.84 | met on the schematic |
+| sensed code against the forced code whose passband edge lies nearest 1 MHz; whole circuit on transistors | at least -1, at most 1 | -1 | LSB | ff_hot | -1 | 0 | met on the schematic |
 | clocks from the calibrate request to the final code; whole circuit on transistors | at most 64 | 62 | clocks | tt | 62 | 62 | met on the schematic |
-| supply power while filtering, after calibration, from a transient; transistors | at most 11 | 6.5906 | mW | tt | 6.5906 | 6.5906 | met on the schematic |
-| real-number model's passband edge against the transistors', at the same forced code | at least -3, at most 3 | 0.438 | % | ss_hot | -0.099 | 0.438 | met on the schematic |
+| supply power while filtering, after calibration, from a transient; transistors | at most 11 | 6.6415 | mW | tt | 6.6415 | 6.6415 | met on the schematic |
+| real-number model's passband edge against the transistors', at the same forced code | at least -3, at most 3 | 0.424 | % | ff_hot | 0.292 | 0.424 | met on the schematic |
 | StrongARM comparator input offset, sigma over the mismatch run | at most 4 | 2.2354 | mV | tt, sigma of 30 samples | 2.2354 | 2.2354 | met on the schematic |
-| replica op-amp input-referred offset, sigma over the mismatch run (bounds its input pair's share) | at most 2 | 1.1397 | mV | tt, sigma of 30 samples | 1.1397 | 1.1397 | met on the schematic |
-| passband edge after calibration at the typical corner; whole circuit on transistors, extracted op-amps | at least 0.95, at most 1.05 | 0.98907 | MHz | tt | 0.98907 | 0.98907 | met on the schematic |
-| phase margin of the op-amp's differential loop, unity feedback, with its heaviest load in the ladder (int3's), bias from the bias cell | at least 55 | 64.68 | deg | ff_hot | 64.68 | 70.903 | met on the schematic |
-| phase margin of the op-amp's common-mode feedback loop, same load and bias | at least 45 | 50.331 | deg | ff_hot | 50.331 | 60.119 | met on the schematic |
-| supply ramped from 0 V: worst distance of the ladder's op-amp outputs from VCM at the end; bias and op-amps start | at most 20 | 13.735 | mV | ss_hot | 6.498 | 13.735 | met on the schematic |
+| replica op-amp input-referred offset, sigma over the mismatch run (bounds its input pair's share) | at most 2 | 1.1325 | mV | tt, sigma of 30 samples | 1.1325 | 1.1325 | met on the schematic |
+| passband edge after calibration at the typical corner; whole circuit on transistors, extracted op-amps | at least 0.95, at most 1.05 | 1.0062 | MHz | tt | 1.0062 | 1.0062 | met on the schematic |
+| phase margin of the op-amp's differential loop, unity feedback, with its heaviest load in the ladder (int3's), bias from the bias cell | at least 55 | 64.712 | deg | ff_hot | 64.712 | 70.876 | met on the schematic |
+| phase margin of the op-amp's common-mode feedback loop, same load and bias | at least 45 | 50.215 | deg | ff_hot | 50.215 | 60.012 | met on the schematic |
+| supply ramped from 0 V: worst distance of the ladder's op-amp outputs from VCM at the end; bias and op-amps start | at most 20 | 13.871 | mV | ss_hot | 6.494 | 13.871 | met on the schematic |
 | two op-amps wired as int1 and int2, from a 0 V supply ramp and from every node at VDD: worst distance of their outputs from VCM at the end | at most 20 | 13.648 | mV | ss_hot | 6.582 | 13.648 | met |
 | failures of the trim search's self-checking testbench on the RTL, reset test included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | failures of the same testbench on the synthesised gate netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations left by the stock OpenROAD flow on the trim search | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed trim search at the slow and fast corners, 5 % derate, 20 MHz | at least 0 | 23.254 | ns | tt | 23.254 | 23.254 | met |
 | worst hold slack of the routed trim search at the slow and fast corners, 5 % derate | at least 0 | 0.1074 | ns | tt | 0.1074 | 0.1074 | met |
-| third harmonic, stretch goal | at most -60 | -83.35 | dBc | ss_hot | -97.74 | -83.35 | met on the schematic (stretch) |
-| output noise, stretch goal | at most 180 | 210.56 | uVrms | ss_hot | 142.52 | 210.56 | missed on the schematic (stretch) |
-| trimbank capacitance at code 0 over CNOM, the size farthest from 0.70 of every bank in use (five integrators, four bridges, the replica with its half LSB added back; plan: 0.70; design review F5) | at least 0.69, at most 0.71 | 0.69677 |  | ff_hot | 0.69677 | 0.70228 | met on the schematic |
-| trimbank capacitance at code 31 over CNOM, the size farthest from 1.35 of every bank in use (plan: 1.35; design review F5) | at least 1.33, at most 1.37 | 1.3327 |  | ss_cold | 1.3327 | 1.3636 | met on the schematic |
-| largest step between neighbour codes, % of CNOM, over every bank size in use (plan: about 2%, 0.65/31 = 2.1%) | at most 2.6 | 2.4047 | % | ss_cold | 2.1162 | 2.4047 | met on the schematic |
-| the replica bank's C/CNOM against the mean of the five integrating banks at codes 0 and 31, its half LSB added back: the systematic part of the edge budget's 0.5 % replica-to-filter matching (design review F5) | at most 0.2 | 0.056719 | % | ss_cold | 0.0058016 | 0.056719 | met on the schematic |
-| largest minus least of the five op-amp outputs' peak gains, 10 kHz to 3 MHz, ladder and bias at the code that puts the edge near 1 MHz (design review F3: node scaling for equal peaks) | at most 1 | 0.84318 | dB | tt | 0.56534 | 0.84318 | met on the schematic |
-| replica output at the end of a reset after a full-scale trial, against a settled reset (design review R3) | at most 1 | 0.4444 | mV | ss_hot | 0.1405 | 0.4444 | met on the schematic |
-| threshold error at the comparator (replica op-amp offset, reset injection, comparator offset), sigma over the mismatch run: the architecture's sensing budget, 3 sigma <= 16 mV, 2 % of the 0.8 V ramp (review of the first cut, F4); the shift with no mismatch is the row sensing_shift | at most 5.333 | 2.9305 | mV | tt, sigma of 30 samples | 2.9305 | 2.9305 | met on the schematic |
-| the same threshold error as a share of the ramp, the RC product's error at the decision: 3 sigma <= 2 % | at most 0.6667 | 0.36631 | % | tt, sigma of 30 samples | 0.36631 | 0.36631 | met on the schematic |
-| the threshold error with no mismatch, at every corner: mostly the op-amp's lag behind the ramp (slope over omega_t) and the reset's step; the replica bank's half-LSB placement takes it up at tt | no limit | 1.0444 | % | tt | 0.76787 | 1.4595 | measured on the schematic (stretch) |
-| term of the sensing budget: the replica op-amp's offset, as the virtual grounds differ at the decision | no limit | 1.7101 | mV | tt, sigma of 30 samples | 1.7101 | 1.7101 | measured on the schematic (stretch) |
-| term of the sensing budget: the banks' step when the reset opens | no limit | 0.5468 | mV | tt, sigma of 30 samples | 0.5468 | 0.5468 | measured on the schematic (stretch) |
-| term of the sensing budget: a StrongARM's offset, read from a second one of the same cell beside the sensor | no limit | 1.7054 | mV | tt, sigma of 30 samples | 1.7054 | 1.7054 | measured on the schematic (stretch) |
-| VCM against VDD/2 with the sensor idle (SENSE_EN low, RESET high, as after DONE): the replica's leakage must not reach the unbuffered VCM (review of the first cut, F10: 13 mV at ff_hot with the switches closed) | at least -2, at most 2 | -0.00022221 | mV | ss_hot | -0.00022221 | 7.1957e-06 | met on the schematic |
+| third harmonic, stretch goal | at most -60 | -67.84 | dBc | ss_hot | -97.59 | -67.84 | met on the schematic (stretch) |
+| output noise, stretch goal | at most 180 | 210.96 | uVrms | ss_hot | 147.68 | 210.96 | missed on the schematic (stretch) |
+| trimbank capacitance at code 0 over CNOM, the size farthest from 0.70 of every bank in use (five integrators, four bridges, the replica with its half LSB added back; plan: 0.70; design review F5) | at least 0.69, at most 0.71 | 0.6962 |  | ff_hot | 0.6962 | 0.70187 | met on the schematic |
+| trimbank capacitance at code 31 over CNOM, the size farthest from 1.35 of every bank in use (plan: 1.35; design review F5) | at least 1.33, at most 1.37 | 1.3329 |  | ss_cold | 1.3329 | 1.3637 | met on the schematic |
+| largest step between neighbour codes, % of CNOM, over every bank size in use (plan: about 2%, 0.65/31 = 2.1%) | at most 2.6 | 2.3992 | % | ff_hot | 2.1162 | 2.3992 | met on the schematic |
+| the replica bank's C/CNOM against the mean of the five integrating banks at codes 0 and 31, its half LSB added back: the systematic part of the edge budget's 0.5 % replica-to-filter matching (design review F5) | at most 0.2 | 0.057343 | % | ff_hot | 0.0059206 | 0.057343 | met on the schematic |
+| largest Ron*C_bit of a bank's bit switch, over every bank size and bit: the switches do not scale with the 2 MHz mode, so they are budgeted at 0.25 ns at ss_cold, 1 % of that mode's edge (design review M1, M3) | at most 0.25 | 0.21435 | ns | ss_cold | 0.03572 | 0.21435 | met on the schematic |
+| the 2 MHz mode's twin gate of a 3-unit string (WN = WP = 75 um) closed at VCM: Ron against the string's 2 MHz resistance, 3 R_u/2, at most 1 % at every corner (design review M3). Every twin's gate scales as 1/N, so every string has the same share | at most 1 | 0.94095 | % | ss_cold | 0.16122 | 0.94095 | met on the schematic |
+| that gate's capacitance on the virtual ground, open (the 1 MHz mode carries it on every string): printed (design review M3) | no limit | 78.339 | fF | tt | 71.812 | 86.529 | measured on the schematic (stretch) |
+| the same gate closed, both sides together: printed (design review M3) | no limit | 449.04 | fF | tt | 301.63 | 454.74 | measured on the schematic (stretch) |
+| largest minus least of the five op-amp outputs' peak gains, 10 kHz to 3 MHz, ladder and bias at the code that puts the edge near 1 MHz (design review F3: node scaling for equal peaks) | at most 1 | 0.81617 | dB | tt | 0.64393 | 0.81617 | met on the schematic |
+| the same in the 2 MHz mode, 10 kHz to 6 MHz, at the same code with BW2 high: the twins keep the node scaling | at most 1 | 0.92167 | dB | ff_hot | 0.80989 | 0.92167 | met on the schematic |
+| replica output at the end of a reset after a full-scale trial, against a settled reset (design review R3) | at most 1 | 0.4316 | mV | ss_hot | 0.1387 | 0.4316 | met on the schematic |
+| threshold error at the comparator (replica op-amp offset, reset injection, comparator offset), sigma over the mismatch run: the architecture's sensing budget, 3 sigma <= 16 mV, 2 % of the 0.8 V ramp (review of the first cut, F4); the shift with no mismatch is the row sensing_shift | at most 5.333 | 2.4507 | mV | tt, sigma of 30 samples | 2.4507 | 2.4507 | met on the schematic |
+| the same threshold error as a share of the ramp, the RC product's error at the decision: 3 sigma <= 2 % | at most 0.6667 | 0.30634 | % | tt, sigma of 30 samples | 0.30634 | 0.30634 | met on the schematic |
+| the threshold error with no mismatch, at every corner: mostly the op-amp's lag behind the ramp (slope over omega_t) and the reset's step; the replica bank's half-LSB placement takes it up at tt | no limit | 0.71811 | % | tt | 0.49101 | 0.93323 | measured on the schematic (stretch) |
+| term of the sensing budget: the replica op-amp's offset, as the virtual grounds differ at the decision | no limit | 1.2126 | mV | tt, sigma of 30 samples | 1.2126 | 1.2126 | measured on the schematic (stretch) |
+| term of the sensing budget: the banks' step when the reset opens | no limit | 0.55777 | mV | tt, sigma of 30 samples | 0.55777 | 0.55777 | measured on the schematic (stretch) |
+| term of the sensing budget: a StrongARM's offset, read from a second one of the same cell beside the sensor | no limit | 2.359 | mV | tt, sigma of 30 samples | 2.359 | 2.359 | measured on the schematic (stretch) |
+| VCM against VDD/2 with the sensor idle (SENSE_EN low, RESET high, as after DONE): the replica's leakage must not reach the unbuffered VCM (review of the first cut, F10: 13 mV at ff_hot with the switches closed) | at least -2, at most 2 | -0.00022222 | mV | ss_hot | -0.00022222 | 7.1866e-06 | met on the schematic |
 | DONE falling or SENSE_EN rising after DONE, in the two clocks that the calibration transient runs past it (review of the first cut, F6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| continuous trim code of the 1 MHz edge (interpolated between the two codes around it): half an LSB inside the range at every corner (review of the first cut, F7) | at least 0.5, at most 30.5 | 1.154 |  | ss_hot | 1.154 | 29.486 | met on the schematic |
-| the replica's crossing code (interpolated between the last two trials that bracket zero at the comparator's input, its bank's half LSB taken back) against the continuous code of the 1 MHz edge: the calibration's margin, inside the rounding of the search (design review G2) | at least -0.5, at most 0.5 | 0.682 | LSB | ss_cold | -0.378 | 0.682 | missed on the schematic |
-| the same in each mismatch sample, where the 1 MHz code comes from the sensed code's edge by the trim law (no sweep): printed, since the sensing budget lets a sample round one code off (cal_code's +-1 LSB) | at least -0.5, at most 0.5 | -0.183 | LSB | tt sample 16 | -0.183 | 0.169 | met on the schematic (stretch) |
-| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 415 fF across one 10 kOhm runit): within 10 % of its design point, 0.90 at tt, at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.81, at most 0.99 | 0.81646 |  | ss_cold | 0.81646 | 0.94726 | met on the schematic |
-| the real-number model's self-checking bench (model/tb_check.sv): the calibration over RC 0.70 to 1.35 of nominal in steps of 0.005 (sensed within 1 LSB of the model's best code), the edge at all 32 codes against the synthesis' 1 MHz/(CSCALE t(code)/0.94) with ideal op-amps (0.05 %) and with the tt op-amp (-4 to +0.5 %), reset, CAL and TEST_EN sequences | at most 0 | 0 |  | tt | 0 | 0 | met |
-| last ripple peak before the edge against the 10 kHz gain, at the sensed code (measure/filtermeas.py, last_peak_db): under -0.5 dB the peak collapses and the edge jumps to the trough before it (review of the first cut, F1) | at least -0.35 | -0.1296 | dB | ss_cold | -0.1296 | 0.2158 | met on the schematic |
-| last ripple peak at the sensed code in the mismatch run: the bias core's mismatch moves every op-amp's omega_t together (review of the first cut, F1) | at least -0.35 | 0.1394 | dB | tt sample 14 | 0.1394 | 0.3386 | met on the schematic |
+| continuous trim code of the 1 MHz edge (interpolated between the two codes around it): half an LSB inside the range at every corner (review of the first cut, F7) | at least 0.5, at most 30.5 | 0.746 |  | ss_hot | 0.746 | 30.195 | met on the schematic |
+| the replica's crossing code (interpolated between the last two trials that bracket zero at the comparator's input, its bank's half LSB taken back) against the continuous code of the 1 MHz edge: the calibration's margin, inside the rounding of the search (design review G2) | at least -0.5, at most 0.5 | -0.76 | LSB | ff_hot | -0.76 | 0.463 | missed on the schematic |
+| the same in each mismatch sample, where the 1 MHz code comes from the sensed code's edge by the trim law (no sweep): printed, since the sensing budget lets a sample round one code off (cal_code's +-1 LSB) | at least -0.5, at most 0.5 | -0.263 | LSB | tt sample 21 | -0.263 | 0.06 | met on the schematic (stretch) |
+| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 480 fF across one 10 kOhm runit): within 10 % of its design point, 1.04 at tt (0.90 with CL 415 fF until the banks' bit switches were sized for the 2 MHz mode and lost their own lead), at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.936, at most 1.144 | 0.94421 |  | ss_cold | 0.94421 | 1.0981 | met on the schematic |
+| phase margin of the op-amp's differential loop in the 2 MHz mode (BW2 = 1: IB0..IB4 raised by the bias cell's BW2 legs, int3's strings with their twins closed), unity feedback, int3's load | at least 55 | 56.921 | deg | ff_hot | 56.921 | 62.721 | met on the schematic |
+| phase margin of the op-amp's common-mode feedback loop in the 2 MHz mode, same load and bias | at least 45 | 53.571 | deg | ss_cold | 53.571 | 61.37 | met on the schematic |
+| omega_t of the extracted ota in the 2 MHz mode times that mode's lead R_u*(CL+CL2)/2: printed beside ota_wt_rc, whose design point at tt it should share so that the op-amp's terms keep their 1 MHz proportion | no limit | 1.4417 |  | tt | 1.288 | 1.5547 | measured on the schematic (stretch) |
+| the start-up row in the 2 MHz mode: supply ramped from 0 V with BW2 high, worst distance of the ladder's op-amp outputs from VCM at the end | at most 20 | 34.655 | mV | ss_hot | 7.35 | 34.655 | missed on the schematic |
+| the real-number model's self-checking bench (model/tb_check.sv): the calibration over RC 0.70 to 1.35 of nominal in steps of 0.005 (sensed within 1 LSB of the model's best code), the edge at all 32 codes against the synthesis' 1 MHz/(CSCALE t(code)/0.94) with ideal op-amps (0.05 %) and with the tt op-amp (-4 to +0.5 %), in both modes, reset, CAL and TEST_EN sequences; the filter in time against its own AC (sines at 100, 500 and 900 kHz and 2 MHz in the 2 MHz mode, a step in each mode, BW2 raised in the middle of a 1.5 MHz record) within 0.05 dB | at most 0 | 0 |  | tt | 0 | 0 | met |
+| real-number model's 2 MHz edge (BW2 high) against the transistor ladder's at the same code, the code the model senses: the twins as admittances (their gates' Ron and joints), the op-amp's A0 and omega_t with the BW2 legs, each virtual ground's shunt in this mode | at least -3, at most 3 | 0.71 | % | ss_cold | 0.316 | 0.71 | met on the schematic |
+| last ripple peak before the edge against the 10 kHz gain, at the sensed code (measure/filtermeas.py, last_peak_db): under -0.5 dB the peak collapses and the edge jumps to the trough before it (review of the first cut, F1) | at least -0.35 | -0.14 | dB | ss_hot | -0.14 | 0.3396 | met on the schematic |
+| last ripple peak at the sensed code in the mismatch run: the bias core's mismatch moves every op-amp's omega_t together (review of the first cut, F1) | at least -0.35 | 0.0929 | dB | tt sample 15 | 0.0929 | 0.2863 | met on the schematic |
+| passband edge (-0.5 dB, last crossing) in the 2 MHz mode at the sensed code: the one search serves both modes (design review M1, M4) | at least 1.9, at most 2.1 | 1.9345 | MHz | ss_hot | 1.9345 | 2.009 | met on the schematic |
+| the same in the mismatch run | at least 1.9, at most 2.1 | 1.9535 | MHz | tt sample 30 | 1.9535 | 1.9947 | met on the schematic |
+| sensed code against the code whose 2 MHz-mode edge lies nearest 2 MHz, found by the cal bench's own bisection (design review M1) | at least -1, at most 1 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic |
+| passband ripple in the 2 MHz mode, 10 kHz to the measured edge, at the sensed code | at most 1 | 0.9766 | dB | ff_hot | 0.69 | 0.9766 | met on the schematic |
+| the same in the mismatch run (design review M2) | at most 1 | 0.7589 | dB | tt sample 16 | 0.6647 | 0.7589 | met on the schematic |
+| last ripple peak before the 2 MHz mode's edge against the 10 kHz gain, at the sensed code (design review M2) | at least -0.35 | -0.3499 | dB | ss_hot | -0.3499 | 0.4766 | met on the schematic |
+| the same in the mismatch run (design review M2) | at least -0.35 | 0.0255 | dB | tt sample 15 | 0.0255 | 0.2689 | met on the schematic |
+| least attenuation from 2.8 to 20 MHz below the 10 kHz gain in the 2 MHz mode, at the sensed code | at least 30 | 43.838 | dB | ss_cold | 43.838 | 44.152 | met on the schematic |
+| the same in the mismatch run | at least 30 | 43.924 | dB | tt sample 7 | 43.924 | 44.081 | met on the schematic |
+| differential output noise of the 2 MHz mode, 10 kHz to 2 MHz, at the code whose edge lies nearest 2 MHz | at most 354 | 190.21 | uVrms | tt | 190.21 | 190.21 | met on the schematic |
+| output noise of the 2 MHz mode, stretch goal | at most 250 | 190.21 | uVrms | tt | 190.21 | 190.21 | met on the schematic (stretch) |
+| third harmonic of the 2 MHz mode at 1 Vpp differential and 400 kHz, at the code whose edge lies nearest 2 MHz | at most -50 | -91.95 | dBc | tt | -91.95 | -91.95 | met on the schematic |
+| third harmonic of the 2 MHz mode, stretch goal | at most -60 | -91.95 | dBc | tt | -91.95 | -91.95 | met on the schematic (stretch) |
+| supply power while filtering in the 2 MHz mode after calibration, 8 clock periods up to 5 us after BW2 rises (the power bench) | at most 14 | 11.317 | mW | tt | 11.317 | 11.317 | met on the schematic |
+| supply power in the 2 MHz mode, stretch goal | at most 11 | 11.317 | mW | tt | 11.317 | 11.317 | missed on the schematic (stretch) |
+| BW2 raised while filtering after DONE (the power bench): DONE falling, SENSE_EN rising or a SENSED bit changing after the change, and the outputs' common mode more than 20 mV from VCM 5 us after it, counted; make mode-change lowers it again as well | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The crossings of the corners (signoff/crossings.toml; SIGNOFF OPEN: its first row, omega_t R_u C_lead at
 one crossing, is the listed item of `signoff/pending`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 415 fF across one 10 kOhm runit): within 10 % of its design point, 0.90 at tt, at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.81, at most 0.99 | 1.0061 |  | ff_rchi_hot_hi | 0.81646 | 1.0061 | missed on the schematic |
-| phase margin of the ota's differential loop, unity feedback, int3's load, bias from the bias cell | at least 55 | 64.487 | deg | ss_rclo_hot_lo | 64.487 | 72.718 | met on the schematic |
-| phase margin of the ota's common-mode feedback loop, same load and bias | at least 45 | 50.389 | deg | ss_rclo_hot_lo | 50.389 | 60.676 | met on the schematic |
-| passband edge (-0.5 dB, last crossing) at the forced code whose edge lies nearest 1 MHz, codes with no edge or a collapsed last peak dropped; ladder and bias cell, no sensor | at least 0.95, at most 1.05 | 0.98593 | MHz | ff_rchi_hot_hi | 0.98593 | 1.0079 | met on the schematic |
-| passband ripple, 10 kHz to the edge, at that code | at most 1 | 0.7306 | dB | ff_rchi_cold_lo | 0.565 | 0.7306 | met on the schematic |
-| last ripple peak before the edge against the 10 kHz gain, at that code (review of the first cut, F1) | at least -0.35 | -0.1178 | dB | ss_rclo_cold_lo | -0.1178 | 0.2317 | met on the schematic |
+| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 480 fF across one 10 kOhm runit): within 10 % of its design point, 1.04 at tt (0.90 with CL 415 fF until the banks' bit switches were sized for the 2 MHz mode and lost their own lead), at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.936, at most 1.144 | 1.159 |  | ff_rchi_hot_hi | 0.94421 | 1.159 | missed on the schematic |
+| phase margin of the ota's differential loop, unity feedback, int3's load, bias from the bias cell | at least 55 | 64.513 | deg | ss_rclo_hot_lo | 64.513 | 72.669 | met on the schematic |
+| phase margin of the ota's common-mode feedback loop, same load and bias | at least 45 | 50.244 | deg | ss_rclo_hot_lo | 50.244 | 60.557 | met on the schematic |
+| phase margin of the ota's differential loop in the 2 MHz mode (BW2 = 1: IB raised by the bias cell's BW2 legs, int3's strings with their twins closed), unity feedback, int3's load | at least 55 | 57.258 | deg | ss_rclo_hot_hi | 57.258 | 63.306 | met on the schematic |
+| phase margin of the ota's common-mode feedback loop in the 2 MHz mode, same load and bias | at least 45 | 51.22 | deg | ss_rclo_hot_lo | 51.22 | 63.12 | met on the schematic |
+| omega_t of the extracted ota in the 2 MHz mode times that mode's lead R_u*(CL+CL2)/2: printed beside ota_wt_rc | no limit | 1.5728 |  | ff_rchi_cold_lo | 1.2548 | 1.6881 | measured on the schematic (stretch) |
+| passband edge (-0.5 dB, last crossing) at the forced code whose edge lies nearest 1 MHz, codes with no edge or a collapsed last peak dropped; ladder and bias cell, no sensor | at least 0.95, at most 1.05 | 0.98743 | MHz | ff_rchi_cold_lo | 0.98743 | 1.009 | met on the schematic |
+| passband ripple, 10 kHz to the edge, at that code | at most 1 | 0.8825 | dB | ss_rclo_hot_lo | 0.6187 | 0.8825 | met on the schematic |
+| last ripple peak before the edge against the 10 kHz gain, at that code (review of the first cut, F1) | at least -0.35 | -0.334 | dB | ff_rchi_hot_hi | -0.334 | 0.3906 | met on the schematic |
 
 The drawn ota (signoff/ota.toml; SIGNOFF PASS: DRC in both decks, LVS, extraction, faults 1 of 1):
 
@@ -259,7 +325,11 @@ The drawn ota (signoff/ota.toml; SIGNOFF PASS: DRC in both decks, LVS, extractio
 
 ![calibrated response at every corner](response.png)
 
+![the 2 MHz mode's response at the sensed code at every corner](response2.png)
+
 ![edge against code at every corner](codes.png)
+
+![edge against code in both modes at every corner](codes2.png)
 
 ![output noise density at every corner](noise.png)
 
@@ -267,10 +337,10 @@ The drawn ota (signoff/ota.toml; SIGNOFF PASS: DRC in both decks, LVS, extractio
 
 ![the ota's layout](ota_layout.png)
 
-The response, code, noise and calibration plots are drawn by `doc/plots.py` from run4's folders
-(`python3 doc/plots.py build/signoff/ladder/spec run4` in that clone);
+The response, code, noise and calibration plots are drawn by `doc/plots.py` from run8's folders
+(`python3 doc/plots.py build/signoff/ladder/spec run8` in that clone), codes2.png from `make codes`;
 the layout by `layout/ota_png.py` from build/layout/ota.gds (`make layout`). The ota measures 18827 um2
-(ota.toml, run4); DRC clean in Magic's and KLayout's decks, LVS matched (run4).
+(ota.toml, run8); DRC clean in Magic's and KLayout's decks, LVS matched (run8).
 
 ## Design notes
 

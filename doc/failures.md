@@ -610,3 +610,17 @@ models; the benches named are the project's.
 - **Cause:** the check compared the 5-bit unsigned SENSED with best - 1 = -1, which the mixed comparison took
   as unsigned; no case had reached a best code of 0 before.
 - **Fix:** the checks compare int'(sensed); 551 checks pass.
+
+## HD3 at ss_hot 15 dB worse
+- **Seen:** the hd3 bench at ss_hot reads -67.8 dBc in run7 against -83.4 dBc in run5, and -88.3 against
+  -97.2 dBc at ff_hot; tt and ss_cold did not move. The row (-50 dBc) and its stretch (-60) are met.
+- **Cause:** not looked into. The changes between the two runs that reach this bench are the banks' wider
+  bit switches (their junctions on the virtual grounds), CL 480 fF and the open twins' gates and units.
+- **Fix:** none yet; recorded so that a later change can be judged against it.
+
+## The power bench's transient took the mode change
+- **Seen:** run7 took 3979 s, 19 minutes of them the mode_change bench's two-way transient at tt, which
+  signoff started after every other run.
+- **Fix:** the power bench, which already calibrates at tt, raises BW2 0.47 us after DONE and runs 5 us
+  more for the rows power2 and mode_change; the way back to the 1 MHz mode is checked by `make mode-change`
+  outside CI.

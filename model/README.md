@@ -3,7 +3,7 @@
 `colter_ladder_model.sv` is the filter, its RC sensor and its trim search in one SystemVerilog module. The
 trim search is logic/trim_sar.sv itself. The sensor is the replica's ideal ramp against the comparator's
 offset. The filter is spice/ladder.spice's leapfrog in the circuit's own terms: five integrators with their
-banks at the applied code, their strings and twins, their virtual grounds' shunts and one-pole op-amps. It
+banks at the applied code, their strings and twins, their virtual grounds' shunts and their op-amps. It
 is written twice from one netlist function: as admittances at s = jw for the edge (`f_edge`), and as state
 equations stepped in time for the outputs. The op-amp is 1/A = 1/A0 + s/omega_t + (s/omega_2)^2, fitted to
 its DC gain and its gain at the mode's edge. The model is linear and has no noise, offset, swing limit or
