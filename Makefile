@@ -9,7 +9,7 @@ BENCHES := logic flow model_check ota bank peaks cmp sensor sensing startup star
 CONFIG  := signoff/ladder.toml
 PYTHON  ?= python3
 
-.PHONY: all netlists logic layout benches codes mismatch-slow cal-crossings block-crossings clock-edges hd3-floor modes2-corners mode-change model-long table test pytest logic-test signoff clean
+.PHONY: all netlists logic layout layout-png benches codes mismatch-slow cal-crossings block-crossings clock-edges hd3-floor modes2-corners mode-change model-long table test pytest logic-test signoff clean
 all: netlists logic benches table
 
 netlists: $(NETS)
@@ -22,13 +22,20 @@ build/xschem/%.spice: xschem/%.sch
 logic:
 	$(MAKE) -C logic synth
 
-# the ota drawn by layout/ota.tcl in Magic; signoff/ota.toml judges it
+# the drawn cells: layout/CELL.tcl draws CELL in Magic and writes build/layout/CELL.gds; signoff/CELL.toml
+# judges each alone
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/ota.gds build/layout/ota_merged.spice
-build/layout/ota.gds: layout/ota.tcl
+DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/ota_merged.spice
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl </dev/null >build/layout/ota.log 2>&1
-	@test -s $@ || { echo "magic wrote no layout: see build/layout/ota.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { echo "magic wrote no layout: see build/layout/$*.log"; exit 1; }
+
+# the datasheet's pictures of the drawn cells, doc/CELL_layout.png (PNGSIZE_CELL: width and height in px)
+PNGSIZE_ota := 1200 420
+layout-png: layout
+	$(foreach c,$(DRAWN),$(PYTHON_EXE) layout/png.py $(c) $(or $(PNGSIZE_$(c)),800 600) &&) true
 
 # Magic's extraction with its parallel fingers merged (184 devices into 43), which the filter's
 # configurations simulate: a whole-circuit transient takes a quarter less time
