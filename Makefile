@@ -25,9 +25,9 @@ logic:
 # the drawn cells: layout/CELL.tcl draws CELL in Magic and writes build/layout/CELL.gds; signoff/CELL.toml
 # judges each alone
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN   := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN   := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 layout: $(DRAWN:%=build/layout/%.gds) build/layout/ota_merged.spice
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { echo "magic wrote no layout: see build/layout/$*.log"; exit 1; }

@@ -154,7 +154,7 @@ project needs: it supplies the corners and models to every bench, extracts and c
 |---|---|
 | `xschem/` | leaf cells: `ota`, `runit`, `trimbank`, `tgate`, `strongarm`, `bias` |
 | `spice/` | levels above: `ladder`, `sensor`, `colter_ladder` (the top) |
-| `layout/` | `ota.tcl`, the ota drawn in Magic from the kit's device generators; `png.py`, a drawn cell's picture (`make layout-png`) |
+| `layout/` | `draw.tcl`, the drawing procedures every cell script sources; `ota.tcl`, the ota drawn in Magic from the kit's device generators; `png.py`, a drawn cell's picture (`make layout-png`) |
 | `logic/` | `trim_sar.sv`, its testbench, the stock flow's script (`flow.sh`, `flow/`), its figures, and the transistor netlist writer |
 | `model/` | `colter_ladder_model.sv` (real-number model of filter and sensor around `trim_sar.sv`, in AC and in time, both modes), its self-checking bench `tb_check.sv` (`make -C model check`), `tb_corner.sv` for the model bench, `tb_long.sv` for `make model-long` |
 | `benches/` | ngspice decks, one for each row's bench; `sweep32.inc`, the codes' ACs (all 32 in the cal bench, a bisection in noise and hd3 for either mode); the make targets' configurations (`block_crossings.toml`, `cal_crossings.toml`, `clock_edges.toml`, `modes2_corners.toml`, `mode_change.toml`, `codes.toml`) |
