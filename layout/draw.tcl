@@ -270,3 +270,127 @@ proc finish {cell ports nstart nend pstart pend} {
     gds write build/layout/$cell.gds
     quit -noprompt
 }
+
+
+# ---------------- narrow MOS and mirror images ----------------
+# one finger under 1.3 um wide, where the bars of mos would meet: the gate taken at the bus side, the right
+# diffusion at the device's centre, the left one carried in m1 past the far edge of the diffusion. Under
+# 0.6 um the far pad leaves no room for a guard ring's m1, so such a device has none and a substrate tap
+# under the rail below it keeps its diffusion within the latch-up distance of a tap.
+proc mosnarrow {row inst type w l gate a b} {
+    global cursor YN YP
+    set pd [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set rg [expr {[string match p* $type] ? 0.83 : 0.785}]
+    set xr [expr {($l + 0.58) / 2.0 + 0.425}]
+    set x1 $cursor($row)
+    set cx [g [expr {$x1 + $xr + 0.265}]]
+    set s [expr {$row eq "n" ? 1 : -1}]
+    set ring [expr {$w < 0.6 ? 0 : 1}]
+    if {$row eq "n"} {
+        set cy [g [expr {$YN + $w/2.0 + $rg}]]
+        place $inst $type $cx $cy w $w l $l nf 1 guard $ring topc 1 botc 0 viagb 100
+    } else {
+        set cy [g [expr {$YP - $w/2.0 - $rg}]]
+        place $inst $type $cx $cy w $w l $l nf 1 guard $ring topc 0 botc 1 viagt 100
+    }
+    if {!$ring && $row eq "n"} { ptap $cx }
+    set dx [expr {$l + 0.29}]
+    set xa [g [expr {$cx - $dx/2.0}]]
+    set xb [g [expr {$cx + $dx/2.0}]]
+    set ybus [g [expr {$cy + $s * ($w/2.0 + $pd + 0.05)}]]
+    set ymid [g [expr {$cy + $s * min(0.05, $w/2.0 - 0.265)}]]   ;# 0.14 um clear of the gate contact's m1
+    set yfar [g [expr {$ymid - $s * max(0.52, $w/2.0 + 0.25)}]]
+    set hp [expr {$l/2.0 - 0.02}]
+
+    set nets [list $gate]
+    foreach n [list $a $b] { if {[lsearch $nets $n] < 0} { lappend nets $n } }
+    set sl [slots $row $x1 [llength $nets]]
+    set x2 [expr {max(2 * $cx - $x1, [lindex $sl end] + 0.45)}]
+    set cursor($row) [expr {$x2 + 1.0}]
+    set bl [expr {$x1 + 0.1}]; set br [expr {$x2 - 0.1}]
+
+    # gate contact, left diffusion carried out, vias
+    set yp [g [expr {$cy + $s * ($w/2.0 + $pd)}]]
+    rect m1 [expr {$cx - $hp}] [expr {$yp-0.115}] [expr {$cx + $hp}] [expr {$yp+0.115}]
+    rect m1 [expr {$xa - 0.115}] $cy [expr {$xa + 0.115}] $yfar
+    via 1 $cx $ybus
+    via 1 $xa $yfar
+    via 1 $xb $ymid
+    dict lappend bars $gate $ybus
+    dict lappend bars $a $yfar
+    dict lappend bars $b $ymid
+    foreach y [list $ybus $yfar $ymid] { rect m2 $bl [expr {$y-0.185}] $br [expr {$y+0.185}] }
+
+    # risers, as in mos
+    set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+    foreach n $nets x $sl {
+        set ys [dict get $bars $n]
+        foreach y $ys { via 2 $x $y }
+        set y0 [expr {$row eq "n" ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
+        if {$n eq $rail} {
+            set y0 [expr {$row eq "n" ? $YN - 0.3 : $YP + 0.3}]
+            via 1 $x $y0
+            via 2 $x $y0
+        }
+        riser $n $x $y0
+    }
+}
+
+# a substrate tap at x under the lower row's rail
+proc ptap {x} {
+    global YN
+    rect psd [expr {$x - 0.5}] [expr {$YN - 0.37}] [expr {$x + 0.5}] [expr {$YN - 0.03}]
+    rect psc [expr {$x - 0.4}] [expr {$YN - 0.285}] [expr {$x + 0.4}] [expr {$YN - 0.115}]
+    rect locali [expr {$x - 0.48}] [expr {$YN - 0.285}] [expr {$x + 0.48}] [expr {$YN - 0.115}]
+    box values [i [expr {$x - 0.4}]] [i [expr {$YN - 0.285}]] [i [expr {$x + 0.4}]] [i [expr {$YN - 0.115}]]
+    sky130::mcon_draw
+}
+
+# mos for a device of one gate net and short fingers: the far side's gate contacts joined in m1, since
+# the kit's pads there are below the minimum area and take no via
+proc mosfar {row inst type nf w l gates diffs} {
+    global cursor YN YP
+    set x1 $cursor($row)
+    mos $row $inst $type $nf $w $l $gates $diffs
+    set dx [expr {$l + 0.29}]
+    set pd [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set rg [expr {[string match p* $type] ? 0.83 : 0.785}]
+    set xr [expr {(($nf - 1) * $dx + $l + 0.58) / 2.0 + 0.425}]
+    set cx [g [expr {$x1 + $xr + 0.265}]]
+    if {$row eq "n"} { set yp [g [expr {$YN + $w/2.0 + $rg - $w/2.0 - $pd}]] } \
+    else             { set yp [g [expr {$YP - $w/2.0 - $rg + $w/2.0 + $pd}]] }
+    set half [expr {max(($nf - 1) * $dx / 2.0 + $l/2.0 + 0.07, 0.225)}]
+    rect m1 [expr {$cx - $half}] [expr {$yp - 0.115}] [expr {$cx + $half}] [expr {$yp + 0.115}]
+}
+
+# the device that script (mos or mosnarrow) draws from x1 on in a row, placed as its mirror image about the
+# axis xaxis (a multiple of 1.2 um, so the risers stay on their row's slots): drawn far to the right,
+# flipped, moved back. select area takes paint only, so the device's own cell is added by name.
+proc mirror {row xaxis x1 script} {
+    global cursor reach
+    set keep $cursor($row)
+    set before $reach
+    set d [expr {2.4 * ceil((1000.0 - $x1) / 2.4)}]
+    set cursor($row) [expr {$x1 + $d}]
+    uplevel 1 $script
+    set xend $cursor($row)
+
+    box values [i [expr {$x1 + $d - 0.6}]] [i -50] [i [expr {$xend + 0.6}]] [i 200]
+    select area
+    select more cell [lindex $script 2]
+    sideways
+    lassign [select bbox] l b r t
+    # x goes to l + r - x in the flip; the mirror image wants 2 xaxis + d - x
+    set shift [expr {[i [expr {2 * $xaxis + $d}]] - $l - $r}]
+    box values $l $b $r $t
+    move to [expr {$l + $shift}] $b
+    select clear
+
+    dict for {n xs} $reach {
+        set old [expr {[dict exists $before $n] ? [llength [dict get $before $n]] : 0}]
+        set new [lrange $xs 0 [expr {$old - 1}]]
+        foreach x [lrange $xs $old end] { lappend new [g [expr {2 * $xaxis + $d - $x}]] }
+        dict set reach $n $new
+    }
+    set cursor($row) [expr {max($keep, 2 * $xaxis - $x1 + 1.0)}]
+}

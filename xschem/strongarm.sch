@@ -174,82 +174,3 @@ C {lab_pin.sym} 1520 1270 0 0 {name=lIO5 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 1300 0 0 {name=lIO6 sig_type=std_logic lab=LQN}
 C {lab_pin.sym} 1520 1330 0 0 {name=lIO7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 1300 0 0 {name=lIO8 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 -900 0 0 {name=CW1
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2000 -930 0 0 {name=lw1a sig_type=std_logic lab=T}
-C {lab_pin.sym} 2000 -870 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2150 -900 0 0 {name=CW2
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2150 -930 0 0 {name=lw2a sig_type=std_logic lab=P}
-C {lab_pin.sym} 2150 -870 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 -900 0 0 {name=CW3
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2300 -930 0 0 {name=lw3a sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2300 -870 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2450 -900 0 0 {name=CW4
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2450 -930 0 0 {name=lw4a sig_type=std_logic lab=XP}
-C {lab_pin.sym} 2450 -870 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 -900 0 0 {name=CW5
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2600 -930 0 0 {name=lw5a sig_type=std_logic lab=XN}
-C {lab_pin.sym} 2600 -870 0 0 {name=lw5b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2750 -900 0 0 {name=CW6
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2750 -930 0 0 {name=lw6a sig_type=std_logic lab=XPB}
-C {lab_pin.sym} 2750 -870 0 0 {name=lw6b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 -750 0 0 {name=CW7
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2000 -780 0 0 {name=lw7a sig_type=std_logic lab=XNB}
-C {lab_pin.sym} 2000 -720 0 0 {name=lw7b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2150 -750 0 0 {name=CW8
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2150 -780 0 0 {name=lw8a sig_type=std_logic lab=NA}
-C {lab_pin.sym} 2150 -720 0 0 {name=lw8b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 -750 0 0 {name=CW9
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2300 -780 0 0 {name=lw9a sig_type=std_logic lab=NB}
-C {lab_pin.sym} 2300 -720 0 0 {name=lw9b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2450 -750 0 0 {name=CW10
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2450 -780 0 0 {name=lw10a sig_type=std_logic lab=LQ}
-C {lab_pin.sym} 2450 -720 0 0 {name=lw10b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 -750 0 0 {name=CW11
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2600 -780 0 0 {name=lw11a sig_type=std_logic lab=LQN}
-C {lab_pin.sym} 2600 -720 0 0 {name=lw11b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2750 -750 0 0 {name=CW12
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2750 -780 0 0 {name=lw12a sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 2750 -720 0 0 {name=lw12b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 -600 0 0 {name=CW13
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2000 -630 0 0 {name=lw13a sig_type=std_logic lab=OBN}
-C {lab_pin.sym} 2000 -570 0 0 {name=lw13b sig_type=std_logic lab=VSS}
-T {CW*: wire load of each net inside the cell, 50 um (5fF) by the ladder's rule of 0.1 fF/um (spice/ladder.spice), the cell's half perimeter as the length} 2000 -1000 0 0 0.25 0.25 {}
