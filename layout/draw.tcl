@@ -394,3 +394,21 @@ proc mirror {row xaxis x1 script} {
     }
     set cursor($row) [expr {max($keep, 2 * $xaxis - $x1 + 1.0)}]
 }
+
+# ---------------- shield tracks ----------------
+# tracks of the bus tied to the lower row's rail (VSS) and left unlabelled: from x1 to x2, each joined to the
+# rail by a riser at every x of xs (odd slots clear of the lower row's risers)
+proc shields {nets x1 x2 xs} {
+    global TRACKS ytrack YN
+    foreach x $xs {
+        via 1 $x [expr {$YN - 0.3}]
+        via 2 $x [expr {$YN - 0.3}]
+        foreach n $nets { riser $n $x [expr {$YN - 0.3}] }
+    }
+    foreach n $nets {
+        set y $ytrack($n)
+        rect m4 $x1 [expr {$y-0.3}] $x2 [expr {$y+0.3}]
+        set k [lsearch -exact $TRACKS $n]
+        set TRACKS [lreplace $TRACKS $k $k]
+    }
+}
