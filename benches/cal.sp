@@ -29,29 +29,12 @@ alter vbw dc = $vdd_v
 ac dec 200 10k 20meg
 wrdata cal_ac_sensed2.dat vdb(outp,outn)
 
-* this mode's best code by the bench's own bisection (cal_code2); a mismatch sample runs none
-let mmflag = @vmm[dc]
-if mmflag < 0.5
-  option klu
-  set final = 0
-  repeat 33
-    shell python3 $ROOT/measure/pick_code.py search --target 2e6 --prefix sweep2_ --sensed $sensed_code
-    load pick.raw
-    set code = "$&code"
-    set final = "$&final"
-    set best2_code = "$&best"
-    foreach k 0 1 2 3 4
-      let fb = $vdd_v*bit($code, $k)
-      alter vf$k dc = $&fb
-    end
-    if $final > 0.5
-      break
-    end
-    ac dec 100 10k 5meg
-    wrdata sweep2_{$code}.dat vdb(outp,outn)
-  end
-  echo "sweep2: best code $best2_code"
-end
+* this mode's best code by sweep32.inc's bisection, now that BW2 is high (cal_code2); a mismatch sample
+* runs none
+unset sweep_all
+.endc
+.include benches/sweep32.inc
+.control
 quit
 .endc
 .end

@@ -113,13 +113,19 @@ def sweep_figures(folder, tr):
         print(f"edge_reset_mhz = {er / 1e6:.5f}")
     else:
         print(f"note: the reset code {tr['reset_code']} has no edge: edge_reset_mhz undefined")
-    # the continuous code of a 1 MHz edge, between the two codes around it
-    cs = sorted(c for c in CODES if edges[c] and c not in dropped)
-    for a, b in zip(cs[:-1], cs[1:]):
-        if b == a + 1 and edges[a] >= 1e6 > edges[b]:
-            code_1mhz = a + (edges[a] - 1e6) / (edges[a] - edges[b])
-            print(f"code_1mhz = {code_1mhz:.3f}")
-            return code_1mhz
+    # the continuous code of a 1 MHz edge
+    code_1mhz = code_of_edge(edges, sorted(c for c in CODES if edges[c] and c not in dropped), 1e6)
+    if code_1mhz is not None:
+        print(f"code_1mhz = {code_1mhz:.3f}")
+    return code_1mhz
+
+
+def code_of_edge(edges, codes, target):
+    """The continuous code whose edge is target, between two neighbouring codes of the sorted list around it;
+    None where no such pair was swept."""
+    for a, b in zip(codes[:-1], codes[1:]):
+        if b == a + 1 and edges[a] and edges[b] and edges[a] >= target > edges[b]:
+            return a + (edges[a] - target) / (edges[a] - edges[b])
     return None
 
 
@@ -177,9 +183,9 @@ def mode2_figures(folder, sensed, sample):
         best = pick_code.choose(folder, PREFIX_2MHZ, TARGET_2MHZ)[0]
     print(f"best2_code = {best}")
     print(f"code_error2_lsb = {sensed - best}")
-    for a, b in zip(codes[:-1], codes[1:]):
-        if b == a + 1 and edges[a] and edges[b] and edges[a] >= TARGET_2MHZ > edges[b]:
-            print(f"code_2mhz = {a + (edges[a] - TARGET_2MHZ) / (edges[a] - edges[b]):.3f}")
+    code_2mhz = code_of_edge(edges, sorted(codes), TARGET_2MHZ)
+    if code_2mhz is not None:
+        print(f"code_2mhz = {code_2mhz:.3f}")
 
 
 def replica_figures(folder, tr, code_1mhz):
