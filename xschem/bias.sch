@@ -269,7 +269,7 @@ C {lab_pin.sym} 920 1030 0 0 {name=l162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 880 1000 0 0 {name=l163 sig_type=std_logic lab=EN5B}
 C {lab_pin.sym} 920 1000 0 0 {name=l164 sig_type=std_logic lab=VSS}
 T {MSH: takes MC5's off-leakage (0.22 uA at ff 85 C) so the replica op-amp is fully off; L 0.5: pA when on} 940 980 0 0 0.2 0.2 {}
-T {--- VCM = VDD/2: eight res_high_po_1p41 segments, L 129.06 (30 k each), 240 k (7.5 uA at 1.8 V); 4 MIM 35 x 35 um = 9.9 pF to VSS, top plate on VCM} 0 1300 0 0 0.25 0.25 {}
+T {--- VCM = VDD/2: eight res_high_po_1p41 segments, L 129.06 (30 k each), 240 k (7.5 uA at 1.8 V); 6 MIM 29 x 29 um = 10.2 pF to VSS, top plate on VCM} 0 1300 0 0 0.25 0.25 {}
 T {No buffer: VCM drives only gates (CMFB reference) and the bench's common mode; Thevenin 60 k with 9.9 pF: 270 kHz corner} 0 1325 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 1450 0 0 {name=RV1 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1420 0 0 {name=l165 sig_type=std_logic lab=VDD}
@@ -303,170 +303,25 @@ C {sky130_fd_pr/res_high_po_1p41.sym} 1050 1450 0 0 {name=RV8 L=129.06 model=res
 C {lab_pin.sym} 1050 1420 0 0 {name=l186 sig_type=std_logic lab=V7}
 C {lab_pin.sym} 1050 1480 0 0 {name=l187 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1030 1450 0 0 {name=l188 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1450 0 0 {name=CV1 model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1450 0 0 {name=CV1 model=cap_mim_m3_1 spiceprefix=X W=29 L=29 MF=1}
 C {lab_pin.sym} 1300 1420 0 0 {name=l189 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1300 1480 0 0 {name=l190 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 1450 0 0 {name=CV2 model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1450 1450 0 0 {name=CV2 model=cap_mim_m3_1 spiceprefix=X W=29 L=29 MF=1}
 C {lab_pin.sym} 1450 1420 0 0 {name=l191 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1450 1480 0 0 {name=l192 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1450 0 0 {name=CV3 model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1450 0 0 {name=CV3 model=cap_mim_m3_1 spiceprefix=X W=29 L=29 MF=1}
 C {lab_pin.sym} 1600 1420 0 0 {name=l193 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1600 1480 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 1450 0 0 {name=CV4 model=cap_mim_m3_1 spiceprefix=X W=35 L=35 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 1450 0 0 {name=CV4 model=cap_mim_m3_1 spiceprefix=X W=29 L=29 MF=1}
 C {lab_pin.sym} 1750 1420 0 0 {name=l195 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 1750 1480 0 0 {name=l196 sig_type=std_logic lab=VSS}
-T {2.47 pF each; > 5 pF asked} 1800 1430 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2200 -1100 0 0 {name=CW1
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2200 -1130 0 0 {name=lw1a sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2200 -1070 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2350 -1100 0 0 {name=CW2
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2350 -1130 0 0 {name=lw2a sig_type=std_logic lab=VBNC}
-C {lab_pin.sym} 2350 -1070 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2500 -1100 0 0 {name=CW3
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2500 -1130 0 0 {name=lw3a sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 2500 -1070 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2650 -1100 0 0 {name=CW4
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2650 -1130 0 0 {name=lw4a sig_type=std_logic lab=VBPC}
-C {lab_pin.sym} 2650 -1070 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2800 -1100 0 0 {name=CW5
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2800 -1130 0 0 {name=lw5a sig_type=std_logic lab=X}
-C {lab_pin.sym} 2800 -1070 0 0 {name=lw5b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2950 -1100 0 0 {name=CW6
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2950 -1130 0 0 {name=lw6a sig_type=std_logic lab=G5}
-C {lab_pin.sym} 2950 -1070 0 0 {name=lw6b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 -950 0 0 {name=CW7
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2200 -980 0 0 {name=lw7a sig_type=std_logic lab=EN5B}
-C {lab_pin.sym} 2200 -920 0 0 {name=lw7b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2350 -950 0 0 {name=CW8
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2350 -980 0 0 {name=lw8a sig_type=std_logic lab=OB}
-C {lab_pin.sym} 2350 -920 0 0 {name=lw8b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2500 -950 0 0 {name=CW9
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2500 -980 0 0 {name=lw9a sig_type=std_logic lab=N1}
-C {lab_pin.sym} 2500 -920 0 0 {name=lw9b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2650 -950 0 0 {name=CW10
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2650 -980 0 0 {name=lw10a sig_type=std_logic lab=N2}
-C {lab_pin.sym} 2650 -920 0 0 {name=lw10b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2800 -950 0 0 {name=CW11
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2800 -980 0 0 {name=lw11a sig_type=std_logic lab=SR}
-C {lab_pin.sym} 2800 -920 0 0 {name=lw11b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2950 -950 0 0 {name=CW12
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2950 -980 0 0 {name=lw12a sig_type=std_logic lab=A3}
-C {lab_pin.sym} 2950 -920 0 0 {name=lw12b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 -800 0 0 {name=CW13
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2200 -830 0 0 {name=lw13a sig_type=std_logic lab=A4}
-C {lab_pin.sym} 2200 -770 0 0 {name=lw13b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2350 -800 0 0 {name=CW14
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2350 -830 0 0 {name=lw14a sig_type=std_logic lab=O0}
-C {lab_pin.sym} 2350 -770 0 0 {name=lw14b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2500 -800 0 0 {name=CW15
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2500 -830 0 0 {name=lw15a sig_type=std_logic lab=O1}
-C {lab_pin.sym} 2500 -770 0 0 {name=lw15b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2650 -800 0 0 {name=CW16
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2650 -830 0 0 {name=lw16a sig_type=std_logic lab=O2}
-C {lab_pin.sym} 2650 -770 0 0 {name=lw16b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2800 -800 0 0 {name=CW17
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2800 -830 0 0 {name=lw17a sig_type=std_logic lab=O3}
-C {lab_pin.sym} 2800 -770 0 0 {name=lw17b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2950 -800 0 0 {name=CW18
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2950 -830 0 0 {name=lw18a sig_type=std_logic lab=O4}
-C {lab_pin.sym} 2950 -770 0 0 {name=lw18b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 -650 0 0 {name=CW19
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2200 -680 0 0 {name=lw19a sig_type=std_logic lab=O5}
-C {lab_pin.sym} 2200 -620 0 0 {name=lw19b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2350 -650 0 0 {name=CW20
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2350 -680 0 0 {name=lw20a sig_type=std_logic lab=V1}
-C {lab_pin.sym} 2350 -620 0 0 {name=lw20b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2500 -650 0 0 {name=CW21
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2500 -680 0 0 {name=lw21a sig_type=std_logic lab=V2}
-C {lab_pin.sym} 2500 -620 0 0 {name=lw21b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2650 -650 0 0 {name=CW22
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2650 -680 0 0 {name=lw22a sig_type=std_logic lab=V3}
-C {lab_pin.sym} 2650 -620 0 0 {name=lw22b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2800 -650 0 0 {name=CW23
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2800 -680 0 0 {name=lw23a sig_type=std_logic lab=V5}
-C {lab_pin.sym} 2800 -620 0 0 {name=lw23b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2950 -650 0 0 {name=CW24
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2950 -680 0 0 {name=lw24a sig_type=std_logic lab=V6}
-C {lab_pin.sym} 2950 -620 0 0 {name=lw24b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 -500 0 0 {name=CW25
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2200 -530 0 0 {name=lw25a sig_type=std_logic lab=V7}
-C {lab_pin.sym} 2200 -470 0 0 {name=lw25b sig_type=std_logic lab=VSS}
-T {CW*: wire load of each net inside the cell, 200 um (20fF) by the ladder's rule of 0.1 fF/um (spice/ladder.spice), the cell's half perimeter as the length} 2200 -1200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1900 1450 0 0 {name=CV5 model=cap_mim_m3_1 spiceprefix=X W=29 L=29 MF=1}
+C {lab_pin.sym} 1900 1420 0 0 {name=l310 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1900 1480 0 0 {name=l311 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2050 1450 0 0 {name=CV6 model=cap_mim_m3_1 spiceprefix=X W=29 L=29 MF=1}
+C {lab_pin.sym} 2050 1420 0 0 {name=l312 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2050 1480 0 0 {name=l313 sig_type=std_logic lab=VSS}
+T {1.70 pF each; > 5 pF asked. 29 um: the kit's MIM generator draws 30 um at most} 2100 1430 0 0 0.2 0.2 {}
 T {--- BW2 legs: a second mirror and cascode on each of IB0..IB4, both gates switched (GP, GC); IB5 is not switched} 0 1650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1850 0 0 {name=MO0B model=pfet_01v8_lvt spiceprefix=X L=8 W=12.8 nf=1 mult=1}
 C {lab_pin.sym} 20 1820 0 0 {name=lb1 sig_type=std_logic lab=VDD}
@@ -590,51 +445,3 @@ C {lab_pin.sym} 1220 2530 0 0 {name=lb90 sig_type=std_logic lab=GC}
 C {lab_pin.sym} 1180 2500 0 0 {name=lb91 sig_type=std_logic lab=BW2}
 C {lab_pin.sym} 1220 2500 0 0 {name=lb92 sig_type=std_logic lab=VDD}
 T {MPP, MPC: GP, GC to VDD when BW2 = 0 (MOkB, MCkB off)} 940 2480 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2350 -500 0 0 {name=CW26
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2350 -530 0 0 {name=lw26a sig_type=std_logic lab=BW2B}
-C {lab_pin.sym} 2350 -470 0 0 {name=lw26b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2500 -500 0 0 {name=CW27
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2500 -530 0 0 {name=lw27a sig_type=std_logic lab=GP}
-C {lab_pin.sym} 2500 -470 0 0 {name=lw27b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2650 -500 0 0 {name=CW28
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2650 -530 0 0 {name=lw28a sig_type=std_logic lab=GC}
-C {lab_pin.sym} 2650 -470 0 0 {name=lw28b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2800 -500 0 0 {name=CW29
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2800 -530 0 0 {name=lw29a sig_type=std_logic lab=O0B}
-C {lab_pin.sym} 2800 -470 0 0 {name=lw29b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2950 -500 0 0 {name=CW30
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2950 -530 0 0 {name=lw30a sig_type=std_logic lab=O1B}
-C {lab_pin.sym} 2950 -470 0 0 {name=lw30b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2200 -350 0 0 {name=CW31
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2200 -380 0 0 {name=lw31a sig_type=std_logic lab=O2B}
-C {lab_pin.sym} 2200 -320 0 0 {name=lw31b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2350 -350 0 0 {name=CW32
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2350 -380 0 0 {name=lw32a sig_type=std_logic lab=O3B}
-C {lab_pin.sym} 2350 -320 0 0 {name=lw32b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2500 -350 0 0 {name=CW33
-m=1
-value=20f
-device="wire load"}
-C {lab_pin.sym} 2500 -380 0 0 {name=lw33a sig_type=std_logic lab=O4B}
-C {lab_pin.sym} 2500 -320 0 0 {name=lw33b sig_type=std_logic lab=VSS}
