@@ -45,39 +45,32 @@ foreach k {1 2 3 4} { res n xRB$k res_high_po_1p41 42.34 SR VSS }
 rchain n xRV res_high_po_1p41 43.02 24 3.0 {0 VDD 12 VCM 24 VSS}
 foreach k {1 2 3 4 5 6} { mim n xCV$k 29 VCM VSS }
 
-# ---------------- upper row: core PMOS, then the interdigitated outputs, then the switches ----------------
+# ---------------- upper row: core PMOS, the outputs, the cascodes, then the switches ----------------
+# Every mirror finger is drawn at least 7 um wide, in the model bin of the schematic's, so that the
+# extracted outputs keep the schematic's ratio to M3 and M4 (fingers of 4 um moved IB 1.4 %).
 set cursor(p) 0.0
 set pstart $cursor(p)
-set YP [g [expr {$EDGET + 0.3 + 8 + 2*0.83}]]   ;# ring tops: the 8 um fingers' rings 0.3 um off the bus side
+set YP [g [expr {$EDGET + 0.3 + 12.8 + 2*0.83}]]   ;# ring tops: the 12.8 um fingers' rings 0.3 um off the bus side
 lassign [fingers 4 VBP A3 VDD] g d;    mos p xM3  pfet_01v8_lvt 4 8 8 $g $d
 lassign [fingers 4 VBP A4 VDD] g d;    mos p xM4  pfet_01v8_lvt 4 8 8 $g $d
 lassign [fingers 4 VBPC VBN A3] g d;   mos p xM3C pfet_01v8_lvt 4 8 0.5 $g $d
 lassign [fingers 4 VBPC VBP A4] g d;   mos p xM4C pfet_01v8_lvt 4 8 0.5 $g $d
-lassign [fingers 2 VBPC VBPC VDD] g d; mos p xM6  pfet_01v8_lvt 2 5 8 $g $d
+mos p xM6 pfet_01v8_lvt 1 10 8 {VBPC} {VDD VBPC}
 lassign [fingers 2 VBP OB VDD] g d;    mos p xMOB pfet_01v8_lvt 2 8 8 $g $d
 lassign [fingers 2 VBPC VBNC OB] g d;  mos p xMCB pfet_01v8_lvt 2 8 0.5 $g $d
 mos1 p xMS1 pfet_01v8 0.42 8 VSS X VDD
 
-# Each output's mirror is four fingers of W 4 in four arrays, ordered O0..O5 then O5..O0 about the
-# cascodes, so every output has its centroid in the middle; the BW2 legs (fingers of 3.2) likewise.
-proc outputs {gate outs} {
-    set gates {-}; set diffs {VDD VDD}
-    foreach o $outs { lappend gates $gate $gate; lappend diffs $o VDD }
-    lappend gates -; lappend diffs VDD
-    return [list $gates $diffs]
-}
-lassign [outputs VBP {O0 O1 O2}] g d; mos p xMOA pfet_01v8_lvt 8 4 8 $g $d
-lassign [outputs VBP {O3 O4 O5}] g d; mos p xMOB2 pfet_01v8_lvt 8 4 8 $g $d
+# Each output's mirror is two fingers of 8 um in pairs about a shared source, ordered O0..O5 then
+# O5..O0, so every output has its centroid in the middle. The BW2 legs sit in the middle as single
+# fingers of 12.8 um (a narrower finger changes the model bin), so their centroids lie within 25 um of it.
+foreach {a b} {O0 O1 O2 O3 O4 O5} { mos p xMO$a$b pfet_01v8_lvt 2 8 8 {VBP VBP} [list $a VDD $b] }
+mos p xMOB01 pfet_01v8_lvt 2 12.8 8 {GP GP} {O0B VDD O1B}
+mos p xMOB4  pfet_01v8_lvt 1 12.8 8 {GP} {VDD O4B}
+mos p xMOB23 pfet_01v8_lvt 2 12.8 8 {GP GP} {O2B VDD O3B}
+foreach {a b} {O5 O4 O3 O2 O1 O0} { mos p xMO$a$b pfet_01v8_lvt 2 8 8 {VBP VBP} [list $a VDD $b] }
 foreach k {0 1 2 3 4} { lassign [fingers 2 VBPC IB$k O$k] g d; mos p xMC$k pfet_01v8_lvt 2 8 0.5 $g $d }
 lassign [fingers 2 G5 IB5 O5] g d; mos p xMC5 pfet_01v8_lvt 2 8 0.5 $g $d
-lassign [outputs VBP {O5 O4 O3}] g d; mos p xMOC pfet_01v8_lvt 8 4 8 $g $d
-lassign [outputs VBP {O2 O1 O0}] g d; mos p xMOD pfet_01v8_lvt 8 4 8 $g $d
-
-lassign [outputs GP {O0B O1B O2B}] g d; mos p xMBA pfet_01v8_lvt 8 3.2 8 $g $d
-lassign [outputs GP {O3B O4B}] g d;     mos p xMBB pfet_01v8_lvt 6 3.2 8 $g $d
-foreach k {0 1 2 3 4} { lassign [fingers 2 GC IB$k O${k}B] g d; mos p xMC${k}B pfet_01v8_lvt 2 6.4 0.5 $g $d }
-lassign [outputs GP {O4B O3B}] g d;     mos p xMBC pfet_01v8_lvt 6 3.2 8 $g $d
-lassign [outputs GP {O2B O1B O0B}] g d; mos p xMBD pfet_01v8_lvt 8 3.2 8 $g $d
+foreach k {0 1 2 3 4} { mos p xMC${k}B pfet_01v8_lvt 1 12.8 0.5 {GC} [list O${k}B IB$k] }
 
 mos1 p xMI1 pfet_01v8 1 0.15 EN5 EN5B VDD
 mos1 p xMT2 pfet_01v8 1 0.15 EN5B G5 VBPC
