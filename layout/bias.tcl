@@ -41,7 +41,8 @@ set nend [endrow n]
 
 # R_b's four segments side by side
 foreach k {1 2 3 4} { res n xRB$k res_high_po_1p41 42.34 SR VSS }
-# RV1..RV8 as 24 strips of L 43.02 in series, three a segment, taps at VDD, VCM and VSS only
+# RV1..RV8 as 24 straight strips of L 43.02 in series, three a segment (LVS merges series resistors), taps
+# at VDD, VCM and VSS only
 rchain n xRV res_high_po_1p41 43.02 24 3.0 {0 VDD 12 VCM 24 VSS}
 foreach k {1 2 3 4 5 6} { mim n xCV$k 29 VCM VSS }
 
