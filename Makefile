@@ -32,7 +32,8 @@ logic:
 # judges each alone
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
-layout: $(DRAWN:%=build/layout/%.gds) build/layout/ota_merged.spice
+MERGED  := ota bias
+layout: $(DRAWN:%=build/layout/%.gds) $(MERGED:%=build/layout/%_merged.spice)
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
@@ -44,12 +45,13 @@ PNGSIZE_bias := 800 260
 layout-png: layout
 	$(foreach c,$(DRAWN),$(PYTHON_EXE) layout/png.py $(c) $(or $(PNGSIZE_$(c)),800 600) &&) true
 
-# Magic's extraction with its parallel fingers merged (184 devices into 43), which the filter's
-# configurations simulate: a whole-circuit transient takes a quarter less time
-build/layout/ota_merged.spice: build/layout/ota.gds layout/merge_fingers.py
-	signoff extract signoff/ota.toml ota >build/layout/ota_extract.log 2>&1 \
-	  || { cat build/layout/ota_extract.log; exit 1; }
-	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice $@
+# Magic's extraction with its parallel fingers merged, which the filter's configurations simulate: the
+# ota's 184 fingers into 43 devices (a whole-circuit transient takes a quarter less time), the bias cell's
+# 162 into 68
+build/layout/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
+	signoff extract signoff/$*.toml $* >build/layout/$*_extract.log 2>&1 \
+	  || { cat build/layout/$*_extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # every bench once at tt, as sign-off runs it (flow reads the run of the stock flow that `logic` made);
 # the table is printed from the runs' figures. The benches
