@@ -270,7 +270,7 @@ C {lab_pin.sym} 880 1000 0 0 {name=l163 sig_type=std_logic lab=EN5B}
 C {lab_pin.sym} 920 1000 0 0 {name=l164 sig_type=std_logic lab=VSS}
 T {MSH: takes MC5's off-leakage (0.22 uA at ff 85 C) so the replica op-amp is fully off; L 0.5: pA when on} 940 980 0 0 0.2 0.2 {}
 T {--- VCM = VDD/2: eight res_high_po_1p41 segments, L 129.06 (30 k each), 240 k (7.5 uA at 1.8 V); 6 MIM 29 x 29 um = 10.2 pF to VSS, top plate on VCM} 0 1300 0 0 0.25 0.25 {}
-T {No buffer: VCM drives only gates (CMFB reference) and the bench's common mode; Thevenin 60 k with 9.9 pF: 270 kHz corner} 0 1325 0 0 0.25 0.25 {}
+T {No buffer: VCM drives only gates (CMFB reference) and the bench's common mode; Thevenin 60 k with 10.2 pF: 260 kHz corner} 0 1325 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 1450 0 0 {name=RV1 L=129.06 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1420 0 0 {name=l165 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 0 1480 0 0 {name=l166 sig_type=std_logic lab=V1}

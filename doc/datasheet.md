@@ -32,7 +32,7 @@ the bank switches were resized for the 2 MHz mode, and were not repeated.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | INP, INN | in | differential input about VCM, up to 1 Vpp differential |
 | OUTP, OUTN | out | filtered output, 0 dB passband gain, into 2 pF a side |
-| VCM | out | VDD/2 for the driving stage: high impedance (60 kOhm), 9.9 pF on chip |
+| VCM | out | VDD/2 for the driving stage: high impedance (60 kOhm), 10.2 pF on chip |
 | REFP, REFN | in | the sensor's reference: REFP - REFN = 0.8 V about VCM |
 | CLK | in | 20 MHz clock, rise and fall times 0.2 to 2 ns (0 to 100 %) |
 | RST_N | in | asynchronous reset, active low: SENSED = 12 (the reset code), DONE = 0 |
