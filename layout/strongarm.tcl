@@ -1,6 +1,6 @@
 # strongarm: layout of xschem/strongarm.sch from the kit's device generators (Magic, sky130A)
-# Floor plan (layout/draw.tcl): the P side drawn from the left up to the axis and the Q side placed as its
-# mirror image, the SR latch's halves outermost; the output inverter beyond the Q side.
+# Floor plan (layout/draw.tcl): the P side is drawn from the left up to the axis and the Q side is placed as
+# its mirror image, with the SR latch's halves outermost and the output inverter beside LQ's own inverter.
 
 set out build/layout
 file mkdir $out
@@ -36,8 +36,8 @@ lassign [pairfingers ABBA INP P INN Q T] g d
 side n [list mos n xM12a nfet_01v8_lvt 10 4 0.5 $g $d]                  ;# M1 (A) M2 (B), half of each
 side n { mosfar n xM0a nfet_01v8 1 4 0.15 {CLK} {VSS T} }               ;# half the tail (W 4 of 8)
 
-# single fingers at L 0.15: the kit staggers short gates' contacts between the two sides, so a two-finger
-# device keeps one gate net a side (A12, B12)
+# Draw single fingers at L 0.15. The kit staggers short gates' contacts between the two sides, so a
+# two-finger device there must take one gate net a side (A12, B12).
 set cursor(p) 2.4
 set pstart 0.0
 set YP [g [expr {$EDGET + 0.3 + 4 + 2*0.83}]]   ;# ring tops: the 4 um fingers' rings 0.3 um off the bus side
