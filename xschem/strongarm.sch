@@ -9,10 +9,10 @@ T {Input pair nfet_01v8_lvt: at ss_cold the common mode is 0.81 V, so the pair n
 T {All internal nodes (P, Q, XP, XN) precharge to VDD, so no decision is remembered into the next one.} -400 -835 0 0 0.25 0.25 {}
 T {XP / XN drive two equal inverters, not the SR gates directly: a NAND latch on XP/XN loads them by its state (hysteresis: a 10.8 mV} -400 -810 0 0 0.25 0.25 {}
 T {apparent offset with no mismatch was measured that way); the inverters give both sides the same load in every cycle.} -400 -785 0 0 0.25 0.25 {}
-T {Offset, benches/cmp.sp through signoff sim, 30 seeded samples: sigma 2.24 mV tt, 2.07 mV ss_cold, 2.34 mV ff_hot; 0.0 mV with no mismatch.} -400 -750 0 0 0.25 0.25 {}
+T {Offset, benches/cmp.sp through signoff sim, 30 seeded samples: sigma 2.24 mV tt on the schematic, 1.81 mV tt extracted; drawn cell with no mismatch -0.02 mV (strongarm_alone).} -400 -750 0 0 0.25 0.25 {}
 T {  Pair dVGS sigma by device (80 samples, 20 uA): lvt W 16 L 0.5: 2.57 mV; nfet W 4 L 0.3: 5.47; pfet W 4 L 0.3: 7.37 mV.} -400 -725 0 0 0.25 0.25 {}
 T {  Scratch runs (30 samples): input W 16 / latch W 4 gave 3.64 mV; input W 32 L 0.5 with latch W 8 L 0.3 gave 2.38 mV (aim 3, limit 4).} -400 -700 0 0 0.25 0.25 {}
-T {Delay CLK to OUT at 1 mV overdrive (same bench): 0.52..0.58 ns tt, 0.85..0.94 ns ss_cold (1.62 V, -40 C), 0.38..0.41 ns ff_hot; evaluate phase 25 ns.} -400 -675 0 0 0.25 0.25 {}
+T {Delay CLK to OUT at 1 mV overdrive, extracted (strongarm_alone): 2.42 ns tt, 4.21 ns ss_cold, 1.74 ns ff_hot, the latch's long tracks on W 0.5 NMOS; CMP is read 50 ns after CLK rises.} -400 -675 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=CLK}
