@@ -28,15 +28,15 @@ lassign [fingers 16 VBNC VBP N2] g d;  mos n xM2C nfet_01v8_lvt 16 6 0.5 $g $d
 lassign [fingers 10 VBN VBPC VSS] g d; mos n xM5  nfet_01v8_lvt 10 5 1 $g $d
 lassign [fingers 4 VBN X VSS] g d;     mos n xMS2 nfet_01v8_lvt 4 5 1 $g $d
 mos n xMNBC nfet_01v8_lvt 1 2 2 {VBNC} {VBNC VSS}
-mosnarrow n xMS3 nfet_01v8 1 0.5 X VBNC VBP
-mosnarrow n xMS4 nfet_01v8 1 0.5 X VSS VBPC
-mosnarrow n xMI2 nfet_01v8 0.42 0.15 EN5 VSS EN5B
-mosnarrow n xMT1 nfet_01v8 1 0.15 EN5 G5 VBPC
-mosnarrow n xMSH nfet_01v8 1 0.5 EN5B VSS IB5
-mosnarrow n xMI4 nfet_01v8 0.42 0.15 BW2 VSS BW2B
-mosnarrow n xMTP1 nfet_01v8 1 0.15 BW2 GP VBP
-mosnarrow n xMTC1 nfet_01v8 1 0.15 BW2 GC VBPC
-foreach k {0 1 2 3 4} { mosnarrow n xMS${k}B nfet_01v8 1 0.5 BW2B VSS O${k}B }
+mos1 n xMS3 nfet_01v8 1 0.5 X VBP VBNC
+mos1 n xMS4 nfet_01v8 1 0.5 X VBPC VSS
+mos1 n xMI2 nfet_01v8 0.42 0.15 EN5 EN5B VSS
+mos1 n xMT1 nfet_01v8 1 0.15 EN5 VBPC G5
+mos1 n xMSH nfet_01v8 1 0.5 EN5B IB5 VSS
+mos1 n xMI4 nfet_01v8 0.42 0.15 BW2 BW2B VSS
+mos1 n xMTP1 nfet_01v8 1 0.15 BW2 VBP GP
+mos1 n xMTC1 nfet_01v8 1 0.15 BW2 VBPC GC
+foreach k {0 1 2 3 4} { mos1 n xMS${k}B nfet_01v8 1 0.5 BW2B O${k}B VSS }
 set nend [endrow n]
 
 # R_b's four segments side by side
@@ -59,7 +59,7 @@ lassign [fingers 4 VBPC VBP A4] g d;   mos p xM4C pfet_01v8_lvt 4 8 0.5 $g $d
 mos p xM6 pfet_01v8_lvt 1 10 8 {VBPC} {VDD VBPC}
 lassign [fingers 2 VBP OB VDD] g d;    mos p xMOB pfet_01v8_lvt 2 8 8 $g $d
 lassign [fingers 2 VBPC VBNC OB] g d;  mos p xMCB pfet_01v8_lvt 2 8 0.5 $g $d
-mosnarrow p xMS1 pfet_01v8 0.42 8 VSS VDD X
+mos1 p xMS1 pfet_01v8 0.42 8 VSS X VDD
 
 # Each output's mirror is two fingers of 8 um in pairs about a shared source, ordered O0..O5 then
 # O5..O0, so every output has its centroid in the middle. The BW2 legs sit in the middle as single
@@ -73,14 +73,14 @@ foreach k {0 1 2 3 4} { lassign [fingers 2 VBPC IB$k O$k] g d; mos p xMC$k pfet_
 lassign [fingers 2 G5 IB5 O5] g d; mos p xMC5 pfet_01v8_lvt 2 8 0.5 $g $d
 foreach k {0 1 2 3 4} { mos p xMC${k}B pfet_01v8_lvt 1 12.8 0.5 {GC} [list O${k}B IB$k] }
 
-mosnarrow p xMI1 pfet_01v8 1 0.15 EN5 VDD EN5B
-mosnarrow p xMT2 pfet_01v8 1 0.15 EN5B VBPC G5
-mosnarrow p xMPU pfet_01v8 1 0.15 EN5 VDD G5
-mosnarrow p xMI3 pfet_01v8 1 0.15 BW2 VDD BW2B
-mosnarrow p xMTP2 pfet_01v8 1 0.15 BW2B GP VBP
-mosnarrow p xMTC2 pfet_01v8 1 0.15 BW2B GC VBPC
-mosnarrow p xMPP pfet_01v8 1 0.15 BW2 VDD GP
-mosnarrow p xMPC pfet_01v8 1 0.15 BW2 VDD GC
+mos1 p xMI1 pfet_01v8 1 0.15 EN5 EN5B VDD
+mos1 p xMT2 pfet_01v8 1 0.15 EN5B G5 VBPC
+mos1 p xMPU pfet_01v8 1 0.15 EN5 G5 VDD
+mos1 p xMI3 pfet_01v8 1 0.15 BW2 BW2B VDD
+mos1 p xMTP2 pfet_01v8 1 0.15 BW2B VBP GP
+mos1 p xMTC2 pfet_01v8 1 0.15 BW2B VBPC GC
+mos1 p xMPP pfet_01v8 1 0.15 BW2 GP VDD
+mos1 p xMPC pfet_01v8 1 0.15 BW2 GC VDD
 set pend [endrow p]
 
 finish bias {VDD VSS EN5 BW2 IB0 IB1 IB2 IB3 IB4 IB5 VCM} $nstart $nend $pstart $pend

@@ -271,6 +271,57 @@ proc finish {cell ports nstart nend pstart pend} {
     quit -noprompt
 }
 
+# ---------------- single narrow fingers ----------------
+# One finger too narrow for mos's bars (W under about 1.3 um): source and drain each by an m1 tab 0.3 um
+# out from its contact strip (at L 0.15 the strips are too close for two via1 pads), a via1 and a short m2
+# stub to its own slot, source left of the gate and drain right. The gate is taken by a via1 beyond its
+# bus-side poly contact and a bar to the third slot; the far contact's m1 is widened to its minimum area.
+proc mos1 {row inst type w l g d s} {
+    global cursor YN YP
+    set pd [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set rg [expr {[string match p* $type] ? 0.83 : 0.785}]
+    set xr [expr {($l + 0.58) / 2.0 + 0.425}]
+    set x1 $cursor($row)
+    set s1 [expr {$row eq "n" ? 1 : -1}]
+    lassign [slots $row [expr {$x1 + 0.6}] 3] xs xd xg
+    set cx [g [expr {($xs + $xd) / 2.0}]]
+    if {$row eq "n"} { set cy [g [expr {$YN + $w/2.0 + $rg}]] } else { set cy [g [expr {$YP - $w/2.0 - $rg}]] }
+    set args [list w $w l $l nf 1 guard 1 topc 1 botc 1]
+    if {$row eq "n"} { lappend args viagb 100 } else { lappend args viagt 100 }
+    place $inst $type $cx $cy {*}$args
+
+    # gate
+    set dx [expr {($l + 0.29) / 2.0}]
+    set yp [g [expr {$cy + $s1 * ($w/2.0 + $pd)}]]
+    set yg [g [expr {$yp + $s1 * 0.45}]]
+    rect m1 [expr {$cx - 0.115}] $yp [expr {$cx + 0.115}] $yg
+    via 1 $cx $yg
+    rect m2 [expr {$cx - 0.13}] [expr {$yg-0.25}] [expr {$xg + 0.18}] [expr {$yg+0.25}]
+    set yf [g [expr {$cy - $s1 * ($w/2.0 + $pd)}]]
+    rect m1 [expr {$cx - 0.3}] [expr {$yf-0.115}] [expr {$cx + 0.3}] [expr {$yf+0.115}]
+
+    # source and drain
+    set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+    foreach n [list $s $d] xv [list [g [expr {$cx - $dx}]] [g [expr {$cx + $dx}]]] xt [list $xs $xd] o {-1 1} {
+        set xp [g [expr {$xv + $o * 0.3}]]
+        rect m1 [expr {min($xv,$xp)}] [expr {$cy-0.13}] [expr {max($xv,$xp)}] [expr {$cy+0.13}]
+        via 1 $xp $cy
+        rect m2 [expr {min($xp,$xt)-0.13}] [expr {$cy-0.18}] [expr {max($xp,$xt)+0.13}] [expr {$cy+0.18}]
+        via 2 $xt $cy
+        set y0 $cy
+        if {$n eq $rail} {
+            set y0 [expr {$row eq "n" ? $YN - 0.3 : $YP + 0.3}]
+            via 1 $xt $y0
+            via 2 $xt $y0
+            rect m3 [expr {$xt-0.25}] [expr {min($cy,$y0)-0.2}] [expr {$xt+0.25}] [expr {max($cy,$y0)+0.2}]
+        }
+        riser $n $xt $y0
+    }
+    via 2 $xg $yg
+    riser $g $xg $yg
+    set cursor($row) [expr {max($cx + $xr + 0.6, $xg + 0.45) + 1.0}]
+}
+
 # ---------------- resistor chains ----------------
 # count strips of one poly resistor type, each of length l, in series: strip k is joined to strip k+1 by m1
 # at its far head (k even) or its bus head (k odd). taps: {node net ...}, node j lying between strips j-1
