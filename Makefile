@@ -26,7 +26,7 @@ logic:
 # judges each alone
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
-layout: $(DRAWN:%=build/layout/%.gds) build/layout/ota_merged.spice
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/ota_merged.spice build/layout/tgate_merged.spice
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
@@ -34,6 +34,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # the datasheet's pictures of the drawn cells, doc/CELL_layout.png (PNGSIZE_CELL: width and height in px)
 PNGSIZE_ota := 1200 420
+PNGSIZE_tgate := 480 830
 layout-png: layout
 	$(foreach c,$(DRAWN),$(PYTHON_EXE) layout/png.py $(c) $(or $(PNGSIZE_$(c)),800 600) &&) true
 
@@ -43,6 +44,13 @@ build/layout/ota_merged.spice: build/layout/ota.gds layout/merge_fingers.py
 	signoff extract signoff/ota.toml ota >build/layout/ota_extract.log 2>&1 \
 	  || { cat build/layout/ota_extract.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota.spice $@
+
+# the tgate unit's extraction written the same way: with m on every device line, ngspice carries the m of
+# an array's X line (tgate m=K) into the kit's devices, which it skips on Magic's own lines
+build/layout/tgate_merged.spice: build/layout/tgate.gds layout/merge_fingers.py
+	signoff extract signoff/tgate.toml tgate >build/layout/tgate_extract.log 2>&1 \
+	  || { cat build/layout/tgate_extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/tgate.spice $@
 
 # every bench once at tt, as sign-off runs it (flow reads the run of the stock flow that `logic` made);
 # the table is printed from the runs' figures. The benches

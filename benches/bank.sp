@@ -41,15 +41,15 @@ Xb53 TOP VDD LO bank_size CNOM=2.1515p FIX=0.7000000
 * replica at CNOM_REP 3.4717 pF (3.628 pF*CSCALE), its FIX 0.70 - 0.65/62
 Xrep TOP VDD LO bank_size CNOM=3.4717p FIX=0.6895161
 
-* the 2 MHz mode's twin gate of a 3-unit string (spice/ladder.spice, rtwin3: WN = WP = 75 um) at VCM: closed,
+* the 2 MHz mode's twin gate of a 3-unit string (spice/ladder.spice, rtwin3: 17 units) at VCM: closed,
 * 1 mV across it for its Ron; open, its capacitance on the virtual-ground side (design review M3)
-XGC GA GB VDD VDD 0 tgate WN=75 WP=75
+XGC GA GB VDD VDD 0 tgate m=17
 VGA GA 0 {vdd/2}
 VGB GB 0 {vdd/2 - 1m}
-XGO GOA GOB LO VDD 0 tgate WN=75 WP=75
+XGO GOA GOB LO VDD 0 tgate m=17
 VGOA GOA 0 {vdd/2}
 VGOB GOB 0 dc {vdd/2} ac 1
-XGK GKA GKB VDD VDD 0 tgate WN=75 WP=75
+XGK GKA GKB VDD VDD 0 tgate m=17
 VGKA GKA 0 dc {vdd/2} ac 1
 VGKB GKB 0 dc {vdd/2} ac 1
 

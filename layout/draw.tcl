@@ -270,3 +270,55 @@ proc finish {cell ports nstart nend pstart pend} {
     gds write build/layout/$cell.gds
     quit -noprompt
 }
+
+# ---------------- one narrow finger on its rail ----------------
+# A finger under about 1.3 um has no room for two bars, so its nets leave by m2 stubs: the drain at the
+# diffusion's centre, the gate from its contact on the bus side. The source runs down (up) in m1 to the rail.
+proc mosrail {row inst type w l gate drain} {
+    global cursor YN YP
+    set dx [expr {$l + 0.29}]
+    set pd [expr {[string match p* $type] ? 0.32 : 0.275}]
+    set rg [expr {[string match p* $type] ? 0.83 : 0.785}]
+    set xr [expr {($l + 0.58) / 2.0 + 0.425}]
+    set x1 $cursor($row)
+    set cx [g [expr {$x1 + $xr + 0.265}]]
+    set s [expr {$row eq "n" ? 1 : -1}]
+    set args [list w $w l $l nf 1 guard 1]
+    if {$row eq "n"} { lappend args topc 1 botc 0 viagb 100 } else { lappend args topc 0 botc 1 viagt 100 }
+    place $inst $type $cx 0 {*}$args
+
+    # ring on the rail: with no far-side contact the kit's cell is shorter and its diffusion is off centre
+    select cell $inst
+    lassign [box values] bx1 by1 bx2 by2
+    set hr [expr {($by2 - $by1) / 400.0 - 0.265}]
+    set yr [expr {$row eq "n" ? $YN : $YP}]
+    set cc [g [expr {$yr + $s * $hr}]]
+    move to $bx1 [expr {[i $cc] - ($by2 - $by1) / 2}]
+    select clear
+    set cy [g [expr {$cc + $s * ($hr - $rg - $w/2.0)}]]
+    set xs [g [expr {$cx - $dx/2.0}]]
+    set xd [g [expr {$cx + $dx/2.0}]]
+    set ybus [g [expr {$cy + $s * ($w/2.0 + $pd + 0.015)}]]
+    set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+    lassign [slots $row $x1 3] sg sd sr
+    set cursor($row) [expr {max(2 * $cx - $x1, $sr + 0.45) + 1.0}]
+
+    # source to the rail
+    rect m1 [expr {$xs - 0.115}] $cy [expr {$xs + 0.115}] $yr
+
+    # drain and gate stubs
+    via 1 $xd $cy
+    rect m2 [expr {min($xd,$sd) - 0.13}] [expr {$cy - 0.15}] [expr {max($xd,$sd) + 0.13}] [expr {$cy + 0.15}]
+    via 2 $sd $cy
+    riser $drain $sd $cy
+    via 1 $cx $ybus
+    rect m2 [expr {min($cx,$sg) - 0.13}] [expr {$ybus - 0.15}] [expr {max($cx,$sg) + 0.13}] [expr {$ybus + 0.15}]
+    via 2 $sg $ybus
+    riser $gate $sg $ybus
+
+    # rail to its track
+    set y0 [expr {$yr - $s * 0.3}]
+    via 1 $sr $y0
+    via 2 $sr $y0
+    riser $rail $sr $y0
+}

@@ -112,14 +112,16 @@ XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sq
 .ends rlead12
 
 * rtwinN: the 2 MHz mode's twin of an N-unit string, the same units in parallel with it, closed by BW2 at the
-* virtual-ground end B (no signal swing there). Gate WN = WP = 225/N um: Ron 141 ohm at ss_cold at VCM for
-* N = 3 (35 at tt), 0.94 % of the string's 2 MHz resistance N*R_u/2, the same share for every N, so the mode's
-* coefficients keep their ratios (design review M3). Its MIM across the units takes the joints' delay, as in
-* rleadN, and a lead CL2 of its own: the mode's lead is R_u*(CL+CL2)/2 (M1, M2). Closed, Ron holds G at the
-* virtual ground, so the gate's own capacitance there adds no delay, but every closed gate loads the virtual
-* ground it sits on, and the op-amps' second pole counts twice at 2 MHz: CL2 = 0 left the last peak at +1.5 dB
-* at tt (the ladder sets CL2).
-.subckt rtwin3 A B EN VDD VSS WG={225/3} CL2=0 CJ=20f CP=6.6f
+* virtual-ground end B (no signal swing there). The gate is KG unit switches in parallel (tgate m=KG), the
+* fewest whose Ron at ss_cold at VCM is no higher than that of the single 225/N um gate they replace: 17, 13, 9,
+* 8, 6 and 5 units for N = 3, 4, 6, 7, 9 and 12. For N = 3 that is 140 ohm at ss_cold (31 at tt), 0.94 % of the
+* string's 2 MHz resistance N*R_u/2; the other strings' shares lie between 0.80 and 0.94 %, so the mode's
+* coefficients keep their ratios within 0.15 % (design review M3). Its MIM across the units takes the joints'
+* delay, as in rleadN, and a lead CL2 of its own: the mode's lead is R_u*(CL+CL2)/2 (M1, M2). Closed, Ron holds
+* G at the virtual ground, so the gate's own capacitance there adds no delay, but every closed gate loads the
+* virtual ground it sits on, and the op-amps' second pole counts twice at 2 MHz: CL2 = 0 left the last peak at
+* +1.5 dB at tt (the ladder sets CL2).
+.subckt rtwin3 A B EN VDD VSS KG=17 CL2=0 CJ=20f CP=6.6f
 .param cm={CL2/3+(CJ+CP)*8/18}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -127,9 +129,9 @@ XR3 m2 G VSS runit
 CJ1 m1 VSS {CJ}
 CJ2 m2 VSS {CJ}
 XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
-XG G B EN VDD VSS tgate WN={WG} WP={WG}
+XG G B EN VDD VSS tgate m={KG}
 .ends rtwin3
-.subckt rtwin4 A B EN VDD VSS WG={225/4} CL2=0 CJ=20f CP=6.6f
+.subckt rtwin4 A B EN VDD VSS KG=13 CL2=0 CJ=20f CP=6.6f
 .param cm={CL2/4+(CJ+CP)*15/24}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -139,9 +141,9 @@ CJ1 m1 VSS {CJ}
 CJ2 m2 VSS {CJ}
 CJ3 m3 VSS {CJ}
 XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
-XG G B EN VDD VSS tgate WN={WG} WP={WG}
+XG G B EN VDD VSS tgate m={KG}
 .ends rtwin4
-.subckt rtwin6 A B EN VDD VSS WG={225/6} CL2=0 CJ=20f CP=6.6f
+.subckt rtwin6 A B EN VDD VSS KG=9 CL2=0 CJ=20f CP=6.6f
 .param cm={CL2/6+(CJ+CP)*35/36}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -155,9 +157,9 @@ CJ3 m3 VSS {CJ}
 CJ4 m4 VSS {CJ}
 CJ5 m5 VSS {CJ}
 XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
-XG G B EN VDD VSS tgate WN={WG} WP={WG}
+XG G B EN VDD VSS tgate m={KG}
 .ends rtwin6
-.subckt rtwin7 A B EN VDD VSS WG={225/7} CL2=0 CJ=20f CP=6.6f
+.subckt rtwin7 A B EN VDD VSS KG=8 CL2=0 CJ=20f CP=6.6f
 .param cm={CL2/7+(CJ+CP)*48/42}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -173,9 +175,9 @@ CJ4 m4 VSS {CJ}
 CJ5 m5 VSS {CJ}
 CJ6 m6 VSS {CJ}
 XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
-XG G B EN VDD VSS tgate WN={WG} WP={WG}
+XG G B EN VDD VSS tgate m={KG}
 .ends rtwin7
-.subckt rtwin9 A B EN VDD VSS WG={225/9} CL2=0 CJ=20f CP=6.6f
+.subckt rtwin9 A B EN VDD VSS KG=6 CL2=0 CJ=20f CP=6.6f
 .param cm={CL2/9+(CJ+CP)*80/54}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -195,9 +197,9 @@ CJ6 m6 VSS {CJ}
 CJ7 m7 VSS {CJ}
 CJ8 m8 VSS {CJ}
 XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
-XG G B EN VDD VSS tgate WN={WG} WP={WG}
+XG G B EN VDD VSS tgate m={KG}
 .ends rtwin9
-.subckt rtwin12 A B EN VDD VSS WG={225/12} CL2=0 CJ=20f CP=6.6f
+.subckt rtwin12 A B EN VDD VSS KG=5 CL2=0 CJ=20f CP=6.6f
 .param cm={CL2/12+(CJ+CP)*143/72}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -223,7 +225,7 @@ CJ9 m9 VSS {CJ}
 CJ10 m10 VSS {CJ}
 CJ11 m11 VSS {CJ}
 XC A G sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
-XG G B EN VDD VSS tgate WN={WG} WP={WG}
+XG G B EN VDD VSS tgate m={KG}
 .ends rtwin12
 
 * Every string XRxx has its twin XTxx (rtwinN) beside it, closed by BW2 for the 2 MHz edge.

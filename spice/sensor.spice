@@ -59,10 +59,10 @@ XRN RIN B VSS rrep
 
 * inputs: VCM in reset, so no reference current flows through a closed switch (R3); the reference while
 * integrating, crossed (REFN into the P side)
-XSVP RIP VCM VCMSW VDD VSS tgate WN=4 WP=4     $ no current at the end of reset
-XSVN RIN VCM VCMSW VDD VSS tgate WN=4 WP=4
-XSRP RIP REFN RESETB VDD VSS tgate WN=40 WP=40  $ < 0.2 kOhm: < 0.15 % of R_rep, carried all integration
-XSRN RIN REFP RESETB VDD VSS tgate WN=40 WP=40
+XSVP RIP VCM VCMSW VDD VSS tgate m=1     $ no current at the end of reset
+XSVN RIN VCM VCMSW VDD VSS tgate m=1
+XSRP RIP REFN RESETB VDD VSS tgate m=9  $ 0.27 kOhm at ss_cold: 0.22 % of R_rep, carried all integration
+XSRN RIN REFP RESETB VDD VSS tgate m=9
 
 * the replica banks, top plates CTP/CTN, bottoms on the virtual grounds: the filter's bank less half an
 * LSB (FIX = 0.70 - 0.65/62), so the search's truncation rounds to the nearest filter code
@@ -72,14 +72,14 @@ XCN CTN B R0 R1 R2 R3 R4 VDD VSS trimbank CNOM={CNOM_REP} FIX=0.6895161
 * reset: the op-amp in unity gain, the tops precharged to REFN / REFP (-0.8 V across the pair). The
 * op-amp's input offset is not stored: at T = R_rep*C_rep the tops differ by it, and it adds to the
 * comparator's (review of the first cut F4).
-XSFP OP A RESETI VDD VSS tgate WN=20 WP=20       $ carries the precharge: 6 ns at ss_cold, code 31 (4 um: 31)
-XSFN ON B RESETI VDD VSS tgate WN=20 WP=20
-XSPP CTP REFN RESETI VDD VSS tgate WN=10 WP=10   $ Ron*C_rep <= 7 ns at ss_cold, code 31 (R3)
-XSPN CTN REFP RESETI VDD VSS tgate WN=10 WP=10
+XSFP OP A RESETI VDD VSS tgate m=5       $ carries the precharge: 6 ns at ss_cold, code 31, for the 20 um switch these replace
+XSFN ON B RESETI VDD VSS tgate m=5
+XSPP CTP REFN RESETI VDD VSS tgate m=3   $ Ron*C_rep <= 7 ns at ss_cold, code 31 (R3)
+XSPN CTN REFP RESETI VDD VSS tgate m=3
 
 * integrate: the tops to the outputs; CTP-CTN ramps from -0.8 V and crosses zero at T = R_rep*C_rep
-XSOP CTP OP RESETB VDD VSS tgate WN=20 WP=20    $ 3.3 uA: < 1 mV of I*Ron, unseen at CTP
-XSON CTN ON RESETB VDD VSS tgate WN=20 WP=20
+XSOP CTP OP RESETB VDD VSS tgate m=5    $ 3.3 uA: 1.6 mV of I*Ron at ss_cold (0.48 kOhm), unseen at CTP
+XSON CTN ON RESETB VDD VSS tgate m=5
 
 * decision at CMP_CLK's rise, T = 400 ns: CMP = 1 when CTP > CTN, RC too small, keep the bit. Read at the
 * tops, not at the outputs, so the output switches' I*Ron is not seen.

@@ -1,8 +1,8 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @WN=4 @WP=4 @symname WN=@WN WP=@WP"
-template="name=x1 WN=4 WP=4"}
+format="@name @pinlist @symname"
+template="name=x1"}
 V {}
 S {}
 E {}
