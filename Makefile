@@ -34,7 +34,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # the datasheet's pictures of the drawn cells, doc/CELL_layout.png (PNGSIZE_CELL: width and height in px)
 PNGSIZE_ota := 1200 420
-PNGSIZE_tgate := 480 830
+PNGSIZE_tgate := 720 576
 layout-png: layout
 	$(foreach c,$(DRAWN),$(PYTHON_EXE) layout/png.py $(c) $(or $(PNGSIZE_$(c)),800 600) &&) true
 

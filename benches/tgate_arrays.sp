@@ -38,9 +38,9 @@ Xbank VDD EN place W=75 K=17
 Xt3 VDD EN place W={225/3} K=17
 Xt4 VDD EN place W={225/4} K=13
 Xt6 VDD EN place W={225/6} K=9
-Xt7 VDD EN place W={225/7} K=7
+Xt7 VDD EN place W={225/7} K=8
 Xt9 VDD EN place W={225/9} K=6
-Xt12 VDD EN place W={225/12} K=4
+Xt12 VDD EN place W={225/12} K=5
 
 .control
 set num_threads=1

@@ -9,32 +9,83 @@ load tgate -force
 box values 0 0 0 0
 
 source layout/draw.tcl
-bus {VSS EN A B EN_B VDD} 7.2
 
-# Stretch the far-side gate contact of a short single finger toward its ring, because the kit's m1 there
-# (0.29 by 0.23 um) is under m1's minimum area. The device starts at x1, and rg and pd are the ring's and the
-# contact's distances beyond the diffusion, as in mos.
-proc farpad {row x1 l rg pd} {
-    global YN YP
-    set cx [g [expr {$x1 + ($l + 0.58) / 2.0 + 0.425 + 0.265}]]
-    set hw [expr {$l > 0.29 ? $l / 2.0 - 0.02 : 0.145}]
-    if {$row eq "n"} { rect m1 [expr {$cx - $hw}] [expr {$YN + 0.3}] [expr {$cx + $hw}] [expr {$YN + $rg - $pd + 0.115}] } \
-    else             { rect m1 [expr {$cx - $hw}] [expr {$YP - $rg + $pd - 0.115}] [expr {$cx + $hw}] [expr {$YP - 0.3}] }
+# One row, left to right: the inverter's PMOS, the switch's PMOS and NMOS, the inverter's NMOS. The switch's
+# diffusions are centred on y = 0 and A and B cross between them in two short m2 bars, because every fF on B
+# is multiplied by the array on a virtual ground. The rings' tops (VDD) and bottoms (VSS) are in line.
+set xpi -2.3
+set xp 0.0
+set xn 2.8
+set xni 5.0
+set yvdd 3.33        ;# ring centres: 2.5 + 0.83 (pfet), 2.5 + 0.785 (nfet)
+set yvss -3.285
+
+# ---------------- devices ----------------
+place xMP  pfet_01v8_lvt $xp  0 w 5 l 0.35 nf 1 guard 1 topc 1 botc 1 viagt 100
+place xMN  nfet_01v8_lvt $xn  0 w 5 l 0.15 nf 1 guard 1 topc 1 botc 1 viagb 100
+# the inverter's fingers have a gate contact on one side only, so the source can run straight to the rail;
+# the kit then draws the ring about the cell's centre, 0.18 um (pfet) and 0.155 um (nfet) off the diffusion's
+place xMPI pfet_01v8 $xpi [expr {$yvdd - 1.155}] w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100
+place xMNI nfet_01v8 $xni [expr {$yvss + 0.84}] w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
+set ypi [g [expr {$yvdd - 1.155 + 0.18}]]      ;# inverter PMOS: diffusion centre, gate contact below
+set ypig [g [expr {$ypi - 0.5 - 0.32}]]
+set yni [g [expr {$yvss + 0.84 - 0.155}]]      ;# inverter NMOS: diffusion centre, gate contact above
+set ynig [g [expr {$yni + 0.21 + 0.275}]]
+
+# ---------------- A and B ----------------
+foreach net {A B} y {1.25 -1.25} dp {-0.32 0.32} dn {-0.22 0.22} {
+    set x1 [expr {$xp + $dp}]
+    set x2 [expr {$xn + $dn}]
+    via 1 $x1 $y
+    via 1 $x2 $y
+    rect m2 [expr {$x1 - 0.13}] [expr {$y - 0.25}] [expr {$x2 + 0.13}] [expr {$y + 0.25}]
 }
 
-# lower row: the switch's NMOS, then the inverter's
-set nstart $cursor(n)
-mos n xMN nfet_01v8_lvt 1 5 0.15 {EN} {A B}
-farpad n $nstart 0.15 0.785 0.275
-mosrail n xMNI nfet_01v8 0.42 0.15 EN EN_B
-set nend [endrow n]
+# ---------------- EN_B: inverter drains to the switch PMOS's upper gate contact ----------------
+set yeb 2.82
+via 1 [expr {$xpi + 0.22}] $ypi
+via 1 $xp $yeb
+via 1 [expr {$xni + 0.22}] $yni
+rect m2 [expr {$xpi + 0.22 - 0.13}] $ypi [expr {$xpi + 0.22 + 0.13}] $yeb
+rect m2 [expr {$xpi + 0.22 - 0.13}] [expr {$yeb - 0.15}] [expr {$xni + 0.22 + 0.13}] [expr {$yeb + 0.15}]
+rect m2 [expr {$xni + 0.22 - 0.13}] $yni [expr {$xni + 0.22 + 0.13}] $yeb
 
-# upper row: the switch's PMOS, then the inverter's
-set pstart $cursor(p)
-set YP [g [expr {$EDGET + 0.3 + 5 + 2*0.83}]]   ;# ring tops: the 5 um device's ring 0.3 um off the bus side
-mos p xMP pfet_01v8_lvt 1 5 0.35 {EN_B} {A B}
-farpad p $pstart 0.35 0.83 0.32
-mosrail p xMPI pfet_01v8 1 0.15 EN EN_B
-set pend [endrow p]
+# ---------------- EN: below the rings to the inverter PMOS, in m1 to the NMOS gates ----------------
+set yen -3.8
+set xj 3.9
+via 1 $xpi $ypig
+rect m2 [expr {$xpi - 0.13}] [expr {$yen - 0.15}] [expr {$xpi + 0.13}] $ypig
+rect m2 [expr {$xpi - 0.13}] [expr {$yen - 0.15}] [expr {$xj + 0.13}] [expr {$yen + 0.15}]
+rect m2 [expr {$xj - 0.13}] [expr {$yen - 0.15}] [expr {$xj + 0.13}] $ynig
+via 1 $xj $ynig
+rect m1 [expr {$xj - 0.115}] [expr {$ynig - 0.115}] [expr {$xni + 0.145}] [expr {$ynig + 0.115}]
+rect m1 [expr {$xj - 0.115}] -2.89 [expr {$xj + 0.115}] [expr {$ynig + 0.115}]
+rect m1 [expr {$xn - 0.145}] -2.89 [expr {$xj + 0.115}] -2.66
 
-finish tgate {A B EN VDD VSS} $nstart $nend $pstart $pend
+# the unused gate contacts (0.29 by 0.23 um of m1, under m1's minimum area) stretched toward their rings
+rect m1 [expr {$xn - 0.145}] 2.66 [expr {$xn + 0.145}] 3.0
+rect m1 [expr {$xp - 0.155}] -3.05 [expr {$xp + 0.155}] -2.705
+
+# ---------------- rails and the inverter's sources ----------------
+rect m1 [expr {$xpi - 0.765}] [expr {$yvdd - 0.115}] [expr {$xp + 0.865}] [expr {$yvdd + 0.115}]
+rect m1 [expr {$xn - 0.765}] [expr {$yvss - 0.115}] [expr {$xni + 0.765}] [expr {$yvss + 0.115}]
+rect m1 [expr {$xpi - 0.22 - 0.115}] $ypi [expr {$xpi - 0.22 + 0.115}] $yvdd
+rect m1 [expr {$xni - 0.22 - 0.115}] $yvss [expr {$xni - 0.22 + 0.115}] $yni
+
+# one well over both PMOS
+rect nwell [expr {$xpi - 1.155}] [expr {-$yvdd - 0.265}] [expr {$xp + 1.155}] [expr {$yvdd + 0.265}]
+
+# ---------------- labels ----------------
+# ports in the schematic's order, EN_B labelled as well
+set k 0
+foreach {net layer x y} [list A metal2 1.1 1.25 B metal2 1.6 -1.25 EN metal2 0.0 $yen \
+                             VDD metal1 -1.2 $yvdd VSS metal1 4.0 $yvss EN_B metal2 -1.0 $yeb] {
+    box values [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
+    label $net FreeSans 0.3um 0 0 0 c $layer
+    if {$net ne "EN_B"} { port make [incr k] }
+}
+
+select top cell
+box values 0 0 0 0
+gds write $out/tgate.gds
+quit -noprompt
