@@ -24,7 +24,8 @@ set yvss -3.285
 place xMP  pfet_01v8_lvt $xp  0 w 5 l 0.35 nf 1 guard 1 topc 1 botc 1 viagt 100
 place xMN  nfet_01v8_lvt $xn  0 w 5 l 0.15 nf 1 guard 1 topc 1 botc 1 viagb 100
 # the inverter's fingers have a gate contact on one side only, so the source can run straight to the rail;
-# the kit then draws the ring about the cell's centre, 0.18 um (pfet) and 0.155 um (nfet) off the diffusion's
+# the kit then draws the ring (half heights 1.155 and 0.84 um) about the cell's centre, which lies 0.18 um
+# (pfet) and 0.155 um (nfet) off the diffusion's
 place xMPI pfet_01v8 $xpi [expr {$yvdd - 1.155}] w 1 l 0.15 nf 1 guard 1 topc 0 botc 1 viagt 100
 place xMNI nfet_01v8 $xni [expr {$yvss + 0.84}] w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100
 set ypi [g [expr {$yvdd - 1.155 + 0.18}]]      ;# inverter PMOS: diffusion centre, gate contact below
