@@ -9,10 +9,10 @@ T {Input pair nfet_01v8_lvt: at ss_cold the common mode is 0.81 V, so the pair n
 T {All internal nodes (P, Q, XP, XN) precharge to VDD, so no decision is remembered into the next one.} -400 -835 0 0 0.25 0.25 {}
 T {XP / XN drive two equal inverters, not the SR gates directly: a NAND latch on XP/XN loads them by its state (hysteresis: a 10.8 mV} -400 -810 0 0 0.25 0.25 {}
 T {apparent offset with no mismatch was measured that way); the inverters give both sides the same load in every cycle.} -400 -785 0 0 0.25 0.25 {}
-T {Offset, benches/cmp.sp through signoff sim, 30 seeded samples: sigma 2.24 mV tt, 2.07 mV ss_cold, 2.34 mV ff_hot; 0.0 mV with no mismatch.} -400 -750 0 0 0.25 0.25 {}
+T {Offset, benches/cmp.sp through signoff sim, 30 seeded samples: sigma 2.24 mV tt on the schematic, 1.81 mV tt extracted; drawn cell with no mismatch -0.02 mV (strongarm_alone).} -400 -750 0 0 0.25 0.25 {}
 T {  Pair dVGS sigma by device (80 samples, 20 uA): lvt W 16 L 0.5: 2.57 mV; nfet W 4 L 0.3: 5.47; pfet W 4 L 0.3: 7.37 mV.} -400 -725 0 0 0.25 0.25 {}
 T {  Scratch runs (30 samples): input W 16 / latch W 4 gave 3.64 mV; input W 32 L 0.5 with latch W 8 L 0.3 gave 2.38 mV (aim 3, limit 4).} -400 -700 0 0 0.25 0.25 {}
-T {Delay CLK to OUT at 1 mV overdrive (same bench): 0.52..0.58 ns tt, 0.85..0.94 ns ss_cold (1.62 V, -40 C), 0.38..0.41 ns ff_hot; evaluate phase 25 ns.} -400 -675 0 0 0.25 0.25 {}
+T {Delay CLK to OUT at 1 mV overdrive, extracted (strongarm_alone): 2.42 ns tt, 4.21 ns ss_cold, 1.74 ns ff_hot, the latch's long tracks on W 0.5 NMOS; CMP is read 50 ns after CLK rises.} -400 -675 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=CLK}
@@ -174,82 +174,3 @@ C {lab_pin.sym} 1520 1270 0 0 {name=lIO5 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1480 1300 0 0 {name=lIO6 sig_type=std_logic lab=LQN}
 C {lab_pin.sym} 1520 1330 0 0 {name=lIO7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 1300 0 0 {name=lIO8 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 -900 0 0 {name=CW1
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2000 -930 0 0 {name=lw1a sig_type=std_logic lab=T}
-C {lab_pin.sym} 2000 -870 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2150 -900 0 0 {name=CW2
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2150 -930 0 0 {name=lw2a sig_type=std_logic lab=P}
-C {lab_pin.sym} 2150 -870 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 -900 0 0 {name=CW3
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2300 -930 0 0 {name=lw3a sig_type=std_logic lab=Q}
-C {lab_pin.sym} 2300 -870 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2450 -900 0 0 {name=CW4
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2450 -930 0 0 {name=lw4a sig_type=std_logic lab=XP}
-C {lab_pin.sym} 2450 -870 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 -900 0 0 {name=CW5
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2600 -930 0 0 {name=lw5a sig_type=std_logic lab=XN}
-C {lab_pin.sym} 2600 -870 0 0 {name=lw5b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2750 -900 0 0 {name=CW6
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2750 -930 0 0 {name=lw6a sig_type=std_logic lab=XPB}
-C {lab_pin.sym} 2750 -870 0 0 {name=lw6b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 -750 0 0 {name=CW7
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2000 -780 0 0 {name=lw7a sig_type=std_logic lab=XNB}
-C {lab_pin.sym} 2000 -720 0 0 {name=lw7b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2150 -750 0 0 {name=CW8
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2150 -780 0 0 {name=lw8a sig_type=std_logic lab=NA}
-C {lab_pin.sym} 2150 -720 0 0 {name=lw8b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2300 -750 0 0 {name=CW9
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2300 -780 0 0 {name=lw9a sig_type=std_logic lab=NB}
-C {lab_pin.sym} 2300 -720 0 0 {name=lw9b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2450 -750 0 0 {name=CW10
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2450 -780 0 0 {name=lw10a sig_type=std_logic lab=LQ}
-C {lab_pin.sym} 2450 -720 0 0 {name=lw10b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2600 -750 0 0 {name=CW11
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2600 -780 0 0 {name=lw11a sig_type=std_logic lab=LQN}
-C {lab_pin.sym} 2600 -720 0 0 {name=lw11b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2750 -750 0 0 {name=CW12
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2750 -780 0 0 {name=lw12a sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 2750 -720 0 0 {name=lw12b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 -600 0 0 {name=CW13
-m=1
-value=5f
-device="wire load"}
-C {lab_pin.sym} 2000 -630 0 0 {name=lw13a sig_type=std_logic lab=OBN}
-C {lab_pin.sym} 2000 -570 0 0 {name=lw13b sig_type=std_logic lab=VSS}
-T {CW*: wire load of each net inside the cell, 50 um (5fF) by the ladder's rule of 0.1 fF/um (spice/ladder.spice), the cell's half perimeter as the length} 2000 -1000 0 0 0.25 0.25 {}
