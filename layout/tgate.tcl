@@ -10,9 +10,11 @@ box values 0 0 0 0
 
 source layout/draw.tcl
 
-# One row, left to right: the inverter's PMOS, the switch's PMOS and NMOS, the inverter's NMOS. The switch's
-# diffusions are centred on y = 0 and A and B cross between them in two short m2 bars, because every fF on B
-# is multiplied by the array on a virtual ground. The rings' tops (VDD) and bottoms (VSS) are in line.
+# One row, left to right: the inverter's PMOS, the switch's PMOS and NMOS, the inverter's NMOS. The switch
+# NMOS is connected mirrored (B on its left diffusion), so B is one short m2 link between the two devices and
+# A rises in m3 over the top, never beside B or across it: every fF on B is multiplied by the array on a
+# virtual ground, and A to B coupling across an open gate is a feed-forward capacitor into it. The rings'
+# tops (VDD) and bottoms (VSS) are in line.
 set xpi -2.3
 set xp 0.0
 set xn 2.8
@@ -21,8 +23,10 @@ set yvdd 3.33        ;# ring centres: 2.5 + 0.83 (pfet), 2.5 + 0.785 (nfet)
 set yvss -3.285
 
 # ---------------- devices ----------------
-place xMP  pfet_01v8_lvt $xp  0 w 5 l 0.35 nf 1 guard 1 topc 1 botc 1 viagt 100
-place xMN  nfet_01v8_lvt $xn  0 w 5 l 0.15 nf 1 guard 1 topc 1 botc 1 viagb 100
+# the switch's m1 covers the upper half of A's contacts and the lower half of B's, so the two columns never
+# face each other; the contacts' li still runs the whole width and carries the other half's current
+place xMP  pfet_01v8_lvt $xp  0 w 5 l 0.35 nf 1 guard 1 topc 1 botc 1 viagt 100 viasrc +50 viadrn -50
+place xMN  nfet_01v8_lvt $xn  0 w 5 l 0.15 nf 1 guard 1 topc 1 botc 1 viagb 100 viasrc -50 viadrn +50
 # the inverter's fingers have a gate contact on one side only, so the source can run straight to the rail;
 # the kit then draws the ring (half heights 1.155 and 0.84 um) about the cell's centre, which lies 0.18 um
 # (pfet) and 0.155 um (nfet) off the diffusion's
@@ -34,13 +38,17 @@ set yni [g [expr {$yvss + 0.84 - 0.155}]]      ;# inverter NMOS: diffusion centr
 set ynig [g [expr {$yni + 0.21 + 0.275}]]
 
 # ---------------- A and B ----------------
-foreach net {A B} y {1.25 -1.25} dp {-0.32 0.32} dn {-0.22 0.22} {
-    set x1 [expr {$xp + $dp}]
-    set x2 [expr {$xn + $dn}]
-    via 1 $x1 $y
-    via 1 $x2 $y
-    rect m2 [expr {$x1 - 0.13}] [expr {$y - 0.25}] [expr {$x2 + 0.13}] [expr {$y + 0.25}]
+set ya 3.9
+foreach x [list [expr {$xp - 0.32}] [expr {$xn + 0.22}]] {
+    via 1 $x 2.0
+    via 2 $x 2.0
+    rect m3 [expr {$x - 0.2}] 1.86 [expr {$x + 0.2}] [expr {$ya + 0.2}]
 }
+rect m3 [expr {$xp - 0.52}] [expr {$ya - 0.2}] [expr {$xn + 0.42}] [expr {$ya + 0.2}]
+set yb -1.5
+via 1 [expr {$xp + 0.32}] $yb
+via 1 [expr {$xn - 0.22}] $yb
+rect m2 [expr {$xp + 0.32 - 0.13}] [expr {$yb - 0.15}] [expr {$xn - 0.22 + 0.13}] [expr {$yb + 0.15}]
 
 # ---------------- EN_B: inverter drains to the switch PMOS's upper gate contact ----------------
 set yeb 2.82
@@ -79,7 +87,7 @@ rect nwell [expr {$xpi - 1.155}] [expr {-$yvdd - 0.265}] [expr {$xp + 1.155}] [e
 # ---------------- labels ----------------
 # ports in the schematic's order, EN_B labelled as well
 set k 0
-foreach {net layer x y} [list A metal2 1.1 1.25 B metal2 1.6 -1.25 EN metal2 0.0 $yen \
+foreach {net layer x y} [list A metal3 1.35 $ya B metal2 1.45 $yb EN metal2 0.0 $yen \
                              VDD metal1 -1.2 $yvdd VSS metal1 4.0 $yvss EN_B metal2 -1.0 $yeb] {
     box values [i [expr {$x - 0.1}]] [i [expr {$y - 0.1}]] [i [expr {$x + 0.1}]] [i [expr {$y + 0.1}]]
     label $net FreeSans 0.3um 0 0 0 c $layer
