@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # the datasheet's pictures of the drawn cells, doc/CELL_layout.png (PNGSIZE_CELL: width and height in px)
 PNGSIZE_ota := 1200 420
-PNGSIZE_tgate := 720 576
+PNGSIZE_tgate := 700 560
 PNGSIZE_bias := 800 260
 PNGSIZE_strongarm := 800 240
 layout-png: layout
