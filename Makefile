@@ -32,7 +32,7 @@ logic:
 # judges each alone
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
-MERGED  := ota bias
+MERGED  := ota bias tgate
 layout: $(DRAWN:%=build/layout/%.gds) $(MERGED:%=build/layout/%_merged.spice)
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
@@ -41,6 +41,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 # the datasheet's pictures of the drawn cells, doc/CELL_layout.png (PNGSIZE_CELL: width and height in px)
 PNGSIZE_ota := 1200 420
+PNGSIZE_tgate := 700 560
 PNGSIZE_bias := 800 260
 PNGSIZE_strongarm := 800 240
 layout-png: layout
@@ -48,7 +49,8 @@ layout-png: layout
 
 # Magic's extraction with its parallel fingers merged, which the filter's configurations simulate: the
 # ota's 184 fingers into 43 devices (a whole-circuit transient takes a quarter less time), the bias cell's
-# 162 into 68
+# 162 into 68. Every device line gets its m, so that ngspice carries the m of a tgate array's X line
+# (tgate m=K) into the kit's devices, which it skips on Magic's own lines.
 build/layout/%_merged.spice: build/layout/%.gds layout/merge_fingers.py
 	signoff extract signoff/$*.toml $* >build/layout/$*_extract.log 2>&1 \
 	  || { cat build/layout/$*_extract.log; exit 1; }
