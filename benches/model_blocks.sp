@@ -18,7 +18,7 @@
 .option num_threads=1
 .param cload=15.9p
 * the ladder's lead MIMs: CL across each string, CL2 more on each twin (spice/ladder.spice)
-.param cl=480f cl2=190f
+.param cl=450f cl2=235f
 VDD VDD 0 {vdd}
 VBW BW2 0 0
 XBIAS VDD 0 VDD BW2 IB0 IBX IBX IBX IBX IBX VCM bias

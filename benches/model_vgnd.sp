@@ -8,7 +8,7 @@
 .include spice/ladder.spice
 .option num_threads=1
 * the ladder's lead MIMs: CL across each string, CL2 more on each twin (spice/ladder.spice)
-.param cl=480f cl2=190f
+.param cl=450f cl2=235f
 VDD VDD 0 {vdd}
 VBW BW2 0 0
 VD0 D0 0 0

@@ -3,7 +3,7 @@
 .option num_threads=1
 .param cload=15.9p
 * the ladder's lead MIMs: CL across each string, CL2 more on each twin (spice/ladder.spice)
-.param cl=480f cl2=190f
+.param cl=450f cl2=235f
 * 1 + CL2/CL as a resistance, for .control to read (@rlr[resistance]); nothing drives it
 RLR lr 0 {1 + cl2/cl}
 VDD VDD 0 {vdd}

@@ -6,11 +6,11 @@
 * R_u*(CJ+CP)*(N^2-1)/6, so the MIM is CL/N + (CJ+CP)*(N^2-1)/(6N): tau = R_u*CL net for any N. W and L:
 * the square MIM of that C at tt (2 fF/um^2, 0.19 fF/um, 0.025 um edge loss).
 * rlead1 is one unit with no joint: the ota bench measures tau = R_u*CL on it.
-.subckt rlead1 A B VSS CL=480f
+.subckt rlead1 A B VSS CL=450f
 XR1 A B VSS runit
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*CL)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*CL)-0.76)/4+0.025} MF=1 m=1
 .ends rlead1
-.subckt rlead3 A B VSS CL=480f CJ=20f CP=6.6f
+.subckt rlead3 A B VSS CL=450f CJ=20f CP=6.6f
 .param cm={CL/3+(CJ+CP)*8/18}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -19,7 +19,7 @@ CJ1 m1 VSS {CJ}
 CJ2 m2 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead3
-.subckt rlead4 A B VSS CL=480f CJ=20f CP=6.6f
+.subckt rlead4 A B VSS CL=450f CJ=20f CP=6.6f
 .param cm={CL/4+(CJ+CP)*15/24}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -30,7 +30,7 @@ CJ2 m2 VSS {CJ}
 CJ3 m3 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead4
-.subckt rlead6 A B VSS CL=480f CJ=20f CP=6.6f
+.subckt rlead6 A B VSS CL=450f CJ=20f CP=6.6f
 .param cm={CL/6+(CJ+CP)*35/36}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -45,7 +45,7 @@ CJ4 m4 VSS {CJ}
 CJ5 m5 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead6
-.subckt rlead7 A B VSS CL=480f CJ=20f CP=6.6f
+.subckt rlead7 A B VSS CL=450f CJ=20f CP=6.6f
 .param cm={CL/7+(CJ+CP)*48/42}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -62,7 +62,7 @@ CJ5 m5 VSS {CJ}
 CJ6 m6 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead7
-.subckt rlead9 A B VSS CL=480f CJ=20f CP=6.6f
+.subckt rlead9 A B VSS CL=450f CJ=20f CP=6.6f
 .param cm={CL/9+(CJ+CP)*80/54}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -83,7 +83,7 @@ CJ7 m7 VSS {CJ}
 CJ8 m8 VSS {CJ}
 XC A B sky130_fd_pr__cap_mim_m3_1 W={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} L={(sqrt(0.5776+8e15*cm)-0.76)/4+0.025} MF=1 m=1
 .ends rlead9
-.subckt rlead12 A B VSS CL=480f CJ=20f CP=6.6f
+.subckt rlead12 A B VSS CL=450f CJ=20f CP=6.6f
 .param cm={CL/12+(CJ+CP)*143/72}
 XR1 A m1 VSS runit
 XR2 m1 m2 VSS runit
@@ -233,15 +233,17 @@ XG G B EN VDD VSS tgate m={KG}
 * capacitor to YiP) and Bi (op-amp INP, capacitor to YiN). A term +c*z into integrator i comes from z's
 * negative side into Ai and its positive side into Bi; a term -c*z the other way round.
 * CSCALE 0.9569: the slow corners' 1 MHz edges equally far inside the trim range (review F7; R1, R6).
-* CL 480 fF across one runit: R_u*CL = 1/omega_t of the ota (R7), 1.04 at tt; set by the last ripple peak
-* over the corners and crossings (design notes, "Phase lead"). It was 415 fF while the banks' slow bit
-* switches (0.4 to 1.5 ns) added lead of their own; sized for the 2 MHz mode they add almost none.
-* CL2 190 fF on each twin: the 2 MHz mode's last peak centred between ss_hot (lowest) and ff_hot (highest),
-* where the op-amps' omega_t rises 2.04 and 1.90 times with the bias cell's BW2 legs.
+* CL 450 fF across one runit: R_u*CL = 1/omega_t of the ota (R7), 0.975 at tt; set by the last ripple peak
+* over the corners (design notes, "Phase lead"). It was 415 fF while the banks' slow bit switches added lead
+* of their own, and 480 fF until the drawn twin gates' capacitance on the virtual grounds, open in this mode,
+* took 0.2 dB off every corner's last peak.
+* CL2 235 fF on each twin: the 2 MHz mode's last peak centred between ss_hot (lowest) and ff_hot (highest),
+* where the op-amps' omega_t rises 2.04 and 1.90 times with the bias cell's BW2 legs. This mode's lead goes
+* with CL + CL2 (685 fF), which leaves about 6 fF between ss_hot's last peak and ff_hot's ripple.
 * ns_d: start value of the op-amps' first-stage outputs (below), a parameter so that a bench can set it
 * from its own corner's operating point
 .param ns_d={vdd-0.66}
-.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 BW2 CSCALE=0.9569 CL=480f CL2=190f
+.subckt ladder VDD VSS INP INN OUTP OUTN VCM IB0 IB1 IB2 IB3 IB4 T0 T1 T2 T3 T4 BW2 CSCALE=0.9569 CL=450f CL2=235f
 * every capacitor, bridges too, is a bank on T (a code scales the response in frequency): CNOM =
 * C/0.94*CSCALE, and code c gives C*t(c)/0.94*CSCALE, t(c) = 0.70 + c*0.65/31.
 * wire loads (review F8): 0.1 fF/um, 200 um (cwi) for a net inside one integrator, 500 um (cwo) between
