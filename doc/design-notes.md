@@ -58,12 +58,13 @@ the code whose edge is 1 MHz.
 ## Phase lead
 
 CL is the phase-lead capacitance across one runit: tau = R_u*CL = 1/omega_t of the ota (design review
-R7). CL = 480 fF gives tau = 4.8 ns and omega_t*tau = 1.04 at tt with the tracking bias and the
-extracted ota (ota bench). It is set by the last ripple peak over the corners and crossings (sweep and cal
-benches). It was 415 fF (omega_t*tau = 0.90) while the banks' bit switches, at 8 um per pF of their bit,
-added lead of their own (Ron*C_bit 0.4 ns at tt, 1.5 ns at ss_cold); sized for the 2 MHz mode (0.21 ns at
-ss_cold) they add almost none, and CL took their place: 520 fF put the last peak at ss_hot at -0.42 dB,
-480 fF leaves -0.11 dB there and +0.35 dB at ff_hot.
+R7). CL = 450 fF gives tau = 4.5 ns and omega_t*tau = 0.975 at tt with the tracking bias and the
+extracted ota (ota bench). It is set by the last ripple peak over the corners (sweep and cal benches). It
+was 415 fF (omega_t*tau = 0.90) while the banks' bit switches, at 8 um per pF of their bit, added lead of
+their own (Ron*C_bit 0.4 ns at tt, 1.5 ns at ss_cold); sized for the 2 MHz mode (0.21 ns at ss_cold) they
+add almost none, and CL took their place at 480 fF. With the twin gates drawn and extracted, their open
+arrays load every virtual ground in the 1 MHz mode and took about 0.2 dB off each corner's last peak, so CL
+came down to 450 fF: -0.14 dB at ss_hot and +0.28 dB at ff_hot (scratch ACs at the sensed codes).
 
 A string of n runits has joints, each loaded by a wire load CJ and by the units' own poly-to-substrate
 capacitance CP = 6.6 fF at tt (kit model: 0.106 fF/um^2 over w 1.41 by L + 2.08, half at each end of a
@@ -76,11 +77,15 @@ W = (sqrt(0.5776 + 8*C/1f) - 0.76)/4 + 0.025.
 
 BW2 = 1 halves every resistance: each string XRxx has a twin XTxx (rtwinN) of the same units in parallel,
 closed at its virtual-ground end by a transmission gate, where the voltage carries no signal. The gate is
-WN = WP = 225/N um, so its Ron is the same share of every string, 0.94 % of N*R_u/2 at ss_cold at VCM
-(141 ohm for three units; 35 ohm at tt). The twin's MIM takes its joints' delay, as in rleadN, plus a lead
-CL2 = 190 fF of its own: the mode's lead is R_u*(CL+CL2)/2. CL2 is needed because the closed gates load
-the virtual grounds (about 0.45 pF for three units) and the op-amps' second pole weighs twice at 2 MHz; it
-is set between ss_hot and ff_hot, whose last peaks bound this mode.
+an array of K drawn tgate units (WN = WP = 5 um each, placed as `tgate m=K`): K = 17, 13, 9, 8, 6 and 5
+for N = 3, 4, 6, 7, 9 and 12, the fewest units whose Ron at ss_cold at VCM is no higher than that of one
+225/N um device. Its Ron is 0.80 to 0.94 % of N*R_u/2 at ss_cold (140 ohm for three units). Narrow
+fingers conduct less per micron (Ron*W at ss_cold: 20.0 kOhm*um at W 1.25, 11.9 at 5, 10.5 at 75), so 5 um
+keeps an array within 14 % of a wide device while the sensor's smallest switch stays one unit. The twin's
+MIM takes its joints' delay, as in rleadN, plus a lead CL2 = 235 fF of its own: the mode's lead is
+R_u*(CL+CL2)/2. CL2 is needed because the closed gates load the virtual grounds (about 0.57 pF for three
+units, extracted) and the op-amps' second pole weighs twice at 2 MHz; it is set between ss_hot and ff_hot,
+whose last peaks bound this mode.
 
 The bias cell's BW2 legs raise IB0..IB4 1.8 times (the replica's IB5 is not switched), which doubles the
 loaded omega_t at tt (34.4 to 68.8 MHz): 1.90 times at ff_hot and 2.04 at ss_hot. The capacitors and the

@@ -624,3 +624,63 @@ models; the benches named are the project's.
 - **Fix:** the power bench, which already calibrates at tt, raises BW2 0.47 us after DONE and runs 5 us
   more for the rows power2 and mode_change; the way back to the 1 MHz mode is checked by `make mode-change`
   outside CI.
+
+## The StrongARM's drawing gave it 5 mV of offset
+- **Seen:** the first drawing of the comparator read -5 mV of input offset with no mismatch
+  (strongarm_alone, tt).
+- **Cause:** XP and XN regenerate from well under a femtofarad of difference: 0.15 fF more to CLK on one
+  side moved the offset by about 0.65 mV, and the SR latch and the tracks were not drawn alike on both sides.
+- **Fix:** the Q side is the P side's mirror image with every net swapped for its twin, the SR latch
+  included; each pair of twin nets sits on adjacent tracks between tracks tied to VSS, and each riser of a
+  pair crosses both of its tracks. -0.024 mV at tt, -0.005 at ss_cold, -0.034 at ff_hot.
+
+## The drawn comparator decides four times slower
+- **Seen:** the decision at 1 mV overdrive takes 2.42 ns at tt extracted against 0.62 ns on the schematic.
+- **Cause:** the SR latch's outputs LQ and OUTB run the cell's length (about 53 fF each) and are pulled down
+  by 0.5 um NMOS.
+- **Fix:** none: CMP is sampled 50 ns after CMP_CLK rises, and the row strongarm_delay allows 20 ns.
+
+## An array's m did not reach the drawn gate's devices
+- **Seen:** the extracted tgate placed with m=3 had the same Ron as with m=1.
+- **Cause:** ngspice carries an X line's m only into the devices inside that carry an m of their own, and
+  Magic writes none.
+- **Fix:** layout/merge_fingers.py writes m on every device line, and the filter's configurations simulate
+  its output (build/layout/tgate_merged.spice); m=3 and m=2.5 then scale Ron exactly.
+
+## The twin gates' arrays: counts and wiring
+- **Seen:** with K = round(51.3/N) units, the twins of 7 and 12 units had 2.9 and 4.2 % more Ron at ss_cold
+  than the single devices they replaced. The first drawing put 7.2 fF of wiring on B (the virtual-ground side)
+  a unit, and peak_spread at ss_hot read 1.32 dB.
+- **Cause:** rounding down; and in a unit placed K times every femtofarad of its own wiring counts K times.
+- **Fix:** 8 and 5 units, the fewest no higher in Ron. The cell was redrawn in one row, then with A leaving
+  over the top in m3 and B as one short m2 link below, and the contact strips' metal on opposite halves: B
+  2.11 fF a unit, 0.74 fF of it to A (1.74 before). What remains is the devices' own contact strips.
+
+## The filter with the twin gates extracted
+- **Seen:** with every cell drawn and extracted (cal bench at the four corners, scratch run, CL 480 fF and
+  CL2 190 fF), the 1 MHz mode's last peak fell about 0.2 dB at every corner (-0.361 dB at ss_hot, against
+  -0.35), the code of the 1 MHz edge at ss_hot fell to 0.176 (code_margin, 0.5), and the 2 MHz mode's
+  ripple at ff_hot rose to 1.061 dB.
+- **Cause:** the open twin gates load every virtual ground in the 1 MHz mode (125 fF on the one of a 3-unit
+  string at tt, 78 fF as one schematic device), which is op-amp lag, and couple the strings' far ends into
+  them.
+- **Fix:** CL 450 fF and CL2 235 fF, by forced-code ACs at each corner's sensed code (scratch). The 2 MHz
+  mode follows CL + CL2: 670 fF gave ripple2 1.061 dB at ff_hot, 700 fF a last peak of -0.432 dB at
+  ss_hot, and 685 fF gives 0.984 dB and -0.332 dB. omega_t*R_u*CL moves with CL, so ota_wt_rc's design point
+  is 0.975 (limits 0.8775 to 1.0725).
+
+## The bias cell's first drawing: fingers and MIMs
+- **Seen:** with 4 um mirror fingers the extracted IB was 1.4 % from the schematic's (2.06 % with BW2 high);
+  the kit's MIM generator draws 30 um a side at most, and the schematic had 35 um.
+- **Cause:** 4 um fingers fall in another model bin than the schematic's devices.
+- **Fix:** every mirror finger at least 7 um (worst IB error 0.36 %, ss_cold); the VCM decoupling as six
+  29 um MIMs, 10.2 pF (9.9 before).
+
+## The bias cell's narrow fingers by another procedure slowed the whole circuit
+- **Seen:** with the bias cell's single narrow fingers drawn by the comparator's procedure (mosnarrow) in
+  place of its own (mos1), the cal bench timed out at 30 minutes at all four corners; 0.8 us of its
+  transient at tt took over 2.3 minutes against 1.6 minutes with mos1 (scratch runs of the same deck). DRC
+  and LVS passed both ways.
+- **Cause:** not found; the two drawings differ only in the narrow devices' wiring and, under 0.6 um, a
+  substrate tap in place of a guard ring.
+- **Fix:** the bias cell keeps mos1; draw.tcl keeps both procedures.
