@@ -10,7 +10,9 @@ equal peak gains, with every resistor a whole number of one 10 kOhm res_high_po 
 um), every capacitor (bridging ones too) a binary-weighted MIM trim bank on one 5-bit bus, five fully
 differential two-stage Miller op-amps with resistive common-mode feedback, drawn in Magic and simulated
 extracted in all six positions, and phase-lead MIMs across the input resistors. The op-amps' bias is a
-beta-multiplier whose reference device copies their input pair, so omega_t follows 1/(R*C).
+beta-multiplier whose reference device copies their input pair, so omega_t follows 1/(R*C). The StrongARM
+comparator, the bias cell and the transmission gate (a 5 um unit; every switch is an array of units) are
+drawn too, and every bench simulates the four drawn cells extracted.
 
 Pin BW2 selects a second, 2 MHz edge under the same calibration and code: every resistor string gets a
 twin of the same units in parallel, closed at its virtual-ground end by a transmission gate, and the bias
@@ -124,14 +126,14 @@ about four times as long (an estimate; not run), past CI's 120-minute cut: it ne
 
 ## Commands
 
-    make          # netlists (xschem), logic (the stock OpenROAD flow), the ota's layout (Magic), every bench at tt, the table
+    make          # netlists (xschem), logic (the stock OpenROAD flow), the drawn cells' layouts (Magic), every bench at tt, the table
     make test     # pytest of the measurements, the logic testbench on RTL and gates, signoff run of every
-                  # configuration in signoff/ (crossings, ota, ladder)
+                  # configuration in signoff/ (bias, crossings, ota, strongarm, tgate, ladder)
 
 `make test` ends with `signoff run signoff/ladder.toml`, whose last line is the verdict: only
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failing item stands in `signoff/pending`.
 CI (`.ci/run`) installs what it needs and runs `make test`, then prints `signoff/pending`.
-Outside CI: `make layout` (build/layout/ota.gds), `make block-crossings` (each block's short bench at the
+Outside CI: `make layout` (build/layout/CELL.gds for every drawn cell), `make layout-png` (their pictures in doc/), `make block-crossings` (each block's short bench at the
 crossings of [Crossings of the blocks](doc/crossings.md)), `make mismatch-slow` (30 samples of the calibration at ss_hot and
 ss_cold, [Calibration in the mismatch run at the slow corners](doc/mismatch.md)), `make clock-edges` (the
 calibration with 0.2 and 2 ns clock edges, [Calibration with slow clock edges](doc/clock-edges.md)),
@@ -145,7 +147,7 @@ real-number model](doc/model-long.md)).
 
 ngspice, xschem, Magic, Netgen, KLayout, Yosys (with read_slang), OpenROAD-flow-scripts under `$FLOW_HOME`
 (its sky130hd platform, used where it lies), Icarus Verilog, Python 3 with numpy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine, which the
-project needs: it supplies the corners and models to every bench, extracts and checks the drawn ota
+project needs: it supplies the corners and models to every bench, extracts and checks the four drawn cells
 (DRC in Magic and KLayout, LVS with Netgen), judges every row, and runs the planted faults.
 
 ## Layout of the project
@@ -154,13 +156,13 @@ project needs: it supplies the corners and models to every bench, extracts and c
 |---|---|
 | `xschem/` | leaf cells: `ota`, `runit`, `trimbank`, `tgate`, `strongarm`, `bias` |
 | `spice/` | levels above: `ladder`, `sensor`, `colter_ladder` (the top) |
-| `layout/` | `draw.tcl`, the drawing procedures every cell script sources; `ota.tcl`, the ota drawn in Magic from the kit's device generators; `png.py`, a drawn cell's picture (`make layout-png`) |
+| `layout/` | `ota.tcl`, `strongarm.tcl`, `bias.tcl`, `tgate.tcl`, each cell drawn in Magic from the kit's device generators; `draw.tcl`, the drawing procedures they source; `merge_fingers.py`, the extraction with parallel fingers merged, which the filter's configurations simulate; `png.py`, a drawn cell's picture (`make layout-png`) |
 | `logic/` | `trim_sar.sv`, its testbench, the stock flow's script (`flow.sh`, `flow/`), its figures, and the transistor netlist writer |
 | `model/` | `colter_ladder_model.sv` (real-number model of filter and sensor around `trim_sar.sv`, in AC and in time, both modes), its self-checking bench `tb_check.sv` (`make -C model check`), `tb_corner.sv` for the model bench, `tb_long.sv` for `make model-long` |
 | `benches/` | ngspice decks, one for each row's bench; `sweep32.inc`, the codes' ACs (all 32 in the cal bench, a bisection in noise and hd3 for either mode); the make targets' configurations (`block_crossings.toml`, `cal_crossings.toml`, `clock_edges.toml`, `modes2_corners.toml`, `mode_change.toml`, `codes.toml`) |
 | `measure/` | Python measurements run as the benches' post scripts |
 | `tests/` | pytest of the measurements on records with known answers (`cases/`, written by `cases/make_cases.py`); planted faults |
-| `signoff/` | `ladder.toml` (benches, cells, own rows, faults), the locked `ladder.limits.toml`, `crossings.toml`, `ota.toml`, `pending` |
+| `signoff/` | `ladder.toml` (benches, cells, own rows, faults), the locked `ladder.limits.toml`, `crossings.toml`, one configuration for each drawn cell alone (`ota.toml`, `strongarm.toml`, `bias.toml`, `tgate.toml`), `pending` |
 | `doc/` | `design_review.rst` (each design-review finding, its severity, fix, covering test or run and state), `failures.md` (design failures, causes, fixes), `crossings.md`, `mismatch.md`, `design-notes.md` (the ladder's synthesis and sizing), `datasheet.md`, plots (`plots.py`) |
 
 ## Wire loads
@@ -169,9 +171,8 @@ Every routed net of the SPICE levels (ladder, sensor, top) and of the trim bank 
 load, by one rule: a capacitor to VSS of 0.1 fF per um of estimated length, 200 um (20 fF) for a net
 inside one block (virtual grounds, resistor joints, bank plates) and 500 um (50 fF) for a net between
 blocks (op-amp outputs and the lines they feed, the inputs, VCM, the bias lines, the trim and trial
-buses). The leaf cells carry the same 0.1 fF/um on each internal net, with the cell's half perimeter as the
-length: strongarm 5 fF, the transmission gate's EN_B 2 fF, bias 20 fF. The ota carries none: its
-extraction replaces them.
+buses). The trim bank, still a schematic, carries 20 fF on each bit's switch node by the same rule. The
+drawn leaf cells (ota, strongarm, bias, tgate) carry none: their extraction replaces them.
 
 ## Known limits
 
