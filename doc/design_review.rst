@@ -210,10 +210,16 @@ Items that are measured and not met stand in ``signoff/pending``.
      - The schematics carried no estimated wire loads.
      - moderate
      - One rule of 0.1 fF/um, with 200 um for a net inside a block and 500 um between blocks, and the
-       leaf cells' half perimeter for their own nets. The ota's extraction replaces its loads.
-     - Every bench; ``cmp``, ``sensor`` and ``ota`` benches at tt compared with the loads and without
-     - Built on every level. The comparator's decision went from 0.55 to 0.86 ns at tt, and the other
-       figures did not move (Design failures of colter-ladder, "Wire loads on the leaf cells").
+       leaf cells' half perimeter for their own nets. The drawn cells' extractions replace their loads:
+       the ota's first, then the comparator's, the bias cell's and the transmission gate's.
+     - Every bench; ``cmp``, ``sensor`` and ``ota`` benches at tt compared with the loads and without;
+       each drawn cell's own configuration (``signoff/ota.toml``, ``strongarm.toml``, ``bias.toml``,
+       ``tgate.toml``)
+     - Built on every level; every bench simulates the four drawn cells extracted (run9). The
+       comparator's decision went from 0.55 to 0.86 ns at tt with the estimated loads and is 2.42 ns
+       extracted (Design failures of colter-ladder, "Wire loads on the leaf cells", "The drawn comparator
+       decides four times slower"). The open twin gates' extracted arrays took 0.2 dB off the 1 MHz
+       mode's last peaks; CL and CL2 were set again ("The filter with the twin gates extracted").
    * - F9
      - Rows that the specification's CI paragraph names were not locked (stability with the common-mode
        loop, start-up, the logic's bench and flow, the main function at typical alone).
@@ -334,12 +340,15 @@ Items that are measured and not met stand in ``signoff/pending``.
        2.1 kOhm at ss_cold, and sized at ss_cold it puts about 0.45 pF on the virtual ground and moves the
        1 MHz mode.
      - serious
-     - Each twin's gate is WN = WP = 225/N um, so its Ron is 0.94 % of the string's 2 MHz resistance at
-       ss_cold for every N. The 1 MHz mode was signed off again with the open gates in place.
+     - Each twin's gate was WN = WP = 225/N um, so that its Ron is 0.94 % of the string's 2 MHz resistance
+       at ss_cold for every N. Drawn, it is an array of K units of 5 um (17 for three units), the fewest
+       no higher in Ron: 0.80 to 0.94 %. The 1 MHz mode was signed off again with the open gates in place,
+       extracted, after CL and CL2 were set again.
      - ``twin_gate_ron`` (bank bench, every corner), ``twin_gate_c_open`` and ``twin_gate_c_closed``
        printed; every 1 MHz row
      - Met. Ron 141 ohm at ss_cold (0.94 %), 35 ohm at tt; 84 fF open and 302 fF closed at ss_cold, 78 and
-       449 fF at tt (run8). Every locked row of the 1 MHz mode met (run8).
+       449 fF at tt, as one schematic device (run8). Drawn and extracted (run9): RUN9_M3. Every locked row
+       of the 1 MHz mode met (run9).
    * - M4
      - The 2 MHz edge budget did not add up, at 5.2 % (5.9 % with the gate's terms) against 5 %.
      - moderate

@@ -20,7 +20,7 @@ T {the ota's omega_t under int3's load. Copies of MOk/MCk (2 times) raised it 2.
 T {Figures (signoff sim signoff/ladder.toml ota, and signoff/crossings.toml ota, int3's load with its twins; scratch decks for start-up, EN5, BW2):} -400 -860 0 0 0.25 0.25 {}
 T {  IB 10.55 uA tt, 11.24 ss_cold, 10.17 ss_hot, 13.76 ff_hot; 7.99 to 14.11 over the eight crossings; 1.62 to 1.98 V moves it 0.3 %.} -400 -835 0 0 0.25 0.25 {}
 T {  BW2 = 1: IB 1.797 to 1.800 times at every corner and crossing (18.99 uA tt); 1.792 to 1.810 over 30 mismatch samples at tt.} -400 -810 0 0 0.25 0.25 {}
-T {  omega_t*R_u*C_lead with CL 480 fF: 1.040 tt, 0.944 ss_cold, 1.097 ss_hot, 1.007 ff_hot; 0.944 to 1.158 over the crossings.} -400 -785 0 0 0.25 0.25 {}
+T {  omega_t*R_u*C_lead with CL 450 fF, the cell extracted: 0.973 tt, 0.883 ss_cold, 1.029 ss_hot, 0.941 ff_hot; 0.883 to 1.085 over the crossings.} -400 -785 0 0 0.25 0.25 {}
 T {  BW2 = 1, omega_t*R_u*CL/2: 1.037 tt, 0.926 ss_cold, 1.119 ss_hot, 0.956 ff_hot; 0.902 to 1.215 over the crossings.} -400 -760 0 0 0.25 0.25 {}
 T {  Mismatch (tt, 30 samples): IB sigma 1.73 %; omega_t*R_u*C_lead sigma 3.0 % (the ota's own tail mirror included).} -400 -735 0 0 0.25 0.25 {}
 T {  Supply power 267 uW at tt with one ota and five dummy loads, 343 uW with BW2 = 1 (the first cut's 179 uW); VCM 0.900 V (0.810 at 1.62 V).} -400 -710 0 0 0.25 0.25 {}

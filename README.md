@@ -32,48 +32,48 @@ cell raises the five filter op-amps' currents so that their omega_t doubles with
 
 ## Results
 
-The specification's rows (locked) and the project's own rows. `run8` is `.ci/run` on a clean clone of the
-commit "The power bench raises BW2 after DONE ..." (b4a3b50) with an empty HOME, alone on 8 cores,
-2026-12-24: every configuration in `signoff/` (crossings, ota, ladder); the ladder's four locked corners
-(tt 1.8 V 27 °C, ss_cold 1.62 V -40 °C R and C low, ss_hot 1.62 V 85 °C R and C high, ff_hot 1.98 V 85 °C
-R and C low) and 30 mismatch samples at tt; the ota extracted from its drawing (capacitance only,
-parallel fingers merged) in all six positions, the trim search as the stock flow's routed netlist, the
-other cells from their schematics. `run7` is the same on the commit before the power bench took the mode
-change (b6c3e22); every figure of a bench that did not change is equal in the two runs. Verdicts: ota
-SIGNOFF PASS, ladder SIGNOFF OPEN (its missed own rows code_offset and startup2 are listed in
-`signoff/pending`; faults 4 of 4), crossings SIGNOFF OPEN (ota_wt_rc at one crossing, listed there). Only
+The specification's rows (locked) and the project's own rows. `run9` is `.ci/run` on a clean clone of the
+commit "signoff/pending: the spread's half width" (dfe166a) with an empty HOME, alone on 8 cores,
+2026-12-24: every configuration in `signoff/` (bias, crossings, ota, strongarm, tgate, ladder); the ladder's
+four locked corners (tt 1.8 V 27 °C, ss_cold 1.62 V -40 °C R and C low, ss_hot 1.62 V 85 °C R and C high,
+ff_hot 1.98 V 85 °C R and C low) and 30 mismatch samples at tt; the four drawn cells (ota, strongarm, bias,
+tgate) extracted from their drawings (capacitance only), the trim search as the stock flow's routed
+netlist, the resistor unit and the trim bank from their schematics. `run8` is the same on the commit "The
+power bench raises BW2 after DONE ..." (b4a3b50), before the three cells were drawn. Verdicts: bias, ota, strongarm and
+tgate SIGNOFF PASS; ladder SIGNOFF OPEN (its missed own rows code_offset and startup2 are listed in
+`signoff/pending`; faults 4 of 4); crossings SIGNOFF OPEN (ota_wt_rc at one crossing, listed there). Only
 `SIGNOFF PASS` from `signoff run` is a sign-off; this table is not. The [datasheet](doc/datasheet.md)
 carries signoff's own tables.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
-| edge, calibrated | 0.95 to 1.05 MHz | 1.0062 | 1.0031 | 0.9932 | 1.0090 | met |
-| edge_mismatch, 30 samples at tt | 0.95 to 1.05 MHz | 0.9877 to 1.0080 | | | | met |
-| ripple | <= 1.0 dB | 0.691 | 0.790 | 0.617 | 0.835 | met |
-| attenuation, 1.4 to 10 MHz | >= 30 dB | 43.87 | 43.72 | 44.07 | 43.72 | met; 43.75 to 43.96 over 30 samples |
-| noise, 10 kHz to 1 MHz | <= 250 uVrms | 180.9 | 147.7 | 211.0 | 190.9 | met; stretch 180 missed at tt, ss_hot and ff_hot (gives way to power, R8) |
-| hd3, 1 Vpp, 200 kHz | <= -50 dBc | -97.6 | -97.3 | -67.8 | -88.3 | met; stretch -60 met |
-| cal_code (sensed against best) | -1 to +1 LSB | 0 (12/12) | 0 (30/30) | 0 (1/1) | -1 (25/26) | met |
+| edge, calibrated | 0.95 to 1.05 MHz | 1.0054 | 1.0017 | 0.9933 | 1.0075 | met |
+| edge_mismatch, 30 samples at tt | 0.95 to 1.05 MHz | 1.0029 to 1.0083 | | | | met |
+| ripple | <= 1.0 dB | 0.659 | 0.736 | 0.617 | 0.781 | met |
+| attenuation, 1.4 to 10 MHz | >= 30 dB | 43.87 | 43.72 | 44.07 | 43.73 | met; 43.73 to 43.94 over 30 samples |
+| noise, 10 kHz to 1 MHz | <= 250 uVrms | 180.9 | 147.5 | 211.0 | 187.6 | met; stretch 180 missed at tt, ss_hot and ff_hot (gives way to power, R8) |
+| hd3, 1 Vpp, 200 kHz | <= -50 dBc | -97.6 | -97.3 | -67.8 | -86.9 | met; stretch -60 met |
+| cal_code (sensed against best) | -1 to +1 LSB | 0 (12/12) | 0 (30/30) | 0 (1/1) | 0 (25/25) | met |
 | cal_time | <= 64 clocks | 62 | 62 | 62 | 62 | met |
-| power while filtering | <= 11 mW | 6.64 mW | | | | met (7.82 mW during the search) |
-| cmp_offset, sigma of 30 | <= 4 mV | 2.24 | | | | met |
+| power while filtering | <= 11 mW | 6.63 mW | | | | met (7.81 mW during the search) |
+| cmp_offset, sigma of 30 | <= 4 mV | 1.81 | | | | met (2.24 with the schematic, run8) |
 | ota_offset, sigma of 30 | <= 2 mV | 1.13 | | | | met |
-| stability (differential PM) | >= 55 deg | 68.4 | 66.0 | 70.9 | 64.7 | met |
-| stability_cm (CM loop PM) | >= 45 deg | 56.0 | 53.8 | 60.0 | 50.2 | met |
+| stability (differential PM) | >= 55 deg | 68.4 | 66.0 | 70.9 | 64.8 | met |
+| stability_cm (CM loop PM) | >= 45 deg | 55.9 | 53.7 | 59.9 | 50.1 | met |
 | startup, startup_ota | <= 20 mV | 6.6, 6.6 | 12.0, 10.7 | 13.9, 13.6 | 6.5, 6.9 | met |
 | logic_rtl, logic_gates | 0 failures | 0, 0 | | | | met |
-| model_edge | -3 to +3 % | +0.344 | +0.350 | +0.292 | +0.424 | met; model check 0 failures |
+| model_edge | -3 to +3 % | +1.02 | +0.88 | +1.30 | +0.98 | met; model check 0 failures (+0.3 to +0.4 % in run8, before the twin gates were extracted) |
 | flow_violations, setup, hold slack | 0; >= 0 ns | 0; 23.25 ns; 0.107 ns | | | | met |
-| own: last_peak (sensed code) | >= -0.35 dB | +0.19 | +0.29 | -0.14 | +0.34 | met; +0.09 to +0.29 over 30 samples |
-| own: code_margin (code of the 1 MHz edge) | 0.5 to 30.5 | 12.30 | 30.20 | 0.75 | 25.53 | met |
-| own: code_offset (replica's crossing against the 1 MHz code) | -0.5 to +0.5 LSB | -0.132 | -0.561 | +0.463 | -0.760 | missed at ss_cold and ff_hot: pending; -0.26 to +0.06 over 30 samples |
-| own: ota_wt_rc (design point 1.04) | 0.936 to 1.144 | 1.041 | 0.944 | 1.098 | 1.007 | met; 1.159 at one crossing (crossings.toml): pending |
-| own: peak_spread | <= 1 dB | 0.82 | 0.81 | 0.64 | 0.81 | met |
+| own: last_peak (sensed code) | >= -0.35 dB | +0.16 | +0.24 | -0.14 | +0.28 | met; +0.05 to +0.31 over 30 samples |
+| own: code_margin (code of the 1 MHz edge) | 0.5 to 30.5 | 12.25 | 30.10 | 0.75 | 25.44 | met |
+| own: code_offset (replica's crossing against the 1 MHz code) | -0.5 to +0.5 LSB | -0.097 | -0.502 | +0.443 | -0.729 | missed at ss_cold and ff_hot: pending; -0.17 to +0.19 over 30 samples |
+| own: ota_wt_rc (design point 0.975, CL 450 fF) | 0.8775 to 1.0725 | 0.973 | 0.883 | 1.029 | 0.941 | met; 1.085 at one crossing (crossings.toml): pending |
+| own: peak_spread | <= 1 dB | 0.79 | 0.78 | 0.64 | 0.78 | met |
 | own: bank ratio code 0 / 31, largest step | 0.69-0.71 / 1.33-1.37 / <= 2.6 % | 0.700 / 1.348 / 2.12 | 0.697 / 1.333 / 2.40 | 0.702 / 1.364 / 2.23 | 0.696 / 1.333 / 2.40 | met, all ten bank sizes |
 | own: bank_tau_sw (bit switch Ron*C) | <= 0.25 ns | 0.059 | 0.214 | 0.158 | 0.036 | met |
 | own: bank_track_replica | <= 0.2 % | 0.006 | 0.057 | 0.045 | 0.057 | met |
-| own: sensor_residue | <= 1 mV | 0.32 | 0.14 | 0.43 | 0.21 | met |
-| own: sensing_budget, sigma of 30 | <= 5.33 mV (3 sigma <= 16 mV, 2 %) | 2.45 mV (0.31 %) | | | | met; terms: op-amp 1.21, injection 0.56, comparator 2.36 mV |
+| own: sensor_residue | <= 1 mV | 0.33 | 0.14 | 0.42 | 0.23 | met |
+| own: sensing_budget, sigma of 30 | <= 5.33 mV (3 sigma <= 16 mV, 2 %) | 2.28 mV (0.28 %) | | | | met; terms: op-amp 1.58, injection 0.52, comparator 1.65 mV |
 | own: vcm_idle | -2 to +2 mV | 0.000 | 0.000 | -0.000 | -0.000 | met |
 | own: search_restarts | 0 | 0 | 0 | 0 | 0 | met |
 
@@ -81,48 +81,62 @@ The 2 MHz mode (BW2 = 1; own rows, same runs):
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
-| edge2, at the sensed code | 1.90 to 2.10 MHz | 1.9906 | 1.9838 | 1.9345 | 2.0090 | met; 1.954 to 1.995 over 30 samples |
+| edge2, at the sensed code | 1.90 to 2.10 MHz | 1.9913 | 1.9836 | 1.9375 | 2.0094 | met; 1.985 to 1.998 over 30 samples |
 | cal_code2 (sensed against this mode's best) | -1 to +1 LSB | 0 (12/12) | +1 (30/29) | +1 (1/0) | 0 (25/25) | met |
-| ripple2 | <= 1.0 dB | 0.690 | 0.765 | 0.697 | 0.977 | met; 0.665 to 0.759 over 30 samples |
-| last_peak2 | >= -0.35 dB | +0.15 | +0.27 | -0.3499 | +0.48 | met, at its limit at ss_hot; +0.03 to +0.27 over 30 samples |
-| atten2, 2.8 to 20 MHz | >= 30 dB | 44.01 | 43.84 | 44.15 | 43.86 | met; 43.92 to 44.08 over 30 samples |
-| stability2, stability_cm2 | >= 55, >= 45 deg | 60.3, 59.5 | 58.8, 53.6 | 62.7, 61.4 | 56.9, 55.0 | met, and at the eight crossings |
-| noise2, 10 kHz to 2 MHz | <= 354 uVrms (stretch 250) | 190.2 | 152.4 | 215.7 | 198.7 | met; ss_cold to ff_hot by `make modes2-corners` |
-| hd3_2, 1 Vpp, 400 kHz | <= -50 dBc (stretch -60) | -92.0 | -93.2 | -72.6 | -88.8 | met; ss_cold to ff_hot by `make modes2-corners` |
+| ripple2 | <= 1.0 dB | 0.697 | 0.752 | 0.692 | 0.984 | met; 0.669 to 0.822 over 30 samples |
+| last_peak2 | >= -0.35 dB | +0.16 | +0.25 | -0.332 | +0.48 | met; +0.03 to +0.33 over 30 samples |
+| atten2, 2.8 to 20 MHz | >= 30 dB | 43.99 | 43.83 | 44.12 | 43.85 | met; 43.88 to 44.06 over 30 samples |
+| stability2, stability_cm2 | >= 55, >= 45 deg | 60.3, 59.5 | 58.7, 53.4 | 62.6, 61.3 | 57.0, 54.9 | met, and at the eight crossings |
+| noise2, 10 kHz to 2 MHz | <= 354 uVrms (stretch 250) | 190.8 | | | | met; the other corners by `make modes2-corners`, before the cells were drawn |
+| hd3_2, 1 Vpp, 400 kHz | <= -50 dBc (stretch -60) | -91.9 | | | | met; the other corners as noise2 |
 | power2, filtering | <= 14 mW (stretch 11) | 11.32 mW | | | | met; stretch missed |
 | mode_change | 0 failures | 0 | | | | met; common mode 9.2 mV from VCM 5 us after BW2 rises |
-| model_edge2 | -3 to +3 % | +0.602 | +0.710 | +0.316 | +0.656 | met |
-| peak_spread2 | <= 1 dB | 0.82 | 0.81 | 0.87 | 0.92 | met |
-| twin_gate_ron (of 3 R_u/2) | <= 1 % | 0.23 | 0.94 | 0.56 | 0.16 | met |
-| startup2 | <= 20 mV | 9.2 | 30.2 | 34.7 | 7.4 | missed at ss_cold and ss_hot: pending (the ota's CMFB tail) |
+| model_edge2 | -3 to +3 % | +0.616 | +0.713 | +0.216 | +0.684 | met |
+| peak_spread2 | <= 1 dB | 0.82 | 0.80 | 0.87 | 0.92 | met |
+| twin_gate_ron (of 3 R_u/2) | <= 1 % | 0.21 | 0.94 | 0.51 | 0.13 | met |
+| startup2 | <= 20 mV | 9.2 | 30.4 | 34.9 | 7.3 | missed at ss_cold and ss_hot: pending (the ota's CMFB tail) |
 
-The edge before calibration, at the reset code 12 (`edge_reset_mhz`): 1.006 MHz at tt, 1.394 MHz at
-ss_cold, 0.761 MHz at ss_hot, 1.291 MHz at ff_hot. HD3 at ss_hot moved from -83.4 dBc (run5) to -67.8 dBc
-with the wider bank switches and CL 480 fF; the cause was not looked into, and both are inside the row and
-its stretch. The mismatch runs of the calibration at ss_hot and ss_cold (`make mismatch-slow`,
+The drawn cells, each signed off alone in its own configuration (run9; DRC clean in Magic's and
+KLayout's decks, LVS matched, capacitance extracted, its planted layout fault caught by LVS; corners tt,
+ss_cold and ff_hot). Every bench of `ladder.toml` and `crossings.toml` simulates them extracted.
+
+| cell | script | area | wiring | matching as drawn | own row, extracted cell alone | tt | ss_cold | ff_hot | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+| ota | `layout/ota.tcl` | 18827 um2 | 976 fF | pairs common-centroid with dummies | phase margin, int3's load (>= 55 deg) | 66.4 | 61.8 | 61.1 | SIGNOFF PASS |
+| strongarm | `layout/strongarm.tcl` | 6058 um2 | 471 fF | input pair common-centroid with dummies, both halves and the SR latch mirror images | offset with no mismatch (+-0.5 mV) | -0.024 | -0.005 | -0.034 | SIGNOFF PASS |
+| | | | | | decision time at 1 mV (<= 20 ns) | 2.42 | 4.21 | 1.74 | |
+| bias | `layout/bias.tcl` | 61060 um2 | 2836 fF | core common-centroid, R_b side by side, mirror outputs interdigitated | IB against the schematic's (+-3 %) | 0.07 | 0.36 | 0.18 | SIGNOFF PASS |
+| | | | | | start-up from a 0 V ramp (<= 20 us) | 9.09 | 10.92 | 5.95 | |
+| tgate (5 um unit) | `layout/tgate.tcl` | 76 um2 | 13.2 fF | A and B on opposite sides | on-resistance at VCM (<= 2550 ohm) | 526 | 2388 | 329 | SIGNOFF PASS |
+
+The edge before calibration, at the reset code 12 (`edge_reset_mhz`): 1.005 MHz at tt, 1.392 MHz at
+ss_cold, 0.761 MHz at ss_hot, 1.289 MHz at ff_hot. HD3 at ss_hot moved from -83.4 dBc (run5) to -67.8 dBc
+with the wider bank switches and CL 480 fF (run7), and stays there; the cause was not looked into, and both
+are inside the row and its stretch. With the twin gates extracted, the model reads about 1 % above the
+transistors' edge in the 1 MHz mode (0.3 to 0.4 % before): it does not carry the open gates' load on the
+virtual grounds. The mismatch runs of the calibration at ss_hot and ss_cold (`make mismatch-slow`,
 [Calibration in the mismatch run at the slow corners](doc/mismatch.md)) and the crossings of every
 block's short bench (`make block-crossings`, [Crossings of the blocks](doc/crossings.md)) were run on the
 circuit before the 2 MHz mode and not again.
 
-**CI time.** run8 took 2996 s (49.9 min) on 8 cores alone on the machine, against 2154 s for run6
-before the 2 MHz mode and the specification's aim of 30 minutes. run7 took 3979 s, 19 minutes of it a
-two-way mode change that started last; that transient now rides on the power bench, which raises BW2 once
-after its own calibration, and `make mode-change` keeps the two-way check outside CI. The slowest benches
-of run8, by the core time of their runs:
+**CI time.** run9 took 2924 s (48.7 min) on 8 cores alone on the machine, against 2996 s for run8 before
+the three cells were drawn and the specification's aim of 30 minutes. The slowest benches of run9, by the
+core time of their runs:
 
 | bench | runs | time a run | core time |
 |---|---|---|---|
-| cal | 4 corners, 30 mismatch samples | tt 7.7, ss_hot 7.9, ff_hot 8.3, ss_cold 10.3 min; samples 5.8 to 7.3 min | 231 min |
-| power (with the mode change) | tt | 10.7 min | 10.7 min |
-| sensing | 4 corners, 30 samples | under half a minute | 12 min |
-| hd3 | 4 corners | 2.3 to 3.1 min | 10 min |
-| noise | 4 corners | 1.3 to 5.4 min | 10 min |
+| cal | 4 corners, 30 mismatch samples | tt 8.2, ss_hot 7.4, ff_hot 7.9, ss_cold 9.5 min; samples 5.8 to 6.8 min | 222 min |
+| sensing | 4 corners, 30 samples | under half a minute | 14 min |
+| power (with the mode change) | tt | 10.6 min | 10.6 min |
+| hd3 | 4 corners | 2.1 to 2.9 min | 10 min |
+| cmp | 30 samples | about 20 s (the comparator extracted) | 9 min |
+| noise | 4 corners | 1.0 to 4.7 min | 9 min |
 
 The cal bench holds CI above 30 minutes. Its 30 samples' calibration transients (3.275 us of the whole
 circuit on transistors, 1,836 MOSFETs of them the routed trim search) are most of the ladder's core time;
-each now also takes the 2 MHz mode's AC, and each corner the bisection for that mode's best code (design
-review M5). At tt no operating point of any bench needs gmin stepping. On a 2-core machine CI would take
-about four times as long (an estimate; not run), past CI's 120-minute cut: it needs 8 cores.
+each also takes the 2 MHz mode's AC, and each corner the bisection for that mode's best code (design
+review M5). On a 2-core machine CI would take about four times as long (an estimate; not run), past CI's
+120-minute cut: it needs 8 cores.
 
 ## Commands
 
@@ -176,20 +190,24 @@ drawn leaf cells (ota, strongarm, bias, tgate) carry none: their extraction repl
 
 ## Known limits
 
-- `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.159 against 1.144 in
-  run8, attempts in [Design failures](doc/failures.md); the filter rows hold there); the replica's offset
-  from the filter (code_offset -0.760 at ff_hot and -0.561 at ss_cold against +-0.5 LSB; the four corners
-  span 1.22 LSB, so no centring meets it; cal_code is met); and the 2 MHz mode's op-amp common mode after a
+- `signoff/pending` lists what is not met: omega_t*R_u*C_lead at one crossing (1.085 against 1.0725 in
+  run9, attempts in [Design failures](doc/failures.md); the filter rows hold there); the replica's offset
+  from the filter (code_offset -0.729 at ff_hot and -0.502 at ss_cold against +-0.5 LSB; the four corners
+  span 1.17 LSB, so no centring meets it; cal_code is met); and the 2 MHz mode's op-amp common mode after a
   supply ramp at ss_cold and ss_hot (startup2, 30 and 35 mV against 20: the ota's CMFB tail, which only a
   redrawn ota can fix).
-- The 2 MHz mode's last peak at ss_hot (-0.3499 dB against -0.35) and ripple at ff_hot (0.977 dB against
-  1.0) are met at their limits: the corners span the whole window. A change that moves either by a few
-  hundredths of a dB misses a row. At ss_hot the trim range ends before 2 MHz in that mode (code 0 gives
-  1.983 MHz).
+- The 2 MHz mode's last peak at ss_hot (-0.332 dB against -0.35) and ripple at ff_hot (0.984 dB against
+  1.0) are met within 0.02 dB: the corners span almost the whole window, and CL + CL2 has about 6 fF of
+  room. The 1 MHz mode's last peak at the crossing ff_rchi_hot_hi (-0.335 dB) is as close. A change that
+  moves either mode's peaks by a few hundredths of a dB misses a row. At ss_hot the trim range ends before
+  2 MHz in that mode (code 0 gives 1.987 MHz, run9).
+- The transmission gate is drawn as one 5 um unit, and each switch is simulated as K units in parallel (the
+  unit's extraction times K); the arrays themselves are not drawn, so their shared wiring is counted K times.
+  The trim bank and the resistor unit are still schematics.
 - The [Design review](doc/design_review.rst) lists every review finding with its fix, the test or run
   that covers it and its state. Open there: the replica's offset from the filter (G2, pending) and the CI
   time's aim of 30 minutes (G3, M5).
-- CI takes 50 minutes on 8 cores (run8, above); it needs 8 cores.
+- CI takes 49 minutes on 8 cores (run9, above); it needs 8 cores.
 - `make clock-edges`, `make mismatch-slow`, `make cal-crossings` and `make block-crossings` were run on the
   circuit before the 2 MHz mode and not again; their documents say so.
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient

@@ -335,12 +335,33 @@ The drawn ota (signoff/ota.toml; SIGNOFF PASS: DRC in both decks, LVS, extractio
 
 ![calibration transient at tt: the replica's ramps and the comparator's decisions](calibration.png)
 
+The response, code, noise and calibration plots are drawn by `doc/plots.py` from run9's folders
+(`python3 doc/plots.py build/signoff/ladder/spec run9` in that clone), codes2.png from `make codes`.
+
+## Layout
+
+Four cells are drawn in Magic from the kit's device generators, each by a short script of placed wires,
+and every bench simulates them extracted (capacitance; the ota's, the bias cell's and the gate's with
+their parallel fingers merged). Each is signed off alone in its own configuration (run9): DRC clean in
+Magic's and KLayout's decks, LVS matched, its planted layout fault caught by LVS.
+
+| cell | area | wiring (extracted) | drawn so that |
+|---|---|---|---|
+| ota | 18827 um2 | 976 fF | the input and CMFB pairs are common-centroid with dummies |
+| strongarm | 6058 um2 | 471 fF | the input pair is common-centroid with dummies, and the two halves with their SR latch are mirror images, twin nets on adjacent tracks between VSS shields |
+| bias | 61060 um2 | 2836 fF | the core's reference and its four copies share one centroid, R_b's segments lie side by side, the six outputs are interdigitated (the BW2 legs are single fingers at the array's middle) |
+| tgate | 76 um2 | 13.2 fF | A and B leave on opposite sides; each switch is K units in parallel (the arrays are not drawn) |
+
 ![the ota's layout](ota_layout.png)
 
-The response, code, noise and calibration plots are drawn by `doc/plots.py` from run8's folders
-(`python3 doc/plots.py build/signoff/ladder/spec run8` in that clone), codes2.png from `make codes`;
-the layout by `layout/ota_png.py` from build/layout/ota.gds (`make layout`). The ota measures 18827 um2
-(ota.toml, run8); DRC clean in Magic's and KLayout's decks, LVS matched (run8).
+![the comparator's layout](strongarm_layout.png)
+
+![the bias cell's layout](bias_layout.png)
+
+![the transmission gate's layout (one unit)](tgate_layout.png)
+
+The pictures are drawn by `layout/png.py` from build/layout/CELL.gds (`make layout-png`), from the same
+scripts as run9.
 
 ## Design notes
 
