@@ -83,9 +83,11 @@ Items that are measured and not met stand in ``signoff/pending``.
        200 MHz, which no op-amp reaches at 1.4 mW into int3's load.
      - serious
      - A phase-lead MIM across every input resistor (tau = 1/omega_t), with omega_t*tau held by the
-       constant-gm bias, MIM Miller capacitors and poly resistors. CL is 415 fF since F1.
+       constant-gm bias, MIM Miller capacitors and poly resistors. CL was 415 fF from F1, 480 fF with the
+       2 MHz mode's bank switches, and is 450 fF with the drawn twin gates.
      - ``ota`` bench (``gbw_mhz``, ``wt_rc``), own rows ``ota_wt_rc`` and ``last_peak``, the ripple row
-     - Met (run4). Ripple 0.565 to 0.707 dB at the four corners.
+     - Met (run4). Ripple 0.565 to 0.707 dB at the four corners; 0.617 to 0.781 dB on the drawn cells
+       (run9).
    * - R8
      - Sized for int3's load at R_u = 20 kOhm, six op-amps needed 15 mW or more against the 11 mW row.
        Raising R_u raised the noise, which was already over its stretch goal at tt.
@@ -113,7 +115,8 @@ Items that are measured and not met stand in ``signoff/pending``.
      - Rows ``cmp_offset``, ``ota_offset``, ``edge_mismatch``; own rows ``sensing_budget`` and
        ``sensing_budget_pct`` (F4)
      - Met (run4). Comparator 2.24 mV and op-amp 1.30 mV sigma. edge_mismatch 0.9867 to 1.0123 MHz over
-       30 samples.
+       30 samples. With the comparator drawn and extracted: 1.81 mV and 1.13 mV, edge_mismatch 1.0029 to
+       1.0083 MHz (run9).
    * - Case 1
      - An op-amp could latch with its output at a rail at power-up, and no bench ramped the supply.
      - serious
@@ -176,7 +179,8 @@ Items that are measured and not met stand in ``signoff/pending``.
        the op-amp term, the reset's injection and the comparator's offset, and their sum.
      - Own rows ``sensing_budget`` (sigma of 5.33 mV or less), ``sensing_budget_pct`` and
        ``sensing_shift``
-     - Met (run4). Sigma 2.72 mV (0.34 %), from op-amp 1.19, injection 0.71 and comparator 2.01 mV.
+     - Met (run4). Sigma 2.72 mV (0.34 %), from op-amp 1.19, injection 0.71 and comparator 2.01 mV. On the
+       drawn cells (run9): 2.28 mV (0.28 %), from op-amp 1.58, injection 0.52 and comparator 1.65 mV.
    * - F5
      - The bank rows judged one 10 pF bank. By the kit's MIM model the bridging banks read 1.30 at code 31
        at cap low and 1.39 at cap high, and the replica bank read 0.34 % low against the integrators.
@@ -240,8 +244,11 @@ Items that are measured and not met stand in ``signoff/pending``.
      - Four faults: ``rb_one_segment`` (caught by ``ota_wt_rc``), ``miller_wrong_output`` (caught by LVS
        in ``signoff/ota.toml``), ``stop_search`` (caught by ``logic_rtl``) and ``bank_bit3_squares``
        (caught by ``bank_ratio_c31``).
-     - signoff's fault runs of ``signoff/ladder.toml`` and ``signoff/ota.toml``
-     - Met (run4). Ladder 3 of 3, ota 1 of 1.
+     - signoff's fault runs of ``signoff/ladder.toml`` and ``signoff/ota.toml``; since the cells were
+       drawn, also ``strongarm.toml`` (``latch_gates_swapped``), ``bias.toml`` (``rb_copy_source``) and
+       ``tgate.toml`` (``tgate_pmos_gate_on_en``), each caught by LVS
+     - Met (run4). Ladder 3 of 3, ota 1 of 1. run9: ladder 4 of 4 (``twin_enable_inverted`` added; the
+       R_b fault now planted in the drawing and the schematic alike), each drawn cell 1 of 1.
    * - G1
      - The whole-circuit transient resolves the trim search only with the benches' 0.2 ns clock edges.
        With 1 ns edges DONE never rose at tt, and with 2 ns edges the search ended at code 16 where the
@@ -271,7 +278,8 @@ Items that are measured and not met stand in ``signoff/pending``.
      - Pending. -0.008, +0.682, +0.246 and -0.378 LSB at tt, ss_cold, ss_hot and ff_hot (cal bench,
        signoff sim, 2026-12-24); ss_cold misses by 0.18 LSB (design failures, "The replica's offset from
        the filter spans 1.06 LSB over the corners"). With the bank switches sized for the 2 MHz mode
-       and CL 480 fF: -0.132, -0.561, +0.463 and -0.760 LSB, a span of 1.22 LSB (run8).
+       and CL 480 fF: -0.132, -0.561, +0.463 and -0.760 LSB, a span of 1.22 LSB (run8). With the cells
+       drawn and extracted and CL 450 fF: -0.097, -0.502, +0.443 and -0.729 LSB, 1.17 LSB (run9).
    * - G3
      - CI took 61.7 minutes alone on 8 cores against the specification's 30. Every ``cal`` corner run
        solves 34 operating points by true gmin stepping, and hd3 runs at reltol 1e-4.
@@ -285,7 +293,7 @@ Items that are measured and not met stand in ``signoff/pending``.
        stepping); the cal bench's code, clocks and code_rep at tt, ss_cold and at half the largest step
      - Met for 40 minutes before the 2 MHz mode: 2136 s in run5, 2154 s in run6 alone on the machine.
        Open for the specification's aim of 30: the cal bench's 30 samples are most of the time. With the
-       2 MHz mode's rows 2996 s in run8 (M5).
+       2 MHz mode's rows 2996 s in run8 (M5); with the three cells drawn 2924 s in run9.
    * - G4
      - The review table was not where the specification names it, the tests' inputs were built in code,
        three files cited a tracker entry, and one bench spelled out 70 instances.
@@ -333,7 +341,8 @@ Items that are measured and not met stand in ``signoff/pending``.
      - ``last_peak2``, ``ripple2`` at every corner, ``last_peak2_mismatch`` and ``ripple2_mismatch`` over
        the 30 samples
      - Met, at the window's edges: last peak -0.350 dB at ss_hot (limit -0.35) and ripple 0.977 dB at ff_hot
-       (limit 1.0) (run8). The corners span 0.83 dB of last peak, about the window; the op-amp's spread of
+       (limit 1.0) (run8); with the twin gates drawn and extracted and CL2 235 fF, -0.332 dB and 0.984 dB
+       (run9). The corners span 0.83 dB of last peak, about the window; the op-amp's spread of
        omega_t with the mode (1.90 to 2.04 times) sets it.
    * - M3
      - The twin gate cannot meet its Ron and its capacitance at mid-rail. Sized for 300 Ohm at tt it is
@@ -347,7 +356,8 @@ Items that are measured and not met stand in ``signoff/pending``.
      - ``twin_gate_ron`` (bank bench, every corner), ``twin_gate_c_open`` and ``twin_gate_c_closed``
        printed; every 1 MHz row
      - Met. Ron 141 ohm at ss_cold (0.94 %), 35 ohm at tt; 84 fF open and 302 fF closed at ss_cold, 78 and
-       449 fF at tt, as one schematic device (run8). Drawn and extracted (run9): RUN9_M3. Every locked row
+       449 fF at tt, as one schematic device (run8). Drawn and extracted (run9): Ron 0.94 % at ss_cold and 0.21 % at tt; 132 fF open and 406 fF closed at ss_cold, 125 and 568 fF
+       at tt. Every locked row
        of the 1 MHz mode met (run9).
    * - M4
      - The 2 MHz edge budget did not add up, at 5.2 % (5.9 % with the gate's terms) against 5 %.
@@ -366,7 +376,8 @@ Items that are measured and not met stand in ``signoff/pending``.
        HD3, power and the mode change at tt. noise2 and hd3_2 at every corner are ``make modes2-corners``,
        recorded in The 2 MHz mode at every corner.
      - The CI log's time (README)
-     - 2996 s (49.9 min) in run8, against 2154 s before the 2 MHz mode; the README gives the slowest benches.
+     - 2996 s (49.9 min) in run8, against 2154 s before the 2 MHz mode; 2924 s in run9 with the three
+       cells drawn. The README gives the slowest benches.
 
 Runs
 ----
@@ -403,6 +414,12 @@ run7
 run8
    The same on the commit "The power bench raises BW2 after DONE ..." (b4a3b50), where the power bench
    took the mode change: 2996 s, rc 0, the same verdicts.
+
+run9
+   The same on the commit "signoff/pending: the spread's half width" (dfe166a), with the comparator, the
+   bias cell and the transmission gate drawn and every bench simulating the four drawn cells extracted:
+   2924 s, rc 0. bias, ota, strongarm and tgate SIGNOFF PASS; ladder SIGNOFF OPEN on ``code_offset`` and
+   ``startup2``, crossings SIGNOFF OPEN on ``ota_wt_rc``; faults 4 of 4.
 
 ``make codes``, ``make modes2-corners``, ``make model-long``
    The ladder over the 32 codes in both modes at the four corners; the 2 MHz mode's noise and HD3 at the

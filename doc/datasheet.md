@@ -7,17 +7,17 @@ capacitor of the filter from it. A production tester can force the code and read
 
 Every figure below is a simulation and names its run. Only `SIGNOFF PASS` from `signoff run` is a
 sign-off; this datasheet is not. The runs:
-- `run8`: `.ci/run` on a clean clone of the commit "The power bench raises BW2 after DONE ..." (b4a3b50),
+- `run9`: `.ci/run` on a clean clone of the commit "signoff/pending: the spread's half width" (dfe166a),
   with an empty HOME, alone on 8 cores, 2026-12-24: `signoff run` of every configuration, the four locked
-  corners and 30 mismatch samples at tt, the ota extracted from its drawing (capacitance only, parallel
-  fingers merged) in all six positions, the other cells from their schematics, the trim search as the stock
-  flow's routed netlist (README, "Results").
-- `run7`: the same on the commit "Merge branch 'main' into model" (b6c3e22), before the power bench took the
-  mode change; every bench that did not change reads the same in both runs.
+  corners and 30 mismatch samples at tt, the four drawn cells (ota, strongarm, bias, tgate) extracted from
+  their drawings (capacitance only), the resistor unit and the trim bank from their schematics, the trim
+  search as the stock flow's routed netlist (README, "Results").
+- `run8`: the same on the commit "The power bench raises BW2 after DONE ..." (b4a3b50), before the three
+  cells were drawn: the ota extracted, the others from their schematics.
 - `make modes2-corners`: the 2 MHz mode's noise and HD3 benches at the four corners
-  ([The 2 MHz mode at every corner](modes2-corners.md)).
+  ([The 2 MHz mode at every corner](modes2-corners.md)), before the cells were drawn.
 - `make codes`: the ladder with its bias cell over the 32 codes at the four corners in both modes, on the
-  commit "make codes: the ladder over the 32 codes ..." (f4badf4), the same circuit as run8.
+  commit "make codes: the ladder over the 32 codes ..." (f4badf4), the circuit of run8.
 - `mm-slow`, `clock-edges`: `make mismatch-slow` and `make clock-edges` on the circuit before the 2 MHz mode
   ([Calibration in the mismatch run at the slow corners](mismatch.md), [Calibration with slow clock
   edges](clock-edges.md)), not run again since.
@@ -47,7 +47,7 @@ the bank switches were resized for the 2 MHz mode, and were not repeated.
 
 1. Power up with RST_N low, the clock running and REFP/REFN applied. The filter starts at the reset code
    12 (its edge 0.76 to 1.39 MHz over the corners, below), and in either mode of BW2.
-2. Release RST_N, then raise CAL. The search takes 62 clocks (run8) from CAL's rising edge to DONE's (3.1 us at
+2. Release RST_N, then raise CAL. The search takes 62 clocks (run9) from CAL's rising edge to DONE's (3.1 us at
    20 MHz): 2 synchroniser clocks, 1 to start, 15 for the first bit (6 reset clocks while the replica's
    op-amp wakes up, 8 integrating, 1 deciding) and 11 for each later bit.
 3. For each bit the replica integrator (R_rep = 12 units of 10 kOhm a side and its own trim bank at the
@@ -57,7 +57,7 @@ the bank switches were resized for the 2 MHz mode, and were not repeated.
    on only during a search (SENSE_EN), and the VCM switches open while it is off.
 
 Code c scales every capacitor of the filter by t(c) = 0.70 + c * 0.65/31 of nominal, about 2.1 % a step.
-The 1 MHz edge falls at code 12.30 at tt, 30.20 at ss_cold, 0.75 at ss_hot and 25.53 at ff_hot (run8).
+The 1 MHz edge falls at code 12.25 at tt, 30.10 at ss_cold, 0.75 at ss_hot and 25.44 at ff_hot (run9).
 
 Take care: a CAL edge that arrives in the last two clocks before DONE starts a new search right after
 DONE; CAL held high while RST_N is released counts as a rising edge.
@@ -84,60 +84,60 @@ op-amps' currents (below).
 ## Characteristics
 
 2 pF load a side. Corners: tt 1.8 V 27 °C; ss_cold 1.62 V -40 °C, R and C low; ss_hot 1.62 V 85 °C, R and
-C high; ff_hot 1.98 V 85 °C, R and C low. The ota extracted from its drawing, the other cells from their
-schematics (run8; the benches that did not change between run7 and run8 read the same in both).
+C high; ff_hot 1.98 V 85 °C, R and C low. The four drawn cells extracted, the resistor unit and the trim
+bank from their schematics (run9).
 
 | parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|---|
-| passband edge (-0.5 dB), calibrated | sensed code | 1.0062 MHz | 1.0031 | 0.9932 | 1.0090 | 0.95 to 1.05 MHz |
-| passband edge before calibration | reset code 12 | 1.006 MHz | 1.394 | 0.761 | 1.291 | - |
-| sensed code (best by sweep) | CAL | 12 (12) | 30 (30) | 1 (1) | 25 (26) | within +-1 LSB |
-| code of the 1 MHz edge | interpolated | 12.30 | 30.20 | 0.75 | 25.53 | 0.5 to 30.5 (own) |
-| replica's crossing code against the 1 MHz code | code_offset_lsb | -0.132 LSB | -0.561 | +0.463 | -0.760 | within +-0.5 (own; pending) |
+| passband edge (-0.5 dB), calibrated | sensed code | 1.0054 MHz | 1.0017 | 0.9933 | 1.0075 | 0.95 to 1.05 MHz |
+| passband edge before calibration | reset code 12 | 1.005 MHz | 1.392 | 0.761 | 1.289 | - |
+| sensed code (best by sweep) | CAL | 12 (12) | 30 (30) | 1 (1) | 25 (25) | within +-1 LSB |
+| code of the 1 MHz edge | interpolated | 12.25 | 30.10 | 0.75 | 25.44 | 0.5 to 30.5 (own) |
+| replica's crossing code against the 1 MHz code | code_offset_lsb | -0.097 LSB | -0.502 | +0.443 | -0.729 | within +-0.5 (own; pending) |
 | calibration time | CAL to DONE | 62 clocks | 62 | 62 | 62 | <= 64 |
-| passband ripple | 10 kHz to the edge | 0.691 dB | 0.790 | 0.617 | 0.835 | <= 1.0 dB |
-| last ripple peak | re 10 kHz | +0.19 dB | +0.29 | -0.14 | +0.34 | >= -0.35 dB (own) |
-| least attenuation | 1.4 to 10 MHz | 43.87 dB | 43.72 | 44.07 | 43.72 | >= 30 dB |
-| output noise, differential | 10 kHz to 1 MHz | 180.9 uVrms | 147.7 | 211.0 | 190.9 | <= 250 (stretch 180) |
-| HD3 | 1 Vpp diff., 200 kHz | -97.6 dBc | -97.3 | -67.8 | -88.3 | <= -50 (stretch -60) |
-| supply power, filtering after DONE |  | 6.64 mW |  |  |  | <= 11 mW (tt) |
-| supply power during a search |  | 7.82 mW |  |  |  | - |
+| passband ripple | 10 kHz to the edge | 0.659 dB | 0.736 | 0.617 | 0.781 | <= 1.0 dB |
+| last ripple peak | re 10 kHz | +0.16 dB | +0.24 | -0.14 | +0.28 | >= -0.35 dB (own) |
+| least attenuation | 1.4 to 10 MHz | 43.87 dB | 43.72 | 44.07 | 43.73 | >= 30 dB |
+| output noise, differential | 10 kHz to 1 MHz | 180.9 uVrms | 147.5 | 211.0 | 187.6 | <= 250 (stretch 180) |
+| HD3 | 1 Vpp diff., 200 kHz | -97.6 dBc | -97.3 | -67.8 | -86.9 | <= -50 (stretch -60) |
+| supply power, filtering after DONE |  | 6.63 mW |  |  |  | <= 11 mW (tt) |
+| supply power during a search |  | 7.81 mW |  |  |  | - |
 
-The replica's crossing code lies within 0.5 LSB of the 1 MHz code at tt and ss_hot, 0.56 LSB below it at
-ss_cold and 0.76 LSB below it at ff_hot. The sensed code still stays within 1 LSB of the best at every
-corner; at ff_hot it is one LSB under it. In the mismatch samples the offset lies within -0.26 to +0.06
-LSB of the code that the sensed code's edge gives. HD3 at ss_hot is 15 dB worse than in run5 (-83.4 dBc; `.ci/run` on the commit "ota fault: its build draws
-the GDS alone ...", e53be13) since the bank switches were widened and CL raised to 480 fF. The cause was not looked into; the row and
+The replica's crossing code lies within 0.5 LSB of the 1 MHz code at tt and ss_hot, 0.50 LSB below it at
+ss_cold and 0.73 LSB below it at ff_hot. The sensed code equals the best at every corner. In the mismatch
+samples the offset lies within -0.17 to +0.19 LSB of the code that the sensed code's edge gives. HD3 at
+ss_hot is 15 dB worse than in run5 (-83.4 dBc; `.ci/run` on the commit "ota fault: its build draws the GDS
+alone ...", e53be13) since the bank switches were widened; the cause was not looked into, and the row and
 its stretch are met.
 
-In the mismatch run (30 samples at tt): edge 0.9877 to 1.0080 MHz (limit 0.95 to 1.05), least attenuation
-43.75 dB (>= 30), last ripple peak +0.09 to +0.29 dB.
+In the mismatch run (30 samples at tt): edge 1.0029 to 1.0083 MHz (limit 0.95 to 1.05), least attenuation
+43.73 dB (>= 30), last ripple peak +0.05 to +0.31 dB.
 
 Matching and sensing (30 samples at tt):
 
 | parameter | value | limit |
 |---|---|---|
-| comparator offset, sigma | 2.24 mV | <= 4 mV |
+| comparator offset, sigma | 1.81 mV (extracted; 2.24 on the schematic, run8) | <= 4 mV |
 | replica op-amp offset, sigma | 1.13 mV | <= 2 mV |
-| threshold error at the comparator, sigma | 2.45 mV (0.31 % of the ramp; 3 sigma 7.4 mV, 0.92 %) | 3 sigma <= 16 mV (2 %) |
-| its terms, sigma: op-amp, reset injection, comparator | 1.21, 0.56, 2.36 mV | |
-| its shift with no mismatch | 0.72 % (tt), 0.93 % (ss_cold), 0.50 % (ss_hot), 0.49 % (ff_hot) | |
+| threshold error at the comparator, sigma | 2.28 mV (0.28 % of the ramp; 3 sigma 6.8 mV, 0.85 %) | 3 sigma <= 16 mV (2 %) |
+| its terms, sigma: op-amp, reset injection, comparator | 1.58, 0.52, 1.65 mV | |
+| its shift with no mismatch | 0.78 % (tt), 0.96 % (ss_cold), 0.55 % (ss_hot), 0.52 % (ff_hot) | |
 
 Op-amp (ota bench: IB from the bias cell, int3's load at code 31 with the twins in place; extracted):
 
 | parameter | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | A0 | 58.3 dB | 58.0 dB | 58.2 dB | 56.9 dB | |
-| loaded unity-gain frequency | 34.5 MHz | 43.2 MHz | 27.6 MHz | 42.7 MHz | |
-| phase margin (stability) | 68.4 deg | 66.0 deg | 70.9 deg | 64.7 deg | >= 55 |
-| common-mode loop phase margin (stability_cm) | 56.0 deg | 53.8 deg | 60.0 deg | 50.2 deg | >= 45 |
-| omega_t R_u C_lead (design point 1.04) | 1.041 | 0.944 | 1.098 | 1.007 | 0.936 to 1.144 |
-| IB | 10.55 uA | 11.24 uA | 10.17 uA | 13.76 uA | |
+| loaded unity-gain frequency | 34.4 MHz | 43.2 MHz | 27.6 MHz | 42.6 MHz | |
+| phase margin (stability) | 68.4 deg | 66.0 deg | 70.9 deg | 64.8 deg | >= 55 |
+| common-mode loop phase margin (stability_cm) | 55.9 deg | 53.7 deg | 59.9 deg | 50.1 deg | >= 45 |
+| omega_t R_u C_lead (design point 0.975, CL 450 fF) | 0.973 | 0.883 | 1.029 | 0.941 | 0.8775 to 1.0725 |
+| IB | 10.55 uA | 11.24 uA | 10.18 uA | 13.75 uA | |
 | supply power, one op-amp | 1.26 mW | 1.09 mW | 1.09 mW | 1.93 mW | |
 | tail VDS | 0.354 V | 0.219 V | 0.292 V | 0.469 V | |
 
-At one crossing of the corners (fast devices, R and C high, 85 °C, 1.98 V) omega_t R_u C_lead reads 1.159,
-over its 1.144. The filter's rows hold there (the sweep bench at the crossings, run8).
+At one crossing of the corners (fast devices, R and C high, 85 °C, 1.98 V) omega_t R_u C_lead reads 1.085,
+over its 1.0725. The filter's rows hold there (the sweep bench at the crossings, run9).
 
 Start-up from a 0 V supply ramp (startup, startup_ota): the op-amp outputs end within 6.5 to 13.9 mV of VCM
 (limit 20 mV) at every corner.
@@ -160,26 +160,29 @@ BW2 = 1, the same runs. noise2 and hd3_2 run at tt in CI and at the other corner
 
 | parameter | condition | tt | ss_cold | ss_hot | ff_hot | limit (own) |
 |---|---|---|---|---|---|---|
-| passband edge (-0.5 dB) | the sensed code | 1.9906 MHz | 1.9838 | 1.9345 | 2.0090 | 1.90 to 2.10 MHz |
+| passband edge (-0.5 dB) | the sensed code | 1.9913 MHz | 1.9836 | 1.9375 | 2.0094 | 1.90 to 2.10 MHz |
 | this mode's best code (by bisection) | | 12 | 29 | 0 | 25 | sensed within +-1 LSB |
-| passband ripple | 10 kHz to the edge | 0.690 dB | 0.765 | 0.697 | 0.977 | <= 1.0 dB |
-| last ripple peak | re 10 kHz | +0.15 dB | +0.27 | -0.35 | +0.48 | >= -0.35 dB |
-| least attenuation | 2.8 to 20 MHz | 44.01 dB | 43.84 | 44.15 | 43.86 | >= 30 dB |
-| output noise, differential | 10 kHz to 2 MHz | 190.2 uVrms | 152.4 | 215.7 | 198.7 | <= 354 (stretch 250) |
-| HD3 | 1 Vpp diff., 400 kHz | -92.0 dBc | -93.2 | -72.6 | -88.8 | <= -50 (stretch -60) |
+| passband ripple | 10 kHz to the edge | 0.697 dB | 0.752 | 0.692 | 0.984 | <= 1.0 dB |
+| last ripple peak | re 10 kHz | +0.16 dB | +0.25 | -0.33 | +0.48 | >= -0.35 dB |
+| least attenuation | 2.8 to 20 MHz | 43.99 dB | 43.83 | 44.12 | 43.85 | >= 30 dB |
+| output noise, differential | 10 kHz to 2 MHz | 190.8 uVrms | 152.4 | 215.7 | 198.7 | <= 354 (stretch 250) |
+| HD3 | 1 Vpp diff., 400 kHz | -91.9 dBc | -93.2 | -72.6 | -88.8 | <= -50 (stretch -60) |
 | supply power, filtering | | 11.32 mW | | | | <= 14 mW (stretch 11) |
-| op-amp IB (1.8 times) | ota bench | 18.99 uA | 20.22 | 18.30 | 24.78 | |
-| op-amp loaded unity-gain frequency | ota bench | 68.4 MHz | 84.5 | 56.0 | 80.8 | |
-| phase margin, differential and CM | ota bench | 60.3, 59.5 deg | 58.8, 53.6 | 62.7, 61.4 | 56.9, 55.0 | >= 55, >= 45 |
-| op-amp outputs' common mode after a supply ramp | startup bench | 9.2 mV | 30.2 | 34.7 | 7.4 | <= 20 mV (pending) |
-| twin gate Ron, of the string's 2 MHz resistance | bank bench | 0.23 % | 0.94 % | 0.56 % | 0.16 % | <= 1 % |
-| twin gate capacitance, open / closed | bank bench | 78 / 449 fF | 84 / 302 | 87 / 436 | 72 / 455 | |
+| op-amp IB (1.8 times) | ota bench | 19.01 uA | 20.29 | 18.36 | 24.74 | |
+| op-amp loaded unity-gain frequency | ota bench | 68.4 MHz | 84.8 | 56.2 | 80.6 | |
+| phase margin, differential and CM | ota bench | 60.3, 59.5 deg | 58.7, 53.4 | 62.6, 61.3 | 57.0, 54.9 | >= 55, >= 45 |
+| op-amp outputs' common mode after a supply ramp | startup bench | 9.2 mV | 30.4 | 34.9 | 7.3 | <= 20 mV (pending) |
+| twin gate Ron, of the string's 2 MHz resistance | bank bench | 0.21 % | 0.94 % | 0.51 % | 0.13 % | <= 1 % |
+| twin gate capacitance, open / closed | bank bench | 125 / 568 fF | 132 / 406 | 135 / 554 | 118 / 573 | |
 
-The last peak at ss_hot sits at the row's limit (-0.3499 dB) and the ripple at ff_hot 0.023 dB under
-its own: the corners span the whole window, because the op-amps' omega_t rises 1.90 times at ff_hot and
-2.04 times at ss_hot with the same bias legs. In the mismatch run (30 samples at tt): edge 1.954 to 1.995
-MHz, ripple 0.665 to 0.759 dB, last peak +0.03 to +0.27 dB, least attenuation 43.92 dB. At ss_hot the
-trim range ends before the 2 MHz edge: code 0 gives 1.983 MHz, the best code there.
+Noise and HD3 at ss_cold, ss_hot and ff_hot are from `make modes2-corners`, on the circuit before the cells
+were drawn; at tt they moved by 0.6 uVrms and 0.1 dB with it.
+
+The last peak at ss_hot sits 0.018 dB over the row's limit (-0.332 dB) and the ripple at ff_hot 0.016 dB
+under its own: the corners span almost the whole window, because the op-amps' omega_t rises 1.90 times at
+ff_hot and 2.04 times at ss_hot with the same bias legs. In the mismatch run (30 samples at tt): edge 1.985
+to 1.998 MHz, ripple 0.669 to 0.822 dB, last peak +0.03 to +0.33 dB, least attenuation 43.88 dB. At ss_hot
+the trim range ends before the 2 MHz edge: code 0 gives 1.987 MHz, the best code there.
 
 In the 2 MHz mode the op-amps' outputs settle 30 to 35 mV from VCM at ss_cold and ss_hot: the ota's CMFB
 tail leaves saturation at 1.8 times IB and 1.62 V. The filter's differential rows are met there; the
@@ -196,17 +199,21 @@ fall, both changes settling within about 1 us, 6.57 mW back in the 1 MHz mode.
 The real-number SystemVerilog model (model/colter_ladder_model.sv) takes its RC product, the op-amp's
 A0 and its gain at the edge in each mode, the phase lead, the twins' gates and lead, each virtual
 ground's shunt and the comparator's offset from block runs at the same corner, calibrates with the
-search's RTL, and gives the edge at the sensed code in both modes (run8):
+search's RTL, and gives the edge at the sensed code in both modes (run9):
 
 | | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | the model's sensed code | 12 | 30 | 2 | 25 | |
-| model edge, 1 MHz mode | 1.00971 MHz | 1.00662 MHz | 0.96890 MHz | 1.01323 MHz | |
-| transistors' edge, forced to that code | 1.00625 MHz | 1.00310 MHz | 0.96608 MHz | 1.00895 MHz | |
-| model_edge | +0.344 % | +0.350 % | +0.292 % | +0.424 % | -3 to +3 % |
-| model edge, 2 MHz mode | 2.00258 MHz | 1.99788 MHz | 1.88800 MHz | 2.02218 MHz | |
-| transistors' edge, forced to that code | 1.99060 MHz | 1.98380 MHz | 1.88205 MHz | 2.00900 MHz | |
-| model_edge2 | +0.602 % | +0.710 % | +0.316 % | +0.656 % | -3 to +3 % (own) |
+| model edge, 1 MHz mode | 1.01565 MHz | 1.01056 MHz | 0.97870 MHz | 1.01739 MHz | |
+| transistors' edge, forced to that code | 1.00537 MHz | 1.00171 MHz | 0.96610 MHz | 1.00753 MHz | |
+| model_edge | +1.023 % | +0.884 % | +1.304 % | +0.978 % | -3 to +3 % |
+| model edge, 2 MHz mode | 2.00356 MHz | 1.99781 MHz | 1.88842 MHz | 2.02313 MHz | |
+| transistors' edge, forced to that code | 1.99128 MHz | 1.98366 MHz | 1.88435 MHz | 2.00938 MHz | |
+| model_edge2 | +0.616 % | +0.713 % | +0.216 % | +0.684 % | -3 to +3 % (own) |
+
+The model reads about 1 % high in the 1 MHz mode since the twin gates were drawn (0.3 to 0.4 % in run8): the
+open gates' extracted arrays load the virtual grounds, which its op-amp, fitted under int3's load, does not
+carry.
 
 The model has real-valued differential ports (inp, inn, outp, outn about 0.9 V) and steps the five
 integrators' state equations in time at 0.5 ns by the trapezoidal rule, so a receiver's testbench can
@@ -215,111 +222,134 @@ in each mode, within 0.00002 dB of the model's own AC inside the edge). Its self
 model check`, 551 checks) covers the calibration over RC from 0.70 to 1.35 of nominal in steps of 0.005
 (sensed within 1 LSB of the model's best), the edge over all 32 codes in both modes, sines at 100, 500 and
 900 kHz and at 2 MHz in the 2 MHz mode against the model's own AC gain (0.05 dB), a step in each mode,
-BW2 raised mid-record, and the CAL, reset and TEST_EN sequences: 0 failures (run8).
+BW2 raised mid-record, and the CAL, reset and TEST_EN sequences: 0 failures (run9).
 
 At ss_hot the model's search ends at code 2 and the transistors' at code 1: one LSB apart.
 
-## Every row (run8)
+## Every row (run9)
 
-The tables of `signoff run` in run8, copied unedited from build/signoff/NAME/spec/table.md of that clone.
+The tables of `signoff run` in run9, copied unedited from build/signoff/NAME/spec/table.md of that clone.
+signoff writes "on the schematic" where a run has cells that are not drawn (here the resistor unit, the
+trim bank and the trim search's gates); the four drawn cells are simulated extracted in every run.
 The filter (signoff/ladder.toml; SIGNOFF OPEN: its missed rows, code_offset at ss_cold and ff_hot and
 startup2 at ss_cold and ss_hot, are listed items of `signoff/pending`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| passband edge (-0.5 dB from the 10 kHz gain, last crossing) after calibration; transistors, extracted op-amps | at least 0.95, at most 1.05 | 1.009 | MHz | ff_hot | 0.99317 | 1.009 | met on the schematic |
-| passband edge after calibration in the mismatch run; transistors, extracted op-amps | at least 0.95, at most 1.05 | 0.98774 | MHz | tt sample 30 | 0.98774 | 1.0081 | met on the schematic |
-| passband ripple, 10 kHz to the measured edge, calibrated; transistors | at most 1 | 0.8352 | dB | ff_hot | 0.6171 | 0.8352 | met on the schematic |
-| least attenuation from 1.4 to 10 MHz below the 10 kHz gain, calibrated; transistors | at least 30 | 43.715 | dB | ss_cold | 43.715 | 44.068 | met on the schematic |
-| least attenuation from 1.4 to 10 MHz in the mismatch run, calibrated; transistors | at least 30 | 43.753 | dB | tt sample 7 | 43.753 | 43.961 | met on the schematic |
-| differential output noise integrated from 10 kHz to 1 MHz, calibrated; transistors | at most 250 | 210.96 | uVrms | ss_hot | 147.68 | 210.96 | met on the schematic |
-| third harmonic at 1 Vpp differential and 200 kHz, calibrated; transistors | at most -50 | -67.84 | dBc | ss_hot | -97.59 | -67.84 | met on the schematic |
-| sensed code against the forced code whose passband edge lies nearest 1 MHz; whole circuit on transistors | at least -1, at most 1 | -1 | LSB | ff_hot | -1 | 0 | met on the schematic |
+| passband edge (-0.5 dB from the 10 kHz gain, last crossing) after calibration; transistors, extracted op-amps | at least 0.95, at most 1.05 | 1.0075 | MHz | ff_hot | 0.99325 | 1.0075 | met on the schematic |
+| passband edge after calibration in the mismatch run; transistors, extracted op-amps | at least 0.95, at most 1.05 | 1.0083 | MHz | tt sample 12 | 1.0029 | 1.0083 | met on the schematic |
+| passband ripple, 10 kHz to the measured edge, calibrated; transistors | at most 1 | 0.7813 | dB | ff_hot | 0.6173 | 0.7813 | met on the schematic |
+| least attenuation from 1.4 to 10 MHz below the 10 kHz gain, calibrated; transistors | at least 30 | 43.716 | dB | ss_cold | 43.716 | 44.068 | met on the schematic |
+| least attenuation from 1.4 to 10 MHz in the mismatch run, calibrated; transistors | at least 30 | 43.729 | dB | tt sample 2 | 43.729 | 43.944 | met on the schematic |
+| differential output noise integrated from 10 kHz to 1 MHz, calibrated; transistors | at most 250 | 211.04 | uVrms | ss_hot | 147.54 | 211.04 | met on the schematic |
+| third harmonic at 1 Vpp differential and 200 kHz, calibrated; transistors | at most -50 | -67.84 | dBc | ss_hot | -97.58 | -67.84 | met on the schematic |
+| sensed code against the forced code whose passband edge lies nearest 1 MHz; whole circuit on transistors | at least -1, at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | clocks from the calibrate request to the final code; whole circuit on transistors | at most 64 | 62 | clocks | tt | 62 | 62 | met on the schematic |
-| supply power while filtering, after calibration, from a transient; transistors | at most 11 | 6.6415 | mW | tt | 6.6415 | 6.6415 | met on the schematic |
-| real-number model's passband edge against the transistors', at the same forced code | at least -3, at most 3 | 0.424 | % | ff_hot | 0.292 | 0.424 | met on the schematic |
-| StrongARM comparator input offset, sigma over the mismatch run | at most 4 | 2.2354 | mV | tt, sigma of 30 samples | 2.2354 | 2.2354 | met on the schematic |
-| replica op-amp input-referred offset, sigma over the mismatch run (bounds its input pair's share) | at most 2 | 1.1325 | mV | tt, sigma of 30 samples | 1.1325 | 1.1325 | met on the schematic |
-| passband edge after calibration at the typical corner; whole circuit on transistors, extracted op-amps | at least 0.95, at most 1.05 | 1.0062 | MHz | tt | 1.0062 | 1.0062 | met on the schematic |
-| phase margin of the op-amp's differential loop, unity feedback, with its heaviest load in the ladder (int3's), bias from the bias cell | at least 55 | 64.712 | deg | ff_hot | 64.712 | 70.876 | met on the schematic |
-| phase margin of the op-amp's common-mode feedback loop, same load and bias | at least 45 | 50.215 | deg | ff_hot | 50.215 | 60.012 | met on the schematic |
-| supply ramped from 0 V: worst distance of the ladder's op-amp outputs from VCM at the end; bias and op-amps start | at most 20 | 13.871 | mV | ss_hot | 6.494 | 13.871 | met on the schematic |
+| supply power while filtering, after calibration, from a transient; transistors | at most 11 | 6.6311 | mW | tt | 6.6311 | 6.6311 | met on the schematic |
+| real-number model's passband edge against the transistors', at the same forced code | at least -3, at most 3 | 1.304 | % | ss_hot | 0.884 | 1.304 | met on the schematic |
+| StrongARM comparator input offset, sigma over the mismatch run | at most 4 | 1.8127 | mV | tt, sigma of 30 samples | 1.8127 | 1.8127 | met |
+| replica op-amp input-referred offset, sigma over the mismatch run (bounds its input pair's share) | at most 2 | 1.1329 | mV | tt, sigma of 30 samples | 1.1329 | 1.1329 | met on the schematic |
+| passband edge after calibration at the typical corner; whole circuit on transistors, extracted op-amps | at least 0.95, at most 1.05 | 1.0054 | MHz | tt | 1.0054 | 1.0054 | met on the schematic |
+| phase margin of the op-amp's differential loop, unity feedback, with its heaviest load in the ladder (int3's), bias from the bias cell | at least 55 | 64.758 | deg | ff_hot | 64.758 | 70.898 | met on the schematic |
+| phase margin of the op-amp's common-mode feedback loop, same load and bias | at least 45 | 50.13 | deg | ff_hot | 50.13 | 59.935 | met on the schematic |
+| supply ramped from 0 V: worst distance of the ladder's op-amp outputs from VCM at the end; bias and op-amps start | at most 20 | 13.873 | mV | ss_hot | 6.494 | 13.873 | met on the schematic |
 | two op-amps wired as int1 and int2, from a 0 V supply ramp and from every node at VDD: worst distance of their outputs from VCM at the end | at most 20 | 13.648 | mV | ss_hot | 6.582 | 13.648 | met |
 | failures of the trim search's self-checking testbench on the RTL, reset test included | at most 0 | 0 |  | tt | 0 | 0 | met |
 | failures of the same testbench on the synthesised gate netlist | at most 0 | 0 |  | tt | 0 | 0 | met |
 | routing and DRC violations left by the stock OpenROAD flow on the trim search | at most 0 | 0 |  | tt | 0 | 0 | met |
 | worst setup slack of the routed trim search at the slow and fast corners, 5 % derate, 20 MHz | at least 0 | 23.254 | ns | tt | 23.254 | 23.254 | met |
 | worst hold slack of the routed trim search at the slow and fast corners, 5 % derate | at least 0 | 0.1074 | ns | tt | 0.1074 | 0.1074 | met |
-| third harmonic, stretch goal | at most -60 | -67.84 | dBc | ss_hot | -97.59 | -67.84 | met on the schematic (stretch) |
-| output noise, stretch goal | at most 180 | 210.96 | uVrms | ss_hot | 147.68 | 210.96 | missed on the schematic (stretch) |
+| third harmonic, stretch goal | at most -60 | -67.84 | dBc | ss_hot | -97.58 | -67.84 | met on the schematic (stretch) |
+| output noise, stretch goal | at most 180 | 211.04 | uVrms | ss_hot | 147.54 | 211.04 | missed on the schematic (stretch) |
 | trimbank capacitance at code 0 over CNOM, the size farthest from 0.70 of every bank in use (five integrators, four bridges, the replica with its half LSB added back; plan: 0.70; design review F5) | at least 0.69, at most 0.71 | 0.6962 |  | ff_hot | 0.6962 | 0.70187 | met on the schematic |
 | trimbank capacitance at code 31 over CNOM, the size farthest from 1.35 of every bank in use (plan: 1.35; design review F5) | at least 1.33, at most 1.37 | 1.3329 |  | ss_cold | 1.3329 | 1.3637 | met on the schematic |
 | largest step between neighbour codes, % of CNOM, over every bank size in use (plan: about 2%, 0.65/31 = 2.1%) | at most 2.6 | 2.3992 | % | ff_hot | 2.1162 | 2.3992 | met on the schematic |
-| the replica bank's C/CNOM against the mean of the five integrating banks at codes 0 and 31, its half LSB added back: the systematic part of the edge budget's 0.5 % replica-to-filter matching (design review F5) | at most 0.2 | 0.057343 | % | ff_hot | 0.0059206 | 0.057343 | met on the schematic |
+| the replica bank's C/CNOM against the mean of the five integrating banks at codes 0 and 31, its half LSB added back: the systematic part of the edge budget's 0.5 % replica-to-filter matching (design review F5) | at most 0.2 | 0.057344 | % | ss_cold | 0.0059206 | 0.057344 | met on the schematic |
 | largest Ron*C_bit of a bank's bit switch, over every bank size and bit: the switches do not scale with the 2 MHz mode, so they are budgeted at 0.25 ns at ss_cold, 1 % of that mode's edge (design review M1, M3) | at most 0.25 | 0.21435 | ns | ss_cold | 0.03572 | 0.21435 | met on the schematic |
-| the 2 MHz mode's twin gate of a 3-unit string (WN = WP = 75 um) closed at VCM: Ron against the string's 2 MHz resistance, 3 R_u/2, at most 1 % at every corner (design review M3). Every twin's gate scales as 1/N, so every string has the same share | at most 1 | 0.94095 | % | ss_cold | 0.16122 | 0.94095 | met on the schematic |
-| that gate's capacitance on the virtual ground, open (the 1 MHz mode carries it on every string): printed (design review M3) | no limit | 78.339 | fF | tt | 71.812 | 86.529 | measured on the schematic (stretch) |
-| the same gate closed, both sides together: printed (design review M3) | no limit | 449.04 | fF | tt | 301.63 | 454.74 | measured on the schematic (stretch) |
-| largest minus least of the five op-amp outputs' peak gains, 10 kHz to 3 MHz, ladder and bias at the code that puts the edge near 1 MHz (design review F3: node scaling for equal peaks) | at most 1 | 0.81617 | dB | tt | 0.64393 | 0.81617 | met on the schematic |
-| the same in the 2 MHz mode, 10 kHz to 6 MHz, at the same code with BW2 high: the twins keep the node scaling | at most 1 | 0.92167 | dB | ff_hot | 0.80989 | 0.92167 | met on the schematic |
-| replica output at the end of a reset after a full-scale trial, against a settled reset (design review R3) | at most 1 | 0.4316 | mV | ss_hot | 0.1387 | 0.4316 | met on the schematic |
-| threshold error at the comparator (replica op-amp offset, reset injection, comparator offset), sigma over the mismatch run: the architecture's sensing budget, 3 sigma <= 16 mV, 2 % of the 0.8 V ramp (review of the first cut, F4); the shift with no mismatch is the row sensing_shift | at most 5.333 | 2.4507 | mV | tt, sigma of 30 samples | 2.4507 | 2.4507 | met on the schematic |
-| the same threshold error as a share of the ramp, the RC product's error at the decision: 3 sigma <= 2 % | at most 0.6667 | 0.30634 | % | tt, sigma of 30 samples | 0.30634 | 0.30634 | met on the schematic |
-| the threshold error with no mismatch, at every corner: mostly the op-amp's lag behind the ramp (slope over omega_t) and the reset's step; the replica bank's half-LSB placement takes it up at tt | no limit | 0.71811 | % | tt | 0.49101 | 0.93323 | measured on the schematic (stretch) |
-| term of the sensing budget: the replica op-amp's offset, as the virtual grounds differ at the decision | no limit | 1.2126 | mV | tt, sigma of 30 samples | 1.2126 | 1.2126 | measured on the schematic (stretch) |
-| term of the sensing budget: the banks' step when the reset opens | no limit | 0.55777 | mV | tt, sigma of 30 samples | 0.55777 | 0.55777 | measured on the schematic (stretch) |
-| term of the sensing budget: a StrongARM's offset, read from a second one of the same cell beside the sensor | no limit | 2.359 | mV | tt, sigma of 30 samples | 2.359 | 2.359 | measured on the schematic (stretch) |
-| VCM against VDD/2 with the sensor idle (SENSE_EN low, RESET high, as after DONE): the replica's leakage must not reach the unbuffered VCM (review of the first cut, F10: 13 mV at ff_hot with the switches closed) | at least -2, at most 2 | -0.00022222 | mV | ss_hot | -0.00022222 | 7.1866e-06 | met on the schematic |
+| the 2 MHz mode's twin gate of a 3-unit string (17 drawn 5 um units) closed at VCM: Ron against the string's 2 MHz resistance, 3 R_u/2, at most 1 % at every corner (design review M3). The other twins' gates have about 17*3/N units, and no larger share | at most 1 | 0.93649 | % | ss_cold | 0.12915 | 0.93649 | met on the schematic |
+| that gate's capacitance on the virtual ground, open (the 1 MHz mode carries it on every string): printed (design review M3) | no limit | 125.43 | fF | tt | 117.96 | 134.82 | measured on the schematic (stretch) |
+| the same gate closed, both sides together: printed (design review M3) | no limit | 568.22 | fF | tt | 405.76 | 573.2 | measured on the schematic (stretch) |
+| largest minus least of the five op-amp outputs' peak gains, 10 kHz to 3 MHz, ladder and bias at the code that puts the edge near 1 MHz (design review F3: node scaling for equal peaks) | at most 1 | 0.7939 | dB | tt | 0.64279 | 0.7939 | met on the schematic |
+| the same in the 2 MHz mode, 10 kHz to 6 MHz, at the same code with BW2 high: the twins keep the node scaling | at most 1 | 0.92331 | dB | ff_hot | 0.79673 | 0.92331 | met on the schematic |
+| replica output at the end of a reset after a full-scale trial, against a settled reset (design review R3) | at most 1 | 0.4248 | mV | ss_hot | 0.1358 | 0.4248 | met on the schematic |
+| threshold error at the comparator (replica op-amp offset, reset injection, comparator offset), sigma over the mismatch run: the architecture's sensing budget, 3 sigma <= 16 mV, 2 % of the 0.8 V ramp (review of the first cut, F4); the shift with no mismatch is the row sensing_shift | at most 5.333 | 2.2784 | mV | tt, sigma of 30 samples | 2.2784 | 2.2784 | met on the schematic |
+| the same threshold error as a share of the ramp, the RC product's error at the decision: 3 sigma <= 2 % | at most 0.6667 | 0.2848 | % | tt, sigma of 30 samples | 0.2848 | 0.2848 | met on the schematic |
+| the threshold error with no mismatch, at every corner: mostly the op-amp's lag behind the ramp (slope over omega_t) and the reset's step; the replica bank's half-LSB placement takes it up at tt | no limit | 0.78276 | % | tt | 0.52422 | 0.95784 | measured on the schematic (stretch) |
+| term of the sensing budget: the replica op-amp's offset, as the virtual grounds differ at the decision | no limit | 1.5793 | mV | tt, sigma of 30 samples | 1.5793 | 1.5793 | measured on the schematic (stretch) |
+| term of the sensing budget: the banks' step when the reset opens | no limit | 0.52397 | mV | tt, sigma of 30 samples | 0.52397 | 0.52397 | measured on the schematic (stretch) |
+| term of the sensing budget: a StrongARM's offset, read from a second one of the same cell beside the sensor | no limit | 1.653 | mV | tt, sigma of 30 samples | 1.653 | 1.653 | measured on the schematic (stretch) |
+| VCM against VDD/2 with the sensor idle (SENSE_EN low, RESET high, as after DONE): the replica's leakage must not reach the unbuffered VCM (review of the first cut, F10: 13 mV at ff_hot with the switches closed) | at least -2, at most 2 | -0.00027964 | mV | ss_hot | -0.00027964 | 2.216e-06 | met on the schematic |
 | DONE falling or SENSE_EN rising after DONE, in the two clocks that the calibration transient runs past it (review of the first cut, F6) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| continuous trim code of the 1 MHz edge (interpolated between the two codes around it): half an LSB inside the range at every corner (review of the first cut, F7) | at least 0.5, at most 30.5 | 0.746 |  | ss_hot | 0.746 | 30.195 | met on the schematic |
-| the replica's crossing code (interpolated between the last two trials that bracket zero at the comparator's input, its bank's half LSB taken back) against the continuous code of the 1 MHz edge: the calibration's margin, inside the rounding of the search (design review G2) | at least -0.5, at most 0.5 | -0.76 | LSB | ff_hot | -0.76 | 0.463 | missed on the schematic |
-| the same in each mismatch sample, where the 1 MHz code comes from the sensed code's edge by the trim law (no sweep): printed, since the sensing budget lets a sample round one code off (cal_code's +-1 LSB) | at least -0.5, at most 0.5 | -0.263 | LSB | tt sample 21 | -0.263 | 0.06 | met on the schematic (stretch) |
-| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 480 fF across one 10 kOhm runit): within 10 % of its design point, 1.04 at tt (0.90 with CL 415 fF until the banks' bit switches were sized for the 2 MHz mode and lost their own lead), at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.936, at most 1.144 | 0.94421 |  | ss_cold | 0.94421 | 1.0981 | met on the schematic |
-| phase margin of the op-amp's differential loop in the 2 MHz mode (BW2 = 1: IB0..IB4 raised by the bias cell's BW2 legs, int3's strings with their twins closed), unity feedback, int3's load | at least 55 | 56.921 | deg | ff_hot | 56.921 | 62.721 | met on the schematic |
-| phase margin of the op-amp's common-mode feedback loop in the 2 MHz mode, same load and bias | at least 45 | 53.571 | deg | ss_cold | 53.571 | 61.37 | met on the schematic |
-| omega_t of the extracted ota in the 2 MHz mode times that mode's lead R_u*(CL+CL2)/2: printed beside ota_wt_rc, whose design point at tt it should share so that the op-amp's terms keep their 1 MHz proportion | no limit | 1.4417 |  | tt | 1.288 | 1.5547 | measured on the schematic (stretch) |
-| the start-up row in the 2 MHz mode: supply ramped from 0 V with BW2 high, worst distance of the ladder's op-amp outputs from VCM at the end | at most 20 | 34.655 | mV | ss_hot | 7.35 | 34.655 | missed on the schematic |
+| continuous trim code of the 1 MHz edge (interpolated between the two codes around it): half an LSB inside the range at every corner (review of the first cut, F7) | at least 0.5, at most 30.5 | 0.749 |  | ss_hot | 0.749 | 30.1 | met on the schematic |
+| the replica's crossing code (interpolated between the last two trials that bracket zero at the comparator's input, its bank's half LSB taken back) against the continuous code of the 1 MHz edge: the calibration's margin, inside the rounding of the search (design review G2) | at least -0.5, at most 0.5 | -0.729 | LSB | ff_hot | -0.729 | 0.443 | missed on the schematic |
+| the same in each mismatch sample, where the 1 MHz code comes from the sensed code's edge by the trim law (no sweep): printed, since the sensing budget lets a sample round one code off (cal_code's +-1 LSB) | at least -0.5, at most 0.5 | 0.186 | LSB | tt sample 28 | -0.173 | 0.186 | met on the schematic (stretch) |
+| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 450 fF across one 10 kOhm runit): within 10 % of its design point, 0.975 at tt (0.90 with CL 415 fF until the banks' bit switches were sized for the 2 MHz mode, 1.04 with CL 480 fF until the drawn twin gates loaded the virtual grounds), at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.8775, at most 1.0725 | 0.88335 |  | ss_cold | 0.88335 | 1.0287 | met on the schematic |
+| phase margin of the op-amp's differential loop in the 2 MHz mode (BW2 = 1: IB0..IB4 raised by the bias cell's BW2 legs, int3's strings with their twins closed), unity feedback, int3's load | at least 55 | 56.963 | deg | ff_hot | 56.963 | 62.636 | met on the schematic |
+| phase margin of the op-amp's common-mode feedback loop in the 2 MHz mode, same load and bias | at least 45 | 53.446 | deg | ss_cold | 53.446 | 61.269 | met on the schematic |
+| omega_t of the extracted ota in the 2 MHz mode times that mode's lead R_u*(CL+CL2)/2: printed beside ota_wt_rc, whose design point at tt it should share so that the op-amp's terms keep their 1 MHz proportion | no limit | 1.4729 |  | tt | 1.3192 | 1.5938 | measured on the schematic (stretch) |
+| the start-up row in the 2 MHz mode: supply ramped from 0 V with BW2 high, worst distance of the ladder's op-amp outputs from VCM at the end | at most 20 | 34.863 | mV | ss_hot | 7.339 | 34.863 | missed on the schematic |
 | the real-number model's self-checking bench (model/tb_check.sv): the calibration over RC 0.70 to 1.35 of nominal in steps of 0.005 (sensed within 1 LSB of the model's best code), the edge at all 32 codes against the synthesis' 1 MHz/(CSCALE t(code)/0.94) with ideal op-amps (0.05 %) and with the tt op-amp (-4 to +0.5 %), in both modes, reset, CAL and TEST_EN sequences; the filter in time against its own AC (sines at 100, 500 and 900 kHz and 2 MHz in the 2 MHz mode, a step in each mode, BW2 raised in the middle of a 1.5 MHz record) within 0.05 dB | at most 0 | 0 |  | tt | 0 | 0 | met |
-| real-number model's 2 MHz edge (BW2 high) against the transistor ladder's at the same code, the code the model senses: the twins as admittances (their gates' Ron and joints), the op-amp's A0 and omega_t with the BW2 legs, each virtual ground's shunt in this mode | at least -3, at most 3 | 0.71 | % | ss_cold | 0.316 | 0.71 | met on the schematic |
-| last ripple peak before the edge against the 10 kHz gain, at the sensed code (measure/filtermeas.py, last_peak_db): under -0.5 dB the peak collapses and the edge jumps to the trough before it (review of the first cut, F1) | at least -0.35 | -0.14 | dB | ss_hot | -0.14 | 0.3396 | met on the schematic |
-| last ripple peak at the sensed code in the mismatch run: the bias core's mismatch moves every op-amp's omega_t together (review of the first cut, F1) | at least -0.35 | 0.0929 | dB | tt sample 15 | 0.0929 | 0.2863 | met on the schematic |
-| passband edge (-0.5 dB, last crossing) in the 2 MHz mode at the sensed code: the one search serves both modes (design review M1, M4) | at least 1.9, at most 2.1 | 1.9345 | MHz | ss_hot | 1.9345 | 2.009 | met on the schematic |
-| the same in the mismatch run | at least 1.9, at most 2.1 | 1.9535 | MHz | tt sample 30 | 1.9535 | 1.9947 | met on the schematic |
+| real-number model's 2 MHz edge (BW2 high) against the transistor ladder's at the same code, the code the model senses: the twins as admittances (their gates' Ron and joints), the op-amp's A0 and omega_t with the BW2 legs, each virtual ground's shunt in this mode | at least -3, at most 3 | 0.713 | % | ss_cold | 0.216 | 0.713 | met on the schematic |
+| last ripple peak before the edge against the 10 kHz gain, at the sensed code (measure/filtermeas.py, last_peak_db): under -0.5 dB the peak collapses and the edge jumps to the trough before it (review of the first cut, F1) | at least -0.35 | -0.1418 | dB | ss_hot | -0.1418 | 0.2838 | met on the schematic |
+| last ripple peak at the sensed code in the mismatch run: the bias core's mismatch moves every op-amp's omega_t together (review of the first cut, F1) | at least -0.35 | 0.0531 | dB | tt sample 28 | 0.0531 | 0.3053 | met on the schematic |
+| passband edge (-0.5 dB, last crossing) in the 2 MHz mode at the sensed code: the one search serves both modes (design review M1, M4) | at least 1.9, at most 2.1 | 1.9375 | MHz | ss_hot | 1.9375 | 2.0093 | met on the schematic |
+| the same in the mismatch run | at least 1.9, at most 2.1 | 1.9847 | MHz | tt sample 28 | 1.9847 | 1.9982 | met on the schematic |
 | sensed code against the code whose 2 MHz-mode edge lies nearest 2 MHz, found by the cal bench's own bisection (design review M1) | at least -1, at most 1 | 1 | LSB | ss_cold | 0 | 1 | met on the schematic |
-| passband ripple in the 2 MHz mode, 10 kHz to the measured edge, at the sensed code | at most 1 | 0.9766 | dB | ff_hot | 0.69 | 0.9766 | met on the schematic |
-| the same in the mismatch run (design review M2) | at most 1 | 0.7589 | dB | tt sample 16 | 0.6647 | 0.7589 | met on the schematic |
-| last ripple peak before the 2 MHz mode's edge against the 10 kHz gain, at the sensed code (design review M2) | at least -0.35 | -0.3499 | dB | ss_hot | -0.3499 | 0.4766 | met on the schematic |
-| the same in the mismatch run (design review M2) | at least -0.35 | 0.0255 | dB | tt sample 15 | 0.0255 | 0.2689 | met on the schematic |
-| least attenuation from 2.8 to 20 MHz below the 10 kHz gain in the 2 MHz mode, at the sensed code | at least 30 | 43.838 | dB | ss_cold | 43.838 | 44.152 | met on the schematic |
-| the same in the mismatch run | at least 30 | 43.924 | dB | tt sample 7 | 43.924 | 44.081 | met on the schematic |
-| differential output noise of the 2 MHz mode, 10 kHz to 2 MHz, at the code whose edge lies nearest 2 MHz | at most 354 | 190.21 | uVrms | tt | 190.21 | 190.21 | met on the schematic |
-| output noise of the 2 MHz mode, stretch goal | at most 250 | 190.21 | uVrms | tt | 190.21 | 190.21 | met on the schematic (stretch) |
-| third harmonic of the 2 MHz mode at 1 Vpp differential and 400 kHz, at the code whose edge lies nearest 2 MHz | at most -50 | -91.95 | dBc | tt | -91.95 | -91.95 | met on the schematic |
-| third harmonic of the 2 MHz mode, stretch goal | at most -60 | -91.95 | dBc | tt | -91.95 | -91.95 | met on the schematic (stretch) |
-| supply power while filtering in the 2 MHz mode after calibration, 8 clock periods up to 5 us after BW2 rises (the power bench) | at most 14 | 11.317 | mW | tt | 11.317 | 11.317 | met on the schematic |
-| supply power in the 2 MHz mode, stretch goal | at most 11 | 11.317 | mW | tt | 11.317 | 11.317 | missed on the schematic (stretch) |
+| passband ripple in the 2 MHz mode, 10 kHz to the measured edge, at the sensed code | at most 1 | 0.9842 | dB | ff_hot | 0.6915 | 0.9842 | met on the schematic |
+| the same in the mismatch run (design review M2) | at most 1 | 0.8218 | dB | tt sample 12 | 0.6685 | 0.8218 | met on the schematic |
+| last ripple peak before the 2 MHz mode's edge against the 10 kHz gain, at the sensed code (design review M2) | at least -0.35 | -0.3317 | dB | ss_hot | -0.3317 | 0.4842 | met on the schematic |
+| the same in the mismatch run (design review M2) | at least -0.35 | 0.0339 | dB | tt sample 28 | 0.0339 | 0.3286 | met on the schematic |
+| least attenuation from 2.8 to 20 MHz below the 10 kHz gain in the 2 MHz mode, at the sensed code | at least 30 | 43.833 | dB | ss_cold | 43.833 | 44.118 | met on the schematic |
+| the same in the mismatch run | at least 30 | 43.881 | dB | tt sample 3 | 43.881 | 44.059 | met on the schematic |
+| differential output noise of the 2 MHz mode, 10 kHz to 2 MHz, at the code whose edge lies nearest 2 MHz | at most 354 | 190.75 | uVrms | tt | 190.75 | 190.75 | met on the schematic |
+| output noise of the 2 MHz mode, stretch goal | at most 250 | 190.75 | uVrms | tt | 190.75 | 190.75 | met on the schematic (stretch) |
+| third harmonic of the 2 MHz mode at 1 Vpp differential and 400 kHz, at the code whose edge lies nearest 2 MHz | at most -50 | -91.87 | dBc | tt | -91.87 | -91.87 | met on the schematic |
+| third harmonic of the 2 MHz mode, stretch goal | at most -60 | -91.87 | dBc | tt | -91.87 | -91.87 | met on the schematic (stretch) |
+| supply power while filtering in the 2 MHz mode after calibration, 8 clock periods up to 5 us after BW2 rises (the power bench) | at most 14 | 11.324 | mW | tt | 11.324 | 11.324 | met on the schematic |
+| supply power in the 2 MHz mode, stretch goal | at most 11 | 11.324 | mW | tt | 11.324 | 11.324 | missed on the schematic (stretch) |
 | BW2 raised while filtering after DONE (the power bench): DONE falling, SENSE_EN rising or a SENSED bit changing after the change, and the outputs' common mode more than 20 mV from VCM 5 us after it, counted; make mode-change lowers it again as well | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The crossings of the corners (signoff/crossings.toml; SIGNOFF OPEN: its first row, omega_t R_u C_lead at
-one crossing, is the listed item of `signoff/pending`):
+one crossing, is a listed item of `signoff/pending`):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 480 fF across one 10 kOhm runit): within 10 % of its design point, 1.04 at tt (0.90 with CL 415 fF until the banks' bit switches were sized for the 2 MHz mode and lost their own lead), at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.936, at most 1.144 | 1.159 |  | ff_rchi_hot_hi | 0.94421 | 1.159 | missed on the schematic |
-| phase margin of the ota's differential loop, unity feedback, int3's load, bias from the bias cell | at least 55 | 64.513 | deg | ss_rclo_hot_lo | 64.513 | 72.669 | met on the schematic |
-| phase margin of the ota's common-mode feedback loop, same load and bias | at least 45 | 50.244 | deg | ss_rclo_hot_lo | 50.244 | 60.557 | met on the schematic |
-| phase margin of the ota's differential loop in the 2 MHz mode (BW2 = 1: IB raised by the bias cell's BW2 legs, int3's strings with their twins closed), unity feedback, int3's load | at least 55 | 57.258 | deg | ss_rclo_hot_hi | 57.258 | 63.306 | met on the schematic |
-| phase margin of the ota's common-mode feedback loop in the 2 MHz mode, same load and bias | at least 45 | 51.22 | deg | ss_rclo_hot_lo | 51.22 | 63.12 | met on the schematic |
-| omega_t of the extracted ota in the 2 MHz mode times that mode's lead R_u*(CL+CL2)/2: printed beside ota_wt_rc | no limit | 1.5728 |  | ff_rchi_cold_lo | 1.2548 | 1.6881 | measured on the schematic (stretch) |
-| passband edge (-0.5 dB, last crossing) at the forced code whose edge lies nearest 1 MHz, codes with no edge or a collapsed last peak dropped; ladder and bias cell, no sensor | at least 0.95, at most 1.05 | 0.98743 | MHz | ff_rchi_cold_lo | 0.98743 | 1.009 | met on the schematic |
-| passband ripple, 10 kHz to the edge, at that code | at most 1 | 0.8825 | dB | ss_rclo_hot_lo | 0.6187 | 0.8825 | met on the schematic |
-| last ripple peak before the edge against the 10 kHz gain, at that code (review of the first cut, F1) | at least -0.35 | -0.334 | dB | ff_rchi_hot_hi | -0.334 | 0.3906 | met on the schematic |
+| omega_t of the extracted ota (IB from the bias cell, int3's load at code 31) times R_u*C_lead of the ladder's phase-lead element (CL 450 fF across one 10 kOhm runit): within 10 % of its design point, 0.975 at tt (0.90 with CL 415 fF until the banks' bit switches were sized for the 2 MHz mode, 1.04 with CL 480 fF until the drawn twin gates loaded the virtual grounds), at every corner and crossing (design review R7; review of the first cut, F1). CL is set by the filter's last peak and ripple over the corners and crossings (the cal and sweep benches), not by this bench's omega_t, which is taken into a fixed code-31 load | at least 0.8775, at most 1.0725 | 1.0845 |  | ff_rchi_hot_hi | 0.88335 | 1.0845 | missed on the schematic |
+| phase margin of the ota's differential loop, unity feedback, int3's load, bias from the bias cell | at least 55 | 64.555 | deg | ss_rclo_hot_lo | 64.555 | 72.692 | met on the schematic |
+| phase margin of the ota's common-mode feedback loop, same load and bias | at least 45 | 50.16 | deg | ss_rclo_hot_lo | 50.16 | 60.489 | met on the schematic |
+| phase margin of the ota's differential loop in the 2 MHz mode (BW2 = 1: IB raised by the bias cell's BW2 legs, int3's strings with their twins closed), unity feedback, int3's load | at least 55 | 57.197 | deg | ss_rclo_hot_hi | 57.197 | 63.358 | met on the schematic |
+| phase margin of the ota's common-mode feedback loop in the 2 MHz mode, same load and bias | at least 45 | 51.093 | deg | ss_rclo_hot_lo | 51.093 | 63.063 | met on the schematic |
+| omega_t of the extracted ota in the 2 MHz mode times that mode's lead R_u*(CL+CL2)/2: printed beside ota_wt_rc | no limit | 1.6039 |  | ff_rchi_cold_lo | 1.2842 | 1.7211 | measured on the schematic (stretch) |
+| passband edge (-0.5 dB, last crossing) at the forced code whose edge lies nearest 1 MHz, codes with no edge or a collapsed last peak dropped; ladder and bias cell, no sensor | at least 0.95, at most 1.05 | 0.98753 | MHz | ff_rchi_cold_lo | 0.98753 | 1.0091 | met on the schematic |
+| passband ripple, 10 kHz to the edge, at that code | at most 1 | 0.8249 | dB | ss_rclo_hot_lo | 0.6188 | 0.8249 | met on the schematic |
+| last ripple peak before the edge against the 10 kHz gain, at that code (review of the first cut, F1) | at least -0.35 | -0.3347 | dB | ff_rchi_hot_hi | -0.3347 | 0.3254 | met on the schematic |
 
-The drawn ota (signoff/ota.toml; SIGNOFF PASS: DRC in both decks, LVS, extraction, faults 1 of 1):
+The drawn cells alone, each SIGNOFF PASS (DRC in both decks, LVS, extraction, faults 1 of 1): the ota
+(signoff/ota.toml):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | phase margin of the difference loop, extracted ota alone, ideal 10 uA IB, int3's load (18.2 pF and 15 kOhm to VCM a side); the bar of the locked row stability | at least 55 | 61.12 | deg | ff_hot | 61.12 | 66.396 | met |
+
+The comparator (signoff/strongarm.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| input offset of the extracted comparator with no mismatch, the drawing's own asymmetry: bisection on a DC input difference about VDD/2, after a decision at -10 mV, to 0.01 mV | at least -0.5, at most 0.5 | -0.03418 | mV | ff_hot | -0.03418 | -0.0048828 | met |
+| decision time at 1 mV overdrive about the offset, CLK rising to OUT crossing VDD/2, the slower of OUT rising and falling, 5 fF on OUT. The trim search raises CMP_CLK at one clock edge and samples CMP at the next, 50 ns later, and logic/flow/constraint.sdc gives CMP 25 ns after the launching edge; 5 ns of that is left to CMP_CLK's flop and CKI's two inverters | at most 20 | 4.2058 | ns | ss_cold | 1.7364 | 4.2058 | met |
+
+The bias cell (signoff/bias.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| worst error of the extracted cell's outputs against the schematic's in one run, IB0..IB5 with BW2 low and IB0..IB4 with BW2 high, each into an ota's IB load (MNB and the gates on IB) | at most 3 | 0.36317 | % | ss_cold | 0.072251 | 0.36317 | met |
+| time from the start of a 10 us supply ramp from 0 V (all nodes at 0 V, BW2 low) after which IB0 stays within 3 % of its operating point; a run that ends outside 3 % reads 60, its length | at most 20 | 10.92 | us | ss_cold | 5.9501 | 10.92 | met |
+
+The transmission gate's unit (signoff/tgate.toml):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| on-resistance of the extracted unit at VCM (A and B at VDD/2, 1 mV apart); 17 units, the twin gate of a 3-unit string, stay within 1 % of its 2 MHz resistance 3 R_u/2 = 15 kOhm | at most 2550 | 2388 | ohm | ss_cold | 329.34 | 2388 | met |
 
 ## Curves
 
