@@ -216,8 +216,9 @@ drawn leaf cells (ota, strongarm, bias, tgate) carry none: their extraction repl
   "Operating points by gmin stepping").
 - The real-number model (model/) has no op-amp terms and no reset injection in its sensor, and its trim
   law is t(code) exactly, carried from the RC product measured at code 12. Its op-amp is fitted under
-  int3's code-31 load only (two poles, at the edge of each mode), so it reads 0.3 to 0.7 % high at every
-  corner; the banks' bit switches are one time constant for every bit.
+  int3's code-31 load only (two poles, at the edge of each mode), and it does not carry the open twin
+  gates' load on the virtual grounds, so it reads 0.9 to 1.3 % high in the 1 MHz mode and 0.2 to 0.7 % in
+  the 2 MHz mode (run9); the banks' bit switches are one time constant for every bit.
 - The routed trim search is judged by the flow's own figures (`flow` bench): signoff's timing, layout
   and LVS checks of a block are not run on it (this configuration is analog), and the flow's own `make
   lvs` fails as installed. Port budgets count from the ideal clock edge; they are not re-read after the

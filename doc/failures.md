@@ -684,3 +684,11 @@ models; the benches named are the project's.
 - **Cause:** not found; the two drawings differ only in the narrow devices' wiring and, under 0.6 um, a
   substrate tap in place of a guard ring.
 - **Fix:** the bias cell keeps mos1; draw.tcl keeps both procedures.
+
+## The model's 1 MHz edge 1 % high with the gates drawn
+- **Seen:** model_edge read +1.02, +0.88, +1.30 and +0.98 % at tt, ss_cold, ss_hot and ff_hot in run9,
+  against +0.34 to +0.42 % in run8; model_edge2 did not move (+0.22 to +0.71 %).
+- **Cause:** the transistors' 1 MHz edge at a forced code fell about 0.7 % when the twin gates' arrays
+  were extracted (their open capacitance on the virtual grounds), and the model's op-amp and shunts are
+  fitted without it.
+- **Fix:** none; the row (+-3 %) is met, and the README names the model's offset.
