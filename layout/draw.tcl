@@ -136,7 +136,12 @@ proc mos {row inst type nf w l gates diffs} {
     if {[lindex $gates end] eq "-"} {
         rect m1 [lindex $fx end] [expr {$yp - $s*0.115}] [expr {[lindex $sx end] + 0.115}] $ye
     }
-    # risers: from the net's farthest bar to its track; the rail's net also down to the rail
+    risers $row $nets $sl $bars
+}
+
+# risers at the slots sl: each net from its farthest bar to its track; the rail's net also down to the rail
+proc risers {row nets sl bars} {
+    global YN YP
     set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
     foreach n $nets x $sl {
         set ys [dict get $bars $n]
@@ -405,19 +410,7 @@ proc mosnarrow {row inst type w l gate a b} {
     dict lappend bars $b $ymid
     foreach y [list $ybus $yfar $ymid] { rect m2 $bl [expr {$y-0.185}] $br [expr {$y+0.185}] }
 
-    # risers, as in mos
-    set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
-    foreach n $nets x $sl {
-        set ys [dict get $bars $n]
-        foreach y $ys { via 2 $x $y }
-        set y0 [expr {$row eq "n" ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
-        if {$n eq $rail} {
-            set y0 [expr {$row eq "n" ? $YN - 0.3 : $YP + 0.3}]
-            via 1 $x $y0
-            via 2 $x $y0
-        }
-        riser $n $x $y0
-    }
+    risers $row $nets $sl $bars
 }
 
 # a substrate tap at x under the lower row's rail
