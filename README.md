@@ -209,7 +209,9 @@ drawn leaf cells (ota, strongarm, bias, tgate) carry none: their extraction repl
   time's aim of 30 minutes (G3, M5).
 - CI takes 49 minutes on 8 cores (run9, above); it needs 8 cores.
 - `make clock-edges`, `make mismatch-slow`, `make cal-crossings` and `make block-crossings` were run on the
-  circuit before the 2 MHz mode and not again; their documents say so.
+  circuit before the 2 MHz mode and not again, and `make modes2-corners`, `make mode-change` and `make
+  model-long` on the circuit before the three cells were drawn; their documents say so. Their
+  configurations simulate the drawn cells extracted now.
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient
   fallback: .noise at ff_hot, on the sparse solver (KLU breaks .noise), where every gmin and source
   stepping fails though the same point converges by Newton on KLU ([Design failures](doc/failures.md),
