@@ -154,6 +154,6 @@ if __name__ == "__main__":
     response(root, run, mode=2)
     codes(root, run)
     codes_root = os.path.join(os.path.dirname(OUT), "build", "codes", "spec")
-    codes2(codes_root, "make codes, f4badf4")
+    codes2(codes_root, "make codes, 7b28b96")
     noise(root, run)
     calibration(cal_root, cal_run)

@@ -17,7 +17,9 @@ sign-off; this datasheet is not. The runs:
 - `make modes2-corners`: the 2 MHz mode's noise and HD3 benches at the four corners
   ([The 2 MHz mode at every corner](modes2-corners.md)), before the cells were drawn.
 - `make codes`: the ladder with its bias cell over the 32 codes at the four corners in both modes, on the
-  commit "make codes: the ladder over the 32 codes ..." (f4badf4), the circuit of run8.
+  commit "The make targets' configurations simulate the drawn comparator ..." (7b28b96), the circuit of
+  run9 with the drawn cells extracted (`signoff sim benches/codes.toml sweep --at bw2=0,1 -j 8`, the
+  target's command with 8 cores).
 - `mm-slow`, `clock-edges`: `make mismatch-slow` and `make clock-edges` on the circuit before the 2 MHz mode
   ([Calibration in the mismatch run at the slow corners](mismatch.md), [Calibration with slow clock
   edges](clock-edges.md)), not run again since.
