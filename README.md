@@ -87,8 +87,8 @@ The 2 MHz mode (BW2 = 1; own rows, same runs):
 | last_peak2 | >= -0.35 dB | +0.16 | +0.25 | -0.332 | +0.48 | met; +0.03 to +0.33 over 30 samples |
 | atten2, 2.8 to 20 MHz | >= 30 dB | 43.99 | 43.83 | 44.12 | 43.85 | met; 43.88 to 44.06 over 30 samples |
 | stability2, stability_cm2 | >= 55, >= 45 deg | 60.3, 59.5 | 58.7, 53.4 | 62.6, 61.3 | 57.0, 54.9 | met, and at the eight crossings |
-| noise2, 10 kHz to 2 MHz | <= 354 uVrms (stretch 250) | 190.8 | | | | met; the other corners by `make modes2-corners`, before the cells were drawn |
-| hd3_2, 1 Vpp, 400 kHz | <= -50 dBc (stretch -60) | -91.9 | | | | met; the other corners as noise2 |
+| noise2, 10 kHz to 2 MHz | <= 354 uVrms (stretch 250) | 190.8 | 152.5 | 216.3 | 199.3 | met; ss_cold to ff_hot by `make modes2-corners` (0f20c60) |
+| hd3_2, 1 Vpp, 400 kHz | <= -50 dBc (stretch -60) | -91.9 | -92.8 | -72.6 | -88.8 | met; ss_cold to ff_hot as noise2 |
 | power2, filtering | <= 14 mW (stretch 11) | 11.32 mW | | | | met; stretch missed |
 | mode_change | 0 failures | 0 | | | | met; common mode 9.2 mV from VCM 5 us after BW2 rises |
 | model_edge2 | -3 to +3 % | +0.616 | +0.713 | +0.216 | +0.684 | met |
@@ -209,8 +209,8 @@ drawn leaf cells (ota, strongarm, bias, tgate) carry none: their extraction repl
   time's aim of 30 minutes (G3, M5).
 - CI takes 49 minutes on 8 cores (run9, above); it needs 8 cores.
 - `make clock-edges`, `make mismatch-slow`, `make cal-crossings` and `make block-crossings` were run on the
-  circuit before the 2 MHz mode and not again, and `make modes2-corners`, `make mode-change` and `make
-  model-long` on the circuit before the three cells were drawn; their documents say so. Their
+  circuit before the 2 MHz mode and not again, and `make mode-change` and `make model-long` on the circuit
+  before the three cells were drawn; their documents say so. Their
   configurations simulate the drawn cells extracted now.
 - In the noise bench, signoff notes that one operating point converged only through ngspice's transient
   fallback: .noise at ff_hot, on the sparse solver (KLU breaks .noise), where every gmin and source

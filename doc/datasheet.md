@@ -15,7 +15,7 @@ sign-off; this datasheet is not. The runs:
 - `run8`: the same on the commit "The power bench raises BW2 after DONE ..." (b4a3b50), before the three
   cells were drawn: the ota extracted, the others from their schematics.
 - `make modes2-corners`: the 2 MHz mode's noise and HD3 benches at the four corners
-  ([The 2 MHz mode at every corner](modes2-corners.md)), before the cells were drawn.
+  ([The 2 MHz mode at every corner](modes2-corners.md)), on the commit 0f20c60, the circuit of run9.
 - `make codes`: the ladder with its bias cell over the 32 codes at the four corners in both modes, on the
   commit "The make targets' configurations simulate the drawn comparator ..." (7b28b96), the circuit of
   run9 with the drawn cells extracted (`signoff sim benches/codes.toml sweep --at bw2=0,1 -j 8`, the
@@ -167,8 +167,8 @@ BW2 = 1, the same runs. noise2 and hd3_2 run at tt in CI and at the other corner
 | passband ripple | 10 kHz to the edge | 0.697 dB | 0.752 | 0.692 | 0.984 | <= 1.0 dB |
 | last ripple peak | re 10 kHz | +0.16 dB | +0.25 | -0.33 | +0.48 | >= -0.35 dB |
 | least attenuation | 2.8 to 20 MHz | 43.99 dB | 43.83 | 44.12 | 43.85 | >= 30 dB |
-| output noise, differential | 10 kHz to 2 MHz | 190.8 uVrms | 152.4 | 215.7 | 198.7 | <= 354 (stretch 250) |
-| HD3 | 1 Vpp diff., 400 kHz | -91.9 dBc | -93.2 | -72.6 | -88.8 | <= -50 (stretch -60) |
+| output noise, differential | 10 kHz to 2 MHz | 190.8 uVrms | 152.5 | 216.3 | 199.3 | <= 354 (stretch 250) |
+| HD3 | 1 Vpp diff., 400 kHz | -91.9 dBc | -92.8 | -72.6 | -88.8 | <= -50 (stretch -60) |
 | supply power, filtering | | 11.32 mW | | | | <= 14 mW (stretch 11) |
 | op-amp IB (1.8 times) | ota bench | 19.01 uA | 20.29 | 18.36 | 24.74 | |
 | op-amp loaded unity-gain frequency | ota bench | 68.4 MHz | 84.8 | 56.2 | 80.6 | |
@@ -177,8 +177,8 @@ BW2 = 1, the same runs. noise2 and hd3_2 run at tt in CI and at the other corner
 | twin gate Ron, of the string's 2 MHz resistance | bank bench | 0.21 % | 0.94 % | 0.51 % | 0.13 % | <= 1 % |
 | twin gate capacitance, open / closed | bank bench | 125 / 568 fF | 132 / 406 | 135 / 554 | 118 / 573 | |
 
-Noise and HD3 at ss_cold, ss_hot and ff_hot are from `make modes2-corners`, on the circuit before the cells
-were drawn; at tt they moved by 0.6 uVrms and 0.1 dB with it.
+Noise and HD3 at ss_cold, ss_hot and ff_hot are from `make modes2-corners` on the commit "codes2.png from
+make codes on the drawn cells" (0f20c60), the circuit of run9.
 
 The last peak at ss_hot sits 0.018 dB over the row's limit (-0.332 dB) and the ripple at ff_hot 0.016 dB
 under its own: the corners span almost the whole window, because the op-amps' omega_t rises 1.90 times at

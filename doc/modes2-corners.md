@@ -7,27 +7,28 @@ With BW2 high the filter's edge moves to 2 MHz at the same trim code. The noise2
 own bisection (benches/sweep32.inc), and run at every corner of the specification here. CI runs
 them at tt alone.
 
-Run: `make modes2-corners` (`signoff run -j 2 benches/modes2_corners.toml`), 2026-12-24 15:50 UTC, 519 s wall time, two runs side by side, on the commit "Merge main: CL2 190 fF on the twins" (6f8718a); SIGNOFF PASS modes2_corners: 1 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals, faults.
+Run: `make modes2-corners` (`signoff run -j 2 benches/modes2_corners.toml`), 2026-12-24 23:52 UTC, 596 s wall time, two runs side by side, on the commit "codes2.png from make codes on the drawn cells (7b28b96)" (0f20c60); SIGNOFF PASS modes2_corners: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults.
 
 | corner | code | edge at the code (MHz) | noise, 10 kHz to 2 MHz (uVrms) | HD3 at 400 kHz (dBc) | HD2 (dBc) | output (Vpp) |
 |---|---|---|---|---|---|---|
-| tt | 12 | 1.9904 | 190.2 | -91.95 | -141.47 | 0.9592 |
-| ss_cold | 29 | 2.0150 | 152.4 | -93.23 | -148.20 | 0.9595 |
-| ss_hot | 0 | 1.9829 | 215.7 | -72.56 | -106.58 | 0.9581 |
-| ff_hot | 25 | 2.0085 | 198.7 | -88.83 | -128.44 | 0.9584 |
+| tt | 12 | 1.9911 | 190.8 | -91.87 | -141.48 | 0.9593 |
+| ss_cold | 29 | 2.0149 | 152.5 | -92.83 | -147.43 | 0.9593 |
+| ss_hot | 0 | 1.9872 | 216.3 | -72.58 | -106.56 | 0.9582 |
+| ff_hot | 25 | 2.0089 | 199.3 | -88.83 | -128.41 | 0.9584 |
 
 The rows as signoff judged them:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential output noise of the 2 MHz mode, 10 kHz to 2 MHz, at the code whose edge lies nearest 2 MHz | at most 354 | 215.68 | uVrms | ss_hot | 152.42 | 215.68 | met on the schematic |
-| output noise of the 2 MHz mode, stretch goal | at most 250 | 215.68 | uVrms | ss_hot | 152.42 | 215.68 | met on the schematic (stretch) |
-| third harmonic of the 2 MHz mode at 1 Vpp differential and 400 kHz, at the code whose edge lies nearest 2 MHz | at most -50 | -72.56 | dBc | ss_hot | -93.23 | -72.56 | met on the schematic |
-| third harmonic of the 2 MHz mode, stretch goal | at most -60 | -72.56 | dBc | ss_hot | -93.23 | -72.56 | met on the schematic (stretch) |
+| differential output noise of the 2 MHz mode, 10 kHz to 2 MHz, at the code whose edge lies nearest 2 MHz | at most 354 | 216.32 | uVrms | ss_hot | 152.51 | 216.32 | met on the schematic |
+| output noise of the 2 MHz mode, stretch goal | at most 250 | 216.32 | uVrms | ss_hot | 152.51 | 216.32 | met on the schematic (stretch) |
+| third harmonic of the 2 MHz mode at 1 Vpp differential and 400 kHz, at the code whose edge lies nearest 2 MHz | at most -50 | -72.58 | dBc | ss_hot | -92.83 | -72.58 | met on the schematic |
+| third harmonic of the 2 MHz mode, stretch goal | at most -60 | -72.58 | dBc | ss_hot | -92.83 | -72.58 | met on the schematic (stretch) |
 
 Notes of the run:
 
-- bias, trim_sar, trimbank, tgate, strongarm and 1 more: simulated from the SPICE netlist, with no layout extracted
-- stretch row noise2_stretch, met on the schematic: 215.68 uVrms (at most 250) at ss_hot; 4 values from 152.42 to 215.68
-- stretch row hd3_2_stretch, met on the schematic: -72.56 dBc (at most -60) at ss_hot; 4 values from -93.23 to -72.56
+- this configuration includes no locked *.limits.toml, so its limits are its own
+- trim_sar, trimbank, runit: simulated from the SPICE netlist, with no layout extracted
+- stretch row noise2_stretch, met on the schematic: 216.32 uVrms (at most 250) at ss_hot; 4 values from 152.51 to 216.32
+- stretch row hd3_2_stretch, met on the schematic: -72.58 dBc (at most -60) at ss_hot; 4 values from -92.83 to -72.58
 - bench noise2: an operating point converged only by ngspice's transient fallback, so a node may float or be unsettled
