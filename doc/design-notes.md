@@ -64,7 +64,7 @@ was 415 fF (omega_t*tau = 0.90) while the banks' bit switches, at 8 um per pF of
 their own (Ron*C_bit 0.4 ns at tt, 1.5 ns at ss_cold); sized for the 2 MHz mode (0.21 ns at ss_cold) they
 add almost none, and CL took their place at 480 fF. With the twin gates drawn and extracted, their open
 arrays load every virtual ground in the 1 MHz mode and took about 0.2 dB off each corner's last peak, so CL
-came down to 450 fF: -0.14 dB at ss_hot and +0.28 dB at ff_hot (scratch ACs at the sensed codes).
+came down to 450 fF: -0.14 dB at ss_hot and +0.28 dB at ff_hot (cal bench at the four corners, run9).
 
 A string of n runits has joints, each loaded by a wire load CJ and by the units' own poly-to-substrate
 capacitance CP = 6.6 fF at tt (kit model: 0.106 fF/um^2 over w 1.41 by L + 2.08, half at each end of a

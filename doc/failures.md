@@ -657,14 +657,14 @@ models; the benches named are the project's.
   2.11 fF a unit, 0.74 fF of it to A (1.74 before). What remains is the devices' own contact strips.
 
 ## The filter with the twin gates extracted
-- **Seen:** with every cell drawn and extracted (cal bench at the four corners, scratch run, CL 480 fF and
+- **Seen:** with every cell drawn and extracted (cal bench at the four corners by `signoff sim` on the merge of the gate's drawing, 63af05c, CL 480 fF and
   CL2 190 fF), the 1 MHz mode's last peak fell about 0.2 dB at every corner (-0.361 dB at ss_hot, against
   -0.35), the code of the 1 MHz edge at ss_hot fell to 0.176 (code_margin, 0.5), and the 2 MHz mode's
   ripple at ff_hot rose to 1.061 dB.
 - **Cause:** the open twin gates load every virtual ground in the 1 MHz mode (125 fF on the one of a 3-unit
   string at tt, 78 fF as one schematic device), which is op-amp lag, and couple the strings' far ends into
   them.
-- **Fix:** CL 450 fF and CL2 235 fF, by forced-code ACs at each corner's sensed code (scratch). The 2 MHz
+- **Fix:** CL 450 fF and CL2 235 fF, by forced-code ACs at each corner's sensed code (scratch decks from that run, 2026-12-24); run9 confirms them. The 2 MHz
   mode follows CL + CL2: 670 fF gave ripple2 1.061 dB at ff_hot, 700 fF a last peak of -0.432 dB at
   ss_hot, and 685 fF gives 0.984 dB and -0.332 dB. omega_t*R_u*CL moves with CL, so ota_wt_rc's design point
   is 0.975 (limits 0.8775 to 1.0725).
