@@ -4,9 +4,9 @@ Design review
 Every finding of the design reviews of colter-ladder is listed below with its failing case, its severity,
 the fix or the reason for none, the test or run that covers it, and its state. R1 to R10 come from the
 review of the plan, cases 1 to 3 from the second review of the plan, F1 to F11 from the review of the
-first cut, G1 to G5 from the review of the landed specification, and M1 to M5 from the review of the
-2 MHz mode's plan. A state names the run that showed it, and the runs are described after the table.
-Items that are measured and not met stand in ``signoff/pending``.
+first cut, G1 to G5 from the review of the landed specification, M1 to M5 from the review of the
+2 MHz mode's plan, and D1 from a report on the documents. A state names the run that showed it, and the
+runs are described after the table. Items that are measured and not met stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -378,6 +378,12 @@ Items that are measured and not met stand in ``signoff/pending``.
      - The CI log's time (README)
      - 2996 s (49.9 min) in run8, against 2154 s before the 2 MHz mode; 2924 s in run9 with the three
        cells drawn. The README gives the slowest benches.
+   * - D1
+     - The datasheet claimed a held code across temperature and the 2 MHz mode beyond the corners.
+     - moderate
+     - Claims narrowed in datasheet, README and design notes; the 2 MHz failure is unfixed.
+     - None; no configuration runs it
+     - Open (reported runs)
 
 Runs
 ----

@@ -1,9 +1,10 @@
 # colter-ladder datasheet
 
 A calibrated fifth-order elliptic active-RC low-pass filter for a receiver's baseband, on SKY130 (sky130A)
-at 1.8 V. Its passband edge (-0.5 dB) is held at 1 MHz within 5 % at every corner: an on-chip replica of
-its RC product is timed against the clock, and a 5-bit successive-approximation search sets every
-capacitor of the filter from it. A production tester can force the code and read the sensed one.
+at 1.8 V. After a search at the present temperature and supply, its passband edge (-0.5 dB) lies at
+1 MHz within 5 % at every corner: an on-chip replica of its RC product is timed against the clock, and a
+5-bit successive-approximation search sets every capacitor of the filter from it. A production tester can
+force the code and read the sensed one.
 
 Every figure below is a simulation and names its run. Only `SIGNOFF PASS` from `signoff run` is a
 sign-off; this datasheet is not. The runs:
@@ -57,6 +58,9 @@ the bank switches were resized for the 2 MHz mode, and were not repeated.
    400 ns, and the StrongARM reads the sign of its output: positive means RC too small, the bit is kept.
 4. The filter keeps its code during a search; TRIM changes once, when DONE rises. The replica's op-amp is
    on only during a search (SENSE_EN), and the VCM switches open while it is off.
+5. The code is held until the next CAL, and the edge moves with the die temperature through the
+   resistors' temperature coefficient. Raise CAL again after the temperature has changed: a code found at
+   one end of -40 to 85 °C and held to the other leaves the 5 % window at the slow and fast corners.
 
 Code c scales every capacitor of the filter by t(c) = 0.70 + c * 0.65/31 of nominal, about 2.1 % a step.
 The 1 MHz edge falls at code 12.25 at tt, 30.10 at ss_cold, 0.75 at ss_hot and 25.44 at ff_hot (run9).
@@ -73,10 +77,16 @@ sensed code lies within 1 LSB of the forced code whose edge is nearest 1 MHz.
 
 ## The 2 MHz mode
 
-BW2 = 1 moves the edge to 2 MHz at the same code, so one search serves both modes. Every resistor string
-of the filter gets a twin of the same units in parallel, closed at its virtual-ground end by a
-transmission gate, and the bias cell raises the five filter op-amps' currents 1.8 times so that their
-omega_t doubles with the edge. The replica, its op-amp and the search do not change with BW2.
+At the four corners of the characteristics, BW2 = 1 moves the edge to 2 MHz at the same code, so one search
+serves both modes. With fast devices and R and C high at 85 °C and 1.98 V the 2 MHz mode fails: at code 0
+its last ripple peak collapses and its edge falls far below 1.90 MHz. Its last peak also misses its limit
+with fast devices and R and C high at -40 °C and 1.98 V, and with slow devices and R and C high at -40 °C
+and 1.62 V; its ripple misses with fast devices at 85 °C and 1.62 V. This mode's filter rows are
+characterised at the four corners only.
+
+Every resistor string of the filter gets a twin of the same units in parallel, closed at its virtual-ground
+end by a transmission gate, and the bias cell raises the five filter op-amps' currents 1.8 times so that
+their omega_t doubles with the edge. The replica, its op-amp and the search do not change with BW2.
 
 BW2 may change while the filter runs or while a search runs. SENSED, DONE and TRIM keep their values, no
 search starts, and the outputs' common mode settles within about 1 us. The first microsecond after a change
@@ -139,7 +149,8 @@ Op-amp (ota bench: IB from the bias cell, int3's load at code 31 with the twins 
 | tail VDS | 0.354 V | 0.219 V | 0.292 V | 0.469 V | |
 
 At one crossing of the corners (fast devices, R and C high, 85 °C, 1.98 V) omega_t R_u C_lead reads 1.085,
-over its 1.0725. The filter's rows hold there (the sweep bench at the crossings, run9).
+over its 1.0725. The 1 MHz mode's rows hold there (the sweep bench at the crossings, run9); the 2 MHz mode
+fails there (The 2 MHz mode).
 
 Start-up from a 0 V supply ramp (startup, startup_ota): the op-amp outputs end within 6.5 to 13.9 mV of VCM
 (limit 20 mV) at every corner.

@@ -692,3 +692,14 @@ models; the benches named are the project's.
   were extracted (their open capacitance on the virtual grounds), and the model's op-amp and shunts are
   fitted without it.
 - **Fix:** none; the row (+-3 %) is met, and the README names the model's offset.
+
+## The 2 MHz mode beyond the four corners
+- **Seen:** whole-circuit runs reported to the project (drawn cells extracted, 2 pF a side, the code whose
+  1 MHz edge lies nearest 1 MHz, BW2 high; not repeated by a bench or make target here). Fast devices, R
+  and C high, 85 °C, 1.98 V: code 0, last peak -0.57 dB and edge 1.641 MHz, driven from 0 ohm and from
+  1 kOhm a side. Fast devices, R and C high, -40 °C, 1.98 V: last peak -0.45 dB. Slow devices, R and C
+  high, -40 °C, 1.62 V: -0.38 dB. Fast devices, 85 °C, 1.62 V: ripple 1.014 dB.
+- **Cause:** not analysed. CL2 was set between ss_hot and ff_hot, the four corners' bounds of this mode's
+  last peak, and no configuration runs this mode's filter rows at the crossings.
+- **Fix:** none yet. The datasheet, README and design notes claim one search for both modes at the four
+  corners only, and the datasheet names these crossings.
