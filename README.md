@@ -2,10 +2,9 @@
 
 A calibrated fifth-order elliptic active-RC low-pass filter for a SKY130 receiver baseband: 0.5 dB
 ripple, stop band from 1.33 times the edge with about 43 dB attenuation, and a 1 MHz passband edge set
-within 5 % by an on-chip RC-product sensor and a 5-bit successive-approximation trim search, run at the
-present temperature and supply. The code is held until the next CAL, while the edge follows the die
-temperature: raise CAL again after the temperature has changed. A production tester can force the trim
-code (TEST_EN, FORCE0..4) and read the sensed one (SENSED0..4).
+within 5 % by an on-chip RC-product sensor and a 5-bit successive-approximation trim search, at the
+temperature and supply of the last search ([datasheet](doc/datasheet.md), "Normal operation"). A
+production tester can force the trim code (TEST_EN, FORCE0..4) and read the sensed one (SENSED0..4).
 
 It is a leapfrog simulation of the specification's doubly terminated 500 ohm LC ladder, node-scaled for
 equal peak gains, with every resistor a whole number of one 10 kOhm res_high_po unit (w 1.41 um, L 42.34
@@ -199,11 +198,9 @@ drawn leaf cells (ota, strongarm, bias, tgate) carry none: their extraction repl
   the four corners span 1.17 LSB, so no centring meets it; cal_code is met); and the 2 MHz mode's op-amp
   common mode after a supply ramp at ss_cold and ss_hot (startup2, 30 and 35 mV against 20: the ota's CMFB
   tail, which only a redrawn ota can fix).
-- The 2 MHz mode is characterised at the four corners only, and beyond them one search does not always
-  serve it: with fast devices and R and C high at 85 °C and 1.98 V its last peak collapses at code 0 and
-  its edge falls far below 1.90 MHz, and its last peak or ripple misses at three other crossings
-  ([datasheet](doc/datasheet.md), "The 2 MHz mode"). No configuration runs this mode's filter rows at the
-  crossings.
+- The 2 MHz mode is characterised at the four corners only; beyond them one search does not always serve
+  it, and the mode fails at four named crossings ([datasheet](doc/datasheet.md), "The 2 MHz mode"). No
+  configuration runs this mode's filter rows at the crossings.
 - The 2 MHz mode's last peak at ss_hot (-0.332 dB against -0.35) and ripple at ff_hot (0.984 dB against
   1.0) are met within 0.02 dB: the corners span almost the whole window, and CL + CL2 has about 6 fF of
   room. The 1 MHz mode's last peak at the crossing ff_rchi_hot_hi (-0.335 dB) is as close. A change that

@@ -89,11 +89,10 @@ whose last peaks bound this mode at the four corners.
 
 The bias cell's BW2 legs raise IB0..IB4 1.8 times (the replica's IB5 is not switched), which doubles the
 loaded omega_t at tt (34.4 to 68.8 MHz): 1.90 times at ff_hot and 2.04 at ss_hot. The capacitors and the
-code are shared by both modes, so at the four corners one search serves both; with fast devices and R and
-C high at 85 °C and 1.98 V it does not, since the 2 MHz mode's last peak collapses at code 0 (datasheet,
-"The 2 MHz mode"). A change of BW2 leaves SENSED, DONE and the search alone. The banks' bit switches do
-not scale with the mode and are sized for it: W = max(6, 65 um/pF * C_bit), Ron*C_bit at most 0.21 ns at
-ss_cold.
+code are shared by both modes, so at the four corners one search serves both (beyond them not always:
+datasheet, "The 2 MHz mode"), and a change of BW2 leaves SENSED, DONE and the search alone. The banks' bit
+switches do not scale with the mode and are sized for it: W = max(6, 65 um/pF * C_bit), Ron*C_bit at most
+0.21 ns at ss_cold.
 
 ## Wire loads
 
